@@ -1,0 +1,1 @@
+# Agrip measurement library

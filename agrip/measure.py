@@ -1,0 +1,344 @@
+# Pulse measurements
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.signal import hilbert
+
+STEP = 1e-12
+BIN_HZ = 10e6
+BURST_FRACTION = 0.1
+BURST_FLOOR = 10e-3
+BURST_MERGE = 1e-9
+BURST_WINDOW = 3e-9
+PROMPT_WINDOW = 0.5e-9
+PEAK_FLOOR_HZ = 0.5e9
+WLAN_BAND = (4.9e9, 5.9e9)
+TEMP_TOLERANCE = 0.01
+VDD_TOLERANCE = 1e-3
+
+
+class WaveformError(ValueError):
+    """A waveform file or record that cannot be measured."""
+
+
+class ConditionError(ValueError):
+    """An analysis that ran at the wrong temperature or supply."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file with columns t v1 t v2 ... and return (t, {name: v})."""
+    path = Path(path)
+    names = list(names)
+    if not names:
+        raise WaveformError("no vector names given for %s" % path)
+    columns = 2 * len(names)
+
+    # Read the raw lines
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise WaveformError("%s: file not found" % path) from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise WaveformError("%s: cannot read (%s)" % (path, error)) from None
+    numbered = [(index + 1, line.split()) for index, line in enumerate(lines) if line.strip()]
+    if not numbered:
+        raise WaveformError("%s: file is empty" % path)
+
+    # Skip the wr_vecnames header
+    # Only the first token decides, because a header name may contain spaces (v(a) - v(b))
+    # and a garbled first data row must still be reported.
+    if not _is_number(numbered[0][1][0]):
+        numbered = numbered[1:]
+    if not numbered:
+        raise WaveformError("%s: header but no data rows" % path)
+
+    # Check the column count
+    for line_number, tokens in numbered:
+        if len(tokens) != columns:
+            raise WaveformError("%s line %d: %d columns, expected %d for %d vectors (t v pairs)"
+                                % (path, line_number, len(tokens), columns, len(names)))
+
+    # Convert in bulk, then find the bad row
+    try:
+        rows = np.array([tokens for _, tokens in numbered], dtype=float)
+    except ValueError as error:
+        bad = [line_number for line_number, tokens in numbered
+               if not all(_is_number(token) for token in tokens)]
+        where = " line %d" % bad[0] if bad else ""
+        raise WaveformError("%s%s: non-numeric value (%s)" % (path, where, error)) from None
+    finite = np.isfinite(rows).all(axis=1)
+    if not finite.all():
+        raise WaveformError("%s line %d: NaN or infinite value"
+                            % (path, numbered[int(np.argmin(finite))][0]))
+
+    # Check the time columns
+    time = rows[:, 0]
+    for pair in range(1, len(names)):
+        if not np.array_equal(rows[:, 2 * pair], time):
+            raise WaveformError("%s: time column of %s differs from the first"
+                                % (path, names[pair]))
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        bad = int(np.argmax(steps <= 0))
+        raise WaveformError("%s line %d: time not increasing (%.9e s after %.9e s)"
+                            % (path, numbered[bad + 1][0], time[bad + 1], time[bad]))
+
+    return time.copy(), {name: rows[:, 2 * pair + 1].copy() for pair, name in enumerate(names)}
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def _window(t, start, stop):
+    first = t[0] if start is None else start
+    last = t[-1] if stop is None else stop
+    slack = 1e-6 * (t[-1] - t[0])
+    if last <= first:
+        raise WaveformError("window %.4g s to %.4g s is empty" % (first, last))
+    if first < t[0] - slack or last > t[-1] + slack:
+        raise WaveformError("window %.4g s to %.4g s lies outside the record (%.4g s to %.4g s)"
+                            % (first, last, t[0], t[-1]))
+    return max(first, t[0]), min(last, t[-1])
+
+
+def resample(t, v, start=None, stop=None, step=STEP):
+    """Linearly interpolate v onto a uniform grid from start to stop (s), step in s."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start, stop = _window(t, start, stop)
+    count = int(math.floor((stop - start) / step + 1e-9)) + 1
+    grid = start + step * np.arange(count)
+    return grid, np.interp(grid, t, v)
+
+
+def envelope(t, v, start=None, stop=None, step=STEP):
+    """Hilbert envelope (V) of the window with its mean removed, on a uniform grid."""
+    grid, values = resample(t, v, start, stop, step)
+    values = values - values.mean()
+
+    # Zero-pad the transform
+    # The FFT-based Hilbert transform is circular. Padding to twice the length keeps
+    # the two ends of the record from leaking into each other.
+    length = 1 << int(2 * len(values) - 1).bit_length()
+    analytic = hilbert(values, length)[:len(values)]
+    return grid, np.abs(analytic)
+
+
+def find_bursts(t, v, step=STEP):
+    """Return (start, stop) times (s) of every burst in the record."""
+    grid, magnitude = envelope(t, v, step=step)
+    threshold = max(BURST_FRACTION * magnitude.max(), BURST_FLOOR)
+
+    # Find stretches above threshold
+    above = np.concatenate(([False], magnitude > threshold, [False]))
+    changes = np.flatnonzero(np.diff(above.astype(np.int8)))
+    firsts, lasts = changes[0::2], changes[1::2] - 1
+
+    # Merge stretches closer than 1 ns
+    bursts = []
+    for first, last in zip(grid[firsts], grid[lasts]):
+        if bursts and first - bursts[-1][1] < BURST_MERGE:
+            bursts[-1] = (bursts[-1][0], last)
+        else:
+            bursts.append((first, last))
+    return [(float(first), float(last)) for first, last in bursts]
+
+
+def rising_edges(t, v, level):
+    """Interpolated times (s) where v rises above level (V)."""
+    rising, _ = _crossings(t, v, level)
+    return rising
+
+
+def _crossings(t, v, level):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > level
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+    return _interpolate(t, v, level, rising), _interpolate(t, v, level, falling)
+
+
+def _interpolate(t, v, level, index):
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def pulses_per_edge(t, v, rising_edges, window=PROMPT_WINDOW, step=STEP):
+    """Count bursts per trigger edge (edge times in s).
+
+    A burst that starts within window after an edge belongs to that edge. Any other
+    burst counts against the edge before it, or against the first edge if it starts
+    before every edge.
+    """
+    edges = np.asarray(rising_edges, dtype=float)
+    if edges.size == 0:
+        return []
+    if np.any(np.diff(edges) <= 0):
+        raise WaveformError("trigger edges must be increasing")
+
+    counts = [0] * edges.size
+    for start, _ in find_bursts(t, v, step):
+        # Prefer the latest edge whose window holds the start
+        prompt = np.flatnonzero((edges <= start) & (start <= edges + window))
+        if prompt.size:
+            counts[prompt[-1]] += 1
+        else:
+            counts[max(int(np.searchsorted(edges, start, side="right")) - 1, 0)] += 1
+    return counts
+
+
+def burst_window(edge):
+    """Measurement window (s) of the burst that follows a trigger edge."""
+    return edge, edge + BURST_WINDOW
+
+
+def vpp(t, v, start, stop):
+    """Peak-to-peak value (V) between start and stop (s)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start, stop = _window(t, start, stop)
+    inside = v[(t >= start) & (t <= stop)]
+    ends = np.interp([start, stop], t, v)
+    values = np.concatenate((inside, ends))
+    return float(values.max() - values.min())
+
+
+def energy_spectral_density(t, v, start, stop, bin_hz=BIN_HZ, step=STEP):
+    """Energy spectral density of the window.
+
+    Returns (f in Hz, |V(f)|^2 in V^2 s/Hz), where V(f) is the Fourier transform of
+    the window (step times the DFT). The density is two-sided, so the energy into
+    1 ohm is twice its sum over the positive bins times bin_hz.
+    """
+    _, values = resample(t, v, start, stop, step)
+    values = values - values.mean()
+
+    # Pad to the bin spacing
+    length = int(round(1 / (bin_hz * step)))
+    if len(values) > length:
+        raise WaveformError("window of %.4g s is longer than 1/bin_hz" % (len(values) * step))
+    spectrum = step * np.fft.rfft(values, length)
+    return np.fft.rfftfreq(length, step), np.abs(spectrum) ** 2
+
+
+def peak_frequency(t, v, start, stop, bin_hz=BIN_HZ, step=STEP):
+    """Frequency (Hz) of the largest ESD bin above 0.5 GHz."""
+    frequency, density = energy_spectral_density(t, v, start, stop, bin_hz, step)
+    return float(frequency[_peak_bin(frequency, density)])
+
+
+def _peak_bin(frequency, density):
+    candidates = np.flatnonzero(frequency >= PEAK_FLOOR_HZ)
+    return candidates[np.argmax(density[candidates])]
+
+
+def wlan_rejection_db(t, v, start, stop, bin_hz=BIN_HZ, step=STEP, band=WLAN_BAND):
+    """Peak ESD over the largest ESD in the WLAN band (dB), positive when the band is lower."""
+    frequency, density = energy_spectral_density(t, v, start, stop, bin_hz, step)
+    peak = density[_peak_bin(frequency, density)]
+    inband = density[(frequency >= band[0]) & (frequency <= band[1])]
+    if inband.max() <= 0:
+        return math.inf
+    return float(10 * np.log10(peak / inband.max()))
+
+
+def envelope_span(t, v, start, stop, fraction=BURST_FRACTION, step=STEP):
+    """First and last times (s) that the envelope is above fraction of its peak in the window."""
+    grid, magnitude = envelope(t, v, start, stop, step)
+    level = fraction * magnitude.max()
+    above = np.flatnonzero(magnitude > level)
+    if above.size == 0:
+        raise WaveformError("no envelope in window %.4g s to %.4g s" % (start, stop))
+    first, last = above[0], above[-1]
+
+    # Interpolate the outer crossings
+    begin = grid[0] if first == 0 else _interpolate(grid, magnitude, level, np.array([first - 1]))[0]
+    end = grid[-1] if last == len(grid) - 1 else _interpolate(grid, magnitude, level, np.array([last]))[0]
+    return float(begin), float(end)
+
+
+def envelope_duration(t, v, start, stop, fraction=BURST_FRACTION, step=STEP):
+    """Time (s) from the first to the last envelope crossing of fraction of its peak."""
+    begin, end = envelope_span(t, v, start, stop, fraction, step)
+    return end - begin
+
+
+def supply_energy(t, vdd, idd, start, stop):
+    """Energy (J) delivered by the supply between start and stop (s).
+
+    idd is ngspice's i(vsource), which is negative while the source delivers current,
+    so the delivered power is -vdd * idd and a drawing load reads positive.
+    """
+    t = np.asarray(t, dtype=float)
+    start, stop = _window(t, start, stop)
+    power = -np.asarray(vdd, dtype=float) * np.asarray(idd, dtype=float)
+
+    # Integrate with exact window ends
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)]))
+    return float(np.trapezoid(values, times))
+
+
+def pulse_width(t, v, level, after):
+    """Width (s) of the first pulse above level (V) that starts after time after (s)."""
+    rising, falling = _crossings(t, v, level)
+    starts = rising[rising > after]
+    if starts.size == 0:
+        raise WaveformError("no pulse above %.4g V after %.4g s" % (level, after))
+    ends = falling[falling > starts[0]]
+    if ends.size == 0:
+        raise WaveformError("pulse at %.4g s does not fall below %.4g V" % (starts[0], level))
+    return float(ends[0] - starts[0])
+
+
+ANALYSIS_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)\s+and\s+TNOM\s*=\s*(\S+)")
+CONDITIONS_LINE = re.compile(r"conditions:\s+label=(\S+)\s+temp=(\S+)\s+vdd=(\S+)")
+
+
+def check_conditions(log_text, expected):
+    """Check each analysis of an ngspice log against (label, temp in C, vdd in V), in run order."""
+    expected = list(expected)
+    analyses = ANALYSIS_LINE.findall(log_text)
+    reports = CONDITIONS_LINE.findall(log_text)
+
+    # Compare the counts
+    if len(analyses) != len(expected):
+        raise ConditionError("log has %d analyses, expected %d (%s)"
+                             % (len(analyses), len(expected), ", ".join(str(item[0]) for item in expected)))
+    if len(reports) != len(expected):
+        raise ConditionError("log has %d conditions lines, expected %d"
+                             % (len(reports), len(expected)))
+
+    # Compare each analysis
+    for (label, temp, vdd), (simulated, _), (reported, bench_temp, measured) in zip(expected, analyses, reports):
+        if reported != label:
+            raise ConditionError("analysis %s: conditions line is labelled %s" % (label, reported))
+        simulated = _condition_value(label, "TEMP", simulated)
+        bench_temp = _condition_value(label, "temp", bench_temp)
+        measured = _condition_value(label, "vdd", measured)
+        if abs(simulated - temp) > TEMP_TOLERANCE:
+            raise ConditionError("analysis %s: ngspice ran at %.3f C, meant %.3f C" % (label, simulated, temp))
+        if abs(bench_temp - temp) > TEMP_TOLERANCE:
+            raise ConditionError("analysis %s: bench reports %.3f C, meant %.3f C" % (label, bench_temp, temp))
+        if abs(measured - vdd) > VDD_TOLERANCE:
+            raise ConditionError("analysis %s: measured vdd %.4f V, meant %.4f V" % (label, measured, vdd))
+
+
+def _condition_value(label, name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ConditionError("analysis %s: %s value %r is not a number" % (label, name, text)) from None
+    if not math.isfinite(value):
+        raise ConditionError("analysis %s: %s value is %s" % (label, name, text))
+    return value
