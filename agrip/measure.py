@@ -18,6 +18,8 @@ PEAK_FLOOR_HZ = 0.5e9
 WLAN_BAND = (4.9e9, 5.9e9)
 TEMP_TOLERANCE = 0.01
 VDD_TOLERANCE = 1e-3
+STARTUP_FRACTION = 0.8
+EXTREMUM_HYSTERESIS = 0.02
 
 
 class WaveformError(ValueError):
@@ -270,6 +272,54 @@ def envelope_duration(t, v, start, stop, fraction=BURST_FRACTION, step=STEP):
     """Time (s) from the first to the last envelope crossing of fraction of its peak."""
     begin, end = envelope_span(t, v, start, stop, fraction, step)
     return end - begin
+
+
+def extrema(t, v, hysteresis):
+    """Times (s) and values of alternating turning points, each at least hysteresis (V) from the last."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    times, values = [], []
+    index, direction = 0, 0
+    for position in range(1, v.size):
+        if direction == 0:
+            if v[position] - v[0] >= hysteresis:
+                direction, index = 1, position
+            elif v[0] - v[position] >= hysteresis:
+                direction, index = -1, position
+            continue
+        if direction > 0:
+            if v[position] > v[index]:
+                index = position
+            elif v[index] - v[position] >= hysteresis:
+                times.append(t[index]); values.append(v[index])
+                direction, index = -1, position
+        else:
+            if v[position] < v[index]:
+                index = position
+            elif v[position] - v[index] >= hysteresis:
+                times.append(t[index]); values.append(v[index])
+                direction, index = 1, position
+    return np.array(times), np.array(values)
+
+
+def startup_time(t, v, crossing, settled_start, settled_stop, fraction=STARTUP_FRACTION):
+    """Time (s) from crossing until the node first swings fraction of its settled peak-to-peak.
+
+    The settled swing is the peak-to-peak in the settled window. A swing is the step between
+    two successive turning points after crossing, and the time is that of the later one. The
+    first fall from the idle level is not a swing of the oscillation, so turning points count
+    from the first one after crossing.
+    """
+    settled = vpp(t, v, settled_start, settled_stop)
+    if settled <= 0:
+        raise WaveformError("node does not swing in the settled window")
+    grid, values = resample(t, v, crossing, settled_stop)
+    times, levels = extrema(grid, values, EXTREMUM_HYSTERESIS * settled)
+    swings = np.abs(np.diff(levels))
+    reached = np.flatnonzero(swings >= fraction * settled)
+    if reached.size == 0:
+        raise WaveformError("node never swings %.0f%% of its settled swing" % (100 * fraction))
+    return float(times[reached[0] + 1] - crossing)
 
 
 def supply_energy(t, vdd, idd, start, stop):

@@ -444,3 +444,53 @@ def test_conditions_reject_missing_conditions_line():
     log = analysis_log(EXPECTED_RUNS).replace("conditions: label=fast_hot", "label=fast_hot")
     with pytest.raises(ConditionError, match="conditions lines"):
         measure.check_conditions(log, EXPECTED_RUNS)
+
+
+# Start-up time
+
+def growing_burst(start, frequency, amplitude, growth_stop, small=0.3, level=0.6, stop=3e-9):
+    """Sine about level that holds small * amplitude until growth_stop, then amplitude."""
+    t = np.linspace(0, stop, int(round(stop / 0.5e-12)) + 1)
+    phase = 2 * np.pi * frequency * (t - start)
+    size = np.where(t < growth_stop, small * amplitude, amplitude)
+    v = np.where(t < start, level, level + size * np.sin(phase))
+    return t, v
+
+
+def test_startup_time_of_stepped_burst():
+    # Turning points every 100 ps from 50 ps; the full swing first joins 250 ps and 350 ps
+    t, v = growing_burst(0.5e-9, 5e9, 0.2, 0.7e-9)
+    assert measure.startup_time(t, v, 0.5e-9, 2e-9, 3e-9) == pytest.approx(350e-12, abs=2e-12)
+
+
+def test_startup_time_counts_from_crossing():
+    t, v = growing_burst(0.5e-9, 5e9, 0.2, 0.7e-9)
+    early = measure.startup_time(t, v, 0.4e-9, 2e-9, 3e-9)
+    assert early == pytest.approx(450e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("growth, expected", [(0.7e-9, 350e-12), (0.9e-9, 550e-12)])
+def test_startup_time_follows_growth(growth, expected):
+    t, v = growing_burst(0.5e-9, 5e9, 0.2, growth)
+    assert measure.startup_time(t, v, 0.5e-9, 2e-9, 3e-9) == pytest.approx(expected, abs=2e-12)
+
+
+def test_startup_time_of_node_that_falls_from_vdd():
+    # The node first falls 0.6 V from the rail, more than the settled swing, then oscillates
+    t, v = growing_burst(0.5e-9, 5e9, 0.2, 0.9e-9)
+    v = np.where(t < 0.5e-9, 1.2, v)
+    assert measure.startup_time(t, v, 0.5e-9, 2e-9, 3e-9) == pytest.approx(550e-12, abs=2e-12)
+
+
+def test_startup_time_of_node_that_drifts():
+    # A slow drift in the settled window is no oscillation swing
+    t, v = growing_burst(0.5e-9, 5e9, 0.02, 0.5e-9)
+    v = v + np.clip((t - 2e-9) / 1e-9, 0, 1) * 0.4
+    with pytest.raises(WaveformError):
+        measure.startup_time(t, v, 0.5e-9, 2e-9, 3e-9)
+
+
+def test_startup_time_of_flat_node():
+    t = np.linspace(0, 3e-9, 3001)
+    with pytest.raises(WaveformError):
+        measure.startup_time(t, np.full_like(t, 0.6), 0.5e-9, 2e-9, 3e-9)
