@@ -24,7 +24,7 @@ SEARCH_STOP = FIRST_EDGE + PERIOD + 3e-9
 FINAL_STOP = FIRST_EDGE + 2 * PERIOD - 0.5e-9
 WIDTH_CODES = range(4)
 FREQUENCY_CODES = range(8)
-MAX_STEP = float(os.environ.get("AGRIP_MAX_STEP", "2e-12"))
+MAX_STEP = 2e-12
 PLATE = "xdut.xcore.xring.xbank1.plate4"
 
 CIRCUIT = """
@@ -51,16 +51,23 @@ cpad rfout 0 100f
 
 
 def parse():
+    """Options from the command line, or from AGRIP_FREQUENCY_CODE and AGRIP_PLATE under signoff."""
     parser = argparse.ArgumentParser(description="Trim search and two-burst pulse measurement")
     parser.add_argument("--frequency-code", type=int, choices=FREQUENCY_CODES, help="hold this code and skip its search")
     parser.add_argument("--plate", action="store_true", help="also print the swing of one off trim plate")
-    parser.add_argument("--waveform", help="copy the final waveform to this file")
-    return parser.parse_args()
+    options = parser.parse_args()
+    if options.frequency_code is None and os.environ.get("AGRIP_FREQUENCY_CODE"):
+        options.frequency_code = int(os.environ["AGRIP_FREQUENCY_CODE"])
+        if options.frequency_code not in FREQUENCY_CODES:
+            parser.error(f"AGRIP_FREQUENCY_CODE {options.frequency_code} is no frequency code")
+    options.plate = options.plate or os.environ.get("AGRIP_PLATE") == "1"
+    return options
 
 
 class Bench:
-    def __init__(self, session, folder, plate):
+    def __init__(self, session, log, folder, plate):
         self.session = session
+        self.log = log
         self.folder = folder
         self.plate = plate
         self.expected = []
@@ -90,6 +97,9 @@ class Bench:
         measured = value(reply, "supply")
         self.expected.append((label, temp, vdd))
         self.session.note(f"conditions: label={label} temp={temp:g} vdd={measured:.6g}")
+
+        # Stop at the first analysis that ran at other conditions than meant
+        measure.check_conditions(self.log.read_text(), self.expected)
         return measure.read_wrdata(data, vectors)
 
     def gate_width(self, t, traces, vdd):
@@ -107,7 +117,7 @@ def main():
     deck.write_text(deck_text("Agrip pulse bench", [header, netlist, ROOT / "cells" / "agrip.spice"], CIRCUIT))
     log = folder / "session.log"
     with Session(deck, log, cwd=folder) as session:
-        bench = Bench(session, folder, PLATE if options.plate else None)
+        bench = Bench(session, log, folder, PLATE if options.plate else None)
 
         # Search the width code at 1.2 V and 27 C
         width_code = 0
@@ -136,6 +146,8 @@ def main():
     output = traces["v(rfout)"]
     edges = [FIRST_EDGE, FIRST_EDGE + PERIOD]
     counts = measure.pulses_per_edge(t, output, edges)
+    if options.frequency_code is not None:
+        print(f"frequency code held at {options.frequency_code}, no search")
     print(f"width_code = {width_code}")
     print(f"frequency_code = {frequency_code}")
     for burst, (edge, count) in enumerate(zip(edges, counts), 1):
@@ -153,8 +165,7 @@ def main():
         plate = traces[f"v({PLATE})"]
         print(f"plate_min_v = {plate.min():.6g}")
         print(f"plate_max_v = {plate.max():.6g}")
-    if options.waveform:
-        Path(options.waveform).write_text((folder / f"run{bench.runs}.txt").read_text())
+    (folder / "final.txt").write_text((folder / f"run{bench.runs}.txt").read_text())
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* Glitch generator testbench
+* Glitch generator gate pulse
 
 .option method=gear reltol=1e-4
 
@@ -30,6 +30,12 @@ xgatewire gate 0 cparasitic c=10f
 
 .control
 set failed = no
+let widths = vector(4)
+let rises = vector(4)
+let falls = vector(4)
+let plate_low = vector(4)
+let plate_high = vector(4)
+let energies = vector(4)
 
 * Print one drain junction capacitance
 op
@@ -146,14 +152,38 @@ foreach code 0 1 2 3
   let energy_edge = -charge_edge*$supply
   let energy_period = -charge_period*$supply
 
-  echo "RESULT code $code width $&width1 $&width2 rise $&rise_time fall $&fall_time pulses $&count_rise1 $&count_fall1 $&count_rise2 $&count_fall2"
-  echo "RESULT code $code plate0 $&plate0_min $&plate0_max plate1 $&plate1_min $&plate1_max"
-  echo "RESULT code $code idle_low $&current_low idle_high $&current_high energy_edge $&energy_edge energy_period $&energy_period"
+  let widths[$code] = width2*1e9
+  let rises[$code] = rise_time*1e12
+  let falls[$code] = fall_time*1e12
+  let energies[$code] = energy_period*1e12
+  if $code = 0
+    let plate_low[0] = min(plate0_min, plate1_min)
+    let plate_high[0] = max(plate0_max, plate1_max)
+  end
+  if $code = 1
+    let plate_low[1] = plate1_min
+    let plate_high[1] = plate1_max
+  end
+  if $code = 2
+    let plate_low[2] = plate0_min
+    let plate_high[2] = plate0_max
+  end
 end
 
+* Print the figures
+let width_code0_ns = widths[0]
+let width_code1_ns = widths[1]
+let width_code2_ns = widths[2]
+let width_code3_ns = widths[3]
+let rise_ps = vecmax(rises)
+let fall_ps = vecmax(falls)
+let off_plate_min_v = vecmin(plate_low[0,2])
+let off_plate_max_v = vecmax(plate_high[0,2])
+let energy_code3_pj = energies[3]
+print width_code0_ns width_code1_ns width_code2_ns width_code3_ns
+print rise_ps fall_ps off_plate_min_v off_plate_max_v energy_code3_pj
 if $failed eq yes
-  echo "glitch_gen testbench: FAIL"
-else
-  echo "glitch_gen testbench: pass"
+  echo "glitch_gen bench failed, see the lines above"
+  quit 1
 end
 .endc
