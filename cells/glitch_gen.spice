@@ -48,8 +48,6 @@ xdrive2p drive2 drive1 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=14 $ drive2 rise se
 xdrive2n drive2 drive1 vss vss sg13_lv_nmos w=24u l=0.13u ng=12 $ skewed up for the gate rise path
 
 * Last driver stage
-* Keep this inverter on its own two lines, because the planted-fault test
-* removes exactly this stage.
 xlastp gate drive2 vdd vdd sg13_lv_pmos w=110u l=0.13u ng=55 $ gate rise under 30 ps into the ring footer
 xlastn gate drive2 vss vss sg13_lv_nmos w=40u l=0.13u ng=20 $ gate fall under 30 ps into the ring footer
 
