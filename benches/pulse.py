@@ -15,7 +15,8 @@ from agrip.session import Session, SimulationError, deck_text, value  # noqa: E4
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 WIDTH_LIMIT = 0.475e-9
-FREQUENCY_TARGET = 8.5e9
+# Middle of the held ring's drift window (-22.3% slow, +21.9% fast_cold) in 6.5 to 10 GHz
+FREQUENCY_TARGET = 8.3e9
 FIRST_EDGE = 1e-9
 PERIOD = 50e-9
 TRIGGER_HIGH = 10e-9

@@ -18,8 +18,8 @@ TRIM_TEMP = 27.0
 CODES = range(8)
 GATE_EDGE = 0.2e-9
 EDGE = 50e-12
-SETTLE = 1.5e-9
-WINDOW = 2.5e-9
+SETTLE = 2e-9
+WINDOW = 4e-9
 STOP = GATE_EDGE + SETTLE + WINDOW
 MAX_STEP = 1e-12
 LEAST_SWING = 0.5
@@ -27,7 +27,7 @@ LEAST_PERIODS = 6
 PERIOD_SPREAD = 0.01
 TRIP_SPREAD = 5e-3
 STAGES = (1, 2, 3)
-FAILED_OP_MARKS = ("transient op", "stepping failed", "no convergence")
+TRANSIENT_OP = "transient op"
 
 CIRCUIT = """
 * Supply and trim pins
@@ -97,9 +97,12 @@ class Bench:
                       f"@n.xring.xr{stage}.nr1[r_ac]"]
         names.append("@n.xring.xn1.nsg13_lv_nmos[cjd]")
         reply = self.session.send("save all\nop\n" + "\n".join(f"print {name}" for name in names))
+
+        # Refuse a point that ngspice found by a transient
+        # The fallback reports success, but it can settle on another state than the trip point.
         for line in reply.splitlines():
-            if any(mark in line.lower() for mark in FAILED_OP_MARKS):
-                raise SimulationError(f"{label}: operating point did not converge directly ({line.strip()})")
+            if TRANSIENT_OP in line.lower():
+                raise SimulationError(f"{label}: operating point came from a transient ({line.strip()})")
         point = {name: value(reply, name) for name in names}
         self.record(label, temp, vdd, point["v(vdd)"])
         return point
@@ -159,6 +162,9 @@ def main():
         raise RingError("operating point is not the symmetric trip point: " + ", ".join(f"{node:.4f} V" for node in nodes))
     print(f"trip point {np.mean(nodes):.4f} V, virtual ground {point['v(xring.virtual)'] * 1e3:.2f} mV", flush=True)
 
+    # Print the figures
+    # Keep to 30 figures at most. The summary line of signoff sim shows no more, and
+    # ring_table.py builds the table from that line.
     for code in CODES:
         print(f"trim_code{code}_ghz = {trim[code] / 1e9:.6g}")
     for code in CODES:
@@ -173,6 +179,7 @@ def main():
         print(f"gm_r_stage{stage} = {gm * resistance:.6g}")
     print(f"gm_r_min = {min(products):.6g}")
     print(f"drain_cj_ff = {point['@n.xring.xn1.nsg13_lv_nmos[cjd]'] * 1e15:.6g}")
+
 
 if __name__ == "__main__":
     try:

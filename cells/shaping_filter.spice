@@ -9,14 +9,11 @@ l1 vdd l1_tap 1.6n   ; with C1 and the buffer drain, resonates near 8 GHz
 r1 l1_tap in 5.36   ; Q 15 at 8 GHz
 xc1 in vss cap_cmim w=8.11u l=8.11u   ; 0.10 pF
 
-* Coupling with a transmission zero
-* Lz and Cz in series across Cc cancel the coupling near 5.4 GHz. Cz blocks the DC path
-* vdd, L1, Lz, L2, vss that a bare inductor across Cc would close. The branch's series
-* resonance sits at 3.0 GHz, outside 0.96 to 1.61 GHz.
-xcc in out cap_cmim w=13.0u l=13.0u   ; 0.256 pF, raised by 1.6 to restore the coupling at 8 GHz
-lz in lz_tap 4.91n   ; zero at 5.4 GHz with Cc and Cz
-rz lz_tap lz_mid 16.45   ; Q 15 at 8 GHz
-xcz lz_mid out cap_cmim w=19.44u l=19.44u   ; 0.57 pF, series resonance with Lz at 3.0 GHz
+* Coupling
+* Any branch added across Cc must carry its own series cap_cmim, because an inductor
+* there closes a DC path vdd, L1, L2, vss. Keep the series resonance of such a branch
+* outside 0.96 to 1.61 GHz.
+xcc in out cap_cmim w=10.28u l=10.28u   ; 0.16 pF, couples the resonators for a passband near 6.8 to 9.8 GHz
 
 * Output resonator
 l2 out l2_tap 0.54n   ; with C2 and the pad, resonates near 8 GHz
