@@ -6,7 +6,6 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := typ slow_hot slow_cold fast_cold fast_hot
-SIM := build/signoff
 
 .PHONY: setup test check pulse ring recorded clean
 
@@ -33,25 +32,28 @@ check: test
 
 # Simulate and plot one trimmed burst at typ
 pulse: setup
-	signoff sim signoff/agrip.toml pulse --corner typ --samples 0
-	python3 benches/plot_pulse.py $(SIM)/agrip.sim.pulse/spec/pulse/typ/final.txt doc/pulse_typ.png
+	signoff sim signoff/agrip.toml pulse --corner typ --samples 0 --out build/pulse
+	python3 benches/plot_pulse.py build/pulse/spec/pulse/typ/final.txt doc/pulse_typ.png
 
 # Characterise the ring alone at every corner
 ring: setup
 	mkdir -p build/ring results
 	for corner in $(CORNERS); do \
-		signoff sim signoff/agrip.toml ring --corner $$corner > build/ring/$$corner.txt || exit 1; \
+		signoff sim signoff/agrip.toml ring --corner $$corner --out build/ring/run > build/ring/$$corner.txt || exit 1; \
 	done
 	python3 benches/ring_table.py --output results/ring.md $(foreach corner,$(CORNERS),build/ring/$(corner).txt)
 
-# Recorded runs outside CI: frequency codes 0 and 7 at fast_cold
+# Recorded runs outside CI: codes 0 and 7 at fast_cold, and slow_hot one code low
+RECORDED := fast_cold:0 fast_cold:7 slow_hot:1
 recorded: setup
 	mkdir -p build/recorded results
-	for code in 0 7; do \
-		AGRIP_FREQUENCY_CODE=$$code AGRIP_PLATE=1 signoff sim signoff/agrip.toml pulse --corner fast_cold --samples 0 || exit 1; \
-		cp $(SIM)/agrip.sim.pulse/spec/pulse/fast_cold/command.log build/recorded/fast_cold_code$$code.log; \
+	for run in $(RECORDED); do \
+		corner=$${run%:*}; code=$${run#*:}; \
+		AGRIP_FREQUENCY_CODE=$$code AGRIP_PLATE=1 signoff sim signoff/agrip.toml pulse --corner $$corner --samples 0 \
+			--out build/recorded/run; \
+		cp build/recorded/run/spec/pulse/$$corner/command.log build/recorded/$$corner.code$$code.log || exit 1; \
 	done
-	python3 benches/recorded_table.py --output results/fast_cold_codes.md build/recorded/fast_cold_code0.log build/recorded/fast_cold_code7.log
+	python3 benches/recorded_table.py --output results/held_codes.md $(foreach run,$(RECORDED),build/recorded/$(subst :,.code,$(run)).log)
 
 clean:
 	rm -rf build
