@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
 by hand. A second review of the plan added one case (S1). The table keeps each finding with
 its failing case, its severity, the fix taken and the test or run that covers it. Coverage
 says plainly where a run is still missing or a row is still unmet. The rows that are unmet
-stand in ``signoff/pending`` with their figures.
+stand in the list of open items with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +21,10 @@ stand in ``signoff/pending`` with their figures.
        more the rejection in 4.9 to 5.9 GHz falls under 10 dB.
      - fatal for rejection
      - Frequency target moved to the middle of the measured drift window (8.3 GHz). The
-       transmission zero was simulated and not fitted (see ``doc/failures.rst``).
-     - ``make ring`` (``results/ring.md``): -22.3% at slow_hot, +21.9% at fast_cold with
-       code 0 held. The slow_hot pulse run with the code one step low is not run yet.
-       Rejection at slow corners is unmet.
+       transmission zero was simulated and not fitted (see Transmission zero in the shaping filter, in Design failures).
+     - ``make ring``: -22.3% at slow_hot, +21.9% at fast_cold with
+       code 0 held. ``make recorded`` runs slow_hot with code 1, one step low, and gives
+       1.4 dB. Rejection at the slow corners is unmet.
    * - R2
      - At slow_cold the stage may have too little gain to oscillate.
      - fatal until shown
@@ -51,8 +51,9 @@ stand in ``signoff/pending`` with their figures.
      - serious
      - Ring trim plates switch to vdd through PMOS devices. In glitch_gen the plate of
        chain1 (falls first) idles at vdd and the plate of chain2 (rises first) at vss.
-     - ``make recorded``: fast_cold at codes 0 and 7, both bursts and one off plate
-       (``results/fast_cold_codes.md``). The glitch bench prints the off plate range.
+     - ``make recorded``: fast_cold at codes 0 and 7 give the same peak on both bursts
+       within 50 MHz, and the off plate of code 0 stays between 0.30 and 1.36 V at 1.32 V.
+       The glitch bench prints the off plate range.
    * - R6
      - The buffer conducts at full drive before the ring starts and rings the filter at its
        own frequency.
