@@ -10,7 +10,7 @@
 * Each part was taken alone from an AC run at 8 GHz, biased at the 0.60 V trip point.
 * n3 also carries the buffer gate (20 fF), the one asymmetry, which sets the start phase.
 xp1 n2 n1 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=26   ; 1.5 times the NMOS puts the trip point near half of vdd
-xn1 n2 n1 virtual vss sg13_lv_nmos w=50u l=0.13u ng=26
+xn1 n2 n1 virtual vss sg13_lv_nmos w=50u l=0.13u ng=26   ; width set by gm R at slow_cold, wider is no faster
 xr1 n1 n2 vss rsil w=0.5u l=245u   ; 3.30 kohm at typ, long enough for gm R above 12 at slow_cold
 xp2 n3 n2 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=26
 xn2 n3 n2 virtual vss sg13_lv_nmos w=50u l=0.13u ng=26
@@ -25,7 +25,7 @@ xfooter virtual gate vss vss sg13_lv_nmos w=150u l=0.13u ng=30   ; 49 mV mean dr
 * Trim code inverters
 * A high code bit turns on its PMOS switches, which tie the unit plates to vdd.
 xtp0 code0_b ftrim0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; static, 12 um of switch gate
-xtn0 code0_b ftrim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtn0 code0_b ftrim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; static level only
 xtp1 code1_b ftrim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; static, 24 um of switch gate
 xtn1 code1_b ftrim1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtp2 code2_b ftrim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; static, 48 um of switch gate
