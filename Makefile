@@ -30,10 +30,11 @@ check: test
 		signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt || status=1; \
 	done; exit $$status
 
-# Simulate and plot one trimmed burst at typ
+# Simulate and plot one trimmed burst, at typ unless PULSE_CORNER says otherwise
+PULSE_CORNER ?= typ
 pulse: setup
-	signoff sim signoff/agrip.toml pulse --corner typ --samples 0 --out build/pulse
-	python3 benches/plot_pulse.py build/pulse/spec/pulse/typ/final.txt doc/pulse_typ.png
+	signoff sim signoff/agrip.toml pulse --corner $(PULSE_CORNER) --samples 0 --out build/pulse
+	python3 benches/plot_pulse.py build/pulse/spec/pulse/$(PULSE_CORNER)/final.txt doc/pulse_$(PULSE_CORNER).png
 
 # Characterise the ring alone at every corner
 ring: setup

@@ -355,6 +355,11 @@ ANALYSIS_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)\s+and\s+TNOM\s*=
 CONDITIONS_LINE = re.compile(r"conditions:\s+label=(\S+)\s+temp=(\S+)\s+vdd=(\S+)")
 
 
+def conditions_line(label, temp, vdd):
+    """The log line that a bench writes after an analysis: its label, meant temperature and measured vdd."""
+    return f"conditions: label={label} temp={temp:g} vdd={vdd:.6g}"
+
+
 def check_conditions(log_text, expected):
     """Check each analysis of an ngspice log against (label, temp in C, vdd in V), in run order."""
     expected = list(expected)

@@ -147,7 +147,7 @@ class Bench:
 
     def record(self, label, vdd):
         self.expected.append((label, self.temp, self.vdd))
-        self.session.note(f"conditions: label={label} temp={self.temp:g} vdd={vdd:.6g}")
+        self.session.note(measure.conditions_line(label, self.temp, vdd))
 
     def data_file(self):
         self.files += 1

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from agrip import measure  # noqa: E402
 
 SECOND_EDGE = 51e-9
-VECTORS = ["v(rfout)", "v(xdut.gate)", "v(vdd)", "i(vdd)"]
+VECTORS = ["v(rfout)", "v(xdut.gate)", "v(xdut.drain)", "v(vdd)", "i(vdd)"]
 
 
 def main():
@@ -29,8 +29,11 @@ def main():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6))
     grid, output = measure.resample(t, traces["v(rfout)"], start, stop)
     _, gate = measure.resample(t, traces["v(xdut.gate)"], start, stop)
+    _, drain = measure.resample(t, traces["v(xdut.drain)"], start, stop)
+    supply = float(traces["v(vdd)"][-1])
     top.plot((grid - SECOND_EDGE) * 1e9, output * 1e3, label="rfout")
-    top.plot((grid - SECOND_EDGE) * 1e9, gate * 200, label="gate (scaled)", alpha=0.5)
+    top.plot((grid - SECOND_EDGE) * 1e9, (drain - supply) * 200, label="drain less vdd (scaled by 0.2)", alpha=0.7)
+    top.plot((grid - SECOND_EDGE) * 1e9, gate * 200, label="gate (scaled by 0.2)", alpha=0.5)
     top.set_xlabel("time after trigger edge (ns)")
     top.set_ylabel("mV")
     top.legend()

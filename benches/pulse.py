@@ -87,7 +87,7 @@ class Bench:
         self.set_conditions(vdd, temp, width_code, frequency_code)
         self.runs += 1
         data = self.folder / f"run{self.runs}.txt"
-        vectors = ["v(rfout)", "v(xdut.gate)", "v(vdd)", "i(vdd)"] + [f"v({self.plate})"] * bool(self.plate)
+        vectors = ["v(rfout)", "v(xdut.gate)", "v(xdut.drain)", "v(vdd)", "i(vdd)"] + [f"v({self.plate})"] * bool(self.plate)
         reply = self.session.send("\n".join([
             f"save {' '.join(vectors)}",
             f"tran 1p {stop:g} 0 {MAX_STEP:g}",
@@ -97,7 +97,7 @@ class Bench:
         ]))
         measured = value(reply, "supply")
         self.expected.append((label, temp, vdd))
-        self.session.note(f"conditions: label={label} temp={temp:g} vdd={measured:.6g}")
+        self.session.note(measure.conditions_line(label, temp, measured))
 
         # Stop at the first analysis that ran at other conditions than meant
         measure.check_conditions(self.log.read_text(), self.expected)

@@ -70,7 +70,7 @@ class Bench:
 
     def record(self, label, temp, vdd, measured):
         self.expected.append((label, temp, vdd))
-        self.session.note(f"conditions: label={label} temp={temp:g} vdd={measured:.6g}")
+        self.session.note(measure.conditions_line(label, temp, measured))
 
     def frequency(self, label, vdd, temp, code):
         """Free-running frequency (Hz) of n3 over the window after the ring has settled."""

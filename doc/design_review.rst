@@ -59,8 +59,9 @@ stand in the list of open items with their figures.
        own frequency.
      - serious
      - Buffer switch closed two inverter delays after the footer.
-     - The pulse bench at fast_cold runs the delayed switch. Drain waveforms are not saved
-       and model_agreement is not built, so the case is only partly covered.
+     - ``make pulse PULSE_CORNER=fast_cold`` plots the output and drain of the second
+       burst at fast_cold. model_agreement is not built, so the model side of the case is
+       not covered yet.
    * - R7
      - Start-up and trim judged from the first burst after DC, a state that a train never
        reaches.

@@ -494,3 +494,12 @@ def test_startup_time_of_flat_node():
     t = np.linspace(0, 3e-9, 3001)
     with pytest.raises(WaveformError):
         measure.startup_time(t, np.full_like(t, 0.6), 0.5e-9, 2e-9, 3e-9)
+
+
+def test_conditions_line_round_trip():
+    # The line that the benches write must be the line that the check reads
+    log = "\n".join(["Doing analysis at TEMP = 125.000000 and TNOM = 27.000000",
+                     measure.conditions_line("final", 125.0, 1.0801)])
+    measure.check_conditions(log, [("final", 125.0, 1.08)])
+    with pytest.raises(ConditionError):
+        measure.check_conditions(log, [("final", 125.0, 1.2)])

@@ -52,6 +52,9 @@ review table is in `doc/design_review.rst`.
 ![Trimmed burst at typ](doc/pulse_typ.png)
 
 The plot is the second burst at typ and its energy spectral density, made by `make pulse`.
+`make pulse PULSE_CORNER=fast_cold` makes the same plot at fast_cold (`doc/pulse_fast_cold.png`).
+There the drain starts small and grows with the ring, because the buffer switch closes
+two inverter delays after the footer.
 
 ## Ports
 
