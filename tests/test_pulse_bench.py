@@ -17,6 +17,8 @@ STAND_IN = """
 rgate trig gate 1k
 cgate gate vss 0.1p
 rout gate rfout 1k
+rdrain gate drain 1k
+cdrain drain vss 0.1p
 .ends agrip
 .temp 125
 .param vdd=1.08
