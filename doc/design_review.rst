@@ -101,7 +101,7 @@ stand in the list of open items with their figures.
      - The run-time estimate left out faults and layout checks.
      - minor
      - None needed yet. The core is not drawn.
-     - CI's run time is printed by ``.ci/run`` and recorded in the README (7.4 minutes on
+     - CI's run time is printed by ``.ci/run`` and recorded in the README (7.5 minutes on
        8 cores, with no layout checks yet).
    * - S1
      - An inductor across the coupling capacitor, as the plan's remedy for rejection,

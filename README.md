@@ -111,5 +111,5 @@ prints first. While you design, run one bench at one corner, for example
 `signoff sim signoff/agrip.toml pulse --corner typ --samples 0`.
 
 CI runs `.ci/run`, which installs what it needs and calls `make check`. On 2026-12-22 a
-whole run of `.ci/run` in a clean clone with an empty HOME took 7.4 minutes of wall time
+whole run of `.ci/run` in a clean clone with an empty HOME took 7.5 minutes of wall time
 and 43 CPU minutes on 8 cores.
