@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := typ slow_hot slow_cold fast_cold fast_hot
 
-.PHONY: setup test check pulse ring recorded clean
+.PHONY: setup test check pulse ring_vring crossings recorded clean
 
 # Set up the Python environment
 setup: $(VENV)/ready
@@ -21,13 +21,20 @@ $(VENV)/ready: requirements.txt
 test: setup
 	python3 -m pytest -v tests
 
-# Run the tests and every signoff configuration
-check: test
+# Run the tests, draw the core and run every signoff configuration
+# The configurations run side by side, since the core's holds only five runs.
+check: test layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config, log in build/$$name.signoff.txt"; \
+		(signoff run $$config > build/$$name.signoff.txt 2>&1; echo $$? > build/$$name.signoff.status) & \
+	done; wait
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-		echo "signoff run $$config"; \
-		signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt || status=1; \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/$$name.signoff.txt; \
+		test "$$(cat build/$$name.signoff.status)" = 0 || status=1; \
 	done; exit $$status
 
 # Simulate and plot one trimmed burst, at typ unless PULSE_CORNER says otherwise
@@ -36,13 +43,29 @@ pulse: setup
 	signoff sim signoff/agrip.toml pulse --corner $(PULSE_CORNER) --samples 0 --out build/pulse
 	python3 benches/plot_pulse.py build/pulse/spec/pulse/$(PULSE_CORNER)/final.txt doc/pulse_$(PULSE_CORNER).png
 
-# Characterise the ring alone at every corner
-ring: setup
-	mkdir -p build/ring results
-	for corner in $(CORNERS); do \
-		signoff sim signoff/agrip.toml ring --corner $$corner --out build/ring/run > build/ring/$$corner.txt || exit 1; \
-	done
-	python3 benches/ring_table.py --output results/ring.md $(foreach corner,$(CORNERS),build/ring/$(corner).txt)
+# Characterise the loaded ring against vring on the three processes
+VRING_CORNERS := typ slow_cold fast_cold
+ring_vring: setup
+	mkdir -p build/ring_vring results
+	pids=""; for corner in $(VRING_CORNERS); do \
+		signoff sim signoff/agrip.toml ring_vring --corner $$corner --out build/ring_vring/$$corner > build/ring_vring/$$corner.txt & \
+		pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	python3 benches/ring_vring_table.py --output results/ring_vring.md \
+		$(foreach corner,$(VRING_CORNERS),build/ring_vring/$(corner)/spec/ring_vring/$(corner)/points.csv)
+
+# Run the held codes at the crossings of supply and temperature on each process
+CROSSING_CORNERS := slow_hot typ fast_hot
+CROSSING_JOBS ?= 2
+crossings: setup
+	mkdir -p build/crossings results
+	pids=""; for corner in $(CROSSING_CORNERS); do \
+		signoff sim signoff/agrip.toml pulse --corner $$corner --samples 0 -j $(CROSSING_JOBS) \
+			--at vdd=1.08,1.32 --at temp=-40,125 --out build/crossings/$$corner > build/crossings/$$corner.txt & \
+		pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	python3 benches/crossings_table.py --output results/crossings.md build/crossings/*/spec/pulse/*/command.log; \
+	exit $$status
 
 # Recorded runs outside CI: codes 0 and 7 at fast_cold, and slow_hot one code low
 RECORDED := fast_cold:0 fast_cold:7 slow_hot:1
@@ -58,3 +81,16 @@ recorded: setup
 
 clean:
 	rm -rf build
+
+# Layout
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+.PHONY: layout layout_png
+
+# Draw the pulse core from the kit's PCells
+layout:
+	$(KLAYOUT) -r layout/pulse_core.py
+
+# Picture the drawn core for the documents
+layout_png: layout
+	$(KLAYOUT) -r layout/png.py

@@ -203,6 +203,22 @@ def burst_window(edge):
     return edge, edge + BURST_WINDOW
 
 
+def burst_figures(t, v, edge, count):
+    """Figures of the burst after a trigger edge (s), as printed names to values.
+
+    vpp_v is always given. Peak, rejection and duration are given only when the burst
+    counter found a burst for this edge, so that a residue cannot pass their rows.
+    """
+    start, stop = burst_window(edge)
+    figures = {"vpp_v": vpp(t, v, start, stop)}
+    if count < 1:
+        return figures
+    figures["peak_ghz"] = peak_frequency(t, v, start, stop) / 1e9
+    figures["wlan_rejection_db"] = wlan_rejection_db(t, v, start, stop)
+    figures["duration_ns"] = envelope_duration(t, v, start, stop) * 1e9
+    return figures
+
+
 def vpp(t, v, start, stop):
     """Peak-to-peak value (V) between start and stop (s)."""
     t = np.asarray(t, dtype=float)
@@ -303,23 +319,48 @@ def extrema(t, v, hysteresis):
 
 
 def startup_time(t, v, crossing, settled_start, settled_stop, fraction=STARTUP_FRACTION):
-    """Time (s) from crossing until the node first swings fraction of its settled peak-to-peak.
+    """Time (s) from crossing until the node's first transition that covers fraction of its settled swing.
 
-    The settled swing is the peak-to-peak in the settled window. A swing is the step between
-    two successive turning points after crossing, and the time is that of the later one. The
-    first fall from the idle level is not a swing of the oscillation, so turning points count
-    from the first one after crossing.
+    The settled swing is the peak-to-peak in the settled window. The first transition starts
+    at the node's level at crossing (its idle level), and each later one at a turning point.
+    The time is when the first transition that spans fraction of the settled swing has moved
+    that far from where it started.
     """
     settled = vpp(t, v, settled_start, settled_stop)
     if settled <= 0:
         raise WaveformError("node does not swing in the settled window")
     grid, values = resample(t, v, crossing, settled_stop)
     times, levels = extrema(grid, values, EXTREMUM_HYSTERESIS * settled)
-    swings = np.abs(np.diff(levels))
-    reached = np.flatnonzero(swings >= fraction * settled)
-    if reached.size == 0:
-        raise WaveformError("node never swings %.0f%% of its settled swing" % (100 * fraction))
-    return float(times[reached[0] + 1] - crossing)
+    starts = np.concatenate(([grid[0]], times))
+    begins = np.concatenate(([values[0]], levels))
+    ends = np.concatenate((levels, [values[-1]]))
+    stops = np.concatenate((times, [grid[-1]]))
+    target = fraction * settled
+
+    # Find the first transition that spans the target
+    for first, last, begin, end in zip(starts, stops, begins, ends):
+        if abs(end - begin) < target:
+            continue
+        direction = 1.0 if end > begin else -1.0
+        inside = (grid >= first) & (grid <= last)
+        moved = direction * (values[inside] - begin)
+        index = int(np.argmax(moved >= target))
+        segment_t, segment_v = grid[inside], values[inside]
+        if index == 0:
+            return float(segment_t[0] - crossing)
+        level = begin + direction * target
+        before, after = segment_v[index - 1], segment_v[index]
+        share = (level - before) / (after - before)
+        return float(segment_t[index - 1] + share * (segment_t[index] - segment_t[index - 1]) - crossing)
+    raise WaveformError("node never moves %.0f%% of its settled swing in one transition" % (100 * fraction))
+
+
+def slowest(times):
+    """The (name, time) of the largest time in a mapping of names to times."""
+    if not times:
+        raise WaveformError("no node times to compare")
+    name = max(times, key=times.get)
+    return name, times[name]
 
 
 def supply_energy(t, vdd, idd, start, stop):

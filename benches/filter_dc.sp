@@ -3,7 +3,7 @@
 * Supply ramp into a loaded filter
 vsupply supply 0 pwl(0 0 1n {vdd})
 xdc drain rfout supply 0 shaping_filter
-xdrain drain 0 cparasitic c=20f
+xdrain drain 0 cparasitic c=130f
 rload rfout 0 50
 cpad rfout 0 100f
 

@@ -3,8 +3,12 @@
 .option method=gear reltol=1e-4
 
 * Supplies
+* The ring rail is shared, and glitch_gen takes it through a 0 V source so that
+* its own current can be read.
 vdd vdd 0 {vdd}
 vload vdd_load 0 {vdd}
+vring vring 0 1.0
+vring_glitch vring vring_glitch 0
 
 * Trigger through 50 ohm
 vtrig trig_source 0 pulse(0 {vdd} 1n 50p 50p 10n 50n)
@@ -15,18 +19,14 @@ rtrig trig_source trig 50
 vwtrim0 wtrim0 0 {vdd*bit0}
 vwtrim1 wtrim1 0 {vdd*bit1}
 
-xdut trig wtrim0 wtrim1 gate vdd 0 glitch_gen
+xdut trig wtrim0 wtrim1 gate vring_glitch vdd 0 glitch_gen
 
-* Ring footer
-xfooter ring gate 0 0 sg13_lv_nmos w=150u l=0.13u ng=30
-rfooter vdd_load ring 1k
-
-* Buffer switch input
-xbufferp buffer gate vdd_load vdd_load sg13_lv_pmos w=3u l=0.13u ng=1
-xbuffern buffer gate 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-
-* Gate wire
-xgatewire gate 0 cparasitic c=10f
+* Pulse core load
+vftrim0 ftrim0 0 0
+vftrim1 ftrim1 0 0
+vftrim2 ftrim2 0 0
+xcore gate ftrim0 ftrim1 ftrim2 drain vring vdd_load 0 pulse_core
+rdrain vdd_load drain 50
 
 .control
 set failed = no
@@ -36,16 +36,20 @@ let falls = vector(4)
 let plate_low = vector(4)
 let plate_high = vector(4)
 let energies = vector(4)
+let idle_lows = vector(4)
+let idle_highs = vector(4)
 
 * Print one drain junction capacitance
 op
 let supply = v(vdd)
+let rail = v(vring)
 let half = supply/2
 let low = 0.2*supply
 let high = 0.8*supply
 let cjd = @n.xdut.xlastn.nsg13_lv_nmos[cjd]
-echo "supply $&supply V, last stage NMOS drain junction $&cjd F"
+echo "supply $&supply V, ring rail $&rail V, last stage NMOS drain junction $&cjd F"
 set supply = "$&supply"
+set rail = "$&rail"
 set half = "$&half"
 set low = "$&low"
 set high = "$&high"
@@ -71,6 +75,7 @@ foreach code 0 1 2 3
   end
   reset
   echo "running code $code"
+  save v(gate) v(xdut.plate0) v(xdut.plate1) i(vdd) i(vring_glitch)
   tran 1p 100n 0 5p
 
   * Count gate pulses per trigger edge
@@ -89,34 +94,41 @@ foreach code 0 1 2 3
     set failed = yes
   end
 
-  * Measure width and edges
-  let start1 = -1
-  let stop1 = -1
-  let start2 = -1
-  let stop2 = -1
+  * Check that the gate idles low at both trigger levels
+  let gate_low_max = 9
+  let gate_high_max = 9
+  meas tran gate_low_max max v(gate) from=40n to=50n
+  meas tran gate_high_max max v(gate) from=6n to=10.5n
+  if (gate_low_max > $low) or (gate_high_max > $low)
+    echo "FAIL code $code gate not low at idle"
+    set failed = yes
+  end
+
+  * Measure width and edges on the second pulse
+  let start = -1
+  let stop = -1
   let rise20 = -1
   let rise80 = -1
   let fall80 = -1
   let fall20 = -1
-  meas tran start1 when v(gate)=$half rise=1
-  meas tran stop1 when v(gate)=$half fall=1
-  meas tran start2 when v(gate)=$half rise=1 from=50n
-  meas tran stop2 when v(gate)=$half fall=1 from=50n
-  meas tran rise20 when v(gate)=$low rise=1
-  meas tran rise80 when v(gate)=$high rise=1
-  meas tran fall80 when v(gate)=$high fall=1
-  meas tran fall20 when v(gate)=$low fall=1
-  let missing = (start1 lt 0) + (stop1 lt 0) + (start2 lt 0) + (stop2 lt 0) + (rise20 lt 0) + (rise80 lt 0) + (fall80 lt 0) + (fall20 lt 0)
+  meas tran start when v(gate)=$half rise=1 from=50n
+  meas tran stop when v(gate)=$half fall=1 from=50n
+  meas tran rise20 when v(gate)=$low rise=1 from=50n
+  meas tran rise80 when v(gate)=$high rise=1 from=50n
+  meas tran fall80 when v(gate)=$high fall=1 from=50n
+  meas tran fall20 when v(gate)=$low fall=1 from=50n
+  let missing = (start lt 0) + (stop lt 0) + (rise20 lt 0) + (rise80 lt 0) + (fall80 lt 0) + (fall20 lt 0)
+  let missing = missing + (stop lt start) + (rise80 lt rise20) + (fall20 lt fall80)
   if missing > 0
-    echo "FAIL code $code edge measurement missing"
+    echo "FAIL code $code edge measurement missing or out of order"
     set failed = yes
   end
-  let width1 = stop1 - start1
-  let width2 = stop2 - start2
+  let width = stop - start
   let rise_time = rise80 - rise20
   let fall_time = fall20 - fall80
 
   * Check the off plates
+  * Both plates swing between the rails of the chain, 0 V and vring.
   let plate0_min = -9
   let plate0_max = -9
   let plate1_min = -9
@@ -126,36 +138,41 @@ foreach code 0 1 2 3
   meas tran plate1_min min v(xdut.plate1) from=0.5n to=100n
   meas tran plate1_max max v(xdut.plate1) from=0.5n to=100n
   if $code < 2
-    if (plate1_min < -0.1) or (plate1_max > $supply + 0.1)
+    if (plate1_min < -0.1) or (plate1_max > $rail + 0.1)
       echo "FAIL code $code plate1 off but leaves the rails"
       set failed = yes
     end
   end
   if ($code = 0) or ($code = 2)
-    if (plate0_min < -0.1) or (plate0_max > $supply + 0.1)
+    if (plate0_min < -0.1) or (plate0_max > $rail + 0.1)
       echo "FAIL code $code plate0 off but leaves the rails"
       set failed = yes
     end
   end
 
-  * Measure idle current and energy
-  let idle_low = 1
-  let idle_high = 1
-  let charge_edge = 1
-  let charge_period = 1
-  meas tran idle_low avg i(vdd) from=40n to=50n
-  meas tran idle_high avg i(vdd) from=6n to=10.5n
-  meas tran charge_edge integ i(vdd) from=0.9n to=6n
-  meas tran charge_period integ i(vdd) from=0.9n to=50.9n
-  let current_low = -idle_low
-  let current_high = -idle_high
-  let energy_edge = -charge_edge*$supply
-  let energy_period = -charge_period*$supply
+  * Measure idle current and energy of glitch_gen alone
+  let supply_low = 1
+  let supply_high = 1
+  let rail_low = 1
+  let rail_high = 1
+  let supply_charge = 1
+  let rail_charge = 1
+  meas tran supply_low avg i(vdd) from=40n to=50n
+  meas tran supply_high avg i(vdd) from=6n to=10.5n
+  meas tran rail_low avg i(vring_glitch) from=40n to=50n
+  meas tran rail_high avg i(vring_glitch) from=6n to=10.5n
+  meas tran supply_charge integ i(vdd) from=0.9n to=50.9n
+  meas tran rail_charge integ i(vring_glitch) from=0.9n to=50.9n
+  let current_low = -supply_low + rail_low
+  let current_high = -supply_high + rail_high
+  let energy_period = -supply_charge*$supply + rail_charge*$rail
 
-  let widths[$code] = width2*1e9
+  let widths[$code] = width*1e9
   let rises[$code] = rise_time*1e12
   let falls[$code] = fall_time*1e12
   let energies[$code] = energy_period*1e12
+  let idle_lows[$code] = current_low*1e6
+  let idle_highs[$code] = current_high*1e6
   if $code = 0
     let plate_low[0] = min(plate0_min, plate1_min)
     let plate_high[0] = max(plate0_max, plate1_max)
@@ -180,8 +197,11 @@ let fall_ps = vecmax(falls)
 let off_plate_min_v = vecmin(plate_low[0,2])
 let off_plate_max_v = vecmax(plate_high[0,2])
 let energy_code3_pj = energies[3]
+let glitch_idle_low_ua = vecmax(idle_lows)
+let glitch_idle_high_ua = vecmax(idle_highs)
 print width_code0_ns width_code1_ns width_code2_ns width_code3_ns
 print rise_ps fall_ps off_plate_min_v off_plate_max_v energy_code3_pj
+print glitch_idle_low_ua glitch_idle_high_ua
 if $failed eq yes
   echo "glitch_gen bench failed, see the lines above"
   quit 1

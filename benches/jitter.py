@@ -25,48 +25,52 @@ COARSE_STEP = 2e-3
 FINE_SPAN = 4e-3
 FINE_STEP = 50e-6
 TRIP_TOLERANCE = 10e-3
-GROWTH_WINDOW = (0.05, 0.3)
-SATURATION = 0.9
-MINIMUM_FIT_POINTS = 8
+# Largest ring sensitivity d ln f / d ln vring in the ring_vring run (ss, code 7), used as
+# an upper bound for the ring_supply noise term
+RAIL_SENSITIVITY = 3.5
 
 GLITCH = "xdut.xglitch"
-RING = "xdut.xcore.xring"
 BUFFER = "xdut.xcore.xbuffer"
+CORE = "xdut.xcore"
 HOLDERS = {
     "trig_n": f"{GLITCH}.trig_n",
     "trig_buf": f"{GLITCH}.trig_buf",
-    "chain_out": f"{GLITCH}.chain_out",
+    "late": f"{GLITCH}.late",
     "pulse_n": f"{GLITCH}.pulse_n",
     "drive1": f"{GLITCH}.drive1",
     "drive2": f"{GLITCH}.drive2",
     "gate": "xdut.gate",
-    "delayed_b": f"{BUFFER}.delayed_b",
-    "n1": f"{RING}.n1",
-    "n2": f"{RING}.n2",
-    "n3": "xdut.xcore.n3",
+    "delay1": f"{BUFFER}.delay1",
+    "delayed": f"{BUFFER}.delayed",
+    "enable_b": f"{BUFFER}.enable_b",
+    "n1": f"{CORE}.n1",
+    "n2": f"{CORE}.n2",
+    "n3": f"{CORE}.n3",
 }
-NODES = dict(HOLDERS, switch_on=f"{BUFFER}.switch_on")
+NODES = dict(HOLDERS, enable=f"{BUFFER}.enable", vring="xdut.vring")
 
 # Stages as (label, held input, output, output edge, other holds)
 # The input None is the trigger pin, held by the trigger source through its 50 ohm.
 START_STAGES = [
     ("in1", None, "trig_n", -1, {}),
     ("in2", "trig_n", "trig_buf", 1, {}),
-    ("nand", "trig_buf", "pulse_n", -1, {"chain_out": 1.0}),
+    ("nand", "trig_buf", "pulse_n", -1, {"late": 1.0}),
     ("drive1", "pulse_n", "drive1", 1, {}),
     ("drive2", "drive1", "drive2", -1, {}),
     ("last", "drive2", "gate", 1, {}),
 ]
 SWITCH_STAGES = [
-    ("delay1", "gate", "delayed_b", -1, {}),
-    ("delay2", "delayed_b", "switch_on", 1, {}),
+    ("delay1", "gate", "delay1", -1, {}),
+    ("delay2", "delay1", "delayed", 1, {}),
+    ("and", "delayed", "enable_b", -1, {"gate": 1.0}),
+    ("driver", "enable_b", "enable", 1, {}),
 ]
 RING_STAGES = [("stage1", "n1", "n2"), ("stage2", "n2", "n3"), ("stage3", "n3", "n1")]
 
 # Ring hold for the edge sweeps
-# A ring whose footer is half on has no DC solution that Newton finds at slow_cold, so n1 is
-# held at vdd while the edges are swept. This only changes the ring side of the footer.
-RING_AT_REST = {"n1": 1.0}
+# A ring whose footers are half on has no DC solution that Newton finds, so n1 is held at
+# vss while the edges are swept. This only changes the ring side of the footers.
+RING_AT_REST = {"n1": 0.0}
 
 CIRCUIT = """
 * Supply and trim pins
@@ -263,48 +267,12 @@ def edge_jitter(bench, stages, t, traces, after):
     return math.sqrt(total)
 
 
-def ring_start(t, traces, gate_rise, gate_fall):
-    """Growth fit of the ring envelope.
-
-    Returns the growth rate (1/s), the imbalance carried back to gate_rise (V), and the start
-    of the fit and of saturation (s).
-    """
-    n1, n2, n3 = traces["n1"], traces["n2"], traces["n3"]
-
-    # Envelope of one node difference
-    # The squared differences of a three-phase ring add to a constant, so this is the
-    # instantaneous amplitude of n1 - n2 without a Hilbert transform.
-    envelope = np.sqrt(2 / 3 * ((n1 - n2) ** 2 + (n2 - n3) ** 2 + (n3 - n1) ** 2))
-    inside = np.flatnonzero((t >= gate_rise) & (t <= gate_fall))
-    peak = envelope[inside].max()
-
-    # Select the exponential growth
-    low, high = (fraction * peak for fraction in GROWTH_WINDOW)
-    upper = inside[np.argmax(envelope[inside] >= high)]
-    below = inside[(inside < upper) & (envelope[inside] <= low)]
-    if below.size == 0:
-        raise measure.WaveformError("ring envelope starts above the growth window")
-    fit = np.arange(below[-1] + 1, upper + 1)
-    if fit.size < MINIMUM_FIT_POINTS:
-        raise measure.WaveformError(f"only {fit.size} points of ring growth to fit")
-
-    # Fit the growth and carry it back
-    rate, offset = np.polyfit(t[fit], np.log(envelope[fit]), 1)
-    if rate <= 0:
-        raise measure.WaveformError("ring envelope does not grow")
-    residual = np.log(envelope[fit]) - (offset + rate * t[fit])
-    print(f"ring growth: {fit.size} points from {t[fit[0]] * 1e9:.4f} ns to {t[fit[-1]] * 1e9:.4f} ns, "
-          f"time constant {1e12 / rate:.4g} ps, fit residual {np.sqrt(np.mean(residual ** 2)):.3g} neper rms", flush=True)
-    saturation = t[inside[np.argmax(envelope[inside] >= SATURATION * peak)]]
-    return rate, math.exp(offset + rate * gate_rise), float(t[fit[0]]), float(saturation)
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    width_code = int(os.environ.get("AGRIP_WIDTH_CODE", "2"))
-    frequency_code = int(os.environ.get("AGRIP_FREQUENCY_CODE", "0"))
+    width_code = int(os.environ.get("AGRIP_WIDTH_CODE", "1"))
+    frequency_code = int(os.environ.get("AGRIP_FREQUENCY_CODE", "3"))
     if width_code not in range(4) or frequency_code not in range(8):
         raise SimulationError(f"trim codes {width_code} and {frequency_code} are out of range")
     print(f"jitter bench at {os.environ.get('SIGNOFF_CORNER', '?')}, width code {width_code}, "
@@ -318,36 +286,33 @@ def main():
         bench.set_codes(width_code, frequency_code)
 
         # Run one trigger edge for the slopes
-        names = ["gate", "trig_n", "trig_buf", "pulse_n", "drive1", "drive2", "delayed_b", "switch_on", "n1", "n2", "n3"]
+        names = ["gate", "trig_n", "trig_buf", "pulse_n", "drive1", "drive2", "delay1", "delayed", "enable_b",
+                 "enable", "n1", "n2", "n3"]
         t, traces = bench.transient(names)
         gate_rise, _ = first_crossing(t, traces["gate"], vdd / 2, 1, FIRST_EDGE)
         gate_fall, _ = first_crossing(t, traces["gate"], vdd / 2, -1, gate_rise)
         print(f"gate high from {gate_rise * 1e9:.4f} ns to {gate_fall * 1e9:.4f} ns", flush=True)
 
-        # Add up the edges from trigger to gate and to the buffer switch
-        # The switch only moves the start of the output envelope, not the carrier phase. It is
-        # still added to the total as though it moved the whole burst.
+        # Add up the edges from trigger to gate and to the buffer switches
+        # The switches only move the start of the output envelope, not the carrier phase. They
+        # are still added to the total as though they moved the whole burst.
         start_edges = edge_jitter(bench, START_STAGES, t, traces, FIRST_EDGE)
         switch_edges = edge_jitter(bench, SWITCH_STAGES, t, traces, gate_rise)
 
         # Find the ring trip point with the gate held high
         # Holding pulse_n low drives gate high through the real driver, as during a burst.
         bench.hold("pulse_n", 0.0)
-        trip = bench.operating_point("ring.op", ["gate", "n1", "n2", "n3"])
+        trip = bench.operating_point("ring.op", ["gate", "n1", "n2", "n3", "vring"])
         if trip["gate"] < 0.95 * vdd:
             raise SimulationError(f"gate at {trip['gate']:.4f} V with pulse_n held low")
         levels = [trip[name] for name in ("n1", "n2", "n3")]
         if max(levels) - min(levels) > TRIP_TOLERANCE:
             raise SimulationError(f"ring nodes not at one trip point: {', '.join(f'{v:.4f}' for v in levels)} V")
-        print(f"ring trip point: {np.mean(levels):.4f} V", flush=True)
+        print(f"ring trip point: {np.mean(levels):.4f} V on vring {trip['vring']:.4f} V", flush=True)
 
-        # Measure the node difference noise at the trip point
-        variances = []
-        for first, second in [("n1", "n2"), ("n2", "n3"), ("n3", "n1")]:
-            rms = bench.noise(f"ring.{first}{second}", f"v({NODES[first]},{NODES[second]})", "vhold_pulse_n", trip["vdd"])
-            variances.append(rms ** 2)
-            print(f"ring {first} - {second} noise: {rms * 1e6:.4g} uV rms", flush=True)
-        difference_noise = math.sqrt(np.mean(variances))
+        # Measure the ring rail noise during a burst
+        rail = bench.noise("vring.noise", voltage("vring"), "vhold_pulse_n", trip["vdd"])
+        print(f"vring noise: {rail * 1e6:.4g} uV rms", flush=True)
 
         # Measure each ring stage with its input held at the trip point
         ring_noise = {}
@@ -362,44 +327,39 @@ def main():
 
     measure.check_conditions(log.read_text(), bench.expected)
 
-    # Start phase of the ring
-    # The n3 load sets the start phase, and noise adds a random amplitude to the growing mode. The
-    # .noise variance of the unstable pole pair equals that of its stable mirror, which is the
-    # variance of that random amplitude, so the phase error is the difference noise over the
-    # deterministic amplitude. The growth fit is carried back to the gate crossing, not to the end
-    # of the node fall, which overstates the result and covers the noise added during the fall.
-    rate, imbalance, growth, saturation = ring_start(t, traces, gate_rise, gate_fall)
-    print(f"ring saturation: {saturation * 1e9:.4f} ns", flush=True)
-    difference = traces["n1"] - traces["n2"]
-    times, _ = crossings(t, difference, 0.0, growth, gate_fall)
-    if times.size < 3:
-        raise measure.WaveformError(f"only {times.size} ring crossings between growth and gate fall")
-    frequency = (times.size - 1) / (2 * (times[-1] - times[0]))
-    start = difference_noise / imbalance / (2 * math.pi * frequency)
-    print(f"ring start: imbalance {imbalance * 1e3:.4g} mV at the gate crossing, noise {difference_noise * 1e6:.4g} uV rms, "
-          f"{frequency / 1e9:.4g} GHz, {start * 1e15:.4g} fs", flush=True)
-
-    # Accumulate ring edges from saturation to gate fall
-    # Each stage adds its own edge jitter at every transition, taken as independent. Before
-    # saturation the ring is still linear, and the start term already holds its noise.
+    # Accumulate ring edges from the gate to its fall
+    # The ring starts from a held pattern, so its first edges are ordinary stage edges. Each
+    # stage adds its own edge jitter at every transition, taken as independent.
     accumulated = 0.0
+    transitions = 0
     for label, held, output in RING_STAGES:
-        _, slopes = crossings(t, traces[output], trip[output], saturation, gate_fall)
+        _, slopes = crossings(t, traces[output], trip[output], gate_rise, gate_fall)
         accumulated += np.sum((ring_noise[output] / slopes) ** 2)
+        transitions += slopes.size
         print(f"ring {label}: {output} noise {ring_noise[output] * 1e3:.4g} mV rms, {slopes.size} transitions, "
               f"slew {np.mean(np.abs(slopes)) * 1e-9 if slopes.size else 0:.4g} V/ns", flush=True)
     ring = math.sqrt(accumulated)
+    times, _ = crossings(t, traces["n1"], trip["n1"], gate_rise, gate_fall)
+    if times.size < 3:
+        raise measure.WaveformError(f"only {times.size} crossings of n1 between gate rise and fall")
+    frequency = (times.size - 1) / (2 * (times[-1] - times[0]))
+
+    # Add the ring supply noise
+    # Rail noise below the ring frequency moves every edge of a burst the same way, so it is
+    # added as a frequency error held over the whole gate, with the largest rail sensitivity.
+    supply = RAIL_SENSITIVITY * rail / trip["vring"] * (gate_fall - gate_rise)
+    print(f"ring supply: {rail * 1e6:.4g} uV rms on {trip['vring']:.4f} V, {(gate_fall - gate_rise) * 1e9:.4g} ns, "
+          f"{supply * 1e15:.4g} fs", flush=True)
 
     # Report
-    total = math.sqrt(start_edges ** 2 + switch_edges ** 2 + start ** 2 + ring ** 2)
+    total = math.sqrt(start_edges ** 2 + switch_edges ** 2 + ring ** 2 + supply ** 2)
     print("jitter_ps is an estimate from .noise at held operating points and transient slopes, "
-          "not a transient noise simulation")
+          "not a transient noise simulation, and includes the noise of ring_supply")
     print(f"edge_jitter_ps = {start_edges * 1e12:.6g}")
     print(f"switch_jitter_ps = {switch_edges * 1e12:.6g}")
-    print(f"start_jitter_ps = {start * 1e12:.6g}")
     print(f"ring_jitter_ps = {ring * 1e12:.6g}")
+    print(f"supply_jitter_ps = {supply * 1e12:.6g}")
     print(f"ring_ghz = {frequency / 1e9:.6g}")
-    print(f"growth_ps = {1e12 / rate:.6g}")
     print(f"jitter_ps = {total * 1e12:.6g}")
 
 

@@ -1,45 +1,74 @@
 #!/usr/bin/env python3
-# Ring start-up after the second gate pulse
+# Ring start-up after the trim search
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-from agrip import measure  # noqa: E402
+from agrip import measure, trim  # noqa: E402
+from agrip.session import Session, SimulationError, deck_text  # noqa: E402
 
-SECOND_PULSE = 51e-9
-SETTLED = (53e-9, 54e-9)
-NODES = ["v(xdut.xring.n1)", "v(xdut.xring.n2)", "v(xdut.n3)"]
+# The widest gate leaves more than one ring period after start-up for the settled swing.
+# The width code does not move the start itself.
+WIDTH_CODE = max(trim.WIDTH_CODES)
+STOP = trim.FIRST_EDGE + 2 * trim.PERIOD - 0.5e-9
+SETTLE = 0.45e-9
+NODES = {f"n{number}": f"v(xdut.xcore.n{number})" for number in (1, 2, 3)}
+OTHER_CELLS = ["glitch_gen.spice", "ring_supply.spice", "shaping_filter.spice"]
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Trim search, then ring start-up on the second burst")
+    parser.add_argument("--core-only", action="store_true",
+                        help="the netlist holds pulse_core alone; take the other cells from their schematics")
+    options = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    t, traces = measure.read_wrdata(folder / "startup.txt", ["v(gate)"] + NODES)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    print(f"startup bench at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
 
-    # Find the gate edge of the second pulse
-    edges = [edge for edge in measure.rising_edges(t, traces["v(gate)"], vdd / 2) if edge > SECOND_PULSE - 0.2e-9]
-    if not edges:
-        raise measure.WaveformError("gate never crosses half supply in the second pulse")
-    crossing = edges[0]
-    print(f"gate crossing = {crossing * 1e9:.4f} ns")
+    includes = [header, netlist] + [ROOT / "cells" / name for name in OTHER_CELLS] * options.core_only
+    deck = folder / "startup.sp"
+    deck.write_text(deck_text("Agrip start-up bench", includes + [ROOT / "cells" / "agrip.spice"], trim.CIRCUIT))
+    log = folder / "session.log"
+    with Session(deck, log, cwd=folder) as session:
+        bench = trim.TrimBench(session, log, folder)
+        _, frequency_code = trim.search(bench, None, lambda line: print(line, flush=True))
+
+        # Start the held ring at the corner
+        vectors = ["v(xdut.gate)"] + list(NODES.values())
+        t, traces = bench.run("startup", corner_vdd, corner_temp, WIDTH_CODE, frequency_code, STOP, vectors)
+    measure.check_conditions(log.read_text(), bench.expected)
+
+    # Find the gate edges of the second burst
+    second = trim.FIRST_EDGE + trim.PERIOD
+    rising = [edge for edge in measure.rising_edges(t, traces["v(xdut.gate)"], corner_vdd / 2) if edge > second - 0.2e-9]
+    if not rising:
+        raise measure.WaveformError("gate never crosses half supply in the second burst")
+    crossing = rising[0]
+    width = measure.pulse_width(t, traces["v(xdut.gate)"], corner_vdd / 2, second - 0.2e-9)
+    settled = (crossing + SETTLE, crossing + width - 20e-12)
+    print(f"frequency_code = {frequency_code}")
+    print(f"gate crossing {crossing * 1e9:.4f} ns, gate {width * 1e9:.4f} ns wide")
 
     # Time each node to 80% of its settled swing
-    times = []
-    for number, node in enumerate(NODES, 1):
-        time = measure.startup_time(t, traces[node], crossing, *SETTLED)
-        swing = measure.vpp(t, traces[node], *SETTLED)
-        print(f"startup_n{number}_ps = {time * 1e12:.4g}")
-        print(f"swing_n{number}_v = {swing:.4g}")
-        times.append(time)
-    print(f"startup_ps = {max(times) * 1e12:.4g}")
+    times = {}
+    for name, node in NODES.items():
+        times[name] = measure.startup_time(t, traces[node], crossing, *settled)
+        print(f"startup_{name}_ps = {times[name] * 1e12:.4g}")
+        print(f"swing_{name}_v = {measure.vpp(t, traces[node], *settled):.4g}")
+    name, slowest = measure.slowest(times)
+    print(f"slowest node {name}")
+    print(f"startup_ps = {slowest * 1e12:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.WaveformError as error:
-        print(f"startup measurement failed: {error}", file=sys.stderr)
+    except (SimulationError, measure.WaveformError, measure.ConditionError) as error:
+        print(f"startup bench failed: {error}", file=sys.stderr)
         sys.exit(1)

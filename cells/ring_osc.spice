@@ -1,75 +1,118 @@
 * Pulsed ring oscillator
 
-.subckt ring_osc gate ftrim0 ftrim1 ftrim2 n3 vdd vss
+.subckt ring_osc gate ftrim0 ftrim1 ftrim2 n1 n2 n3 vring vdd vss
 
 * Ring stages
-* At slow_cold gm R is 12.9 at the trip point (gm 4.32 mS, rsil 2.98 kohm), so the ring
-* grows from the trip point at every corner.
-* Node budget at typ, code 0: next gate 151 fF, own drains 72 fF (21 fF of it junction),
-* trim bank off about 20 fF (estimated from the code 0 frequency), rsil ends 23 fF, wire 5 fF.
-* Each part was taken alone from an AC run at 8 GHz, biased at the 0.60 V trip point.
-* n3 also carries the buffer gate (20 fF), the one asymmetry, which sets the start phase.
-xp1 n2 n1 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=26   ; 1.5 times the NMOS puts the trip point near half of vdd
-xn1 n2 n1 virtual vss sg13_lv_nmos w=50u l=0.13u ng=26   ; width set by gm R at slow_cold, wider is no faster
-xr1 n1 n2 vss rsil w=0.5u l=245u   ; 3.30 kohm at typ, long enough for gm R above 12 at slow_cold
-xp2 n3 n2 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=26
-xn2 n3 n2 virtual vss sg13_lv_nmos w=50u l=0.13u ng=26
-xr2 n2 n3 vss rsil w=0.5u l=245u
-xp3 n1 n3 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=26
-xn3 n1 n3 virtual vss sg13_lv_nmos w=50u l=0.13u ng=26
-xr3 n3 n1 vss rsil w=0.5u l=245u
+* The stages run on vring with their own footers. A shared footer node would join n1 and n2
+* through two stage NMOS at idle and spoil the held pattern.
+xp1 n2 n1 vring vring sg13_lv_pmos w=30u l=0.13u ng=10   ; 1.5 times the NMOS, trip point near half of vring
+xn1 n2 n1 source1 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; large against the squarer and bank loads, 2.8 GHz at ss code 0
+xp2 n3 n2 vring vring sg13_lv_pmos w=30u l=0.13u ng=10
+xn2 n3 n2 source2 vss sg13_lv_nmos w=20u l=0.13u ng=10
+xp3 n1 n3 vring vring sg13_lv_pmos w=30u l=0.13u ng=10
+xn3 n1 n3 source3 vss sg13_lv_nmos w=20u l=0.13u ng=10
 
-* Footer
-xfooter virtual gate vss vss sg13_lv_nmos w=150u l=0.13u ng=30   ; 49 mV mean drop at 14 mA mean ring current, fast_cold
+* Footers
+xfooter1 source1 gate vss vss sg13_lv_nmos w=40u l=0.13u ng=20   ; twice the stage NMOS, a small share of the stage delay
+xfooter2 source2 gate vss vss sg13_lv_nmos w=40u l=0.13u ng=20
+xfooter3 source3 gate vss vss sg13_lv_nmos w=40u l=0.13u ng=20
 
-* Trim code inverters
-* A high code bit turns on its PMOS switches, which tie the unit plates to vdd.
-xtp0 code0_b ftrim0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; static, 12 um of switch gate
-xtn0 code0_b ftrim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; static level only
-xtp1 code1_b ftrim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; static, 24 um of switch gate
-xtn1 code1_b ftrim1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xtp2 code2_b ftrim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; static, 48 um of switch gate
-xtn2 code2_b ftrim2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Feedback resistors
+* Each rsil is opened at idle by a transmission gate, since a held node at the other rail
+* than its neighbour would draw 0.25 mA through it.
+xr1 n2 feedback1 vss rsil w=0.5u l=280u   ; 3.9 kohm at typ, longer loads the node with more rsil capacitance
+xr2 n3 feedback2 vss rsil w=0.5u l=280u
+xr3 n1 feedback3 vss rsil w=0.5u l=280u
+xtn1 feedback1 gate n1 vss sg13_lv_nmos w=2u l=0.13u ng=1   ; well under 1 kohm next to 3.9 kohm
+xtp1 feedback1 gate_b n1 vring sg13_lv_pmos w=2u l=0.13u ng=1   ; passes the top of the swing
+xtn2 feedback2 gate n2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xtp2 feedback2 gate_b n2 vring sg13_lv_pmos w=2u l=0.13u ng=1
+xtn3 feedback3 gate n3 vss sg13_lv_nmos w=2u l=0.13u ng=1
+xtp3 feedback3 gate_b n3 vring sg13_lv_pmos w=2u l=0.13u ng=1
+
+* Idle pattern
+* At idle n1 and n3 sit at vring and n2 at vss, two consistent stages and one pending edge.
+* The footers then start the ring from that edge, so every node makes its first full
+* transition within three stage delays. Unused holders are drawn on every node for equal load.
+xh1p n1 gate vring vring sg13_lv_pmos w=1u l=0.13u ng=1   ; holds n1 high, restores it within 5 ns after a burst
+xh1n n1 vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; load only
+xh2p n2 vdd vring vring sg13_lv_pmos w=1u l=0.13u ng=1   ; load only
+xh2n n2 gate_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; holds n2 low
+xh3p n3 vdd vring vring sg13_lv_pmos w=1u l=0.13u ng=1   ; load only, stage 2 holds n3 high
+xh3n n3 vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; load only
+
+* Gate inverse
+xgbp gate_b gate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; three switch gates and one holder
+xgbn gate_b gate vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* Code buffers
+* The PMOS switches of the high banks get their gates from vring. Held at vdd above their
+* vring source, an off switch leaks gate current into its floating plate and lifts it
+* 0.16 V over vring at fast_cold.
+xcb0p code0_b ftrim0 vring vring sg13_lv_pmos w=1u l=0.13u ng=1   ; static
+xcb0n code0_b ftrim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcb1p code1_b ftrim1 vring vring sg13_lv_pmos w=1u l=0.13u ng=1
+xcb1n code1_b ftrim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcb2p code2_b ftrim2 vring vring sg13_lv_pmos w=1u l=0.13u ng=1
+xcb2n code2_b ftrim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcn0p code0_n ftrim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; vdd pair for the NMOS switches
+xcn0n code0_n ftrim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcn1p code1_n ftrim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xcn1n code1_n ftrim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcn2p code2_n ftrim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xcn2n code2_n ftrim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xc0p code0 code0_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xc0n code0 code0_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xc1p code1 code1_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xc1n code1 code1_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xc2p code2 code2_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xc2n code2 code2_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Trim banks
-* An off plate must idle at vdd. The nodes first fall from vdd when the footer closes, so a
-* plate held low would be pushed below vss and forward-bias its switch junction.
-xbank1 n1 code0_b code1_b code2_b vdd vss ring_trim_bank
-xbank2 n2 code0_b code1_b code2_b vdd vss ring_trim_bank
-xbank3 n3 code0_b code1_b code2_b vdd vss ring_trim_bank
+* An off plate must idle at the rail that its node leaves first, or the first edge pushes
+* it past a rail and forward-biases its switch. n1 and n3 leave vring, n2 leaves vss.
+xbank1 n1 code0_b code1_b code2_b vring ring_bank_high
+xbank2 n2 code0 code1 code2 vss ring_bank_low
+xbank3 n3 code0_b code1_b code2_b vring ring_bank_high
 
-* Wire loads
-xwire1 n1 vss cparasitic c=5f   ; ring node, compact layout
-xwire2 n2 vss cparasitic c=5f   ; ring node, compact layout
-xwire3 n3 vss cparasitic c=8f   ; ring node plus the run to the buffer gate
-xwirev virtual vss cparasitic c=10f   ; virtual ground rail across three stages
-xwireb code0_b vss cparasitic c=3f
-xwirec code1_b vss cparasitic c=3f
-xwired code2_b vss cparasitic c=3f
+* Node trim
+xcn1 n1 vss cap_cmim w=1.2u l=1.2u   ; smallest plate, left for balancing the drawn nodes
+xcn2 n2 vss cap_cmim w=1.2u l=1.2u
+xcn3 n3 vss cap_cmim w=1.2u l=1.2u
 
 .ends ring_osc
 
-.subckt ring_trim_bank node on0_b on1_b on2_b vdd vss
+.subckt ring_bank_high node on0_b on1_b on2_b vring
 
 * Units and switches
-* A unit is 9.8 fF. The bank spans only what the fast process needs, because every off
-* unit still loads the node through its switch, and the slow process has no speed to spare.
-* Even finger counts put the plate on the shared drain, which has the smaller junction.
+* A unit is 25.2 fF. Seven units span the ring by about 1.7, the spread between ss code 0
+* and the trim target on ff.
+xc1 node plate1 cap_cmim w=4.1u l=4.1u
+xs1 plate1 on0_b vring vring sg13_lv_pmos w=2u l=0.13u ng=1   ; about 1.5 kohm, a sixth of the unit's reactance at 2.7 GHz
+xc2a node plate2 cap_cmim w=4.1u l=4.1u
+xc2b node plate2 cap_cmim w=4.1u l=4.1u
+xs2 plate2 on1_b vring vring sg13_lv_pmos w=4u l=0.13u ng=2   ; scaled with the units
+xc4a node plate4 cap_cmim w=4.1u l=4.1u
+xc4b node plate4 cap_cmim w=4.1u l=4.1u
+xc4c node plate4 cap_cmim w=4.1u l=4.1u
+xc4d node plate4 cap_cmim w=4.1u l=4.1u
+xs4 plate4 on2_b vring vring sg13_lv_pmos w=8u l=0.13u ng=4   ; scaled with the units
 
-* One unit
-xc1 node plate1 cap_cmim w=2.5u l=2.5u
-xs1 plate1 on0_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; about 0.5 kohm, a quarter of the unit's reactance at 8 GHz
+.ends ring_bank_high
 
-* Two units
-xc2a node plate2 cap_cmim w=2.5u l=2.5u
-xc2b node plate2 cap_cmim w=2.5u l=2.5u
-xs2 plate2 on1_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2   ; scaled with the units
+.subckt ring_bank_low node on0 on1 on2 vss
 
-* Four units
-xc4a node plate4 cap_cmim w=2.5u l=2.5u
-xc4b node plate4 cap_cmim w=2.5u l=2.5u
-xc4c node plate4 cap_cmim w=2.5u l=2.5u
-xc4d node plate4 cap_cmim w=2.5u l=2.5u
-xs4 plate4 on2_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4   ; scaled with the units
+* Units and switches
+* Same units as the high bank, with NMOS switches of the same on-resistance.
+xc1 node plate1 cap_cmim w=4.1u l=4.1u
+xs1 plate1 on0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; half the PMOS width for the same resistance
+xc2a node plate2 cap_cmim w=4.1u l=4.1u
+xc2b node plate2 cap_cmim w=4.1u l=4.1u
+xs2 plate2 on1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xc4a node plate4 cap_cmim w=4.1u l=4.1u
+xc4b node plate4 cap_cmim w=4.1u l=4.1u
+xc4c node plate4 cap_cmim w=4.1u l=4.1u
+xc4d node plate4 cap_cmim w=4.1u l=4.1u
+xs4 plate4 on2 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-.ends ring_trim_bank
+.ends ring_bank_low

@@ -4,20 +4,20 @@
 
 * Drain resonator
 * Each inductor is an ideal L with the series resistance of Q 15 at 8 GHz, because the
-* kit has no inductor model for ngspice.
-l1 vdd l1_tap 1.6n   ; with C1 and the buffer drain, resonates near 8 GHz
-r1 l1_tap in 5.36   ; Q 15 at 8 GHz
-xc1 in vss cap_cmim w=8.11u l=8.11u   ; 0.10 pF
+* kit has no inductor model for ngspice. The three amplifier drains and their wire are
+* the resonator's capacitance, about 130 fF, so no capacitor of its own is fitted.
+l1 vdd l1_tap 1.49n   ; with the drain capacitance, resonates near 8.4 GHz
+r1 l1_tap in 4.99   ; Q 15 at 8 GHz
 
 * Coupling
 * Any branch added across Cc must carry its own series cap_cmim, because an inductor
 * there closes a DC path vdd, L1, L2, vss. Keep the series resonance of such a branch
 * outside 0.96 to 1.61 GHz.
-xcc in out cap_cmim w=10.28u l=10.28u   ; 0.16 pF, couples the resonators for a passband near 6.8 to 9.8 GHz
+xcc in out cap_cmim w=9.34u l=9.34u   ; 0.13 pF, the most transfer impedance at 8.5 GHz with 15 dB at 5.9 GHz
 
 * Output resonator
-l2 out l2_tap 0.54n   ; with C2 and the pad, resonates near 8 GHz
-r2 l2_tap vss 1.81   ; Q 15 at 8 GHz
-xc2 out vss cap_cmim w=21.86u l=21.86u   ; 0.72 pF, the 100 fF pad is in parallel
+l2 out l2_tap 0.462n   ; with C2 and the pad, resonates near 8.4 GHz
+r2 l2_tap vss 1.55   ; Q 15 at 8 GHz
+xc2 out vss cap_cmim w=23.06u l=23.06u   ; 0.80 pF, the 100 fF pad is in parallel
 
 .ends shaping_filter

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it
-by hand. A second review of the plan added one case (S1). The table keeps each finding with
-its failing case, its severity, the fix taken and the test or run that covers it. Coverage
-says plainly where a run is still missing or a row is still unmet. The rows that are unmet
-stand in the list of open items with their figures.
+by hand. A second review of the plan added one case (S1). The first cut missed the slow
+corners, and the plan was revised (revision 2: a ring near 2.8 GHz on its own regulated
+rail, three phases combined at three times its frequency). That revision was reviewed in
+the same way and added R13 to R20. The table keeps each finding with its failing case, its
+severity, the fix taken and the test or run that covers it. Coverage says plainly where a
+run is still missing or a row is still unmet, and those rows stand in the list of open
+items with their figures.
 
 .. list-table::
    :header-rows: 1
@@ -20,95 +23,176 @@ stand in the list of open items with their figures.
      - The held trim drifts about -23% at slow_hot and +21% at fast_cold, and at -18% or
        more the rejection in 4.9 to 5.9 GHz falls under 10 dB.
      - fatal for rejection
-     - Frequency target moved to the middle of the measured drift window (8.3 GHz). The
-       transmission zero was simulated and not fitted (see Transmission zero in the shaping filter, in Design failures).
-     - ``make ring``: -22.3% at slow_hot, +21.9% at fast_cold with
-       code 0 held. ``make recorded`` runs slow_hot with code 1, one step low, and gives
-       1.4 dB. Rejection at the slow corners is unmet.
+     - Revision 2 puts the ring on vring (R14), which leaves temperature as the drift. The
+       frequency target is 8.1 GHz, the geometric middle of the window.
+     - ``make ring_vring`` (code 0 at 1.00 V moves -2.2% to +3.1% over -40 to 125 C) and
+       ``make crossings`` (held code at 1.08 and 1.32 V, -40 and 125 C on each process).
    * - R2
      - At slow_cold the stage may have too little gain to oscillate.
      - fatal until shown
-     - Stages and rsil sized at slow_cold for gm R of at least 12.
-     - The ring bench prints gm R for each stage at every corner (12.9 at slow_cold). The
-       startup row at slow_cold is unmet.
+     - Revision 2 starts the ring from a held pattern (R16), so the start no longer rests
+       on small-signal gain at the trip point.
+     - ``make ring_vring`` and the startup row at slow_cold.
    * - R3
      - The ring's speed floor has no budget.
      - serious
-     - Node capacitance budget beside the devices. Ring characterised alone first. The trim
-       bank is sized for the fast process only, because a bank of 1.5 to 1 slows every code.
-     - ``make ring``. The slow process runs at 5.94 GHz at code 0 (1.2 V, 27 C), so the peak
-       row misses at the slow corners.
+     - Ring characterised against vring before the blocks were sized. Stages of 20 um and
+       30 um, large against the squarer and bank loads.
+     - ``make ring_vring``: ss code 0 runs at 2.82 GHz at 1.00 V and 27 C, an output of
+       8.5 GHz.
    * - R4
      - Drive differs by about 2.7 between slow_hot and fast_cold, so the fast_cold line of a
        20 MHz train can exceed the mask.
      - serious
-     - The 300 mV stretch may stay unmet. The buffer is not yet sized to compress.
-     - vpp is printed at every corner. The mask rows need the model, which is not built, so
-       this case is not covered yet.
+     - See R19. The mask rows need the model, which is not built.
+     - vpp is printed at every corner. fcc_uwb is not covered yet.
    * - R5
      - An off trim plate idling at 0 V is pushed below ground at each burst start and turns
        its switch on.
      - serious
-     - Ring trim plates switch to vdd through PMOS devices. In glitch_gen the plate of
-       chain1 (falls first) idles at vdd and the plate of chain2 (rises first) at vss.
-     - ``make recorded``: fast_cold at codes 0 and 7 give the same peak on both bursts
-       within 50 MHz, and the off plate of code 0 stays between 0.30 and 1.36 V at 1.32 V.
-       The glitch bench prints the off plate range.
+     - Off plates idle at the rail that their node leaves first: PMOS switches to vring on
+       n1 and n3 (idle at vring, fall first), NMOS switches to vss on n2 (idle at vss, rises
+       first). PMOS switch gates are driven from vring, so an off switch does not leak gate
+       current into its plate. glitch_gen follows the same rule.
+     - The glitch bench checks its off plates against the rails. ``make recorded`` prints
+       the range of one off ring plate at fast_cold.
    * - R6
      - The buffer conducts at full drive before the ring starts and rings the filter at its
        own frequency.
      - serious
-     - Buffer switch closed two inverter delays after the footer.
-     - ``make pulse PULSE_CORNER=fast_cold`` plots the output and drain of the second
-       burst at fast_cold. model_agreement is not built, so the model side of the case is
-       not covered yet.
+     - The buffer switches close about 150 ps after the gate (two inverters and a NAND of
+       the gate and its delayed copy), when every phase has made its first transition.
+     - ``make pulse PULSE_CORNER=fast_cold`` plots output and drain. model_agreement is not
+       built, so the model side is not covered yet.
    * - R7
      - Start-up and trim judged from the first burst after DC, a state that a train never
        reaches.
      - serious
-     - Every start-up and trim figure comes from the second of two pulses 50 ns apart.
-     - startup, core_startup and the pulse bench's trim search.
+     - Every start-up and trim figure comes from the second of two bursts 50 ns apart.
+     - startup, core_startup and the trim search of the pulse bench.
    * - R8
      - The trim search can run at the wrong temperature or supply unseen.
      - serious
      - Codes set by alter without reset. Every analysis is compared with its intended
        temperature and measured vdd, and the bench exits non-zero on a difference.
      - Planted fault ``pulse_search_temperature`` (the search no longer sets its
-       temperature), caught by ``tests/test_pulse_bench.py``. A unit test rejects a log
-       whose search ran at the wrong temperature.
+       temperature), caught by ``tests/test_pulse_bench.py``.
    * - R9
      - A glitch generator that fires on the falling edge passes every row.
      - serious
      - Trigger high for 10 ns. A burst outside 0.5 ns after a rising edge counts against
        the edge before it.
-     - Unit test of the burst counter on a record with a burst on a falling edge, which
-       reads 2.
+     - Unit test of the burst counter on a record with a burst on a falling edge.
    * - R10
      - Circuit faults in the drawn core stop working once it is drawn.
      - serious
-     - Circuit faults sit in glitch_gen and shaping_filter.
-     - Planted faults ``glitch_gen_last_inverter`` (idle) and ``filter_bare_zero_inductor``
-       (filter_dc) in the faults check of ``signoff run``.
+     - Circuit faults sit in glitch_gen and shaping_filter. The layout fault changes the
+       layout script and rebuilds the GDS.
+     - Planted faults ``glitch_gen_last_inverter`` (idle), ``filter_bare_zero_inductor``
+       (filter_dc) and ``layout_cut_feedback`` (lvs) in the faults checks.
    * - R11
      - The width target was a tie at typ, and the slow process stretches the pulse towards
        the duration limit.
      - serious for duration
-     - Width codes 0.35 to 0.50 ns in 0.05 ns steps at typ, and the widest code of at most
-       0.475 ns is chosen.
-     - The glitch bench (0.350, 0.400, 0.449, 0.502 ns at typ). The pulse bench prints the
-       width code for each mismatch sample and the duration at every corner.
+     - Width codes 0.63, 0.86, 0.97 and 1.21 ns at typ, with the target (0.85 ns) at a
+       code and not between two. The chain runs on vring, so a held code moves with
+       temperature only.
+     - The glitch bench. The pulse bench prints the width code and the duration at every
+       corner and for each mismatch sample.
    * - R12
      - The run-time estimate left out faults and layout checks.
      - minor
-     - None needed yet. The core is not drawn.
-     - CI's run time is printed by ``.ci/run`` and recorded in the README (7.5 minutes on
-       8 cores, with no layout checks yet).
+     - Trim searches walk from a middle code and stop when the distance grows, and run at a
+       25 ps step, which keeps the peak within one 10 MHz bin.
+     - CI's run time, printed by ``.ci/run`` and recorded in the README.
    * - S1
      - An inductor across the coupling capacitor, as the plan's remedy for rejection,
        closes a DC path vdd, L1, inductor, L2, vss and draws tens of mA.
      - fatal for idle
      - Any branch across the coupling capacitor carries its own series cap_cmim, with its
-       series resonance outside 0.96 to 1.61 GHz. Such a branch (Lz 4.91 nH, Cz 0.57 pF)
-       was simulated and is not fitted, because it halved the output at typ.
-     - Row filter_dc (DC current through the filter at every corner) and planted fault
-       ``filter_bare_zero_inductor``, which adds a bare inductor and must fail filter_dc.
+       series resonance outside 0.96 to 1.61 GHz.
+     - Row filter_dc and planted fault ``filter_bare_zero_inductor``.
+   * - R13
+     - The ring cannot run at the output frequency: a bare ring of the first cut makes
+       5.36 GHz at ss, 1.08 V, 125 C.
+     - fatal for peak, vpp and rejection at the slow corners
+     - Three phases, each squared by two inverters, drive three common-source devices on
+       one drain, so the output runs at three times the ring.
+     - ``make ring_vring``, and the pulse bench's peak at the slow corners.
+   * - R14
+     - A held code on vdd drifts 1.49 to 1.63 over supply and temperature, as wide as the
+       window.
+     - fatal for peak and rejection at the crossings
+     - The ring, its squarers, the switch driver and the glitch delay chain run on vring
+       from ring_supply.
+     - ``make crossings`` (results/crossings.md, held-code spread of each process against
+       the budget of 1.34).
+   * - R15
+     - Figures read from residues pass rows.
+     - serious (false pass)
+     - Peak, rejection and duration are printed only for a burst that the counter found.
+     - Unit tests ``test_residue_gives_no_burst_figures`` and
+       ``test_counted_burst_gives_every_figure``. A corner without a burst prints no
+       peak, so its row is not measured and fails.
+   * - R16
+     - The start-up row binds a slow ring when it starts from an all-high idle.
+     - fatal until shown
+     - A held idle pattern (n1 and n3 at vring, n2 at vss) with one footer per stage, and
+       transmission gates that open the rsil paths at idle. The measure counts a node's
+       first transition from idle that covers 80% of the settled swing.
+     - ``make ring_vring``: at most 209 ps for code 0 on every process and 210 ps at ff
+       code 7. The startup row runs the trimmed code at five corners and eight mismatch
+       samples, core_startup on the extraction.
+   * - R17
+     - Bursts too short, and the switch left on after the footer.
+     - fatal for rejection and vpp
+     - The switches close on the gate ANDed with its delayed copy and open with the gate.
+       The delay chain runs on vring, and the width target is 0.85 ns.
+     - The pulse bench at every corner, and ``make pulse PULSE_CORNER=fast_cold``.
+   * - R18
+     - Squarers on vdd with inputs at vring waste energy and bend the duty.
+     - serious
+     - Squarers on vring with the ring stage's ratio (PMOS 1.5 times NMOS), at a fan-out
+       of four.
+     - ``make ring_vring`` prints the duty of each phase (0.494 to 0.518). The pulse bench
+       prints energy_pj and energy_train_pj (20 MHz train). The idle row at fast_hot.
+   * - R19
+     - Amplitude spread against the mask.
+     - serious (stretch against a binding row)
+     - The switch driver runs on vring, so every switch sees the same gate level. A spread
+       of at most 1.5 is not reached; three attempts are in the design failures (Amplitude
+       spread between corners).
+     - The README gives the ratio of the largest to the smallest vpp over the corners.
+       fcc_uwb at fast_cold is not covered, because the model is not built.
+   * - R20
+     - The temperature term does not hold at a fixed vring below 1.0 V.
+     - fatal for peak at 0.9 to 0.95 V
+     - vring is set to 1.00 V. ring_supply holds it within its line regulation and
+       temperature rows.
+     - ``make ring_vring`` (at 0.95 V code 0 moves up to +6.2%, at 1.00 V at most +3.1%),
+       the ring_supply bench, and ``make crossings``.
+
+Choices from the ring characterisation
+--------------------------------------
+
+``make ring_vring`` (results/ring_vring.md) ran the loaded ring, with its squarers and the
+filter on the drain, against an ideal vring of 0.95, 1.00 and 1.05 V at -40, 27 and 125 C
+on ss, tt and ff, before the other blocks were sized. The choices taken from it are these.
+
+- Start. The held idle pattern was tried first and kept. Every node makes its first full
+  transition within 209 ps at code 0 on every process, and within 210 ps at ff code 7, the
+  slowest code that the trim picks on ff. On ss the trim picks code 0 or 1, so ss code 7
+  (397 ps at -40 C and 0.95 V) is never a held code.
+- vring level. At 1.00 V code 0 moves -2.1% to +3.1% (ss), -2.2% to +2.4% (tt) and -1.5%
+  to +1.1% (ff) over -40 to 125 C, about as little as the bare ring of the plan. At 0.95 V
+  the same codes move up to +6.2%, so vring is set to 1.00 V.
+- Flatness. The frequency moves 2.1 (ff) to 2.8 (ss) times as fast as vring at code 0 and
+  up to 3.45 times at ss code 7. vring must therefore hold within 0.25% over supply (0.7%
+  of frequency) and 0.5% over temperature (1.4%), which are ring_supply's rows.
+- Bank. Seven units of 25.2 fF span 2.02 (ss), 1.84 (tt) and 1.69 (ff) at 1.00 V and 27 C.
+  ff code 7 runs at 2.72 GHz, an output of 8.15 GHz, so the bank reaches the target on the
+  fastest process with about 1% to spare. The first binary step is the largest, 10%
+  (ff) to 14.5% (ss), so the trim step term is up to +-7% on ss, more than the plan's
+  +-5.5%. Code 7 drifts -4.4% to +5.9% with temperature on ff, because the bank switches'
+  on-resistance is a sizeable share of a unit's reactance. Both stay within the held-code
+  budget as a whole and are checked by ``make crossings``.

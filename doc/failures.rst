@@ -112,3 +112,169 @@ Early scratch runs of the ring tied the device bulks to ``vss`` inside a subcirc
 ports did not include it. ngspice made ``vss`` a local floating node, and those runs gave
 wrong frequencies. Every cell now has vdd and vss as ports, and the frequencies above come from runs
 made after that fix.
+
+Revision 2: the held pattern and a shared footer
+------------------------------------------------
+
+The first revision 2 ring had one footer for the three stage NMOS. At idle n1 sat at
+0.70 V instead of vring and n2 at 0.12 V, because the stage NMOS of n1 and n2 are both on
+at idle and joined n1 to n2 through the shared source node, so the n1 holder fought the n2
+holder (scratch run of the ring at tt, 1.0 V, 27 C). Each stage now has its own footer, and
+the held pattern reaches the rails.
+
+Revision 2: rsil length against ring speed
+------------------------------------------
+
+With 12 um and 18 um stages, a 600 um rsil slowed ss code 0 to 2.19 GHz and a 300 um one
+gave 2.62 GHz (scratch runs at 1.0 V, 27 C). The resistor's own capacitance loads the node
+more than its current does. A 200 um rsil ran faster but swung only 0.78 V and moved -10%
+at -40 C, because the colder, lower resistance takes more of the stage current. Stages of
+16 um and 24 um with 350 um gave ss 2.72 to 2.88 GHz over temperature. The pulse runs then
+showed the slow corners' peak at 7.6 to 7.8 GHz and only 9.4 to 12 dB of rejection at
+slow_cold, so the stages went to 20 um and 30 um with 280 um (ss code 0 2.82 GHz,
+``make ring_vring``), which lifted slow_cold to 8.35 GHz and 17.8 dB in the same scratch
+bench.
+
+Revision 2: late and slow buffer switches
+-----------------------------------------
+
+The first switch delay was four small inverters with 6 fF cap_cmim loads and a NAND with
+2 um PMOS. The switches closed 400 ps after the gate at ss, 125 C, and opened 230 ps after
+it fell, so the three devices still conducted after the footers had opened and kicked the
+drain at the end of the burst (scratch pulse runs on the core with an ideal vring). The
+delay is now two inverters, the NAND has 8 um devices and the switch driver 24 um and
+16 um, which closes the switches about 250 ps after the gate at ss, 125 C and opens them
+within 60 ps of its fall.
+
+Revision 2: squarer strength and fan-out
+----------------------------------------
+
+Squarers of 3 um and 2 um, then 12 um and 8 um, into 32 um amplifiers gave nearly sinusoidal
+amplifier gates (100 ps edges at a 357 ps period) and only 0.14 V at ss, because a slow
+phase carries little third harmonic. Second squarers of 24 um and 16 um fixed that. Raising
+the amplifiers to 48 um with the first squarer left at 6 um and 4 um (a fan-out of six)
+broke the cancellation: the drain carried its largest line at 5.2 GHz, twice the ring, and
+slow_hot gave 0.10 V and 2.8 dB of rejection. With the first squarer at 9 um and 6 um
+(fan-out of four) the same corner gave 0.315 V and 17.1 dB. The squarers keep a fan-out of
+four.
+
+Amplitude spread between corners
+--------------------------------
+
+The output amplitude spreads about 2.2 between slow_hot and fast_cold, against the plan's
+1.5. Three ways of setting the buffer current were simulated on the core with an ideal
+vring and the codes held (scratch runs, 0.9 ns gate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Switch gate
+     - Vpp slow_hot, slow_cold, fast_cold, fast_hot (V)
+     - Spread
+   * - 1
+     - a mirror of an ideal 0.6 mA reference, 1 to 8
+     - 0.219, 0.202, 0.382, 0.311
+     - 1.89
+   * - 2
+     - a fixed 0.8 V
+     - 0.194, 0.115, 0.362, 0.315
+     - 3.1
+   * - 3
+     - vring, from the switch driver
+     - 0.219, 0.219, 0.486, 0.358
+     - 2.2
+
+A fixed gate voltage is worse, because the threshold then sets the current. A current
+mirror narrows the spread but does not reach 1.5, since the filter and the burst length
+also move between corners, and it costs its reference current at idle: 0.6 mA against an
+idle limit of 50 uA, or a mirror ratio of several hundred. The switch driver runs on vring
+(attempt 3), and the spread is recorded with each run in the README.
+
+Revision 2: the ring_vring window
+---------------------------------
+
+The first ring_vring bench took frequency and duty from a 2 ns window of a 3 ns gate, which
+held only three rising edges of tt code 7 at -40 C and 0.95 V (1.56 GHz), so the bench
+stopped. The measured gate is now 4 ns long.
+
+Revision 2: run time of the trim search
+---------------------------------------
+
+A pulse bench run with every code searched at a 2 ps step took 9 minutes at typ on the
+schematic, and a single 54 ns transient of the extracted core took 342 s, which would
+have put CI far over its time. A 400 ps step alone took 61 s but read vpp 1.8% low and
+the duration 1.5% long, because Gear damps the 8 GHz ringing at about ten steps a period,
+and reltol=1e-3 read vpp 20% low. With trtol=1 and a 400 ps limit the truncation error
+sets the step: 66 s, with vpp 0.2925 V against 0.2923 V, rejection 20.38 dB against
+20.41 dB and the same start-up within 0.2 ps (scratch transients of the extracted core at
+typ). Every run now uses that, and the frequency search bisects the eight codes. KLU
+solves the same transient in 33 s instead of 82 s with identical figures, so the trim
+benches select it (the jitter bench keeps Sparse, because KLU breaks .noise).
+
+Revision 2: glitch_gen width span
+---------------------------------
+
+One vring chain stage measured 671 ps (ss), 459 ps (tt) and 312 ps (ff) at 27 C, a spread
+of 1.46 each way, and the whole cell spread 1.36 to 1.42. With width codes of 0.72 to
+1.18 ns at typ, ss code 0 would have been about 0.99 ns, past the 0.85 ns target (glitch
+bench, first sizing: 0.761, 0.953, 1.017 and 1.218 ns at typ). The fixed loads went down
+and the trim loads up, to 0.63, 0.86, 0.97 and 1.21 ns at typ, which puts the chosen code
+at 0.850 to 0.861 ns on ss, tt and ff at 1.2 V and 27 C.
+
+Revision 2: off plates lifted by gate leakage
+---------------------------------------------
+
+At fast_cold the off plate of glitch_gen's bit 0 read 1.16 V at the operating point and
+1.20 V at its peak, over vring (1.00 V). Its PMOS switch gate was held at vdd (1.32 V),
+above the vring source, and gate leakage charged the floating plate until the junction to
+the well conducted (an operating point of the switch alone gave 1.161 V at ff, -40 C with
+the gate at 1.32 V and 1.000 V with it at vring). That switch gate is now driven from a
+vring inverter, and the plate peaks at 1.038 V. The ring's high banks had the same fault
+and the same fix.
+
+Revision 2: gate edge against the footer load
+---------------------------------------------
+
+When the footers grew from three of 32 um to three of 40 um, the gate fall at typ rose from
+24.3 ps to 25.7 ps (glitch bench). The last driver NMOS went from 40 um to 50 um and the
+second driver PMOS from 28 um to 32 um, which gives 22.1 ps rise and 22.8 ps fall, and the
+chain's fixed loads were adjusted to win back the width that this cost.
+
+Drawing the core
+----------------
+
+These faults were met while drawing pulse_core with ``layout/pulse_core.py``. Each was
+found by the kit's DRC or by LVS in ``signoff run signoff/pulse_core.toml --only
+drc,lvs,pex``, or by the placement itself, and is fixed in the script.
+
+- ``pya.DTrans(x, y)`` with integer arguments selects a rotation and a mirror, so every
+  PCell landed at the origin. Placements use ``DTrans(DVector(x, y))``.
+- Without KLAYOUT_PATH, ``create_cell`` returns None without an error. The script stops
+  with a message, and the Makefile sets the variable.
+- rsil PCells at a 1.0 um pitch broke EXTB.b (0.14 um between EXTBlock shapes against
+  0.31 um). At a 0.7 um pitch the EXTBlocks merge.
+- Metal1 pads on each gate contact stood 0.15 um from the column tops (357 M1.b errors).
+  The gate strips carry the contacts without pads.
+- No single via pad size serves both cases: 0.29 um pads fail the Metal2 area rule when
+  they stand alone, and 0.39 um pads fail spacing between risers at a 0.5 um pitch. The
+  script uses two sizes.
+- Tap rails 0.6 um tall in a 1.0 um ring left the switch's vss columns 0.3 um short, an
+  open that LVS reported as 112 NMOS groups against 39.
+- The amplifier and switch source columns were joined only in pairs, so each finger had a
+  net of its own. A Metal1 strap now joins them.
+- A moved switch put the node capacitor's vss Metal4 line over a plate line in the low
+  bank (LVS: 11 capacitors against 12). The vss line runs on the side away from the plates.
+- The driver's output riser crossed the NAND's strap, a tap rail ran into the NAND row,
+  and the ``delayed`` wire crossed the gate tracks. The wire now runs on Metal4.
+- Sizes 30% wider showed three more slivers (TopMetal1 between the plate sheet and the
+  spine, an under-width Metal4 plate line, a resistor stub that missed its via). All are
+  fixed, and the wider sizes stay DRC clean.
+- pSD gaps under 0.31 um opened between neighbouring PMOS PCells and at the ring corners.
+  Each PMOS row and each side of the tap ring gets one pSD box.
+
+The ring nodes carry about 30 fF of wiring each in the extraction, against the 6 fF that
+the schematic assumed: the stage's own drain columns, the node spine and riser, the Metal3
+track between vss shields, the bank's top plate and crossings of vring. Mirroring the stage
+so that each tile's input sits half a tile from its output would save 4 to 5 fF a node; it
+was not done, because the stage floorplan would have to be redrawn.

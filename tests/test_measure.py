@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from agrip import measure
+from agrip import measure, trim
 from agrip.measure import ConditionError, WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -189,6 +189,28 @@ def test_flat_record_has_no_burst(record):
 
     assert measure.find_bursts(t, out) == []
     assert measure.pulses_per_edge(t, out, [1e-9, 51e-9]) == [0, 0]
+
+
+def test_residue_gives_no_burst_figures():
+    # A 5 mV residue at 8 GHz has a peak, but no counted burst, so only vpp is given
+    t = ngspice_times(60e-9)
+    out = burst(t, 51.1e-9, vpp=5e-3)
+    counts = measure.pulses_per_edge(t, out, [1e-9, 51e-9])
+    assert counts == [0, 0]
+    figures = measure.burst_figures(t, out, 51e-9, counts[1])
+    assert list(figures) == ["vpp_v"]
+    assert figures["vpp_v"] == pytest.approx(5e-3, rel=0.05)
+
+
+def test_counted_burst_gives_every_figure():
+    t = ngspice_times(60e-9)
+    out = burst(t, 51.1e-9, vpp=0.3)
+    counts = measure.pulses_per_edge(t, out, [1e-9, 51e-9])
+    figures = measure.burst_figures(t, out, 51e-9, counts[1])
+    assert counts == [0, 1]
+    assert set(figures) == {"vpp_v", "peak_ghz", "wlan_rejection_db", "duration_ns"}
+    assert figures["peak_ghz"] == pytest.approx(8.0, abs=0.05)
+    assert figures["vpp_v"] == pytest.approx(0.3, rel=0.02)
 
 
 @pytest.mark.parametrize("order", ["large first", "small first"])
@@ -457,29 +479,56 @@ def growing_burst(start, frequency, amplitude, growth_stop, small=0.3, level=0.6
     return t, v
 
 
+# Offset of the 80% point of a cosine half period from its turning point, per period
+EIGHTY_PERCENT = (math.pi / 2 + math.asin(0.6)) / (2 * math.pi)
+
+
 def test_startup_time_of_stepped_burst():
-    # Turning points every 100 ps from 50 ps; the full swing first joins 250 ps and 350 ps
+    # Turning points every 100 ps from 50 ps; the first full swing leaves 0.8 V at 250 ps
     t, v = growing_burst(0.5e-9, 5e9, 0.2, 0.7e-9)
-    assert measure.startup_time(t, v, 0.5e-9, 2e-9, 3e-9) == pytest.approx(350e-12, abs=2e-12)
+    expected = 250e-12 + EIGHTY_PERCENT / 5e9
+    assert measure.startup_time(t, v, 0.5e-9, 2e-9, 3e-9) == pytest.approx(expected, abs=2e-12)
 
 
 def test_startup_time_counts_from_crossing():
     t, v = growing_burst(0.5e-9, 5e9, 0.2, 0.7e-9)
     early = measure.startup_time(t, v, 0.4e-9, 2e-9, 3e-9)
-    assert early == pytest.approx(450e-12, abs=2e-12)
+    assert early == pytest.approx(350e-12 + EIGHTY_PERCENT / 5e9, abs=2e-12)
 
 
-@pytest.mark.parametrize("growth, expected", [(0.7e-9, 350e-12), (0.9e-9, 550e-12)])
-def test_startup_time_follows_growth(growth, expected):
+@pytest.mark.parametrize("growth, turning", [(0.7e-9, 250e-12), (0.9e-9, 450e-12)])
+def test_startup_time_follows_growth(growth, turning):
     t, v = growing_burst(0.5e-9, 5e9, 0.2, growth)
+    expected = turning + EIGHTY_PERCENT / 5e9
     assert measure.startup_time(t, v, 0.5e-9, 2e-9, 3e-9) == pytest.approx(expected, abs=2e-12)
 
 
+@pytest.mark.parametrize("idle", ["high", "low"])
+def test_startup_time_from_held_rail(idle):
+    # A node held at a rail starts with a full transition, 80% of it 130 ps in at 2.7 GHz
+    t = np.linspace(0, 4e-9, 8001)
+    phase = 2 * np.pi * 2.7e9 * np.clip(t - 0.5e-9, 0, None)
+    v = 0.5 + 0.5 * np.cos(phase) if idle == "high" else 0.5 - 0.5 * np.cos(phase)
+    expected = 50e-12 + EIGHTY_PERCENT / 2.7e9
+    assert measure.startup_time(t, v, 0.45e-9, 2.5e-9, 4e-9) == pytest.approx(expected, abs=2e-12)
+
+
+def test_startup_time_skips_short_first_transition():
+    # The node first falls only halfway, comes back, and then swings fully one period later
+    t = np.linspace(0, 4e-9, 8001)
+    phase = 2 * np.pi * 2.5e9 * np.clip(t - 0.5e-9, 0, None)
+    size = np.where(t < 0.9e-9, 0.25, 0.5)
+    v = 0.75 + 0.25 * np.cos(phase)
+    v = np.where(t < 0.9e-9, v, 0.5 + size * np.cos(phase))
+    expected = 400e-12 + EIGHTY_PERCENT / 2.5e9
+    assert measure.startup_time(t, v, 0.5e-9, 2.5e-9, 4e-9) == pytest.approx(expected, abs=2e-12)
+
+
 def test_startup_time_of_node_that_falls_from_vdd():
-    # The node first falls 0.6 V from the rail, more than the settled swing, then oscillates
+    # The node falls 0.6 V from the rail in one step at the start, more than 80% of its swing
     t, v = growing_burst(0.5e-9, 5e9, 0.2, 0.9e-9)
     v = np.where(t < 0.5e-9, 1.2, v)
-    assert measure.startup_time(t, v, 0.5e-9, 2e-9, 3e-9) == pytest.approx(550e-12, abs=2e-12)
+    assert measure.startup_time(t, v, 0.45e-9, 2e-9, 3e-9) == pytest.approx(49.5e-12, abs=2e-12)
 
 
 def test_startup_time_of_node_that_drifts():
@@ -496,6 +545,17 @@ def test_startup_time_of_flat_node():
         measure.startup_time(t, np.full_like(t, 0.6), 0.5e-9, 2e-9, 3e-9)
 
 
+@pytest.mark.parametrize("times", [[120e-12, 180e-12, 150e-12], [180e-12, 120e-12, 150e-12]])
+def test_slowest_node_in_either_order(times):
+    nodes = dict(zip(["n1", "n2", "n3"], times))
+    assert measure.slowest(nodes) == ("n1" if times[0] > times[1] else "n2", 180e-12)
+
+
+def test_slowest_node_of_nothing():
+    with pytest.raises(WaveformError):
+        measure.slowest({})
+
+
 def test_conditions_line_round_trip():
     # The line that the benches write must be the line that the check reads
     log = "\n".join(["Doing analysis at TEMP = 125.000000 and TNOM = 27.000000",
@@ -503,3 +563,66 @@ def test_conditions_line_round_trip():
     measure.check_conditions(log, [("final", 125.0, 1.08)])
     with pytest.raises(ConditionError):
         measure.check_conditions(log, [("final", 125.0, 1.2)])
+
+
+# Trim choice
+
+@pytest.mark.parametrize("values, target, index", [
+    ([0.72e-9, 0.85e-9, 1.0e-9, 1.18e-9], 0.85e-9, 1),
+    ([1.18e-9, 1.0e-9, 0.85e-9, 0.72e-9], 0.85e-9, 2),
+    ([9.1e9, 8.6e9, 8.0e9, 7.5e9], 8.1e9, 2),
+    ([7.5e9, 8.0e9, 8.6e9, 9.1e9], 8.1e9, 1),
+    ([8.0e9, 8.2e9], 8.1e9, 0),
+])
+def test_nearest_code(values, target, index):
+    assert trim.nearest(values, target) == index
+
+
+def test_nearest_code_of_nothing():
+    with pytest.raises(ValueError):
+        trim.nearest([], 8.1e9)
+
+
+@pytest.mark.parametrize("target, code", [(8.1e9, 4), (9.9e9, 1), (11e9, 0), (5e9, 7), (7.3e9, 5)])
+def test_walk_finds_nearest_falling_value(target, code):
+    # Peak falls with the code, as the bank slows the ring
+    peaks = [10.8e9, 9.7e9, 9.0e9, 8.7e9, 8.0e9, 7.2e9, 6.9e9, 6.3e9]
+    seen = []
+
+    def evaluate(index):
+        seen.append(index)
+        return peaks[index]
+
+    chosen, values = trim.walk(evaluate, range(8), 3, target, rising=False)
+    assert chosen == code
+    assert len(seen) == len(set(seen)) <= 5
+    assert set(values) == set(seen)
+
+
+@pytest.mark.parametrize("target, code", [(0.85e-9, 1), (0.6e-9, 0), (1.3e-9, 3), (1.0e-9, 2)])
+def test_walk_finds_nearest_rising_value(target, code):
+    widths = [0.63e-9, 0.85e-9, 0.97e-9, 1.20e-9]
+    chosen, _ = trim.walk(lambda index: widths[index], range(4), 1, target, rising=True)
+    assert chosen == code
+
+
+@pytest.mark.parametrize("target, code", [(8.1e9, 4), (9.9e9, 1), (11e9, 0), (5e9, 7), (7.3e9, 5), (8.35e9, 3)])
+def test_bisect_finds_nearest_falling_value(target, code):
+    peaks = [10.8e9, 9.7e9, 9.0e9, 8.7e9, 8.0e9, 7.2e9, 6.9e9, 6.3e9]
+    seen = []
+
+    def evaluate(index):
+        seen.append(index)
+        return peaks[index]
+
+    chosen, values = trim.bisect(evaluate, range(8), target, rising=False)
+    assert chosen == code
+    assert len(seen) == len(set(seen)) <= 5
+    assert set(values) == set(seen)
+
+
+@pytest.mark.parametrize("target, code", [(0.85e-9, 1), (0.6e-9, 0), (1.3e-9, 3), (1.0e-9, 2)])
+def test_bisect_finds_nearest_rising_value(target, code):
+    widths = [0.63e-9, 0.85e-9, 0.97e-9, 1.20e-9]
+    chosen, _ = trim.bisect(lambda index: widths[index], range(4), target, rising=True)
+    assert chosen == code

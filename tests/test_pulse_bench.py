@@ -1,15 +1,12 @@
-# Trim search conditions of the pulse bench
+# Trim search conditions
 
-import importlib.util
 import shutil
-from pathlib import Path
 
 import pytest
 
-from agrip import measure
+from agrip import measure, trim
 from agrip.session import Session, deck_text
 
-ROOT = Path(__file__).resolve().parent.parent
 
 # A passive stand-in for the top cell, so that the test needs no device models
 STAND_IN = """
@@ -26,39 +23,31 @@ cdrain drain vss 0.1p
 
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("pulse_bench", ROOT / "benches" / "pulse.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture
 def bench(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    pulse = load_bench()
     deck = tmp_path / "pulse.sp"
-    deck.write_text(deck_text("Pulse bench conditions", [], STAND_IN + pulse.CIRCUIT))
+    deck.write_text(deck_text("Pulse bench conditions", [], STAND_IN + trim.CIRCUIT))
     log = tmp_path / "session.log"
     with Session(deck, log, cwd=tmp_path) as session:
-        yield pulse, pulse.Bench(session, log, tmp_path, None)
+        yield trim, trim.TrimBench(session, log, tmp_path)
 
 
 def test_search_runs_at_trim_conditions_on_a_hot_deck(bench):
     # The deck sits at 125 C and 1.08 V, as at slow_hot; the search must run at 27 C and 1.2 V
-    pulse, runner = bench
+    settings, runner = bench
     print("running one search analysis at 27 C on a 125 C deck", flush=True)
-    runner.run("width0", pulse.TRIM_VDD, pulse.TRIM_TEMP, 0, 0, 2e-9)
-    runner.run("final", 1.08, 125.0, 0, 0, 2e-9)
+    runner.run("width0", settings.TRIM_VDD, settings.TRIM_TEMP, 0, 0, 2e-9, settings.SEARCH_VECTORS)
+    runner.run("final", 1.08, 125.0, 0, 0, 2e-9, settings.SEARCH_VECTORS)
     assert [label for label, _, _ in runner.expected] == ["width0", "final"]
 
 
 def test_search_rejects_analysis_at_other_temperature(bench):
     # Forcing the session back to the deck temperature must stop the bench
-    pulse, runner = bench
-    runner.set_conditions(pulse.TRIM_VDD, pulse.TRIM_TEMP, 0, 0)
+    settings, runner = bench
+    runner.set_conditions(settings.TRIM_VDD, settings.TRIM_TEMP, 0, 0)
     runner.session.send("option temp=125")
     runner.set_conditions = lambda *arguments: None
     with pytest.raises(measure.ConditionError, match="meant 27.000 C"):
-        runner.run("width0", pulse.TRIM_VDD, pulse.TRIM_TEMP, 0, 0, 2e-9)
+        runner.run("width0", settings.TRIM_VDD, settings.TRIM_TEMP, 0, 0, 2e-9, settings.SEARCH_VECTORS)

@@ -1,0 +1,168 @@
+# Trim search on the whole circuit
+
+from . import measure
+from .session import value
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+WIDTH_TARGET = 0.85e-9
+FREQUENCY_TARGET = 8.1e9
+FIRST_EDGE = 1e-9
+PERIOD = 50e-9
+TRIGGER_HIGH = 10e-9
+EDGE = 50e-12
+SEARCH_STOP = FIRST_EDGE + PERIOD + 3e-9
+WIDTH_CODES = range(4)
+FREQUENCY_CODES = range(8)
+# The step is left to the truncation error with trtol=1, which follows the 8 GHz ringing
+# as closely as a 2 ps step (vpp within 0.1%) and strides across the idle time between bursts.
+MAX_STEP = 400e-12
+SEARCH_VECTORS = ["v(rfout)", "v(xdut.gate)", "v(vdd)"]
+
+CIRCUIT = """
+* Supply and trim pins
+vdd vdd 0 dc {vdd}
+vss vss 0 dc 0
+vwtrim0 wtrim0 0 dc 0
+vwtrim1 wtrim1 0 dc 0
+vftrim0 ftrim0 0 dc 0
+vftrim1 ftrim1 0 dc 0
+vftrim2 ftrim2 0 dc 0
+
+* Trigger through 50 ohm
+vtrig trigger_source 0 pulse(0 {vdd} 1n 50p 50p 10n 50n 2)
+rtrig trigger_source trig 50
+
+* Device and pad load
+xdut trig wtrim0 wtrim1 ftrim0 ftrim1 ftrim2 rfout vdd vss agrip
+rload rfout 0 50
+cpad rfout 0 100f
+
+* KLU solves the extracted core about 2.5 times faster than Sparse, with the same waveforms.
+.option method=gear reltol=1e-4 trtol=1 klu
+"""
+
+
+class TrimBench:
+    """Transients of the whole circuit in one ngspice session, codes and conditions set by alter."""
+
+    def __init__(self, session, log, folder):
+        self.session = session
+        self.log = log
+        self.folder = folder
+        self.expected = []
+        self.runs = 0
+
+    def set_conditions(self, vdd, temp, width_code, frequency_code, edges=2):
+        bits = {"vwtrim0": width_code & 1, "vwtrim1": width_code >> 1 & 1,
+                "vftrim0": frequency_code & 1, "vftrim1": frequency_code >> 1 & 1, "vftrim2": frequency_code >> 2 & 1}
+        lines = [f"option temp={temp:g}", f"alter vdd dc = {vdd:g}"]
+        lines += [f"alter {source} dc = {bit * vdd:g}" for source, bit in bits.items()]
+        lines.append(f"alter @vtrig[pulse] = [ 0 {vdd:g} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {TRIGGER_HIGH:g} {PERIOD:g} {edges} ]")
+        self.session.send("\n".join(lines))
+
+    def run(self, label, vdd, temp, width_code, frequency_code, stop, vectors, edges=2, max_step=MAX_STEP):
+        """One transient. Returns (t, {vector: values})."""
+        self.set_conditions(vdd, temp, width_code, frequency_code, edges)
+        self.runs += 1
+        data = self.folder / f"run{self.runs}.txt"
+        saved = list(dict.fromkeys(list(vectors) + ["v(vdd)"]))
+        reply = self.session.send("\n".join([
+            f"save {' '.join(saved)}",
+            f"tran 1p {stop:g} 0 {max_step:g}",
+            f"meas tran supply avg v(vdd) from=0 to={stop:g}",
+            "set wr_vecnames",
+            f"wrdata {data} {' '.join(saved)}",
+        ]))
+        measured = value(reply, "supply")
+        self.expected.append((label, temp, vdd))
+        self.session.note(measure.conditions_line(label, temp, measured))
+
+        # Stop at the first analysis that ran at other conditions than meant
+        measure.check_conditions(self.log.read_text(), self.expected)
+        return measure.read_wrdata(data, saved)
+
+    def gate_width(self, t, traces, vdd, edge=FIRST_EDGE + PERIOD):
+        return measure.pulse_width(t, traces["v(xdut.gate)"], vdd / 2, edge - 0.2e-9)
+
+
+def nearest(values, target):
+    """Index of the value nearest target; the lower index wins a tie."""
+    if not values:
+        raise ValueError("no values to choose from")
+    distances = [abs(value - target) for value in values]
+    return distances.index(min(distances))
+
+
+def walk(evaluate, codes, start, target, rising):
+    """Code whose value is nearest target, walking from start while the distance falls.
+
+    The value must move monotonically with the code, upwards when rising is true. Returns the
+    code and the values that were evaluated, by code.
+    """
+    codes = list(codes)
+    values = {start: evaluate(start)}
+    step = 1 if (values[start] < target) == rising else -1
+    code = start
+    while code + step in codes:
+        values[code + step] = evaluate(code + step)
+        if abs(values[code + step] - target) >= abs(values[code] - target):
+            break
+        code += step
+    chosen = sorted(values)
+    return chosen[nearest([values[code] for code in chosen], target)], values
+
+
+def bisect(evaluate, codes, target, rising):
+    """Code whose value is nearest target, by bisection over codes in order.
+
+    The value must move monotonically with the code, upwards when rising is true. Returns the
+    code and the values that were evaluated, by code.
+    """
+    codes = list(codes)
+    values = {}
+
+    def value(index):
+        if codes[index] not in values:
+            values[codes[index]] = evaluate(codes[index])
+        return values[codes[index]]
+
+    # Find the first code on the far side of the target
+    low, high = 0, len(codes) - 1
+    while low < high:
+        middle = (low + high) // 2
+        if (value(middle) < target) == rising:
+            low = middle + 1
+        else:
+            high = middle
+    value(low)
+    if low > 0:
+        value(low - 1)
+    chosen = sorted(values)
+    return chosen[nearest([values[code] for code in chosen], target)], values
+
+
+def search(bench, frequency_code=None, report=print):
+    """Width code, then frequency code, at 1.2 V and 27 C on the second burst. Returns both codes."""
+    start, stop = measure.burst_window(FIRST_EDGE + PERIOD)
+
+    # Search the width code
+    def width(code):
+        t, traces = bench.run(f"width{code}", TRIM_VDD, TRIM_TEMP, code, 0, SEARCH_STOP, SEARCH_VECTORS)
+        value = bench.gate_width(t, traces, TRIM_VDD)
+        report(f"search width code {code}: gate {value * 1e9:.4f} ns")
+        return value
+
+    width_code, _ = walk(width, WIDTH_CODES, 1, WIDTH_TARGET, rising=True)
+    if frequency_code is not None:
+        return width_code, frequency_code
+
+    # Search the frequency code on the second burst
+    def peak(code):
+        t, traces = bench.run(f"frequency{code}", TRIM_VDD, TRIM_TEMP, width_code, code, SEARCH_STOP, SEARCH_VECTORS)
+        value = measure.peak_frequency(t, traces["v(rfout)"], start, stop)
+        report(f"search frequency code {code}: peak {value / 1e9:.3f} GHz")
+        return value
+
+    frequency_code, _ = bisect(peak, FREQUENCY_CODES, FREQUENCY_TARGET, rising=False)
+    return width_code, frequency_code

@@ -1,0 +1,80 @@
+* Regulated ring supply
+
+.subckt ring_supply vring vdd vss
+xloop vring vring vdd vss ring_supply_loop
+.ends ring_supply
+
+* The loop is a subcircuit of its own so that a testbench can break it at sense, which
+* feeds both the feedback divider and the reference. Both paths close through vring.
+.subckt ring_supply_loop vring sense vdd vss
+
+* PTAT current
+* The reference runs from the regulated rail, so its supply rejection only has to hold
+* against the few millivolts that vring moves.
+xmp1 bias_p bias_p sense sense sg13_lv_pmos w=10u l=1u ng=2   ; W/L 10 keeps 1.4 uA near weak inversion
+xr1 sense ptat_source vss rsil w=0.5u l=510u b=9   ; 70 kohm, 1.4 uA from nUT ln 8
+xmp2 bias_n bias_p ptat_source ptat_source sg13_lv_pmos w=80u l=1u ng=16   ; eight times xmp1, own well
+xmn1 bias_p bias_n vss vss sg13_lv_nmos w=2u l=4u ng=1   ; long, its drain sits 0.3 V above xmn2
+xmn2 bias_n bias_n vss vss sg13_lv_nmos w=2u l=4u ng=1   ; Vgs under 0.4 V leaves headroom at ss, -40 C
+xcbias sense bias_p cap_cmim w=20u l=20u   ; holds the mirror gates to sense above 1 MHz
+
+* Reference start
+* A weak pull-up lifts kick while the mirror carries no current, and the stacked pair then
+* pulls bias_p down. The stack keeps its leakage under 1 nA at ff, 125 C.
+xmn3 kick bias_n vss vss sg13_lv_nmos w=2u l=4u ng=1   ; copy of xmn2, holds kick near vss once running
+xmpk kick vss sense sense sg13_lv_pmos w=0.5u l=40u ng=1   ; 0.15 uA, a tenth of the mirror current
+xmns1 bias_p kick kick_stack vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; short for a high threshold
+xmns2 kick_stack kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* Reference voltage
+* vref is an NMOS diode voltage plus the PTAT drop on xr2. The diode is a weak-inversion
+* NMOS because its Vgs bends less over temperature than a PMOS diode.
+xmp4 vref bias_p sense sense sg13_lv_pmos w=10u l=1u ng=2   ; copy of xmp1 at a similar drain voltage
+xr2 vref ctat vss rsil w=0.5u l=1330u b=9   ; 183 kohm, ratio to xr1 tilts vring slightly down with temperature
+xmn5 ctat ctat vss vss sg13_lv_nmos w=4u l=0.3u ng=1   ; weak inversion at 1.4 uA
+xcref vref vss cap_cmim w=30u l=30u   ; 1.35 pF, filters vref and its coupling from sense
+
+* Feedback divider
+* The capacitors follow the resistor ratio, so the divider stays flat where the rsil
+* capacitance would otherwise add a pole near the crossover.
+xrtop sense feedback vss rsil w=0.5u l=1116u b=9   ; 153 kohm, vring at 0.99 V on ss
+xrbot feedback vss vss rsil w=0.5u l=1350u b=9   ; 185 kohm, 2.7 uA minimum load on the pass device
+xctop sense feedback cap_cmim w=26u l=26u   ; 1.0 pF
+xcbot feedback vss cap_cmim w=20u l=20u   ; 0.6 pF, the input gate adds 0.4 pF
+
+* Error amplifier
+xmt tail bias_n vss vss sg13_lv_nmos w=8u l=4u ng=4   ; 5.6 uA, lowers the drive node resistance for phase margin under load
+xmi1 mirror feedback tail vss sg13_lv_nmos w=8u l=4u ng=2   ; long for gain against DIBL
+xmi2 drive vref tail vss sg13_lv_nmos w=8u l=4u ng=2
+xml1 mirror mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1   ; Vsg near that of the pass device, small systematic offset
+xml2 drive mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+
+* Loop start
+* detect holds the pass device on until sense is up and the reference carries current,
+* because the amplifier has no valid vref before that.
+xmdp detect sense vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1   ; weak, under 0.1 uA once released
+xmdn detect sense detect_stack vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmdr detect_stack bias_n vss vss sg13_lv_nmos w=2u l=4u ng=1   ; copy of xmn2
+xmsd drive detect vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; overrides the amplifier at power-up
+
+* Pass device
+xpass vring drive vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9   ; 50 uA of train load near saturation at 90 mV dropout
+
+* Decoupling
+* Each burst takes up to 3.9 pC from vring within 1 ns, which the loop cannot follow.
+* PMOS in inversion gives 12.5 fF/um2 at a sixth of the NMOS gate leakage. L is 2 um to
+* keep the channel time constant near 0.1 ns. The MIM plate is placed over the MOS decap.
+xdecap1 vring vss vring vring sg13_lv_pmos w=4000u l=2u ng=400   ; 100 pF each, 400 pF in all
+xdecap2 vring vss vring vring sg13_lv_pmos w=4000u l=2u ng=400
+xdecap3 vring vss vring vring sg13_lv_pmos w=4000u l=2u ng=400
+xdecap4 vring vss vring vring sg13_lv_pmos w=4000u l=2u ng=400
+xdecap_mim vring vss cap_cmim w=190u l=190u   ; 54 pF over the same area
+
+* Wire loads
+xwire_vref vref vss cparasitic c=5f
+xwire_feedback feedback vss cparasitic c=5f
+xwire_drive drive vss cparasitic c=8f
+xwire_bias bias_n vss cparasitic c=5f
+xwire_vring vring vss cparasitic c=100f   ; strap across the decap to the core
+
+.ends ring_supply_loop
