@@ -11,6 +11,19 @@ class SimulationError(RuntimeError):
 ERROR_MARKS = ("error", "timestep too small", "simulation(s) aborted", "no such vector", "singular matrix")
 
 
+def fatal(line):
+    """Whether an ngspice output line voids the run.
+
+    A singular matrix reported as a warning comes from gmin stepping in the operating
+    point, which goes on to a solution (a floating off trim plate sets it off). A singular
+    matrix that stops the run also prints an error, a small time step or an abort.
+    """
+    lowered = line.lower().strip()
+    if "echo" in lowered or lowered.startswith("warning: singular matrix"):
+        return False
+    return any(mark in lowered for mark in ERROR_MARKS)
+
+
 class Session:
     """One ngspice process that keeps its circuit, and so its mismatch draw, across analyses.
 
@@ -46,8 +59,7 @@ class Session:
             raise SimulationError(f"ngspice ended before answering: {text.splitlines()[0]!r}")
         self.log.flush()
         for line in reply:
-            lowered = line.lower()
-            if any(mark in lowered for mark in ERROR_MARKS) and "echo" not in lowered:
+            if fatal(line):
                 raise SimulationError(f"ngspice: {line.strip()}")
         return "".join(reply)
 

@@ -18,6 +18,8 @@ FREQUENCY_CODES = range(8)
 # as closely as a 2 ps step (vpp within 0.1%) and strides across the idle time between bursts.
 MAX_STEP = 400e-12
 SEARCH_VECTORS = ["v(rfout)", "v(xdut.gate)", "v(vdd)"]
+# ring_supply has a false operating point near 0.3 V, so a run whose rail is that low is refused
+RAIL_FLOOR = 0.6
 
 CIRCUIT = """
 * Supply and trim pins
@@ -66,15 +68,19 @@ class TrimBench:
         self.set_conditions(vdd, temp, width_code, frequency_code, edges)
         self.runs += 1
         data = self.folder / f"run{self.runs}.txt"
-        saved = list(dict.fromkeys(list(vectors) + ["v(vdd)"]))
+        saved = list(dict.fromkeys(list(vectors) + ["v(vdd)", "v(xdut.vring)"]))
         reply = self.session.send("\n".join([
             f"save {' '.join(saved)}",
             f"tran 1p {stop:g} 0 {max_step:g}",
             f"meas tran supply avg v(vdd) from=0 to={stop:g}",
+            f"meas tran rail min v(xdut.vring) from=0 to={stop:g}",
             "set wr_vecnames",
             f"wrdata {data} {' '.join(saved)}",
         ]))
         measured = value(reply, "supply")
+        rail = value(reply, "rail")
+        if rail < RAIL_FLOOR:
+            raise SimulationError(f"{label}: vring falls to {rail:.3f} V, so ring_supply did not start")
         self.expected.append((label, temp, vdd))
         self.session.note(measure.conditions_line(label, temp, measured))
 

@@ -3,15 +3,16 @@
 .include ../cells/agrip.spice
 
 * Supply ramp and trim pins
-vdd vdd 0 pwl(0 0 1n {vdd})
+* ring_supply starts within about 7 us of the ramp, so idle is read from 28 us on.
+vdd vdd 0 pwl(0 0 1u {vdd})
 vwtrim0 wtrim0 0 dc 0
 vwtrim1 wtrim1 0 dc 0
 vftrim0 ftrim0 0 dc 0
 vftrim1 ftrim1 0 dc 0
 vftrim2 ftrim2 0 dc 0
 
-* Trigger through 50 ohm, low until one edge at 60 ns, then held high
-vtrig trigger_source 0 pwl(0 0 60n 0 60.05n {vdd})
+* Trigger through 50 ohm, low until one edge at 30 us, then held high
+vtrig trigger_source 0 pwl(0 0 30u 0 30.00005u {vdd})
 rtrig trigger_source trig 50
 
 * Device and pad load
@@ -20,16 +21,19 @@ rload rfout 0 50
 cpad rfout 0 100f
 
 .control
-save i(vdd) v(vdd)
-tran 10p 120n 0 20p
+save i(vdd) v(vdd) v(xdut.vring)
+tran 1n 40u 0 20n
 
 * Idle with the trigger low, then high after its burst
-meas tran current_low avg i(vdd) from=50n to=60n
-meas tran current_high avg i(vdd) from=110n to=120n
+meas tran current_low avg i(vdd) from=28u to=30u
+meas tran current_high avg i(vdd) from=38u to=40u
+meas tran vring_low avg v(xdut.vring) from=28u to=30u
 let idle_ua = -current_low*1e6
 print idle_ua
 let idle_ua = -current_high*1e6
 print idle_ua
+let vring_idle_v = vring_low
+print vring_idle_v
 .endc
 
 .end

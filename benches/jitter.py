@@ -30,7 +30,8 @@ TRIP_TOLERANCE = 10e-3
 RAIL_SENSITIVITY = 3.5
 
 GLITCH = "xdut.xglitch"
-BUFFER = "xdut.xcore.xbuffer"
+# pulse_core is simulated from its flat extraction, where x1/n is named x1_n
+BUFFER = "xdut.xcore.xbuffer_"
 CORE = "xdut.xcore"
 HOLDERS = {
     "trig_n": f"{GLITCH}.trig_n",
@@ -40,14 +41,14 @@ HOLDERS = {
     "drive1": f"{GLITCH}.drive1",
     "drive2": f"{GLITCH}.drive2",
     "gate": "xdut.gate",
-    "delay1": f"{BUFFER}.delay1",
-    "delayed": f"{BUFFER}.delayed",
-    "enable_b": f"{BUFFER}.enable_b",
+    "delay1": f"{BUFFER}delay1",
+    "delayed": f"{BUFFER}delayed",
+    "enable_b": f"{BUFFER}enable_b",
     "n1": f"{CORE}.n1",
     "n2": f"{CORE}.n2",
     "n3": f"{CORE}.n3",
 }
-NODES = dict(HOLDERS, enable=f"{BUFFER}.enable", vring="xdut.vring")
+NODES = dict(HOLDERS, enable=f"{BUFFER}enable", vring="xdut.vring")
 
 # Stages as (label, held input, output, output edge, other holds)
 # The input None is the trigger pin, held by the trigger source through its 50 ohm.

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from agrip import measure  # noqa: E402
 
 SECOND_EDGE = 51e-9
-VECTORS = ["v(rfout)", "v(xdut.gate)", "v(xdut.drain)", "v(vdd)", "i(vdd)"]
+VECTORS = ["v(rfout)", "v(xdut.gate)", "v(xdut.drain)", "v(vdd)", "i(vdd)", "v(xdut.vring)"]
 
 
 def main():

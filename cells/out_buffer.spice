@@ -15,19 +15,19 @@ xpath3 in3 enable drain vring vss buffer_path
 * devices would give a DC step and a closing kick in 4.9 to 5.9 GHz.
 xd1p delay1 gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; small load on the gate net
 xd1n delay1 gate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2p delayed delay1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; two stages and the NAND give about 150 ps at typ
-xd2n delayed delay1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xd2p delayed delay1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; drives the NAND, with it about 180 ps at slow_hot
+xd2n delayed delay1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Gate AND delayed gate
-xnap enable_b gate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; fast enable_b rise when the gate falls
-xnbp enable_b delayed vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xnan enable_b gate stack vss sg13_lv_nmos w=8u l=0.13u ng=4   ; series pair
-xnbn stack delayed vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xnap enable_b gate vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6   ; fast enable_b rise when the gate falls
+xnbp enable_b delayed vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+xnan enable_b gate stack vss sg13_lv_nmos w=16u l=0.13u ng=8   ; series pair, a fan-out of three into the driver
+xnbn stack delayed vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * Switch driver
 * The driver runs on vring, so the switches see the same gate level at every supply.
-xep enable enable_b vring vring sg13_lv_pmos w=24u l=0.13u ng=8   ; about 40 ps into 144 um of switch gate
-xen enable enable_b vss vss sg13_lv_nmos w=16u l=0.13u ng=8   ; opens the switches within 30 ps of the gate
+xep enable enable_b vring vring sg13_lv_pmos w=48u l=0.13u ng=16   ; about 40 ps into 144 um of switch gate and its wire
+xen enable enable_b vss vss sg13_lv_nmos w=32u l=0.13u ng=16   ; opens the switches within 80 ps of the gate fall at slow_hot
 
 .ends out_buffer
 

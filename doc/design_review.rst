@@ -162,13 +162,16 @@ items with their figures.
      - The switch driver runs on vring, so every switch sees the same gate level. A spread
        of at most 1.5 is not reached; three attempts are in the design failures (Amplitude
        spread between corners).
-     - The README gives the ratio of the largest to the smallest vpp over the corners.
-       fcc_uwb at fast_cold is not covered, because the model is not built.
+     - The README gives the ratio of the largest to the smallest vpp over the corners (2.5
+       on an ideal rail, 1.52 on ring_supply's rail). fcc_uwb at fast_cold is not covered,
+       because the model is not built.
    * - R20
      - The temperature term does not hold at a fixed vring below 1.0 V.
      - fatal for peak at 0.9 to 0.95 V
-     - vring is set to 1.00 V. ring_supply holds it within its line regulation and
-       temperature rows.
+     - vring is aimed at 1.00 V and ring_supply meets its line regulation row. Its level
+       still follows the process (0.986 V on ss, 0.844 V on ff) and spreads with mismatch,
+       which a reference of MOS and rsil alone cannot hold without trim; the rows that this
+       moves are open.
      - ``make ring_vring`` (at 0.95 V code 0 moves up to +6.2%, at 1.00 V at most +3.1%),
        the ring_supply bench, and ``make crossings``.
 

@@ -278,3 +278,85 @@ the schematic assumed: the stage's own drain columns, the node spine and riser, 
 track between vss shields, the bank's top plate and crossings of vring. Mirroring the stage
 so that each tile's input sits half a tile from its output would save 4 to 5 fF a node; it
 was not done, because the stage floorplan would have to be redrawn.
+
+Revision 2: ring_supply
+-----------------------
+
+These were met while designing ring_supply with its own bench (``signoff sim
+signoff/agrip.toml ring_supply``, the core extracted) and scratch decks of the block.
+
+- Breaking the loop at the divider alone capped the measured loop gain at 14 to 16 dB,
+  because the reference also runs from vring. The loop is broken at ``sense``, which feeds
+  both.
+- A single 40 um PMOS finger gave a source-gate voltage of 470 mV against 298 mV for ten
+  fingers of the same total width. Every finger is at most 10 um.
+- An NMOS filter capacitor on vref leaked about 0.1 uA at ff, 125 C and bent the
+  temperature curve. It is a cap_cmim.
+- The rsil divider's own capacitance held the phase margin to 37 degrees at slow_cold and
+  1.32 V. Capacitors across the divider in the resistor ratio raised it to 55 degrees.
+- A self-cascode NMOS mirror needed vring of at least 0.81 V at fast_hot and was replaced
+  by a plain long mirror.
+- The operating point has false states, one with vring stuck at 0.29 V, and a fallback
+  that returned a non-solution. Every bench of the whole circuit therefore starts from a
+  supply ramp, and the ring_supply bench checks the broken loop's operating point against
+  the transient idle level.
+- The start-up release came before the reference carried current, so slow_hot took
+  14.8 us to start. Gating the release on the reference current and shrinking the PTAT pair
+  brought it to 6.6 us.
+- Driving the pass device through a current mirror made the slow_hot train level -1.93%;
+  an amplifier tail that followed the pass current formed a positive local loop; a lag
+  network gave 52 degrees under load but 38 at idle; a 24 um pass device cut the phase
+  margin to 49.5 degrees at fast_cold. All four were dropped. Doubling the amplifier tail
+  raised the loaded phase margin from 20 to 33 degrees for 2.2 uA and was kept.
+
+Two targets of the plan are not met. The level differs between processes (0.986 V on ss,
+0.909 V on tt and 0.844 V on ff at 27 C, 0.822 to 1.018 V with the resistor corners
+swapped), against about 1.5%. The diode voltage of every MOS device type and length in the
+kit moves 7.6% to 9.6% between ss and ff at its 0 K intercept, so a reference of MOS and
+rsil alone cannot hold the level across process without trim. The spread runs in the
+direction that narrows the ring's own spread (highest on ss), and the frequency trim
+absorbs it. The recovery after a burst takes 89 to 289 ns against the plan's 50 ns, and
+the loop's phase margin with a 20 MHz train's mean load of 80 uA is 33 degrees at
+fast_cold (the row, with the decoupling as load and no mean load, reads at least 62).
+
+Revision 2: the core on the real ring rail
+------------------------------------------
+
+On an ideal 1.00 V rail the extracted core met every row at the five corners (scratch
+configuration with an ideal vring: vpp 0.208 V at slow_hot to 0.513 V at fast_cold, peak
+7.70 to 8.81 GHz, rejection at least 16.6 dB, duration at most 1.135 ns). On ring_supply's
+rail, whose level follows the process (R20), the fast process loses amplitude: at fast_cold
+the rail is 0.844 V, the chosen width code gives only 0.75 ns (the next code gives
+1.01 ns), the amplifiers see 0.84 V of gate drive, and vpp fell to 0.17 V at fast_cold and
+fast_hot. The held peak on ff also moved -6.6% and +10% with temperature, more than on a
+1.00 V rail, because the ring's temperature term grows as its rail falls.
+
+Three buffer sizes were simulated on the schematic with the rail set to each process's
+ring_supply level (0.984 V on ss, 0.845 V on ff; scratch runs, codes held):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Buffer
+     - Vpp slow_hot, fast_cold, fast_hot (V)
+   * - 1
+     - 48 um amplifiers and switches (as built)
+     - 0.205, 0.168, 0.190
+   * - 2
+     - switches of 96 um
+     - 0.213, 0.150, 0.218
+   * - 3
+     - 64 um amplifiers, 96 um switches, squarers scaled, L1 1.3 nH
+     - 0.239, 0.237, 0.234
+
+The extraction took about 20% off every such figure at slow_hot, so none of the three
+reaches 0.2 V with margin at every corner. The cause is the rail's process spread, not the
+buffer, and the rows stay open with their figures until ring_supply holds its level across
+process.
+
+The rail also spreads with mismatch: eight mismatch samples of ring_supply alone at typ
+gave vring from 0.831 V to 0.940 V, from the small devices of the reference. Scaling the
+reference's mirrors, diode and amplifier up by four in area cut that spread to 0.965 to
+0.971 V, but moved the level and its temperature curve (vring fell to 0.70 to 0.85 V at
+125 C), so the change was not taken.

@@ -40,14 +40,14 @@ SIZES = {
     "xswitch": ("48u", 24),
     "xd1p": ("1u", 1),
     "xd1n": ("0.5u", 1),
-    "xd2p": ("2u", 1),
-    "xd2n": ("1u", 1),
-    "xnap": ("8u", 4),
-    "xnbp": ("8u", 4),
-    "xnan": ("8u", 4),
-    "xnbn": ("8u", 4),
-    "xep": ("24u", 8),
-    "xen": ("16u", 8),
+    "xd2p": ("4u", 2),
+    "xd2n": ("2u", 1),
+    "xnap": ("12u", 6),
+    "xnbp": ("12u", 6),
+    "xnan": ("16u", 8),
+    "xnbn": ("16u", 8),
+    "xep": ("48u", 16),
+    "xen": ("32u", 16),
 }
 
 DELAY_STAGES = sorted({int(match) for match in re.findall(r"xd(\d+)p", " ".join(SIZES))})

@@ -16,6 +16,7 @@ cgate gate vss 0.1p
 rout gate rfout 1k
 rdrain gate drain 1k
 cdrain drain vss 0.1p
+rvring vdd vring 1k
 .ends agrip
 .temp 125
 .param vdd=1.08

@@ -2,90 +2,108 @@
 
 Agrip is an impulse-radio pulse generator for the 6.5 to 10 GHz band in IHP SG13G2, made
 for the radar sensor of an automotive chip. Each rising edge of the trigger becomes one
-burst of under a nanosecond on a 50 ohm pad. A glitch generator turns the edge into a gate
-pulse. The pulse closes the footer of a three-stage ring oscillator whose stages each carry
-an rsil feedback resistor, so every node sits at its trip point as soon as the footer
-conducts and the ring starts within a few cycles. Two gate delays later the same pulse
-closes the source switch of a common-source buffer, which drives a coupled-resonator LC
-bandpass filter. One supply of 1.08 to 1.32 V feeds every block from -40 to 125 C.
+burst of about a nanosecond on a 50 ohm pad. A glitch generator turns the edge into a gate
+pulse, which closes the footers of a three-stage ring oscillator with an rsil feedback
+resistor across each stage. The ring runs near 2.7 GHz from its own regulated rail, vring,
+and starts from a held pattern, so every node makes its first full transition within three
+stage delays. Each of the ring's three phases is squared by two inverters and drives one
+of three common-source devices on a shared drain. The first and second harmonics of the
+ring cancel there, and the drain current carries three times the ring frequency into a
+coupled-resonator LC bandpass filter. One supply of 1.08 to 1.32 V feeds every block from
+-40 to 125 C.
 
 ```
-trig --[glitch_gen]-- gate --+--> footer --[ring_osc]-- n3 --> [out_buffer]-- drain --[shaping_filter]-- rfout
-          |                  +---------------------------------> switch, two gate delays late           |
-      wtrim1:0                         ftrim2:0                                                 50 ohm || 100 fF
-                     |<------------------ pulse_core ------------------->|
+trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffer: 3 x square + CS]-- drain --[shaping_filter]-- rfout
+         |       ^ vring      |                  ^ vring                 ^ switches, gate AND delayed gate        |
+     wtrim1:0                 |             [ring_supply]           ftrim2:0 on ring_osc                  50 ohm || 100 fF
+                              |<------------------------ pulse_core (drawn) ---------------------------->|
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/agrip.toml` (and `signoff run
-signoff/pulse_core.toml` for core_startup) on 2026-12-22, on the schematics with junction
-areas and estimated wire loads. No figure comes from a layout or from the model yet,
-because neither is built. The trim codes are searched at each corner's process, 1.2 V and
-27 C, then held. Rows that are not met are listed with their reasons in `signoff/pending`.
+The figures below come from `signoff run signoff/agrip.toml` and `signoff run
+signoff/pulse_core.toml` on 2026-12-22, with pulse_core extracted from its layout and the
+other blocks as schematics with wire loads. The codes are searched at each corner's
+process, 1.2 V and 27 C, then held. Rows that are not met are listed with their reasons in
+`signoff/pending`.
 
 | Row | Limit | typ | Worst corner | Status |
 |---|---|---|---|---|
-| Bursts per rising edge | 1 | 1 | 0 at slow_cold | open |
-| Peak-to-peak output | at least 0.2 V | 0.368 V | 0.0053 V at slow_cold | open |
-| Spectral peak | 6.5 to 10 GHz | 7.65 GHz | 7.1 GHz at slow_cold | met |
-| Rejection in 4.9 to 5.9 GHz | at least 10 dB | 12.1 dB | 1.5 dB at slow_hot | open |
-| Envelope above 10% | at most 1.2 ns | 0.69 ns | 1.19 ns at slow_cold | met |
-| Supply energy per pulse | at most 20 pJ | 6.13 pJ | typ only | met |
-| Idle supply current | at most 50 uA | | 3.97 uA at fast_hot | met |
-| Ring start-up | at most 300 ps | 294 ps | 1158 ps at slow_cold | open |
-| Peak-to-peak, 8 mismatch samples | at least 0.2 V | 0.309 V least | | met |
-| Spectral peak, 8 mismatch samples | 6.5 to 10 GHz | 7.47 GHz least | | met |
-| Start-up, 8 mismatch samples | at most 300 ps | 299 ps most | | met |
-| RMS jitter, estimate from .noise (stretch) | at most 3 ps | 0.35 ps | 0.70 ps at slow_hot | met |
-| Peak-to-peak, stretch | at least 0.3 V | 0.368 V | 0.0053 V at slow_cold | printed |
-| DC current through the filter | at most 1 uA | | 5e-9 uA | met |
+| Bursts per rising edge | 1 | 1 | slow_cold not measured | open |
+| Peak-to-peak output | at least 0.2 V | 0.249 V | 0.165 V at fast_hot | open |
+| Spectral peak | 6.5 to 10 GHz | 8.17 GHz | 7.57 to 8.93 GHz, slow_cold not measured | open |
+| Rejection in 4.9 to 5.9 GHz | at least 10 dB | | 15.0 dB least, slow_cold not measured | open |
+| Envelope above 10% | at most 1.2 ns | | 1.09 ns most, slow_cold not measured | open |
+| Supply energy per pulse | at most 20 pJ | 9.61 pJ | typ only | met |
+| Idle supply current | at most 50 uA | | 20.3 uA at fast_hot | met |
+| Ring start-up | at most 300 ps | 195 ps | 211 ps at slow_hot, slow_cold not measured | open |
+| Peak-to-peak, 8 mismatch samples | at least 0.2 V | 0.107 V least | | open |
+| Spectral peak, 8 mismatch samples | 6.5 to 10 GHz | 7.2 to 8.47 GHz | | met |
+| Start-up, 8 mismatch samples | at most 300 ps | 312 ps most | | open |
+| vring line regulation | at most 0.25% | 0.010% | 0.104% at slow_cold | met |
+| vring droop in one burst | at most 1% | | 0.78% at fast_hot | met |
+| ring_supply quiescent current | at most 20 uA | | 17.3 uA at fast_hot | met |
+| ring_supply phase margin | at least 45 degrees | 70.2 | 62.1 at fast_cold | met |
+| ring_supply start-up | at most 20 us | 3.7 us | 6.6 us at slow_hot | met |
+| DC current through the filter | at most 1 uA | | 4.5e-9 uA | met |
+| Core start-up (pulse_core alone, extracted) | at most 300 ps | | slow_cold not measured | open |
 | 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | | | not built |
 | 20 MHz train, 0.96 to 1.61 GHz (model) | at most -75.3 dBm/MHz | | | not built |
 | Model peak against transistors | at most 5% | | | not built |
 
-The slow corners miss because the ring is too slow there. At the slow process it runs at
-5.94 GHz at code 0 at 1.2 V and 27 C and at 4.62 GHz at slow_hot (`make ring`). The
-failures met so far, with the attempts made, are in `doc/failures.rst`, and the design
-review table is in `doc/design_review.rst`.
+The largest vpp over the smallest over the corners is 1.52 (0.249 V at typ over 0.165 V at
+fast_hot). On an ideal 1.00 V rail the same extracted core met every row at the five
+corners, with vpp from 0.208 V (slow_hot) to 0.513 V (fast_cold), a ratio of 2.5 (scratch
+configuration, described in the design failures). The open rows come from ring_supply: its
+level follows the process (0.986 V on ss, 0.909 V on tt, 0.844 V on ff), spreads 0.83 to
+0.94 V over mismatch, and the whole circuit's operating point does not converge at
+slow_cold. The core's area is 3889.6 um2, from signoff's lvs figure.
 
 ![Trimmed burst at typ](doc/pulse_typ.png)
 
 The plot is the second burst at typ and its energy spectral density, made by `make pulse`.
-`make pulse PULSE_CORNER=fast_cold` makes the same plot at fast_cold (`doc/pulse_fast_cold.png`).
-There the drain starts small and grows with the ring, because the buffer switch closes
-two inverter delays after the footer.
+`make pulse PULSE_CORNER=fast_cold` makes the same plot at fast_cold
+(`doc/pulse_fast_cold.png`), where the drain shows the buffer switches closing after the
+ring has started.
+
+![pulse_core layout](doc/pulse_core_layout.png)
+
+The drawn core (`make layout_png`): three identical tiles, each with a ring stage, its
+footer, feedback resistor, trim bank and buffer path, over the switch driver and the trim
+code buffers.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | trig | input | trigger, through 50 ohm with 50 ps edges; a burst follows each rising edge |
-| wtrim0, wtrim1 | input | gate width code, 0.35 to 0.50 ns in 0.05 ns steps at typ |
+| wtrim0, wtrim1 | input | gate width code, 0.63, 0.86, 0.97 and 1.21 ns at typ |
 | ftrim0 to ftrim2 | input | ring frequency code, 0 is the fastest |
 | rfout | output | burst into 50 ohm and 100 fF of pad, sits at 0 V |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The width code is the widest whose gate pulse is at most 0.475 ns at 1.2 V and 27 C. The
-frequency code is then the one whose output peak is nearest 8.3 GHz, the middle of the
-held ring's drift window (-22.3% at slow_hot, +21.9% at fast_cold).
+The codes are chosen once for each process at 1.2 V and 27 C and then held. The width code
+is the one whose gate pulse is nearest 0.85 ns; the frequency code is then the one whose
+output peak is nearest 8.1 GHz, the geometric middle of the band.
 
 ## Cells
 
 | File | Contents |
 |---|---|
-| `cells/agrip.spice` | top cell: glitch_gen, pulse_core and shaping_filter |
-| `cells/glitch_gen.spice` | input buffer, delay chain with width trim, NAND, tapered gate driver |
-| `cells/pulse_core.spice` | ring_osc and out_buffer, the part to be drawn |
-| `cells/ring_osc.spice` | ring with rsil feedback, footer and switched cap_cmim trim |
-| `cells/out_buffer.spice` | common-source NMOS over a delayed NMOS source switch |
+| `cells/agrip.spice` | top cell: glitch_gen, ring_supply, pulse_core and shaping_filter |
+| `cells/glitch_gen.spice` | input buffer, delay chain on vring with width trim, level shifter, NAND, tapered gate driver |
+| `cells/ring_supply.spice` | reference of MOS and rsil, error amplifier, PMOS pass device and 454 pF of decoupling, always on |
+| `cells/pulse_core.spice` | ring_osc and out_buffer, the drawn core |
+| `cells/ring_osc.spice` | three stages with rsil feedback, footers, held idle pattern and switched cap_cmim trim |
+| `cells/out_buffer.spice` | three squaring paths and common-source NMOS on one drain, switches and their delay |
 | `cells/shaping_filter.spice` | two coupled resonators, kept outside the drawn core |
+| `layout/pulse_core.py` | the KLayout script that draws pulse_core from the kit's PCells |
 
 ## Set-up
 
-You need ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
-project's sign-off command, which this project needs and does not contain. On a fresh
-Debian machine these two commands do the rest of the set-up:
+You need ngspice 45 with OSDI, KLayout, Magic and netgen, the IHP SG13G2 kit under
+`PDK_ROOT`, and `signoff`, the project's sign-off command, which this project needs and does
+not contain. On a fresh Debian machine these two commands do the rest of the set-up:
 
 ```
 sudo apt-get install -y make patch python3-venv
@@ -99,17 +117,20 @@ matplotlib from PyPI. Each of these packages is served, so no substitute is used
 
 | Command | What it does |
 |---|---|
-| `make pulse` | simulates one trimmed burst at typ and plots it to `doc/pulse_typ.png` |
-| `make check` | runs the measurement tests and every configuration in `signoff/` |
+| `make check` | runs the measurement tests, draws the core and runs every configuration in `signoff/` |
 | `make test` | runs the measurement tests only |
-| `make ring` | characterises the ring alone at every corner into `results/ring.md` |
+| `make layout` | draws pulse_core into `build/layout/pulse_core.gds` |
+| `make layout_png` | draws pulse_core and pictures it in `doc/pulse_core_layout.png` |
+| `make pulse` | simulates one trimmed burst at typ and plots it to `doc/pulse_typ.png` |
+| `make ring_vring` | characterises the loaded ring against vring into `results/ring_vring.md` |
+| `make crossings` | runs the held codes at the crossings of supply and temperature into `results/crossings.md` |
 | `make recorded` | runs the pulse bench with held codes into `results/held_codes.md` |
 
-The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on the list of open items, which `make check`
-prints first. While you design, run one bench at one corner, for example
+The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the list of open items, `signoff/pending`,
+which `make check` prints first. While you design, run one bench at one corner, for example
 `signoff sim signoff/agrip.toml pulse --corner typ --samples 0`.
 
-CI runs `.ci/run`, which installs what it needs and calls `make check`. On 2026-12-22 a
-whole run of `.ci/run` in a clean clone with an empty HOME took 7.5 minutes of wall time
-and 43 CPU minutes on 8 cores.
+CI runs `.ci/run`, which installs what it needs and calls `make check`. The run of `make check` on 2026-12-22 took about 65 minutes of
+wall time on 8 cores, most of it in the trim searches on the extracted core and in the
+glitch_gen fault, whose idle run with a ring left running reaches signoff's time-out.
