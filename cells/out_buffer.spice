@@ -15,7 +15,7 @@ xpath3 in3 enable drain vring vss buffer_path
 * devices would give a DC step and a closing kick in 4.9 to 5.9 GHz.
 xd1p delay1 gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; small load on the gate net
 xd1n delay1 gate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2p delayed delay1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; drives the NAND, with it about 180 ps at slow_hot
+xd2p delayed delay1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; drives 28 um of NAND gate
 xd2n delayed delay1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Gate AND delayed gate
@@ -27,7 +27,7 @@ xnbn stack delayed vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 * Switch driver
 * The driver runs on vring, so the switches see the same gate level at every supply.
 xep enable enable_b vring vring sg13_lv_pmos w=48u l=0.13u ng=16   ; about 40 ps into 144 um of switch gate and its wire
-xen enable enable_b vss vss sg13_lv_nmos w=32u l=0.13u ng=16   ; opens the switches within 80 ps of the gate fall at slow_hot
+xen enable enable_b vss vss sg13_lv_nmos w=32u l=0.13u ng=16   ; opens the switches soon after the gate falls, before the ring stops
 
 .ends out_buffer
 
@@ -42,7 +42,7 @@ xs2p square2 square1 vring vring sg13_lv_pmos w=36u l=0.13u ng=12   ; edges near
 xs2n square2 square1 vss vss sg13_lv_nmos w=24u l=0.13u ng=12
 
 * Amplifier and switch
-xamp drain square2 source vss sg13_lv_nmos w=48u l=0.13u ng=24   ; sets the burst amplitude, 0.25 V at the slow corners
+xamp drain square2 source vss sg13_lv_nmos w=48u l=0.13u ng=24   ; sets the burst amplitude, wider detunes the filter with its drain
 xswitch source enable vss vss sg13_lv_nmos w=48u l=0.13u ng=24   ; same as the amplifier, keeps it off at idle
 
 .ends buffer_path

@@ -30,8 +30,8 @@ process, 1.2 V and 27 C, then held. Rows that are not met are listed with their 
 | Row | Limit | typ | Worst corner | Status |
 |---|---|---|---|---|
 | Bursts per rising edge | 1 | 1 | slow_cold not measured | open |
-| Peak-to-peak output | at least 0.2 V | 0.249 V | 0.165 V at fast_hot | open |
-| Spectral peak | 6.5 to 10 GHz | 8.17 GHz | 7.57 to 8.93 GHz, slow_cold not measured | open |
+| Peak-to-peak output | at least 0.2 V | 0.249 to 0.251 V | 0.165 V at fast_hot | open |
+| Spectral peak | 6.5 to 10 GHz | 8.17 to 8.31 GHz | 7.57 to 8.93 GHz, slow_cold not measured | open |
 | Rejection in 4.9 to 5.9 GHz | at least 10 dB | | 15.0 dB least, slow_cold not measured | open |
 | Envelope above 10% | at most 1.2 ns | | 1.09 ns most, slow_cold not measured | open |
 | Supply energy per pulse | at most 20 pJ | 9.61 pJ | typ only | met |
@@ -51,7 +51,7 @@ process, 1.2 V and 27 C, then held. Rows that are not met are listed with their 
 | 20 MHz train, 0.96 to 1.61 GHz (model) | at most -75.3 dBm/MHz | | | not built |
 | Model peak against transistors | at most 5% | | | not built |
 
-The largest vpp over the smallest over the corners is 1.52 (0.249 V at typ over 0.165 V at
+The largest vpp over the smallest over the corners is 1.52 (0.251 V at typ over 0.165 V at
 fast_hot). On an ideal 1.00 V rail the same extracted core met every row at the five
 corners, with vpp from 0.208 V (slow_hot) to 0.513 V (fast_cold), a ratio of 2.5 (scratch
 configuration, described in the design failures). The open rows come from ring_supply: its
@@ -131,6 +131,6 @@ OPEN means that everything that failed is on the list of open items, `signoff/pe
 which `make check` prints first. While you design, run one bench at one corner, for example
 `signoff sim signoff/agrip.toml pulse --corner typ --samples 0`.
 
-CI runs `.ci/run`, which installs what it needs and calls `make check`. The run of `make check` on 2026-12-22 took about 65 minutes of
-wall time on 8 cores, most of it in the trim searches on the extracted core and in the
+CI runs `.ci/run`, which installs what it needs and calls `make check`. The run of `make check` in the work tree on 2026-12-22, which made the figures above, took
+about 65 minutes of wall time on 8 cores, most of it in the trim searches on the extracted core and in the
 glitch_gen fault, whose idle run with a ring left running reaches signoff's time-out.
