@@ -1,7 +1,7 @@
 # Trim search on the whole circuit
 
 from . import measure
-from .session import value
+from .session import SimulationError, value
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
@@ -20,6 +20,10 @@ MAX_STEP = 400e-12
 SEARCH_VECTORS = ["v(rfout)", "v(xdut.gate)", "v(vdd)"]
 # ring_supply has a false operating point near 0.3 V, so a run whose rail is that low is refused
 RAIL_FLOOR = 0.6
+# Operating point aid for the runs at a corner, see TrimBench.settle
+AID_START = 0.7
+AID_TOLERANCE = 0.1e-3
+AID_STEPS = 10
 
 CIRCUIT = """
 * Supply and trim pins
@@ -39,6 +43,14 @@ rtrig trigger_source trig 50
 xdut trig wtrim0 wtrim1 ftrim0 ftrim1 ftrim2 rfout vdd vss agrip
 rload rfout 0 50
 cpad rfout 0 100f
+
+* Operating point aid
+* At ss and -40 C gmin and source stepping fail on ring_supply's loop around the held core.
+* aid_on ties vring to aid_level through 1 kohm in the operating point only, and the bench
+* moves aid_level onto vring itself, so the tie carries no current in the solution.
+vaid_on aid_on 0 dc 0
+vaid_level aid_level 0 dc 0
+baid xdut.vring 0 i = time > 0 ? 0 : v(aid_on) * (v(xdut.vring) - v(aid_level)) / 1000
 
 * KLU solves the extracted core about 2.5 times faster than Sparse, with the same waveforms.
 .option method=gear reltol=1e-4 trtol=1 klu
@@ -63,9 +75,40 @@ class TrimBench:
         lines.append(f"alter @vtrig[pulse] = [ 0 {vdd:g} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {TRIGGER_HIGH:g} {PERIOD:g} {edges} ]")
         self.session.send("\n".join(lines))
 
+    def settle(self, label, vdd, temp):
+        """Find the operating point at a corner with the vring tie, and leave the tie current-free.
+
+        The tie starts below every vring level, so ring_supply stays in regulation and sources
+        the tie's current. Each step sets the tie to the vring just found, until it moves less
+        than AID_TOLERANCE.
+        """
+        level = AID_START
+        self.session.send(f"alter vaid_on dc = 1\nalter vaid_level dc = {level:.6g}")
+        for step in range(1, AID_STEPS + 1):
+            reply = self.session.send("op\nprint v(vdd) v(xdut.vring)")
+            self.expected.append((f"{label}_op{step}", temp, vdd))
+            self.session.note(measure.conditions_line(f"{label}_op{step}", temp, value(reply, "v(vdd)")))
+            found = value(reply, "v(xdut.vring)")
+            if found < RAIL_FLOOR:
+                raise SimulationError(f"{label}: vring sits at {found:.3f} V with the tie, so ring_supply did not start")
+            self.session.note(f"{label}: tie at {level:.6f} V, vring {found:.6f} V")
+            moved = abs(found - level)
+            if moved < AID_TOLERANCE:
+                return found
+            level = found
+            self.session.send(f"alter vaid_level dc = {level:.9g}")
+        raise SimulationError(f"{label}: vring still moved {1e3 * moved:.3f} mV after {AID_STEPS} steps of the tie")
+
     def run(self, label, vdd, temp, width_code, frequency_code, stop, vectors, edges=2, max_step=MAX_STEP):
-        """One transient. Returns (t, {vector: values})."""
+        """One transient. Returns (t, {vector: values}).
+
+        A run away from the trim conditions first settles its operating point with the vring tie.
+        """
         self.set_conditions(vdd, temp, width_code, frequency_code, edges)
+        if (vdd, temp) != (TRIM_VDD, TRIM_TEMP):
+            self.settle(label, vdd, temp)
+        else:
+            self.session.send("alter vaid_on dc = 0")
         self.runs += 1
         data = self.folder / f"run{self.runs}.txt"
         saved = list(dict.fromkeys(list(vectors) + ["v(vdd)", "v(xdut.vring)"]))

@@ -5,21 +5,23 @@
 .include ../cells/shaping_filter.spice
 
 * Supply ramp, idle, load bursts, then a slow step from 1.08 V to 1.32 V
-* The block under test has its own source so that its current can be read alone.
-vsupply vdd_supply 0 dc 0 pwl(0 0 1u {vdd} 45u {vdd} 50u 1.08 60u 1.08 70u 1.32 85u 1.32)
-vdd vdd 0 dc 0 pwl(0 0 1u {vdd} 45u {vdd} 50u 1.08 60u 1.08 70u 1.32 85u 1.32)
+* The block under test has its own source so that its current can be read alone. Each
+* supply ramp takes 2 us, several times the loop's settling time, so the line figure is
+* a static one.
+vsupply vdd_supply 0 dc 0 pwl(0 0 1u {vdd} 32u {vdd} 34u 1.08 37u 1.08 39u 1.32 42u 1.32)
+vdd vdd 0 dc 0 pwl(0 0 1u {vdd} 32u {vdd} 34u 1.08 37u 1.08 39u 1.32 42u 1.32)
 
-* Gate source through 50 ohm, one burst at 40 us, then eight at 20 MHz from 41 us
+* Gate source through 50 ohm, one burst at 30 us, then eight at 20 MHz from 31 us
 vgate gate_source 0 pwl(0 0
-+ 40u 0 40.00005u {vdd} 40.0009u {vdd} 40.00095u 0
-+ 41u 0 41.00005u {vdd} 41.0009u {vdd} 41.00095u 0
-+ 41.05u 0 41.05005u {vdd} 41.0509u {vdd} 41.05095u 0
-+ 41.1u 0 41.10005u {vdd} 41.1009u {vdd} 41.10095u 0
-+ 41.15u 0 41.15005u {vdd} 41.1509u {vdd} 41.15095u 0
-+ 41.2u 0 41.20005u {vdd} 41.2009u {vdd} 41.20095u 0
-+ 41.25u 0 41.25005u {vdd} 41.2509u {vdd} 41.25095u 0
-+ 41.3u 0 41.30005u {vdd} 41.3009u {vdd} 41.30095u 0
-+ 41.35u 0 41.35005u {vdd} 41.3509u {vdd} 41.35095u 0)
++ 30u 0 30.00005u {vdd} 30.0009u {vdd} 30.00095u 0
++ 31u 0 31.00005u {vdd} 31.0009u {vdd} 31.00095u 0
++ 31.05u 0 31.05005u {vdd} 31.0509u {vdd} 31.05095u 0
++ 31.1u 0 31.10005u {vdd} 31.1009u {vdd} 31.10095u 0
++ 31.15u 0 31.15005u {vdd} 31.1509u {vdd} 31.15095u 0
++ 31.2u 0 31.20005u {vdd} 31.2009u {vdd} 31.20095u 0
++ 31.25u 0 31.25005u {vdd} 31.2509u {vdd} 31.25095u 0
++ 31.3u 0 31.30005u {vdd} 31.3009u {vdd} 31.30095u 0
++ 31.35u 0 31.35005u {vdd} 31.3509u {vdd} 31.35095u 0)
 rgate gate_source gate_in 50
 
 * Two-inverter gate driver, the last glitch_gen stages
@@ -49,14 +51,16 @@ set failed = no
 save v(vring) v(gate) i(vsupply) v(vdd_supply) v(vring_loop) v(sense_loop)
 
 * Run the supply ramp and the load bursts
-tran 1n 85u 0 uic
+* The step limit of 20 ns holds only where nothing switches. The gate edges are breakpoints
+* and the truncation error shortens the step within each burst.
+tran 20n 42u 0 uic
 echo "transient done"
 
 * Read the idle level and the quiescent current
 let vring_v = -1
 let idle_current = 1
-meas tran vring_v avg v(vring) from=38u to=40u
-meas tran idle_current avg i(vsupply) from=38u to=40u
+meas tran vring_v avg v(vring) from=28u to=30u
+meas tran idle_current avg i(vsupply) from=28u to=30u
 let quiescent_ua = -idle_current*1e6
 if (vring_v < 0.5) or (quiescent_ua < 0)
   echo "FAIL idle level or current missing"
@@ -71,17 +75,17 @@ set settle_high = "$&settle_high"
 let rise_time = -1
 let fall_time = -1
 let peak_level = -1
-meas tran rise_time when v(vring)=$settle_low rise=last from=0 to=38u
-meas tran peak_level max v(vring) from=0 to=38u
+meas tran rise_time when v(vring)=$settle_low rise=last from=0 to=28u
+meas tran peak_level max v(vring) from=0 to=28u
 if peak_level > settle_high
-  meas tran fall_time when v(vring)=$settle_high fall=last from=0 to=38u
+  meas tran fall_time when v(vring)=$settle_high fall=last from=0 to=28u
   if fall_time < 0
     echo "FAIL start-up overshoot measure missing"
     set failed = yes
   end
 end
 let early_level = -1
-meas tran early_level avg v(vring) from=30u to=32u
+meas tran early_level avg v(vring) from=22u to=23u
 if (rise_time < 0) or (peak_level < 0) or (abs(early_level - vring_v) > 0.002*vring_v)
   echo "FAIL vring not settled before the bursts"
   set failed = yes
@@ -93,26 +97,26 @@ let burst_end = -1
 let lowest = -1
 let half = 0.5*vring_v
 set half = "$&half"
-meas tran burst_end when v(gate)=$half fall=1 from=40u
-meas tran lowest min v(vring) from=40u to=40.02u
+meas tran burst_end when v(gate)=$half fall=1 from=30u
+meas tran lowest min v(vring) from=30u to=30.02u
 let droop_pct = 100*(vring_v - lowest)/vring_v
 let band_low = vring_v*(1 - 0.002)
 let band_high = vring_v*(1 + 0.002)
 set band_low = "$&band_low"
 set band_high = "$&band_high"
 let back_time = -1
-meas tran back_time when v(vring)=$band_low rise=1 from=40.0001u
+meas tran back_time when v(vring)=$band_low rise=1 from=30.0001u
 let overshoot = -1
-meas tran overshoot max v(vring) from=40.0001u to=40.99u
+meas tran overshoot max v(vring) from=30.0001u to=30.99u
 let settled_end = -1
-meas tran settled_end avg v(vring) from=40.9u to=40.99u
+meas tran settled_end avg v(vring) from=30.9u to=30.99u
 if (burst_end < 0) or (lowest < 0) or (back_time < 0) or (overshoot < 0) or (settled_end < 0)
   echo "FAIL single burst measure missing"
   set failed = yes
 end
 if overshoot > band_high
   let back_time = -1
-  meas tran back_time when v(vring)=$band_high fall=last from=40.0001u to=40.99u
+  meas tran back_time when v(vring)=$band_high fall=last from=30.0001u to=30.99u
   if back_time < 0
     echo "FAIL overshoot recovery missing"
     set failed = yes
@@ -126,7 +130,7 @@ let recovery_ns = (back_time - burst_end)*1e9
 
 * Measure the level after eight bursts of the train
 let train_level = -1
-meas tran train_level find v(vring) at=41.3999u
+meas tran train_level find v(vring) at=31.3999u
 let train_level_pct = 100*(train_level - vring_v)/vring_v
 if train_level < 0
   echo "FAIL train level missing"
@@ -138,10 +142,10 @@ let level_low = -1
 let level_high = -1
 let check_low = -1
 let check_high = -1
-meas tran level_low avg v(vring) from=58u to=60u
-meas tran level_high avg v(vring) from=83u to=85u
-meas tran check_low avg v(vdd_supply) from=58u to=60u
-meas tran check_high avg v(vdd_supply) from=83u to=85u
+meas tran level_low avg v(vring) from=36u to=37u
+meas tran level_high avg v(vring) from=41u to=42u
+meas tran check_low avg v(vdd_supply) from=36u to=37u
+meas tran check_high avg v(vdd_supply) from=41u to=42u
 if (level_low < 0) or (level_high < 0) or (abs(check_low - 1.08) > 1e-3) or (abs(check_high - 1.32) > 1e-3)
   echo "FAIL supply step levels missing"
   set failed = yes

@@ -10,18 +10,19 @@ xloop vring vring vdd vss ring_supply_loop
 
 * PTAT current
 * The reference runs from the regulated rail, so its supply rejection only has to hold
-* against the few millivolts that vring moves.
-xmp1 bias_p bias_p sense sense sg13_lv_pmos w=10u l=1u ng=2   ; W/L 10 keeps 1.4 uA near weak inversion
+* against the few millivolts that vring moves. The mirror devices are large, because a 1%
+* copy error moves vring by about 1%.
+xmp1 bias_p bias_p sense sense sg13_lv_pmos w=40u l=4u ng=8   ; W/L 10 keeps 1.4 uA near weak inversion, 160 um2 for matching
 xr1 sense ptat_source vss rsil w=0.5u l=510u b=9   ; 70 kohm, 1.4 uA from nUT ln 8
-xmp2 bias_n bias_p ptat_source ptat_source sg13_lv_pmos w=80u l=1u ng=16   ; eight times xmp1, own well
-xmn1 bias_p bias_n vss vss sg13_lv_nmos w=2u l=4u ng=1   ; long, its drain sits 0.3 V above xmn2
-xmn2 bias_n bias_n vss vss sg13_lv_nmos w=2u l=4u ng=1   ; Vgs under 0.4 V leaves headroom at ss, -40 C
+xmp2 bias_n bias_p ptat_source ptat_source sg13_lv_pmos w=320u l=4u ng=64   ; eight times xmp1, own well
+xmn1 bias_p bias_n vss vss sg13_lv_nmos w=8u l=16u ng=4   ; long, its drain sits 0.3 V above xmn2
+xmn2 bias_n bias_n vss vss sg13_lv_nmos w=8u l=16u ng=4   ; Vgs under 0.4 V leaves headroom at ss, -40 C
 xcbias sense bias_p cap_cmim w=20u l=20u   ; holds the mirror gates to sense above 1 MHz
 
 * Reference start
 * A weak pull-up lifts kick while the mirror carries no current, and the stacked pair then
 * pulls bias_p down. The stack keeps its leakage under 1 nA at ff, 125 C.
-xmn3 kick bias_n vss vss sg13_lv_nmos w=2u l=4u ng=1   ; copy of xmn2, holds kick near vss once running
+xmn3 kick bias_n vss vss sg13_lv_nmos w=8u l=16u ng=4   ; copy of xmn2, holds kick near vss once running
 xmpk kick vss sense sense sg13_lv_pmos w=0.5u l=40u ng=1   ; 0.15 uA, a tenth of the mirror current
 xmns1 bias_p kick kick_stack vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; short for a high threshold
 xmns2 kick_stack kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -29,15 +30,15 @@ xmns2 kick_stack kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Reference voltage
 * vref is an NMOS diode voltage plus the PTAT drop on xr2. The diode is a weak-inversion
 * NMOS because its Vgs bends less over temperature than a PMOS diode.
-xmp4 vref bias_p sense sense sg13_lv_pmos w=10u l=1u ng=2   ; copy of xmp1 at a similar drain voltage
-xr2 vref ctat vss rsil w=0.5u l=1330u b=9   ; 183 kohm, ratio to xr1 tilts vring slightly down with temperature
+xmp4 vref bias_p sense sense sg13_lv_pmos w=40u l=4u ng=8   ; copy of xmp1 at a similar drain voltage
+xr2 vref ctat vss rsil w=0.5u l=1440u b=9   ; 198 kohm, ratio to xr1 tilts vring slightly down with temperature
 xmn5 ctat ctat vss vss sg13_lv_nmos w=4u l=0.3u ng=1   ; weak inversion at 1.4 uA
 xcref vref vss cap_cmim w=30u l=30u   ; 1.35 pF, filters vref and its coupling from sense
 
 * Feedback divider
 * The capacitors follow the resistor ratio, so the divider stays flat where the rsil
 * capacitance would otherwise add a pole near the crossover.
-xrtop sense feedback vss rsil w=0.5u l=1116u b=9   ; 153 kohm, vring at 0.99 V on ss
+xrtop sense feedback vss rsil w=0.5u l=1065u b=9   ; 146 kohm, vring at 0.99 V on ss
 xrbot feedback vss vss rsil w=0.5u l=1350u b=9   ; 185 kohm, 2.7 uA minimum load on the pass device
 xctop sense feedback cap_cmim w=26u l=26u   ; 1.0 pF
 xcbot feedback vss cap_cmim w=20u l=20u   ; 0.6 pF, the input gate adds 0.4 pF
@@ -54,11 +55,11 @@ xml2 drive mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 * because the amplifier has no valid vref before that.
 xmdp detect sense vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1   ; weak, under 0.1 uA once released
 xmdn detect sense detect_stack vss sg13_lv_nmos w=1u l=0.5u ng=1
-xmdr detect_stack bias_n vss vss sg13_lv_nmos w=2u l=4u ng=1   ; copy of xmn2
+xmdr detect_stack bias_n vss vss sg13_lv_nmos w=8u l=16u ng=4   ; copy of xmn2
 xmsd drive detect vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; overrides the amplifier at power-up
 
 * Pass device
-xpass vring drive vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9   ; 50 uA of train load near saturation at 90 mV dropout
+xpass vring drive vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18   ; 80 uA of train load at 70 mV dropout, ss, -40 C
 
 * Decoupling
 * Each burst takes up to 3.9 pC from vring within 1 ns, which the loop cannot follow.

@@ -88,8 +88,9 @@ items with their figures.
      - serious
      - Circuit faults sit in glitch_gen and shaping_filter. The layout fault changes the
        layout script and rebuilds the GDS.
-     - Planted faults ``glitch_gen_last_inverter`` (idle), ``filter_bare_zero_inductor``
-       (filter_dc) and ``layout_cut_feedback`` (lvs) in the faults checks.
+     - Planted faults ``glitch_gen_last_inverter`` (gate_idle, the gate's idle level on the
+       glitch bench), ``filter_bare_zero_inductor`` (filter_dc) and ``layout_cut_feedback``
+       (lvs) in the faults checks.
    * - R11
      - The width target was a tie at typ, and the slow process stretches the pulse towards
        the duration limit.
@@ -168,9 +169,11 @@ items with their figures.
    * - R20
      - The temperature term does not hold at a fixed vring below 1.0 V.
      - fatal for peak at 0.9 to 0.95 V
-     - vring is aimed at 1.00 V and ring_supply meets its line regulation row. Its level
-       still follows the process (0.986 V on ss, 0.844 V on ff) and spreads with mismatch,
-       which a reference of MOS and rsil alone cannot hold without trim; the rows that this
+     - vring is aimed at 1.00 V and ring_supply meets its line regulation row. The
+       reference's mirror devices were scaled up, which cut the level's spread over
+       mismatch from 36 mV to 12 mV (standard deviation of eight samples). The level still
+       follows the process (0.983 V on ss, 0.839 V on ff at 27 C), which a reference of MOS
+       and rsil alone cannot hold without trim. The fast corners' amplitude rows that this
        moves are open.
      - ``make ring_vring`` (at 0.95 V code 0 moves up to +6.2%, at 1.00 V at most +3.1%),
        the ring_supply bench, and ``make crossings``.

@@ -360,3 +360,129 @@ gave vring from 0.831 V to 0.940 V, from the small devices of the reference. Sca
 reference's mirrors, diode and amplifier up by four in area cut that spread to 0.965 to
 0.971 V, but moved the level and its temperature curve (vring fell to 0.70 to 0.85 V at
 125 C), so the change was not taken.
+
+Revision 2: ring_supply mismatch
+--------------------------------
+
+Eight mismatch samples of ring_supply alone at typ (scratch decks, tt, 27 C, 1.2 V, a
+100 kohm load) gave vring from 0.828 V to 0.938 V, a standard deviation of 36 mV. Varying
+one device group at a time gave 20 mV from xmp1, 19 mV from xmn1, 18 mV from xmn2, 7.1 mV
+from xmp4, 5.5 mV from the diode xmn5, 2.8 mV from the amplifier and 0.3 mV from the
+resistors. The mirror of the PTAT core sets the current, and a 1% copy error there moves
+vring by about 1%.
+
+The mirror devices (xmp1, xmp2, xmp4 and the NMOS mirror with its copies) were scaled by
+four in width and length, which keeps their current density and multiplies their area by
+16. The standard deviation fell to 12.0 mV, but vring then fell by 2.5% to 3.1% from -40 to
+125 C on every process, because the longer devices changed the slope of the PTAT term.
+Lengthening xr2 from 1330 um to 1440 um restored the balance (a span of at most 0.7% over
+temperature on ss, tt and ff). The same decks with the final cell give 0.983 V (ss),
+0.905 V (tt) and 0.839 V (ff) at 27 C and a standard deviation of 12.1 mV over the eight
+samples (-1.97% to +1.97%).
+
+The larger mirror starts more slowly, so vring overshoots to vdd at power-up until the
+reference takes over. The ring_supply bench gives a start-up of 17.4 us at fast_cold
+against 4.0 us before, inside the row's 20 us. A 36 um pass device replaced the 18 um one,
+so that a level near 1.0 V still regulates at vdd 1.08 V on ss at -40 C.
+
+Revision 2: ring_supply level over process
+------------------------------------------
+
+The level still follows the process. Scratch decks of ring_supply alone measured the
+diode voltage of MOS devices of every type and length against their 0 K intercept. The
+shift between ss and ff is at least 12.5% of the intercept (NMOS, 30 um long) and 19.3%
+for the 4 um by 0.3 um diode of the cell, and PMOS diodes move 16% to 23%. Every device
+with a small shift also has a high intercept, so a diode in the bottom leg of the feedback
+divider can not cancel the threshold term without a divider gain of 4 to 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Levels at 27 C, ss, tt, ff (V)
+     - Result
+   * - 20 um by 30 um diode, divider gain 2.56, larger amplifier pair
+     - 0.978, 0.942, 0.910
+     - phase margin 42.7 degrees at fast_cold, droop 1.11% and line 0.41% at fast_hot,
+       start-up 13.7 to 17 us, vring spans -2.2% to +2.0% over temperature
+   * - NMOS-ratio PTAT core with a long diode
+     - process spread about 5%
+     - vring spans +8% to +17% over temperature
+   * - diode in deep weak inversion (W/L 10)
+     - not kept
+     - 57 mV of Vgs at ff, 125 C, and a 9% to 10% span over temperature
+   * - 16 um by 1.2 um diode with the scaled mirror
+     - 0.842, 0.781, 0.730
+     - the same ratio of ss to ff (1.15) as the cell
+   * - reference fed from vdd
+     - not kept
+     - line regulation 2.3%
+
+The cell keeps the short diode, and its level stays highest on ss, where the ring needs
+it most. On ff the rail of 0.84 V leaves the amplifiers less gate drive, and the rows that
+this moves are open with their figures.
+
+Operating point at slow_cold
+----------------------------
+
+At ss, -40 C and 1.08 V the operating point of the whole circuit failed: dynamic and true
+gmin stepping and source stepping all failed, and the transient operating point stopped on
+a small time step. ring_supply alone converged by source stepping, and the core on an ideal
+rail by gmin stepping. The ngspice options itl1 (up to 1000), gminsteps, srcsteps and
+rshunt (1e8 to 1e12 ohm) did not help. Nodesets for every net of the device, taken from the
+operating point at 27 C and 1.2 V, converged in one scratch deck but not in the pulse
+bench's own deck, so they were not relied on.
+
+A behavioural current source that ties vring to a bench level through 1 kohm, in the
+operating point only, converges at once. The trim search's runs at a corner (final, train,
+start-up) start with the tie below vring, so ring_supply stays in regulation, and then set
+the tie level to the vring just found until it moves less than 0.1 mV. At slow_cold the
+tie moved 0.700, 0.996, 1.0088, 1.0106, 1.0110 V and settled at 1.01109 V, the level that
+the ring_supply bench reads from its own transient at that corner, and the tie is released
+at the first time step. The slow_cold pulse run then gave vpp 0.310 V, a peak of 7.64 GHz
+and 15.7 dB of rejection (``signoff sim signoff/agrip.toml pulse --corner slow_cold``,
+with vring near 1.01 V at ss before the level was set back).
+
+A higher rail
+-------------
+
+Raising the level by 2.5% (1.011 V at slow_cold, 0.930 V at typ, 0.864 V at fast_cold)
+made the ss ring reach 8.06 GHz at code 0 in the search, against 7.63 GHz, but shortened
+the gate, whose delay chain runs on vring. At typ width code 0 fell from 0.854 ns to
+0.796 ns, and vpp fell from 0.25 V to 0.208 V, since the filter rings up over the burst.
+fast_cold gave 0.149 V and fast_hot 0.206 V (``signoff sim`` of the pulse bench at each
+corner). The level was set back to 0.99 V on ss.
+
+Switch driver on vdd
+--------------------
+
+The buffer's switch driver was moved from vring to vdd in a copy of the extracted core
+(16 PMOS fingers edited), with ring_supply's rail. vpp went from 0.175 and 0.166 V to 0.162
+and 0.154 V at fast_cold, from 0.251 and 0.249 V to 0.260 and 0.256 V at typ and from 0.210
+and 0.207 V to 0.215 and 0.211 V at slow_hot. The switch is not what limits the amplitude,
+and the driver stays on vring.
+
+The fast corners against vring
+------------------------------
+
+The pulse bench was run at fast_cold on an ideal rail in place of ring_supply (scratch
+configuration): 0.85 V gives vpp 0.17 V at code 1, 0.90 V gives 0.213 V at code 4 with the
+peak at 7.4 GHz, 0.95 V gives 0.43 V at code 6 and 1.00 V gives 0.57 V at code 7. On ff
+the rail of ring_supply sits near 0.85 V, where the held ring also moves most with
+temperature (7.4 GHz at fast_cold, 9.0 to 9.2 GHz at fast_hot), away from the filter's
+centre.
+
+glitch_gen fault time-out
+-------------------------
+
+The planted fault that removes glitch_gen's last inverter was judged on the idle row. The
+patched gate idles high, the ring then runs through the idle bench's 40 us, and the run
+did not finish within signoff's 30 minute time-out, which is no catch. The glitch bench
+now prints ``gate_idle_v`` (the gate's highest level at the operating point and while
+idle), judged by the row gate_idle at every corner, and it skips its transients when the
+gate is high at the operating point. The patched copy reads 1.08 to 1.32 V and each run
+takes 2 to 3 s, against 1.75 to 25.9 uV on the design. The glitch bench's step limit went
+from 5 ps to 20 ps, which cut its run from about 10 to about 3.5 minutes with the widths
+within 0.02%. Holding the extracted core's gate at a DC level at fast_hot on a 1.0 V rail
+gave an idle current of 2.43 uA at 0 V, 4.40 uA at 0.1 V, 18.7 uA at 0.2 V and 529 uA at
+0.28 V, which sets the row's bound of 0.1 V.

@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from agrip import measure, trim
-from agrip.session import Session, deck_text
+from agrip.session import Session, SimulationError, deck_text, value
 
 
 # A passive stand-in for the top cell, so that the test needs no device models
@@ -16,7 +16,7 @@ cgate gate vss 0.1p
 rout gate rfout 1k
 rdrain gate drain 1k
 cdrain drain vss 0.1p
-rvring vdd vring 1k
+rvring vdd vring 10
 .ends agrip
 .temp 125
 .param vdd=1.08
@@ -41,7 +41,9 @@ def test_search_runs_at_trim_conditions_on_a_hot_deck(bench):
     print("running one search analysis at 27 C on a 125 C deck", flush=True)
     runner.run("width0", settings.TRIM_VDD, settings.TRIM_TEMP, 0, 0, 2e-9, settings.SEARCH_VECTORS)
     runner.run("final", 1.08, 125.0, 0, 0, 2e-9, settings.SEARCH_VECTORS)
-    assert [label for label, _, _ in runner.expected] == ["width0", "final"]
+    labels = [label for label, _, _ in runner.expected]
+    assert labels[0] == "width0" and labels[-1] == "final"
+    assert labels[1:-1] and all(label.startswith("final_op") for label in labels[1:-1])
 
 
 def test_search_rejects_analysis_at_other_temperature(bench):
@@ -52,3 +54,30 @@ def test_search_rejects_analysis_at_other_temperature(bench):
     runner.set_conditions = lambda *arguments: None
     with pytest.raises(measure.ConditionError, match="meant 27.000 C"):
         runner.run("width0", settings.TRIM_VDD, settings.TRIM_TEMP, 0, 0, 2e-9, settings.SEARCH_VECTORS)
+
+
+def test_corner_run_leaves_the_vring_tie_without_current(bench):
+    # The tie must end at vring itself, so the corner's operating point is the circuit's own
+    settings, runner = bench
+    print("settling a corner run with the vring tie", flush=True)
+    runner.run("final", 1.08, 125.0, 0, 0, 2e-9, settings.SEARCH_VECTORS)
+    reply = runner.session.send("let tie = @vaid_level[dc]\nprint tie")
+    tie = value(reply, "tie")
+    last = [line.split() for line in runner.log.read_text().splitlines() if line.startswith("final: tie at")][-1]
+    assert abs(tie - 1.08) < 10 * settings.AID_TOLERANCE
+    assert abs(float(last[6]) - float(last[3])) < settings.AID_TOLERANCE
+    labels = [label for label, _, _ in runner.expected]
+    assert labels[-1] == "final" and labels[0] == "final_op1"
+
+
+def test_corner_run_refuses_a_tie_that_does_not_settle(bench):
+    # A vring that keeps moving with the tie must stop the bench, not run from a forced point
+    settings, runner = bench
+    print("settling with too few steps", flush=True)
+    settings_steps = settings.AID_STEPS
+    try:
+        settings.AID_STEPS = 1
+        with pytest.raises(SimulationError, match="still moved"):
+            runner.run("final", 1.08, 125.0, 0, 0, 2e-9, settings.SEARCH_VECTORS)
+    finally:
+        settings.AID_STEPS = settings_steps
