@@ -174,6 +174,28 @@ def _interpolate(t, v, level, index):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def ring_third_harmonic(t, nodes, start, stop):
+    """Three times the ring frequency (Hz), from the rising edges of its three nodes.
+
+    Each node is crossed at the middle of its own swing between start and stop (s). The
+    rising edges of the three nodes follow each other a third of a period apart, so their
+    mean spacing is the period of the third harmonic. The first edge, which leaves the held
+    pattern, is not counted.
+    """
+    t = np.asarray(t, dtype=float)
+    start, stop = _window(t, start, stop)
+    inside = (t >= start) & (t <= stop)
+    edges = []
+    for v in nodes:
+        v = np.asarray(v, dtype=float)
+        level = (v[inside].max() + v[inside].min()) / 2
+        edges.extend(edge for edge in rising_edges(t, v, level) if start <= edge <= stop)
+    edges = sorted(edges)
+    if len(edges) < 3:
+        raise WaveformError("%d rising ring edges between %.4g s and %.4g s, at least 3 needed" % (len(edges), start, stop))
+    return (len(edges) - 2) / (edges[-1] - edges[1])
+
+
 def pulses_per_edge(t, v, rising_edges, window=PROMPT_WINDOW, step=STEP):
     """Count bursts per trigger edge (edge times in s).
 

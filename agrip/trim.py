@@ -18,6 +18,7 @@ FREQUENCY_CODES = range(8)
 # as closely as a 2 ps step (vpp within 0.1%) and strides across the idle time between bursts.
 MAX_STEP = 400e-12
 SEARCH_VECTORS = ["v(rfout)", "v(xdut.gate)", "v(vdd)"]
+RING_NODES = ["v(xdut.xcore.n1)", "v(xdut.xcore.n2)", "v(xdut.xcore.n3)"]
 # ring_supply has a false operating point near 0.3 V, so a run whose rail is that low is refused
 RAIL_FLOOR = 0.6
 # Operating point aid for the runs at a corner, see TrimBench.settle
@@ -193,8 +194,6 @@ def bisect(evaluate, codes, target, rising):
 
 def search(bench, frequency_code=None, report=print):
     """Width code, then frequency code, at 1.2 V and 27 C on the second burst. Returns both codes."""
-    start, stop = measure.burst_window(FIRST_EDGE + PERIOD)
-
     # Search the width code
     def width(code):
         t, traces = bench.run(f"width{code}", TRIM_VDD, TRIM_TEMP, code, 0, SEARCH_STOP, SEARCH_VECTORS)
@@ -206,12 +205,19 @@ def search(bench, frequency_code=None, report=print):
     if frequency_code is not None:
         return width_code, frequency_code
 
-    # Search the frequency code on the second burst
-    def peak(code):
-        t, traces = bench.run(f"frequency{code}", TRIM_VDD, TRIM_TEMP, width_code, code, SEARCH_STOP, SEARCH_VECTORS)
-        value = measure.peak_frequency(t, traces["v(rfout)"], start, stop)
-        report(f"search frequency code {code}: peak {value / 1e9:.3f} GHz")
+    # Search the frequency code on the ring itself, three times its frequency while the gate
+    # is high in the second burst. The output's spectral peak is no measure here: a ring too
+    # slow for the gate leaves a burst of one or two periods whose spectrum peaks at the
+    # filter's centre, so the peak did not fall with the code.
+    def third_harmonic(code):
+        t, traces = bench.run(f"frequency{code}", TRIM_VDD, TRIM_TEMP, width_code, code, SEARCH_STOP,
+                              SEARCH_VECTORS + RING_NODES)
+        rising = measure.rising_edges(t, traces["v(xdut.gate)"], TRIM_VDD / 2)
+        opened = float(rising[rising > FIRST_EDGE + PERIOD - 0.2e-9][0])
+        closed = opened + bench.gate_width(t, traces, TRIM_VDD)
+        value = measure.ring_third_harmonic(t, [traces[node] for node in RING_NODES], opened, closed)
+        report(f"search frequency code {code}: ring times three {value / 1e9:.3f} GHz")
         return value
 
-    frequency_code, _ = bisect(peak, FREQUENCY_CODES, FREQUENCY_TARGET, rising=False)
+    frequency_code, _ = bisect(third_harmonic, FREQUENCY_CODES, FREQUENCY_TARGET, rising=False)
     return width_code, frequency_code

@@ -486,3 +486,20 @@ from 5 ps to 20 ps, which cut its run from about 10 to about 3.5 minutes with th
 within 0.02%. Holding the extracted core's gate at a DC level at fast_hot on a 1.0 V rail
 gave an idle current of 2.43 uA at 0 V, 4.40 uA at 0.1 V, 18.7 uA at 0.2 V and 529 uA at
 0.28 V, which sets the row's bound of 0.1 V.
+
+Frequency search misread at a mismatch sample
+---------------------------------------------
+
+In ``signoff run signoff/agrip.toml`` on 2026-12-23, typ mismatch sample 3 held frequency
+code 3 and gave vpp 0.129 V, 1.4 dB of rejection and a duration of 1.80 ns. The search read
+the output's spectral peak as 8.04 GHz at code 3, 7.12 GHz at code 1 and 7.96 GHz at code 0,
+and bisection took code 3 as nearest 8.1 GHz. A scratch transient of the same sample and
+seed with the ring nodes saved showed the ring at 1.89 GHz at code 3, three times which is
+5.67 GHz: the 0.87 ns gate holds under two ring periods, the drain carries the ring's own
+frequency, and the energy spectral density of so short a burst peaks at the filter's centre,
+so the read rose where the ring slowed. The other seven samples read 6.04 to 6.61 GHz at
+code 3. The search now reads the ring itself: the rising edges of the three ring nodes,
+each crossed at the middle of its own swing while the gate is high, follow each other a
+third of a period apart, and their mean spacing after the first edge gives three times the
+ring frequency. That reading falls with the code by construction, and the same record gives
+5.67 GHz at code 3 in the second burst.

@@ -626,3 +626,39 @@ def test_bisect_finds_nearest_rising_value(target, code):
     widths = [0.63e-9, 0.85e-9, 0.97e-9, 1.20e-9]
     chosen, _ = trim.bisect(lambda index: widths[index], range(4), target, rising=True)
     assert chosen == code
+
+
+def three_phase_ring(t, frequency, start, stop, low=0.07, high=0.82, rail=0.9):
+    """Three ring nodes held at vring, vss and vring before start and after stop, and
+    running a third of a period apart between them, with the duty of each node set by its
+    own offset so that the phases are not all alike."""
+    nodes = []
+    for index, (held, offset) in enumerate(((rail, 0.02), (0.0, -0.03), (rail, 0.0))):
+        phase = 2 * math.pi * frequency * (t - start) - 2 * math.pi * index / 3
+        running = (low + high) / 2 + (high - low) / 2 * np.cos(phase) + offset
+        # The nodes leave their swing only after the footers have opened
+        nodes.append(np.where((t >= start) & (t <= stop + 0.1e-9), running, held))
+    return nodes
+
+
+def test_ring_third_harmonic_reads_three_times_the_ring():
+    t = ngspice_times(4e-9)
+    for frequency in (1.9e9, 2.7e9):
+        nodes = three_phase_ring(t, frequency, 1.0e-9, 1.0e-9 + 0.85e-9)
+        value = measure.ring_third_harmonic(t, nodes, 1.0e-9, 1.0e-9 + 0.85e-9)
+        assert value == pytest.approx(3 * frequency, rel=0.03)
+
+
+def test_ring_third_harmonic_falls_with_a_slower_ring():
+    # A burst of under two ring periods still gives a reading that moves with the ring
+    t = ngspice_times(4e-9)
+    readings = [measure.ring_third_harmonic(t, three_phase_ring(t, frequency, 1.0e-9, 1.85e-9), 1.0e-9, 1.85e-9)
+                for frequency in (2.8e9, 2.4e9, 2.0e9, 1.8e9)]
+    assert readings == sorted(readings, reverse=True)
+
+
+def test_ring_third_harmonic_refuses_a_ring_that_does_not_run():
+    t = ngspice_times(4e-9)
+    held = [np.full_like(t, 0.9), np.zeros_like(t), np.full_like(t, 0.9)]
+    with pytest.raises(WaveformError):
+        measure.ring_third_harmonic(t, held, 1.0e-9, 1.85e-9)

@@ -84,7 +84,8 @@ code buffers.
 
 The codes are chosen once for each process at 1.2 V and 27 C and then held. The width code
 is the one whose gate pulse is nearest 0.85 ns; the frequency code is then the one whose
-output peak is nearest 8.1 GHz, the geometric middle of the band.
+ring, read as three times its frequency from the ring nodes' edges while the gate is high,
+is nearest 8.1 GHz, the geometric middle of the band.
 
 ## Cells
 
