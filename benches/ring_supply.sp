@@ -156,6 +156,11 @@ print droop_pct recovery_ns train_level_pct line_regulation_pct
 set idle_level = "$&vring_v"
 
 * Break the loop and find its crossover
+* Each operating point starts from a reset circuit. At ss and -40 C the operating point
+* that followed the transient, and the one that ac computes after op, failed every
+* stepping method and fell back to a transient one whose loop gain was -34 dB; from a
+* reset, source stepping converges.
+reset
 op
 let loop_level = v(vring_loop)
 let loop_gap = abs(v(vring_loop) - v(sense_loop))
@@ -163,6 +168,7 @@ if (loop_gap > 1e-3) or (abs(loop_level - $idle_level) > 0.01*$idle_level)
   echo "FAIL broken loop operating point is off: $&loop_level V against $idle_level V"
   set failed = yes
 end
+reset
 ac dec 40 10 1g
 let loop_gain = -v(vring_loop)/v(sense_loop)
 let gain_db = db(loop_gain)

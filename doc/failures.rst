@@ -503,3 +503,38 @@ each crossed at the middle of its own swing while the gate is high, follow each 
 third of a period apart, and their mean spacing after the first edge gives three times the
 ring frequency. That reading falls with the code by construction, and the same record gives
 5.67 GHz at code 3 in the second burst.
+
+Trim bank on the tracking rail
+------------------------------
+
+The bank of seven 25.2 fF units was sized for a flat 1.00 V rail, where it spans 2.02 (ss)
+to 1.69 (ff) and the target sits inside its range on every process. On ring_supply's rail,
+whose level follows the process (R20), every process sits at code 0 or 1. In the search of
+``signoff run signoff/agrip.toml`` on 2026-12-23, at 1.2 V and 27 C, three times the ring
+frequency read 7.53 GHz at ss code 0, 7.88 GHz at tt code 0, and 8.00 GHz (code 1) and
+8.70 GHz (code 0) on ff. The slow process has no code left that reaches the 8.1 GHz target,
+the typical one none in reserve, and ff's step from code 1 to code 0 is 8.8%. Over the
+eight mismatch samples at typ code 0 read 7.43 to 8.14 GHz, all but one under the target.
+Held at the corners, the output peak is 7.15 GHz at slow_cold, 7.63 GHz at slow_hot,
+7.57 GHz at fast_cold and 8.81 GHz at fast_hot: on ff at 0.84 V the ring and the glitch
+chain also move more with temperature (gate 0.84 ns cold and 0.68 ns hot), which with the
+coarse step leaves the fast corners away from the filter's centre and their vpp at 0.16 V.
+
+The remedies are a rail held flatter over process (the attempts in ring_supply level over
+process) or a ring re-centred faster at code 0 with a finer bank matched to the tracking
+rail, which changes ring_osc and the drawn core. Neither is done, and vpp at the fast
+corners stays open with its best figure.
+
+ring_supply bench at slow_cold after the larger mirrors
+-------------------------------------------------------
+
+With the mirrors scaled up and the 36 um pass device, the ring_supply bench stopped at
+slow_cold in ``signoff run signoff/agrip.toml`` on 2026-12-23: the broken loop's operating
+point after the transient failed gmin and source stepping, fell back to a transient
+operating point at the right level, and read a loop gain of -34 dB, so the bench refused
+the crossover. A scratch copy of the deck converged by source stepping on a fresh circuit
+(45.8 dB at low frequency), but the operating point that ``ac`` computes after ``op`` failed
+again. The bench now resets the circuit before the operating point and before ``ac``, and
+``signoff sim signoff/agrip.toml ring_supply`` then met every ring_supply row at the five
+corners: phase margin 48.3 degrees at fast_cold (62.1 before the larger pass device), line
+regulation 0.207% at fast_hot, start-up 18.3 us at fast_cold, droop 0.78% at fast_hot.
