@@ -15,7 +15,8 @@ from agrip.session import Session, SimulationError, deck_text  # noqa: E402
 FINAL_STOP = trim.FIRST_EDGE + 2 * trim.PERIOD - 0.5e-9
 TRAIN_EDGES = 3
 TRAIN_STOP = trim.FIRST_EDGE + TRAIN_EDGES * trim.PERIOD - 0.5e-9
-PLATE = "xdut.xcore.xring.xbank1.plate4"
+# The largest off plate of the high bank on n1, as named in the schematic and in the extraction
+PLATE = {"schematic": "xdut.xcore.xring.xbank1.plate4", "extracted": "xdut.xcore.xring_xbank1_plate4"}
 VECTORS = ["v(rfout)", "v(xdut.gate)", "v(xdut.drain)", "v(vdd)", "i(vdd)"]
 
 
@@ -47,7 +48,8 @@ def main():
     deck = folder / "pulse.sp"
     deck.write_text(deck_text("Agrip pulse bench", [header, netlist, ROOT / "cells" / "agrip.spice"], trim.CIRCUIT))
     log = folder / "session.log"
-    vectors = VECTORS + [f"v({PLATE})"] * options.plate
+    plate_node = PLATE["extracted" if "xring_xbank1_plate4" in Path(netlist).read_text() else "schematic"]
+    vectors = VECTORS + [f"v({plate_node})"] * options.plate
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
         width_code, frequency_code = trim.search(bench, options.frequency_code, lambda line: print(line, flush=True))
@@ -82,7 +84,7 @@ def main():
         energy = measure.supply_energy(train_t, train["v(vdd)"], train["i(vdd)"], last - 0.5e-9, TRAIN_STOP)
         print(f"energy_train_pj = {energy * 1e12:.6g}")
     if options.plate:
-        plate = traces[f"v({PLATE})"]
+        plate = traces[f"v({plate_node})"]
         print(f"plate_min_v = {plate.min():.6g}")
         print(f"plate_max_v = {plate.max():.6g}")
 

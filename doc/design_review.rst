@@ -126,15 +126,24 @@ items with their figures.
      - fatal for peak and rejection at the crossings
      - The ring, its squarers, the switch driver and the glitch delay chain run on vring
        from ring_supply.
-     - ``make crossings`` (results/crossings.md, held-code spread of each process against
-       the budget of 1.34).
+     - ``make crossings`` (results/crossings.md, 2026-12-23, schematic): the held-code
+       spread is 1.119 on ss, 1.133 on tt and 1.177 on ff, within the budget of 1.34. Three
+       ff points miss vpp (0.162 to 0.165 V, the same cause as the fast corners' vpp row);
+       they are listed in signoff/pending.
    * - R15
      - Figures read from residues pass rows.
      - serious (false pass)
      - Peak, rejection and duration are printed only for a burst that the counter found.
+       The frequency search reads three times the ring frequency from the ring nodes'
+       edges, not the output's spectral peak, which at a mismatch sample read higher for
+       a slower code because a burst of under two ring periods peaks at the filter's
+       centre (design failures, Frequency search misread at a mismatch sample).
      - Unit tests ``test_residue_gives_no_burst_figures`` and
        ``test_counted_burst_gives_every_figure``. A corner without a burst prints no
-       peak, so its row is not measured and fails.
+       peak, so its row is not measured and fails. Unit tests
+       ``test_ring_third_harmonic_reads_three_times_the_ring``,
+       ``test_ring_third_harmonic_falls_with_a_slower_ring`` and
+       ``test_ring_third_harmonic_refuses_a_ring_that_does_not_run``.
    * - R16
      - The start-up row binds a slow ring when it starts from an all-high idle.
      - fatal until shown
@@ -164,8 +173,9 @@ items with their figures.
        of at most 1.5 is not reached; three attempts are in the design failures (Amplitude
        spread between corners).
      - The README gives the ratio of the largest to the smallest vpp over the corners (2.5
-       on an ideal rail, 1.52 on ring_supply's rail). fcc_uwb at fast_cold is not covered,
-       because the model is not built.
+       on an ideal rail, 1.77 on ring_supply's rail in ``signoff run
+       signoff/agrip.toml`` on 2026-12-23). fcc_uwb at fast_cold is not covered, because
+       the model is not built.
    * - R20
      - The temperature term does not hold at a fixed vring below 1.0 V.
      - fatal for peak at 0.9 to 0.95 V

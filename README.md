@@ -22,42 +22,47 @@ trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffe
 ## Results
 
 The figures below come from `signoff run signoff/agrip.toml` and `signoff run
-signoff/pulse_core.toml` on 2026-12-22, with pulse_core extracted from its layout and the
-other blocks as schematics with wire loads. The codes are searched at each corner's
-process, 1.2 V and 27 C, then held. Rows that are not met are listed with their reasons in
-`signoff/pending`.
+signoff/pulse_core.toml` on 2026-12-23, with pulse_core extracted from its layout and the
+other blocks as schematics with wire loads. In that run the ring_supply bench stopped at
+slow_cold; the ring_supply rows come from `signoff sim signoff/agrip.toml ring_supply` on
+2026-12-23 after the bench was mended (see the design failures). The codes are searched at
+each corner's process, 1.2 V and 27 C, then held. Each pulse figure counts both bursts of
+the bench. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | typ | Worst corner | Status |
 |---|---|---|---|---|
-| Bursts per rising edge | 1 | 1 | slow_cold not measured | open |
-| Peak-to-peak output | at least 0.2 V | 0.249 to 0.251 V | 0.165 V at fast_hot | open |
-| Spectral peak | 6.5 to 10 GHz | 8.17 to 8.31 GHz | 7.57 to 8.93 GHz, slow_cold not measured | open |
-| Rejection in 4.9 to 5.9 GHz | at least 10 dB | | 15.0 dB least, slow_cold not measured | open |
-| Envelope above 10% | at most 1.2 ns | | 1.09 ns most, slow_cold not measured | open |
-| Supply energy per pulse | at most 20 pJ | 9.61 pJ | typ only | met |
-| Idle supply current | at most 50 uA | | 20.3 uA at fast_hot | met |
-| Ring start-up | at most 300 ps | 195 ps | 211 ps at slow_hot, slow_cold not measured | open |
-| Peak-to-peak, 8 mismatch samples | at least 0.2 V | 0.107 V least | | open |
-| Spectral peak, 8 mismatch samples | 6.5 to 10 GHz | 7.2 to 8.47 GHz | | met |
-| Start-up, 8 mismatch samples | at most 300 ps | 312 ps most | | open |
-| vring line regulation | at most 0.25% | 0.010% | 0.104% at slow_cold | met |
-| vring droop in one burst | at most 1% | | 0.78% at fast_hot | met |
-| ring_supply quiescent current | at most 20 uA | | 17.3 uA at fast_hot | met |
-| ring_supply phase margin | at least 45 degrees | 70.2 | 62.1 at fast_cold | met |
-| ring_supply start-up | at most 20 us | 3.7 us | 6.6 us at slow_hot | met |
-| DC current through the filter | at most 1 uA | | 4.5e-9 uA | met |
-| Core start-up (pulse_core alone, extracted) | at most 300 ps | | slow_cold not measured | open |
+| Bursts per rising edge | 1 | 1 | 1 at every corner | met |
+| Peak-to-peak output | at least 0.2 V | 0.248 to 0.250 V | 0.162 V at fast_cold, 0.165 V at fast_hot | open |
+| Spectral peak | 6.5 to 10 GHz | 8.12 to 8.27 GHz | 7.15 GHz at slow_cold to 8.89 GHz at fast_hot | met |
+| Rejection in 4.9 to 5.9 GHz | at least 10 dB | 18.3 dB least | 13.4 dB at fast_cold | met |
+| Envelope above 10% | at most 1.2 ns | 1.09 ns | 1.10 ns at fast_cold | met |
+| Supply energy per pulse | at most 20 pJ | 8.75 pJ (11.1 pJ in a 20 MHz train) | typ only | met |
+| Idle supply current | at most 50 uA | | 19.1 uA at fast_hot | met |
+| Ring start-up | at most 300 ps | 196 ps | 224 ps at slow_cold | met |
+| Peak-to-peak, 8 mismatch samples | at least 0.2 V | 0.197 V least (sample 6) | | open |
+| Spectral peak, 8 mismatch samples | 6.5 to 10 GHz | 7.66 to 8.67 GHz | | met |
+| Start-up, 8 mismatch samples | at most 300 ps | 207 ps most | | met |
+| Gate level at idle | at most 0.1 V | | 26 uV at fast_hot | met |
+| DC current through the filter | at most 1 uA | | 4.5e-9 uA at slow_hot | met |
+| vring line regulation | at most 0.25% | 0.006% | 0.207% at fast_hot | met |
+| vring droop in one burst | at most 1% | 0.75% | 0.78% at fast_hot | met |
+| ring_supply quiescent current | at most 20 uA | | 16.2 uA at fast_hot | met |
+| ring_supply phase margin | at least 45 degrees | 57.5 | 48.3 at fast_cold | met |
+| ring_supply start-up | at most 20 us | 16.8 us | 18.3 us at fast_cold | met |
+| Core start-up (pulse_core alone, extracted) | at most 300 ps | 196 ps | 224 ps at slow_cold | met |
 | 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | | | not built |
 | 20 MHz train, 0.96 to 1.61 GHz (model) | at most -75.3 dBm/MHz | | | not built |
 | Model peak against transistors | at most 5% | | | not built |
 
-The largest vpp over the smallest over the corners is 1.52 (0.251 V at typ over 0.165 V at
-fast_hot). On an ideal 1.00 V rail the same extracted core met every row at the five
-corners, with vpp from 0.208 V (slow_hot) to 0.513 V (fast_cold), a ratio of 2.5 (scratch
-configuration, described in the design failures). The open rows come from ring_supply: its
-level follows the process (0.986 V on ss, 0.909 V on tt, 0.844 V on ff), spreads 0.83 to
-0.94 V over mismatch, and the whole circuit's operating point does not converge at
-slow_cold. The core's area is 3889.6 um2, from signoff's lvs figure.
+The largest vpp over the smallest over the corners is 1.77 (0.287 V in slow_cold's first
+burst over 0.162 V in fast_cold's second), against the plan's 1.5. On an ideal 1.00 V rail
+the same extracted core met every row at the five corners, with vpp from 0.208 V (slow_hot)
+to 0.513 V (fast_cold), a ratio of 2.5 (scratch configuration, described in the design
+failures). The open rows come from ring_supply's rail, whose level follows the process
+(0.985 V at slow_hot, 0.907 V at typ and 0.848 V at fast_hot in the ring_supply bench):
+the fast process gets less gate drive and a shorter gate, and every process sits at
+frequency code 0 or 1, so ff's coarse step leaves its peak away from the filter's centre.
+The core's area is 3889.6 um2, from signoff's lvs figure.
 
 ![Trimmed burst at typ](doc/pulse_typ.png)
 
@@ -132,6 +137,6 @@ OPEN means that everything that failed is on the list of open items, `signoff/pe
 which `make check` prints first. While you design, run one bench at one corner, for example
 `signoff sim signoff/agrip.toml pulse --corner typ --samples 0`.
 
-CI runs `.ci/run`, which installs what it needs and calls `make check`. The run of `make check` in the work tree on 2026-12-22, which made the figures above, took
-about 65 minutes of wall time on 8 cores, most of it in the trim searches on the extracted core and in the
-glitch_gen fault, whose idle run with a ring left running reaches signoff's time-out.
+CI runs `.ci/run`, which installs what it needs and calls `make check`. The run of `make
+check` in the work tree on 2026-12-23, which made the figures above, took 28 minutes of wall
+time on 8 cores, most of it in the trim searches on the extracted core.
