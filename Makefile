@@ -39,7 +39,7 @@ check: test layout
 
 # Simulate and plot one trimmed burst, at typ unless PULSE_CORNER says otherwise
 PULSE_CORNER ?= typ
-pulse: setup
+pulse: setup layout
 	signoff sim signoff/agrip.toml pulse --corner $(PULSE_CORNER) --samples 0 --out build/pulse
 	python3 benches/plot_pulse.py build/pulse/spec/pulse/$(PULSE_CORNER)/final.txt doc/pulse_$(PULSE_CORNER).png
 
@@ -57,7 +57,7 @@ ring_vring: setup
 # Run the held codes at the crossings of supply and temperature on each process
 CROSSING_CORNERS := slow_hot typ fast_hot
 CROSSING_JOBS ?= 2
-crossings: setup
+crossings: setup layout
 	mkdir -p build/crossings results
 	pids=""; for corner in $(CROSSING_CORNERS); do \
 		signoff sim signoff/agrip.toml pulse --corner $$corner --samples 0 -j $(CROSSING_JOBS) \
@@ -69,7 +69,7 @@ crossings: setup
 
 # Recorded runs outside CI: codes 0 and 7 at fast_cold, and slow_hot one code low
 RECORDED := fast_cold:0 fast_cold:7 slow_hot:1
-recorded: setup
+recorded: setup layout
 	mkdir -p build/recorded results
 	for run in $(RECORDED); do \
 		corner=$${run%:*}; code=$${run#*:}; \

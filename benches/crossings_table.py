@@ -89,7 +89,8 @@ def main():
             f"which runs `signoff sim signoff/agrip.toml pulse --corner CORNER --samples 0 --at vdd=V --at temp=T` for "
             f"each process (slow_hot for ss, typ for tt, fast_hot for ff, with their res and cap corners) at 1.08 and "
             f"1.32 V and -40 and 125 C, and then `{command}`. Each run searches its codes at 1.2 V and 27 C and holds "
-            "them. The figures are those of the second burst, on the schematic.", "",
+            "them. The figures are those of the second burst, with pulse_core extracted from its layout and the other "
+            "blocks as schematics.", "",
             *rows, "",
             "The plan's held-code budget is +-14.5% about the trim point, a spread of at most 1.34 within a process.", "",
             *spread, "",

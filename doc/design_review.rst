@@ -126,7 +126,7 @@ items with their figures.
      - fatal for peak and rejection at the crossings
      - The ring, its squarers, the switch driver and the glitch delay chain run on vring
        from ring_supply.
-     - ``make crossings`` (results/crossings.md, 2026-12-23, schematic): the held-code
+     - ``make crossings`` (results/crossings.md, 2026-12-23, pulse_core extracted): the held-code
        spread is 1.119 on ss, 1.133 on tt and 1.177 on ff, within the budget of 1.34. Three
        ff points miss vpp (0.162 to 0.165 V, the same cause as the fast corners' vpp row);
        they are listed in signoff/pending.
