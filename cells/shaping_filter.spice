@@ -5,19 +5,21 @@
 * Drain resonator
 * Each inductor is an ideal L with the series resistance of Q 15 at 8 GHz, because the
 * kit has no inductor model for ngspice. The three amplifier drains and their wire are
-* the resonator's capacitance, about 130 fF, so no capacitor of its own is fitted.
-l1 vdd l1_tap 1.49n   ; with the drain capacitance, resonates near 8.4 GHz
-r1 l1_tap in 4.99   ; Q 15 at 8 GHz
+* the resonator's capacitance, so no capacitor of its own is fitted. The switching drains
+* load it more than the idle ones, so both inductors are 6% under the first cut's values,
+* which raised vpp at typ and under mismatch.
+l1 vdd l1_tap 1.401n   ; 6% under the first cut's 1.49 nH
+r1 l1_tap in 4.69   ; Q 15 at 8 GHz
 
 * Coupling
 * Any branch added across Cc must carry its own series cap_cmim, because an inductor
 * there closes a DC path vdd, L1, L2, vss. Keep the series resonance of such a branch
 * outside 0.96 to 1.61 GHz.
-xcc in out cap_cmim w=9.34u l=9.34u   ; 0.13 pF, the most transfer impedance at 8.5 GHz with 15 dB at 5.9 GHz
+xcc in out cap_cmim w=9.34u l=9.34u   ; 0.13 pF, passband width against rejection at 5.9 GHz
 
 * Output resonator
-l2 out l2_tap 0.462n   ; with C2 and the pad, resonates near 8.4 GHz
-r2 l2_tap vss 1.55   ; Q 15 at 8 GHz
+l2 out l2_tap 0.434n   ; 6% under the first cut's 0.462 nH
+r2 l2_tap vss 1.46   ; Q 15 at 8 GHz
 xc2 out vss cap_cmim w=23.06u l=23.06u   ; 0.80 pF, the 100 fF pad is in parallel
 
 .ends shaping_filter

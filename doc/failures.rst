@@ -538,3 +538,67 @@ again. The bench now resets the circuit before the operating point and before ``
 ``signoff sim signoff/agrip.toml ring_supply`` then met every ring_supply row at the five
 corners: phase margin 48.3 degrees at fast_cold (62.1 before the larger pass device), line
 regulation 0.207% at fast_hot, start-up 18.3 us at fast_cold, droop 0.78% at fast_hot.
+
+vpp at typ mismatch sample 6
+----------------------------
+
+In ``signoff run signoff/agrip.toml`` on 2026-12-23, typ mismatch sample 6 gave vpp 0.197 V
+in its first burst and 0.203 V in its second, the only one of the eight samples under
+0.2 V. A scratch copy of the pulse bench that also saved vring and the ring nodes (``signoff
+sim signoff/agrip.toml pulse --corner typ --samples 8``, the same seeds, same figures) showed
+why. Its rail (0.914 V before the burst) and ring (three times its frequency 8.10 GHz at code
+0) are ordinary, and its phases are spaced like those of every other sample. Its gate is the
+shortest of the eight (0.794 ns and 0.810 ns against 0.841 ns and 0.860 ns at typ, and the
+next width code gives 1.106 ns), the drain's third harmonic over the settled burst is the
+lowest (228 mV against 256 mV at typ and up to 268 mV), and its output peak sits at 8.67 GHz
+and 8.52 GHz, high on the filter.
+
+The filter's two inductors (and their Q 15 resistors) were scaled together in scratch copies
+and run on the pulse bench with pulse_core extracted (vpp of the second burst, V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductors
+     - typ
+     - Least of the 8 typ samples
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - first cut (1.49 nH, 0.462 nH)
+     - 0.248
+     - 0.197 (sample 6)
+     - 0.207
+     - 0.274
+     - 0.162
+     - 0.165
+   * - 6% larger
+     - 0.242
+     - 0.222 (samples 1 to 4 only)
+     - not run
+     - not run
+     - 0.170
+     - 0.159
+   * - 13% larger
+     - 0.234
+     - 0.214 (samples 1 to 4 only)
+     - not run
+     - not run
+     - 0.176
+     - 0.151
+   * - 6% smaller
+     - 0.253
+     - 0.211 (sample 6, 0.216 in its second burst)
+     - 0.205
+     - 0.265
+     - 0.151
+     - 0.169
+
+An AC scratch deck of the filter on the idle extracted drain puts the first cut's largest
+transfer impedance at 8.77 GHz, which would favour larger inductors, but the bench runs
+show the opposite, so the switching drains load the resonator more than the idle ones. The
+6% smaller inductors were taken. They meet vpp at every typ sample and raise rejection at typ
+from 18.3 dB to 19.7 dB and shorten the envelope, but they move fast_cold's vpp from 0.162 V to
+0.151 V and cost slow_hot 2 mV. The fast corners were already open for the rail's level, and
+that row stays open with the new figures.
