@@ -173,8 +173,8 @@ items with their figures.
        of at most 1.5 is not reached; three attempts are in the design failures (Amplitude
        spread between corners).
      - The README gives the ratio of the largest to the smallest vpp over the corners (2.5
-       on an ideal rail, 1.77 on ring_supply's rail in ``signoff run
-       signoff/agrip.toml`` on 2026-12-23). fcc_uwb at fast_cold is not covered, because
+       on an ideal rail with the first cut's filter, 1.85 on ring_supply's rail in ``signoff
+       run signoff/agrip.toml`` on 2026-12-23). fcc_uwb at fast_cold is not covered, because
        the model is not built.
    * - R20
      - The temperature term does not hold at a fixed vring below 1.0 V.

@@ -23,27 +23,25 @@ trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffe
 
 The figures below come from `signoff run signoff/agrip.toml` and `signoff run
 signoff/pulse_core.toml` on 2026-12-23, with pulse_core extracted from its layout and the
-other blocks as schematics with wire loads. In that run the ring_supply bench stopped at
-slow_cold; the ring_supply rows come from `signoff sim signoff/agrip.toml ring_supply` on
-2026-12-23 after the bench was mended (see the design failures). The codes are searched at
-each corner's process, 1.2 V and 27 C, then held. Each pulse figure counts both bursts of
+other blocks as schematics with wire loads (`make check`). The codes are searched at each
+corner's process, 1.2 V and 27 C, then held. Each pulse figure counts both bursts of
 the bench. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | typ | Worst corner | Status |
 |---|---|---|---|---|
 | Bursts per rising edge | 1 | 1 | 1 at every corner | met |
-| Peak-to-peak output | at least 0.2 V | 0.248 to 0.250 V | 0.162 V at fast_cold, 0.165 V at fast_hot | open |
-| Spectral peak | 6.5 to 10 GHz | 8.12 to 8.27 GHz | 7.15 GHz at slow_cold to 8.89 GHz at fast_hot | met |
-| Rejection in 4.9 to 5.9 GHz | at least 10 dB | 18.3 dB least | 13.4 dB at fast_cold | met |
-| Envelope above 10% | at most 1.2 ns | 1.09 ns | 1.10 ns at fast_cold | met |
-| Supply energy per pulse | at most 20 pJ | 8.75 pJ (11.1 pJ in a 20 MHz train) | typ only | met |
+| Peak-to-peak output | at least 0.2 V | 0.253 to 0.257 V | 0.151 V at fast_cold, 0.169 V at fast_hot | open |
+| Spectral peak | 6.5 to 10 GHz | 8.14 to 8.31 GHz | 7.18 GHz at slow_cold to 9.01 GHz at fast_hot | met |
+| Rejection in 4.9 to 5.9 GHz | at least 10 dB | 19.7 dB least | 13.7 dB at fast_cold | met |
+| Envelope above 10% | at most 1.2 ns | 1.07 ns | 1.08 ns at fast_cold | met |
+| Supply energy per pulse | at most 20 pJ | 8.77 pJ (11.1 pJ in a 20 MHz train) | typ only | met |
 | Idle supply current | at most 50 uA | | 19.1 uA at fast_hot | met |
 | Ring start-up | at most 300 ps | 196 ps | 224 ps at slow_cold | met |
-| Peak-to-peak, 8 mismatch samples | at least 0.2 V | 0.197 V least (sample 6) | | open |
-| Spectral peak, 8 mismatch samples | 6.5 to 10 GHz | 7.66 to 8.67 GHz | | met |
+| Peak-to-peak, 8 mismatch samples | at least 0.2 V | 0.211 V least (sample 6) | | met |
+| Spectral peak, 8 mismatch samples | 6.5 to 10 GHz | 7.68 to 8.72 GHz | | met |
 | Start-up, 8 mismatch samples | at most 300 ps | 207 ps most | | met |
 | Gate level at idle | at most 0.1 V | | 26 uV at fast_hot | met |
-| DC current through the filter | at most 1 uA | | 4.5e-9 uA at slow_hot | met |
+| DC current through the filter | at most 1 uA | | 3.5e-9 uA at slow_hot | met |
 | vring line regulation | at most 0.25% | 0.006% | 0.207% at fast_hot | met |
 | vring droop in one burst | at most 1% | 0.75% | 0.78% at fast_hot | met |
 | ring_supply quiescent current | at most 20 uA | | 16.2 uA at fast_hot | met |
@@ -54,11 +52,11 @@ the bench. Rows that are not met are listed with their reasons in `signoff/pendi
 | 20 MHz train, 0.96 to 1.61 GHz (model) | at most -75.3 dBm/MHz | | | not built |
 | Model peak against transistors | at most 5% | | | not built |
 
-The largest vpp over the smallest over the corners is 1.77 (0.287 V in slow_cold's first
-burst over 0.162 V in fast_cold's second), against the plan's 1.5. On an ideal 1.00 V rail
+The largest vpp over the smallest over the corners is 1.85 (0.280 V in slow_cold's first
+burst over 0.151 V in fast_cold's second), against the plan's 1.5. On an ideal 1.00 V rail
 the same extracted core met every row at the five corners, with vpp from 0.208 V (slow_hot)
-to 0.513 V (fast_cold), a ratio of 2.5 (scratch configuration, described in the design
-failures). The open rows come from ring_supply's rail, whose level follows the process
+to 0.513 V (fast_cold), a ratio of 2.5, with the first cut's filter (scratch configuration,
+described in the design failures). The open rows come from ring_supply's rail, whose level follows the process
 (0.985 V at slow_hot, 0.907 V at typ and 0.848 V at fast_hot in the ring_supply bench):
 the fast process gets less gate drive and a shorter gate, and every process sits at
 frequency code 0 or 1, so ff's coarse step leaves its peak away from the filter's centre.
@@ -88,7 +86,7 @@ code buffers.
 | Port | Direction | Function |
 |---|---|---|
 | trig | input | trigger, through 50 ohm with 50 ps edges; a burst follows each rising edge |
-| wtrim0, wtrim1 | input | gate width code, 0.63, 0.86, 0.97 and 1.21 ns at typ |
+| wtrim0, wtrim1 | input | gate width code, 0.63, 0.85, 0.97 and 1.21 ns at typ on a 1.00 V rail (glitch bench), 0.86 and 1.18 ns for codes 0 and 1 on ring_supply's rail |
 | ftrim0 to ftrim2 | input | ring frequency code, 0 is the fastest |
 | rfout | output | burst into 50 ohm and 100 fF of pad, sits at 0 V |
 | vdd, vss | supply | 1.08 to 1.32 V |
