@@ -28,13 +28,21 @@ def read(path):
         match = FIGURE.match(line.strip())
         if match and (burst == 2 or match.group(1) in ("width_code", "frequency_code")):
             figures[match.group(1)] = float(match.group(2))
-    if "pulses_per_edge" not in figures:
-        sys.exit(f"crossings_table: no second burst in {path}")
     corner, vdd, temp = header.groups()
-    return dict(process=PROCESSES[corner], vdd=float(vdd), temp=float(temp), **figures)
+    point = dict(process=PROCESSES[corner], vdd=float(vdd), temp=float(temp), **figures)
+
+    # Keep a run that stopped as a miss with its reason
+    failed = re.search(r"^pulse bench failed: (.+)$", text, re.MULTILINE)
+    if failed:
+        point["failed"] = failed.group(1).strip()
+    elif "pulses_per_edge" not in figures:
+        sys.exit(f"crossings_table: no second burst in {path}")
+    return point
 
 
 def misses(point):
+    if "failed" in point:
+        return [f"did not run ({point['failed']})"]
     found = []
     if point["pulses_per_edge"] != 1:
         found.append(f"pulses_per_edge {point['pulses_per_edge']:g}")
@@ -64,10 +72,11 @@ def main():
         found = misses(point)
         if found:
             failing.append(f"{point['process']} {point['vdd']:g} V {point['temp']:g} C: {', '.join(found)}")
-        cells = [point["process"], f"{point['vdd']:g}", f"{point['temp']:g}",
-                 f"{point['width_code']:g}, {point['frequency_code']:g}", f"{point['pulses_per_edge']:g}",
-                 f"{point['vpp_v']:.3f}"] + [f"{point[name]:.3g}" if name in point else "none"
-                                             for name in ("peak_ghz", "wlan_rejection_db", "duration_ns")]
+        codes = f"{point['width_code']:g}, {point['frequency_code']:g}" if "frequency_code" in point else "none"
+        cells = [point["process"], f"{point['vdd']:g}", f"{point['temp']:g}", codes,
+                 f"{point['pulses_per_edge']:g}" if "pulses_per_edge" in point else "none",
+                 f"{point['vpp_v']:.3f}" if "vpp_v" in point else "none"]
+        cells += [f"{point[name]:.3g}" if name in point else "none" for name in ("peak_ghz", "wlan_rejection_db", "duration_ns")]
         rows.append("| " + " | ".join(cells + [", ".join(found) or "none"]) + " |")
 
     spread = ["| Process | Lowest peak (GHz) | Highest peak (GHz) | Spread, highest over lowest | Within the budget of 1.34 |",
@@ -75,7 +84,13 @@ def main():
     for process in ("ss", "tt", "ff"):
         peaks = [point["peak_ghz"] for point in points if point["process"] == process and "peak_ghz" in point]
         if len(peaks) < 4:
-            spread.append(f"| {process} | | | {4 - len(peaks)} points without a burst | no |")
+            missing = f"{4 - len(peaks)} point{'s' if len(peaks) < 3 else ''} without a burst or a run"
+            if peaks:
+                spread.append(f"| {process} | {min(peaks):.3f} | {max(peaks):.3f} | "
+                              f"{max(peaks) / min(peaks):.3f} over {len(peaks)} points, {missing} | not judged |")
+            else:
+                spread.append(f"| {process} | | | {missing} | not judged |")
+            failing.append(f"{process}: held-code spread not judged, {missing}")
             continue
         ratio = max(peaks) / min(peaks)
         within = ratio <= (1 + BUDGET) / (1 - BUDGET)

@@ -602,3 +602,19 @@ show the opposite, so the switching drains load the resonator more than the idle
 from 18.3 dB to 19.7 dB and shorten the envelope, but they move fast_cold's vpp from 0.162 V to
 0.151 V and cost slow_hot 2 mV. The fast corners were already open for the rail's level, and
 that row stays open with the new figures.
+
+Operating point at ss, -40 C and 1.32 V
+---------------------------------------
+
+In ``make crossings`` on 2026-12-23 with the retuned filter, the pulse run at ss, -40 C and
+1.32 V stopped (the same point gave 0.217 V with the first cut's filter). The corner's first
+operating point converged with the vring tie at 0.700 V (vring 0.9785 V), and the next one,
+with the tie moved to 0.97851785 V, failed dynamic and true gmin stepping and source stepping,
+and its transient operating point stopped on a small time step. Scratch decks of the same
+point, each a single operating point from a fresh circuit, converged with the tie at 0.9,
+0.95, 0.97, 0.9785, 0.9874 and 0.99 V, but not at 0.97851785 V, so convergence there turns
+on the last digits of the tie. ngspice's reset drops every alter (the tie, vdd and the trim
+pins went back to the deck's values), and a pulse run that reset and set its conditions
+again before each step failed the same way at this point. Retrying a failed step with a
+nudged tie would need the conditions check to accept an analysis without a solution, which
+is not done. The reset is not kept, and the point is listed as not run.
