@@ -419,12 +419,19 @@ CONDITIONS_LINE = re.compile(r"conditions:\s+label=(\S+)\s+temp=(\S+)\s+vdd=(\S+
 
 
 def conditions_line(label, temp, vdd):
-    """The log line that a bench writes after an analysis: its label, meant temperature and measured vdd."""
-    return f"conditions: label={label} temp={temp:g} vdd={vdd:.6g}"
+    """The log line that a bench writes after an analysis: its label, meant temperature and measured vdd.
+
+    vdd None marks an operating point that found no solution, so that no vdd was measured.
+    """
+    measured = "none" if vdd is None else f"{vdd:.6g}"
+    return f"conditions: label={label} temp={temp:g} vdd={measured}"
 
 
 def check_conditions(log_text, expected):
-    """Check each analysis of an ngspice log against (label, temp in C, vdd in V), in run order."""
+    """Check each analysis of an ngspice log against (label, temp in C, vdd in V), in run order.
+
+    An expected vdd of None is an analysis that found no solution, whose line must say vdd=none.
+    """
     expected = list(expected)
     analyses = ANALYSIS_LINE.findall(log_text)
     reports = CONDITIONS_LINE.findall(log_text)
@@ -443,11 +450,17 @@ def check_conditions(log_text, expected):
             raise ConditionError("analysis %s: conditions line is labelled %s" % (label, reported))
         simulated = _condition_value(label, "TEMP", simulated)
         bench_temp = _condition_value(label, "temp", bench_temp)
-        measured = _condition_value(label, "vdd", measured)
         if abs(simulated - temp) > TEMP_TOLERANCE:
             raise ConditionError("analysis %s: ngspice ran at %.3f C, meant %.3f C" % (label, simulated, temp))
         if abs(bench_temp - temp) > TEMP_TOLERANCE:
             raise ConditionError("analysis %s: bench reports %.3f C, meant %.3f C" % (label, bench_temp, temp))
+
+        # Compare vdd, or the mark of an analysis without a solution
+        if vdd is None:
+            if measured != "none":
+                raise ConditionError("analysis %s: reports vdd %s, meant one without a solution" % (label, measured))
+            continue
+        measured = _condition_value(label, "vdd", measured)
         if abs(measured - vdd) > VDD_TOLERANCE:
             raise ConditionError("analysis %s: measured vdd %.4f V, meant %.4f V" % (label, measured, vdd))
 

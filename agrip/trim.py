@@ -25,6 +25,8 @@ RAIL_FLOOR = 0.6
 AID_START = 0.7
 AID_TOLERANCE = 0.1e-3
 AID_STEPS = 10
+AID_RETRIES = 3
+AID_NUDGE = 0.05e-3
 
 CIRCUIT = """
 * Supply and trim pins
@@ -76,19 +78,40 @@ class TrimBench:
         lines.append(f"alter @vtrig[pulse] = [ 0 {vdd:g} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {TRIGGER_HIGH:g} {PERIOD:g} {edges} ]")
         self.session.send("\n".join(lines))
 
-    def settle(self, label, vdd, temp):
+    def settle(self, label, vdd, temp, conditions):
         """Find the operating point at a corner with the vring tie, and leave the tie current-free.
 
         The tie starts below every vring level, so ring_supply stays in regulation and sources
         the tie's current. Each step sets the tie to the vring just found, until it moves less
         than AID_TOLERANCE.
+
+        At ss, -40 C and 1.32 V a step failed every stepping method with the tie at 0.97851785 V,
+        while single operating points with the tie at 0.9785 V and near it converged. A failed
+        step is therefore kept in the log, the circuit is reset, conditions() sets the corner
+        again (reset drops every alter), and the step is repeated with the tie AID_NUDGE lower.
         """
         level = AID_START
+        retries = 0
         self.session.send(f"alter vaid_on dc = 1\nalter vaid_level dc = {level:.6g}")
         for step in range(1, AID_STEPS + 1):
-            reply = self.session.send("op\nprint v(vdd) v(xdut.vring)")
-            self.expected.append((f"{label}_op{step}", temp, vdd))
-            self.session.note(measure.conditions_line(f"{label}_op{step}", temp, value(reply, "v(vdd)")))
+            name = f"{label}_op{step}"
+            try:
+                reply = self.session.send("op\nprint v(vdd) v(xdut.vring)")
+            except SimulationError as error:
+                self.expected.append((name, temp, None))
+                self.session.note(measure.conditions_line(name, temp, None))
+                retries += 1
+                if retries > AID_RETRIES:
+                    raise SimulationError(f"{label}: {retries} operating points failed with the tie, the last: {error}")
+                self.session.note(f"{label}: no operating point with the tie at {level:.9g} V ({error}), "
+                                  f"reset and retried {1e3 * AID_NUDGE:g} mV lower")
+                level -= AID_NUDGE
+                self.session.send("reset")
+                conditions()
+                self.session.send(f"alter vaid_on dc = 1\nalter vaid_level dc = {level:.9g}")
+                continue
+            self.expected.append((name, temp, vdd))
+            self.session.note(measure.conditions_line(name, temp, value(reply, "v(vdd)")))
             found = value(reply, "v(xdut.vring)")
             if found < RAIL_FLOOR:
                 raise SimulationError(f"{label}: vring sits at {found:.3f} V with the tie, so ring_supply did not start")
@@ -105,9 +128,12 @@ class TrimBench:
 
         A run away from the trim conditions first settles its operating point with the vring tie.
         """
-        self.set_conditions(vdd, temp, width_code, frequency_code, edges)
+        def conditions():
+            self.set_conditions(vdd, temp, width_code, frequency_code, edges)
+
+        conditions()
         if (vdd, temp) != (TRIM_VDD, TRIM_TEMP):
-            self.settle(label, vdd, temp)
+            self.settle(label, vdd, temp, conditions)
         else:
             self.session.send("alter vaid_on dc = 0")
         self.runs += 1

@@ -615,6 +615,13 @@ point, each a single operating point from a fresh circuit, converged with the ti
 0.95, 0.97, 0.9785, 0.9874 and 0.99 V, but not at 0.97851785 V, so convergence there turns
 on the last digits of the tie. ngspice's reset drops every alter (the tie, vdd and the trim
 pins went back to the deck's values), and a pulse run that reset and set its conditions
-again before each step failed the same way at this point. Retrying a failed step with a
-nudged tie would need the conditions check to accept an analysis without a solution, which
-is not done. The reset is not kept, and the point is listed as not run.
+again before each step failed the same way at this point.
+
+A failed step is now kept in the log as an analysis without a solution (its conditions line
+says vdd=none, which the conditions check accepts only where the bench expects it), the
+circuit is reset, the corner's conditions are set again, and the step is repeated with the
+tie 0.05 mV lower, at most three times. At this point the steps at 0.97851785 V and
+0.97846785 V failed, the one at 0.97841785 V converged, and the tie settled at 0.98738 V
+(``signoff sim signoff/agrip.toml pulse --corner slow_hot --at vdd=1.32 --at temp=-40``):
+vpp 0.223 V and 0.209 V, 21.4 dB of rejection, 1.10 ns. A run without a failed step takes
+the same path as before, and slow_cold gave the same figures as ``make check``.

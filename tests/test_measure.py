@@ -556,6 +556,30 @@ def test_slowest_node_of_nothing():
         measure.slowest({})
 
 
+def test_conditions_accept_a_marked_analysis_without_solution():
+    log = analysis_log(EXPECTED_RUNS).replace("label=slow_cold temp=-40 vdd=1.080000e+00", "label=slow_cold temp=-40 vdd=none")
+    runs = [EXPECTED_RUNS[0], ("slow_cold", -40.0, None), EXPECTED_RUNS[2]]
+    measure.check_conditions(log, runs)
+
+
+def test_conditions_reject_unmarked_analysis_without_solution():
+    # A failed analysis must not pass as one at the meant supply, nor a solved one as failed
+    runs = [EXPECTED_RUNS[0], ("slow_cold", -40.0, None), EXPECTED_RUNS[2]]
+    with pytest.raises(ConditionError, match="slow_cold.*without a solution"):
+        measure.check_conditions(analysis_log(EXPECTED_RUNS), runs)
+    log = analysis_log(EXPECTED_RUNS).replace("label=slow_cold temp=-40 vdd=1.080000e+00", "label=slow_cold temp=-40 vdd=none")
+    with pytest.raises(ConditionError, match="slow_cold.*not a number"):
+        measure.check_conditions(log, EXPECTED_RUNS)
+
+
+def test_conditions_reject_wrong_temperature_of_analysis_without_solution():
+    log = analysis_log([EXPECTED_RUNS[0], ("slow_cold", 27.0, 1.08), EXPECTED_RUNS[2]])
+    log = log.replace("label=slow_cold temp=27 vdd=1.080000e+00", "label=slow_cold temp=-40 vdd=none")
+    runs = [EXPECTED_RUNS[0], ("slow_cold", -40.0, None), EXPECTED_RUNS[2]]
+    with pytest.raises(ConditionError, match="slow_cold.*ran at 27"):
+        measure.check_conditions(log, runs)
+
+
 def test_conditions_line_round_trip():
     # The line that the benches write must be the line that the check reads
     log = "\n".join(["Doing analysis at TEMP = 125.000000 and TNOM = 27.000000",
@@ -563,6 +587,9 @@ def test_conditions_line_round_trip():
     measure.check_conditions(log, [("final", 125.0, 1.08)])
     with pytest.raises(ConditionError):
         measure.check_conditions(log, [("final", 125.0, 1.2)])
+    failed = "\n".join(["Doing analysis at TEMP = 125.000000 and TNOM = 27.000000",
+                        measure.conditions_line("final_op2", 125.0, None)])
+    measure.check_conditions(failed, [("final_op2", 125.0, None)])
 
 
 # Trim choice
