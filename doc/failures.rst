@@ -625,3 +625,16 @@ tie 0.05 mV lower, at most three times. At this point the steps at 0.97851785 V 
 (``signoff sim signoff/agrip.toml pulse --corner slow_hot --at vdd=1.32 --at temp=-40``):
 vpp 0.223 V and 0.209 V, 21.4 dB of rejection, 1.10 ns. A run without a failed step takes
 the same path as before, and slow_cold gave the same figures as ``make check``.
+
+Frequency code against vpp
+--------------------------
+
+The search holds the code whose ring, read as three times its frequency at 1.2 V and 27 C,
+is nearest 8.1 GHz. That is not always the code with the most amplitude. In ``make
+recorded`` on 2026-12-23 (results/held_codes.md, retuned filter) fast_cold gave 0.192 V and
+0.194 V at code 0 against 0.162 V and 0.151 V at the searched code 1, and slow_hot gave
+0.253 V and 0.249 V at code 1 against 0.211 V and 0.205 V at the searched code 0. A scratch
+pulse run at typ also showed the ring's three phases unevenly spaced on the extracted core
+(130.5, 123.4 and 119.4 ps at code 0), which leaves a first harmonic of 38 mV on the drain
+beside 256 mV of the third. Neither the search criterion nor the phase balance is changed in
+this revision.
