@@ -141,6 +141,7 @@ OPEN means that everything that failed is on the list of open items, `signoff/pe
 which `make check` prints first. While you design, run one bench at one corner, for example
 `signoff sim signoff/agrip.toml pulse --corner typ --samples 0`.
 
-CI runs `.ci/run`, which installs what it needs and calls `make check`. The run of `make
-check` in the work tree on 2026-12-23, which made the figures above, took 28 minutes of wall
-time on 8 cores, most of it in the trim searches on the extracted core.
+CI runs `.ci/run`, which installs what it needs and calls `make check`. On 2026-12-23
+`.ci/run` on a clean clone with an empty HOME took 1505 s (25 minutes) of wall time on 8
+cores, most of it in the trim searches on the extracted core, and gave the same figures as
+the results above.
