@@ -1,5 +1,7 @@
 # Trim search on the whole circuit
 
+import math
+
 from . import measure
 from .session import SimulationError, value
 
@@ -92,9 +94,10 @@ class TrimBench:
         """
         level = AID_START
         retries = 0
-        self.session.send(f"alter vaid_on dc = 1\nalter vaid_level dc = {level:.6g}")
+        moved = math.inf
         for step in range(1, AID_STEPS + 1):
             name = f"{label}_op{step}"
+            self.session.send(f"alter vaid_on dc = 1\nalter vaid_level dc = {level:.9g}")
             try:
                 reply = self.session.send("op\nprint v(vdd) v(xdut.vring)")
             except SimulationError as error:
@@ -108,7 +111,6 @@ class TrimBench:
                 level -= AID_NUDGE
                 self.session.send("reset")
                 conditions()
-                self.session.send(f"alter vaid_on dc = 1\nalter vaid_level dc = {level:.9g}")
                 continue
             self.expected.append((name, temp, vdd))
             self.session.note(measure.conditions_line(name, temp, value(reply, "v(vdd)")))
@@ -120,7 +122,6 @@ class TrimBench:
             if moved < AID_TOLERANCE:
                 return found
             level = found
-            self.session.send(f"alter vaid_level dc = {level:.9g}")
         raise SimulationError(f"{label}: vring still moved {1e3 * moved:.3f} mV after {AID_STEPS} steps of the tie")
 
     def run(self, label, vdd, temp, width_code, frequency_code, stop, vectors, edges=2, max_step=MAX_STEP):

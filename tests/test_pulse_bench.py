@@ -81,3 +81,45 @@ def test_corner_run_refuses_a_tie_that_does_not_settle(bench):
             runner.run("final", 1.08, 125.0, 0, 0, 2e-9, settings.SEARCH_VECTORS)
     finally:
         settings.AID_STEPS = settings_steps
+
+
+def test_corner_run_retries_a_failed_operating_point_at_its_own_conditions(bench):
+    # The second operating point is run and then treated as failed. The retry resets the
+    # circuit, which drops every alter, so it must set the corner again: the deck sits at
+    # 125 C and 1.08 V, and the conditions check stops a retry that runs there.
+    settings, runner = bench
+    send = runner.session.send
+    points = []
+
+    def failing_send(text):
+        reply = send(text)
+        if text.splitlines()[0] == "op":
+            points.append(text)
+            if len(points) == 2:
+                raise SimulationError("ngspice: stand-in failure of the second operating point")
+        return reply
+
+    runner.session.send = failing_send
+    print("settling a -40 C, 1.32 V run with one failed operating point", flush=True)
+    runner.run("final", 1.32, -40.0, 0, 0, 2e-9, settings.SEARCH_VECTORS)
+    log = runner.log.read_text()
+    assert "conditions: label=final_op2 temp=-40 vdd=none" in log
+    assert "reset and retried" in log
+    assert ("final_op2", -40.0, None) in runner.expected
+    assert len(points) >= 3 and runner.expected[-1] == ("final", -40.0, 1.32)
+
+
+def test_corner_run_stops_after_too_many_failed_operating_points(bench):
+    settings, runner = bench
+    send = runner.session.send
+
+    def failing_send(text):
+        reply = send(text)
+        if text.splitlines()[0] == "op":
+            raise SimulationError("ngspice: stand-in failure of every operating point")
+        return reply
+
+    runner.session.send = failing_send
+    print("settling with every operating point failed", flush=True)
+    with pytest.raises(SimulationError, match="operating points failed"):
+        runner.run("final", 1.32, -40.0, 0, 0, 2e-9, settings.SEARCH_VECTORS)
