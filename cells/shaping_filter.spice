@@ -5,9 +5,10 @@
 * Drain resonator
 * Each inductor is an ideal L with the series resistance of Q 15 at 8 GHz, because the
 * kit has no inductor model for ngspice. The three amplifier drains and their wire are
-* the resonator's capacitance, so no capacitor of its own is fitted. The switching drains
-* load it more than the idle ones, so both inductors are 6% under the first cut's values,
-* which raised vpp at typ and under mismatch.
+* the resonator's capacitance, so no capacitor of its own is fitted. Both inductors are 6%
+* under the first cut's values. In the pulse bench that raised vpp at typ and under mismatch,
+* and larger ones lowered it, although an AC run on the idle drain put the first cut's
+* passband above the typical output peak.
 l1 vdd l1_tap 1.401n   ; 6% under the first cut's 1.49 nH
 r1 l1_tap in 4.69   ; Q 15 at 8 GHz
 

@@ -165,7 +165,9 @@ items with their figures.
      - Squarers on vring with the ring stage's ratio (PMOS 1.5 times NMOS), at a fan-out
        of four.
      - ``make ring_vring`` prints the duty of each phase (0.494 to 0.518). The pulse bench
-       prints energy_pj and energy_train_pj (20 MHz train). The idle row at fast_hot.
+       prints energy_pj and energy_train_pj (20 MHz train); the train's figure is 1.12 to 1.27
+       times the two-pulse one in ``signoff run signoff/agrip.toml`` on 2026-12-23, over the
+       plan's 1.2 at typ and slow_cold (listed in signoff/pending). The idle row at fast_hot.
    * - R19
      - Amplitude spread against the mask.
      - serious (stretch against a binding row)

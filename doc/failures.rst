@@ -597,8 +597,8 @@ and run on the pulse bench with pulse_core extracted (vpp of the second burst, V
 
 An AC scratch deck of the filter on the idle extracted drain puts the first cut's largest
 transfer impedance at 8.77 GHz, which would favour larger inductors, but the bench runs
-show the opposite, so the switching drains load the resonator more than the idle ones. The
-6% smaller inductors were taken. They meet vpp at every typ sample and raise rejection at typ
+show the opposite. The switching drains may load the resonator more than the idle ones, but
+that was not measured. The 6% smaller inductors were taken. They meet vpp at every typ sample and raise rejection at typ
 from 18.3 dB to 19.7 dB and shorten the envelope, but they move fast_cold's vpp from 0.162 V to
 0.151 V and cost slow_hot 2 mV. The fast corners were already open for the rail's level, and
 that row stays open with the new figures.

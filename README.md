@@ -23,8 +23,9 @@ trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffe
 
 The figures below come from `signoff run signoff/agrip.toml` and `signoff run
 signoff/pulse_core.toml` on 2026-12-23, with pulse_core extracted from its layout and the
-other blocks as schematics with wire loads (`make check`). The codes are searched at each
-corner's process, 1.2 V and 27 C, then held. Each pulse figure counts both bursts of
+other blocks as schematics with wire loads, in `make check` and again in the clean-clone CI
+run, which gave the same figures. The codes are searched at each corner's process, 1.2 V and
+27 C, then held. Each pulse figure counts both bursts of
 the bench. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | typ | Worst corner | Status |
@@ -73,7 +74,11 @@ held code's peak spread 1.118 on ss, 1.142 on tt and 1.188 on ff against the pla
 The plot is the second burst at typ and its energy spectral density, made by `make pulse`.
 `make pulse PULSE_CORNER=fast_cold` makes the same plot at fast_cold
 (`doc/pulse_fast_cold.png`), where the drain shows the buffer switches closing after the
-ring has started.
+ring has started. Both plots were drawn by `benches/plot_pulse.py` from the pulse bench's
+`final.txt` of the clean-clone CI run on 2026-12-23. The output keeps growing while the gate
+is high, and its largest swing comes just after the gate falls, when the drain steps as the
+switches open, so a shorter gate gives less vpp. At fast_cold the spectrum has a second lobe
+near 9.5 GHz beside the 7.6 GHz peak.
 
 ![pulse_core layout](doc/pulse_core_layout.png)
 
