@@ -5,6 +5,7 @@ import argparse
 import datetime
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 HEADER = re.compile(r"pulse bench at (\S+), sample \S+, held at (\S+) V and (\S+) C")
@@ -12,24 +13,42 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PROCESSES = {"typ": "tt", "slow_hot": "ss", "slow_cold": "ss", "fast_cold": "ff", "fast_hot": "ff"}
 # Held-code budget of the plan: trim step, temperature, supply, mismatch and droop add to +-14.5%
 BUDGET = 0.145
-LIMITS = {"vpp_v": (0.2, None), "peak_ghz": (6.5, 10.0), "wlan_rejection_db": (10.0, None), "duration_ns": (None, 1.2)}
+LIMITS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "agrip.limits.toml"
+
+
+def pulse_limits(path=LIMITS_FILE):
+    """(min, max) of each pulse bench figure from the specification's rows at every corner.
+
+    Rows held at fewer corners, over mismatch samples or as a stretch do not apply to a crossing.
+    """
+    limits = {}
+    for row in tomllib.loads(Path(path).read_text())["spec"]:
+        bench, _, figure = row.get("figure", "").partition(".")
+        if bench != "pulse" or "corners" in row or "samples" in row or row.get("stretch"):
+            continue
+        limits[figure] = (row.get("min"), row.get("max"))
+    if not limits:
+        sys.exit(f"crossings_table: no pulse rows in {path}")
+    return limits
 
 
 def read(path):
-    """Conditions and the second burst's figures of one pulse bench log."""
+    """Conditions, the second burst's figures and every burst's figures of one pulse bench log."""
     text = Path(path).read_text()
     header = HEADER.search(text)
     if not header:
         sys.exit(f"crossings_table: no bench header in {path}")
-    figures, burst = {}, 0
+    figures, bursts, burst = {}, {1: {}, 2: {}}, 0
     for line in text.splitlines():
-        if line.strip() == "burst 2":
-            burst = 2
+        if line.strip() in ("burst 1", "burst 2"):
+            burst = int(line.split()[1])
         match = FIGURE.match(line.strip())
+        if match and burst:
+            bursts[burst][match.group(1)] = float(match.group(2))
         if match and (burst == 2 or match.group(1) in ("width_code", "frequency_code")):
             figures[match.group(1)] = float(match.group(2))
     corner, vdd, temp = header.groups()
-    point = dict(process=PROCESSES[corner], vdd=float(vdd), temp=float(temp), **figures)
+    point = dict(process=PROCESSES[corner], vdd=float(vdd), temp=float(temp), bursts=bursts, **figures)
 
     # Keep a run that stopped as a miss with its reason
     failed = re.search(r"^pulse bench failed: (.+)$", text, re.MULTILINE)
@@ -40,18 +59,17 @@ def read(path):
     return point
 
 
-def misses(point):
+def misses(point, limits):
     if "failed" in point:
         return [f"did not run ({point['failed']})"]
     found = []
-    if point["pulses_per_edge"] != 1:
-        found.append(f"pulses_per_edge {point['pulses_per_edge']:g}")
-    for name, (low, high) in LIMITS.items():
-        value = point.get(name)
-        if value is None:
-            found.append(f"{name} missing")
-        elif (low is not None and value < low) or (high is not None and value > high):
-            found.append(f"{name} {value:.3g}")
+    for burst, figures in point["bursts"].items():
+        for name, (low, high) in limits.items():
+            value = figures.get(name)
+            if value is None:
+                found.append(f"{name} missing in burst {burst}")
+            elif (low is not None and value < low) or (high is not None and value > high):
+                found.append(f"{name} {value:.3g} in burst {burst}")
     return found
 
 
@@ -60,7 +78,8 @@ def main():
     parser.add_argument("--output", required=True)
     parser.add_argument("logs", nargs="+")
     options = parser.parse_args()
-    print(f"reading {len(options.logs)} pulse bench logs", flush=True)
+    limits = pulse_limits()
+    print(f"reading {len(options.logs)} pulse bench logs against {', '.join(limits)}", flush=True)
     points = sorted((read(path) for path in options.logs), key=lambda p: (p["process"], p["vdd"], p["temp"]))
     if len(points) != 12:
         sys.exit(f"crossings_table: {len(points)} points, expected 12")
@@ -69,7 +88,7 @@ def main():
             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     failing = []
     for point in points:
-        found = misses(point)
+        found = misses(point, limits)
         if found:
             failing.append(f"{point['process']} {point['vdd']:g} V {point['temp']:g} C: {', '.join(found)}")
         codes = f"{point['width_code']:g}, {point['frequency_code']:g}" if "frequency_code" in point else "none"
@@ -82,12 +101,13 @@ def main():
     spread = ["| Process | Lowest peak (GHz) | Highest peak (GHz) | Spread, highest over lowest | Within the budget of 1.34 |",
               "| --- | --- | --- | --- | --- |"]
     for process in ("ss", "tt", "ff"):
-        peaks = [point["peak_ghz"] for point in points if point["process"] == process and "peak_ghz" in point]
-        if len(peaks) < 4:
-            missing = f"{4 - len(peaks)} point{'s' if len(peaks) < 3 else ''} without a burst or a run"
-            if peaks:
+        judged = [point for point in points if point["process"] == process and "peak_ghz" in point]
+        peaks = [figures["peak_ghz"] for point in judged for figures in point["bursts"].values() if "peak_ghz" in figures]
+        if len(judged) < 4:
+            missing = f"{4 - len(judged)} point{'s' if len(judged) < 3 else ''} without a burst or a run"
+            if judged:
                 spread.append(f"| {process} | {min(peaks):.3f} | {max(peaks):.3f} | "
-                              f"{max(peaks) / min(peaks):.3f} over {len(peaks)} points, {missing} | not judged |")
+                              f"{max(peaks) / min(peaks):.3f} over {len(judged)} points, {missing} | not judged |")
             else:
                 spread.append(f"| {process} | | | {missing} | not judged |")
             failing.append(f"{process}: held-code spread not judged, {missing}")
@@ -105,7 +125,8 @@ def main():
             f"each process (slow_hot for ss, typ for tt, fast_hot for ff, with their res and cap corners) at 1.08 and "
             f"1.32 V and -40 and 125 C, and then `{command}`. Each run searches its codes at 1.2 V and 27 C and holds "
             "them. The figures are those of the second burst, with pulse_core extracted from its layout and the other "
-            "blocks as schematics.", "",
+            "blocks as schematics. The misses and the spreads count both bursts, against the specification's rows "
+            "read from signoff/agrip.limits.toml.", "",
             *rows, "",
             "The plan's held-code budget is +-14.5% about the trim point, a spread of at most 1.34 within a process.", "",
             *spread, "",

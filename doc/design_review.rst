@@ -127,7 +127,8 @@ items with their figures.
      - The ring, its squarers, the switch driver and the glitch delay chain run on vring
        from ring_supply.
      - ``make crossings`` (results/crossings.md, 2026-12-23, pulse_core extracted): the held-code
-       spread is 1.118 on ss, 1.142 on tt and 1.188 on ff, within the budget of 1.34. Three
+       spread over both bursts is 1.138 on ss, 1.158 on tt and 1.197 on ff, within the budget
+       of 1.34. Three
        ff points miss vpp (0.151 to 0.169 V, the same cause as the fast corners' vpp row);
        they are listed in signoff/pending.
    * - R15

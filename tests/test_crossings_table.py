@@ -1,0 +1,53 @@
+# Crossings table
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "crossings_table.py"
+SPEC = importlib.util.spec_from_file_location("crossings_table", SCRIPT)
+table = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(table)
+
+HEADER = "pulse bench at fast_hot, sample none, held at 1.32 V and -40 C\nwidth_code = 0\nfrequency_code = 1\n"
+
+
+def burst(number, vpp, peak=8.0, rejection=15.0, duration=1.0, count=1):
+    return (f"burst {number}\npulses_per_edge = {count}\nvpp_v = {vpp}\npeak_ghz = {peak}\n"
+            f"wlan_rejection_db = {rejection}\nduration_ns = {duration}\n")
+
+
+def write(tmp_path, text):
+    path = tmp_path / "command.log"
+    path.write_text(text)
+    return path
+
+
+def test_limits_come_from_the_specification_rows():
+    limits = table.pulse_limits()
+    assert limits["vpp_v"] == (0.2, None)
+    assert limits["peak_ghz"] == (6.5, 10.0)
+    assert limits["duration_ns"] == (None, 1.2)
+    assert limits["pulses_per_edge"] == (1, 1)
+
+
+def test_a_miss_in_the_first_burst_is_listed(tmp_path):
+    print("reading a log whose first burst misses vpp", flush=True)
+    point = table.read(write(tmp_path, HEADER + burst(1, 0.15) + burst(2, 0.25)))
+    assert point["vpp_v"] == 0.25
+    assert table.misses(point, table.pulse_limits()) == ["vpp_v 0.15 in burst 1"]
+    point = table.read(write(tmp_path, HEADER + burst(1, 0.25) + burst(2, 0.25, duration=1.3, count=2)))
+    assert table.misses(point, table.pulse_limits()) == ["pulses_per_edge 2 in burst 2", "duration_ns 1.3 in burst 2"]
+
+
+def test_a_run_that_stopped_is_a_miss(tmp_path):
+    point = table.read(write(tmp_path, HEADER + "pulse bench failed: ngspice: Error: Transient op failed\n"))
+    assert table.misses(point, table.pulse_limits()) == ["did not run (ngspice: Error: Transient op failed)"]
+
+
+def test_a_log_without_header_or_burst_stops(tmp_path):
+    with pytest.raises(SystemExit):
+        table.read(write(tmp_path, burst(1, 0.25) + burst(2, 0.25)))
+    with pytest.raises(SystemExit):
+        table.read(write(tmp_path, HEADER + burst(1, 0.25)))

@@ -65,8 +65,8 @@ The core's area is 3889.6 um2, from signoff's lvs figure.
 
 `make crossings` on 2026-12-23 (pulse_core extracted, codes searched at 1.2 V and 27 C and held, then
 run at 1.08 and 1.32 V and -40 and 125 C) found one burst at all twelve points, with the
-held code's peak spread 1.118 on ss, 1.142 on tt and 1.188 on ff against the plan's budget of
-1.34. Three ff points miss vpp (0.151 to 0.169 V), and every other row is met at every point
+held code's peak spread over both bursts 1.138 on ss, 1.158 on tt and 1.197 on ff against the
+plan's budget of 1.34. Three ff points miss vpp (0.151 to 0.169 V), and every other row is met at every point
 (`results/crossings.md`).
 
 ![Trimmed burst at typ](doc/pulse_typ.png)
