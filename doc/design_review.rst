@@ -128,9 +128,8 @@ items with their figures.
        from ring_supply.
      - ``make crossings`` (results/crossings.md, 2026-12-23, pulse_core extracted): the held-code
        spread over both bursts is 1.138 on ss, 1.158 on tt and 1.197 on ff, within the budget
-       of 1.34. Three
-       ff points miss vpp (0.151 to 0.169 V, the same cause as the fast corners' vpp row);
-       they are listed in signoff/pending.
+       of 1.34. Three ff points miss vpp (0.151 to 0.169 V, the same cause as the fast
+       corners' vpp row); they are listed in signoff/pending.
    * - R15
      - Figures read from residues pass rows.
      - serious (false pass)

@@ -25,8 +25,7 @@ The figures below come from `signoff run signoff/agrip.toml` and `signoff run
 signoff/pulse_core.toml` on 2026-12-23, with pulse_core extracted from its layout and the
 other blocks as schematics with wire loads, in `make check` and again in the clean-clone CI
 run, which gave the same figures. The codes are searched at each corner's process, 1.2 V and
-27 C, then held. Each pulse figure counts both bursts of
-the bench. Rows that are not met are listed with their reasons in `signoff/pending`.
+27 C, then held. Each pulse figure counts both bursts of the bench. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | typ | Worst corner | Status |
 |---|---|---|---|---|
@@ -57,17 +56,18 @@ The largest vpp over the smallest over the corners is 1.85 (0.280 V in slow_cold
 burst over 0.151 V in fast_cold's second), against the plan's 1.5. On an ideal 1.00 V rail
 the same extracted core met every row at the five corners, with vpp from 0.208 V (slow_hot)
 to 0.513 V (fast_cold), a ratio of 2.5, with the first cut's filter (scratch configuration,
-described in the design failures). The open rows come from ring_supply's rail, whose level follows the process
-(0.985 V at slow_hot, 0.907 V at typ and 0.848 V at fast_hot in the ring_supply bench):
+described in the design failures). The open rows come from ring_supply's rail, whose level
+follows the process (0.985 V at slow_hot, 0.907 V at typ and 0.848 V at fast_hot in the
+ring_supply bench):
 the fast process gets less gate drive and a shorter gate, and every process sits at
 frequency code 0 or 1, so ff's coarse step leaves its peak away from the filter's centre.
 The core's area is 3889.6 um2, from signoff's lvs figure.
 
-`make crossings` on 2026-12-23 (pulse_core extracted, codes searched at 1.2 V and 27 C and held, then
-run at 1.08 and 1.32 V and -40 and 125 C) found one burst at all twelve points, with the
-held code's peak spread over both bursts 1.138 on ss, 1.158 on tt and 1.197 on ff against the
-plan's budget of 1.34. Three ff points miss vpp (0.151 to 0.169 V), and every other row is met at every point
-(`results/crossings.md`).
+`make crossings` on 2026-12-23 (pulse_core extracted, codes searched at 1.2 V and 27 C and
+held, then run at 1.08 and 1.32 V and -40 and 125 C) found one burst at all twelve points,
+with the held code's peak spread over both bursts 1.138 on ss, 1.158 on tt and 1.197 on ff
+against the plan's budget of 1.34. Three ff points miss vpp (0.151 to 0.169 V), and every
+other row is met at every point (`results/crossings.md`).
 
 ![Trimmed burst at typ](doc/pulse_typ.png)
 
