@@ -190,42 +190,16 @@ def walk(evaluate, codes, start, target, rising):
     return chosen[nearest([values[code] for code in chosen], target)], values
 
 
-def bisect(evaluate, codes, target, rising):
-    """Code whose value is nearest target, by bisection over codes in order.
-
-    The value must move monotonically with the code, upwards when rising is true. Returns the
-    code and the values that were evaluated, by code.
-    """
-    codes = list(codes)
-    values = {}
-
-    def value(index):
-        if codes[index] not in values:
-            values[codes[index]] = evaluate(codes[index])
-        return values[codes[index]]
-
-    # Find the first code on the far side of the target
-    low, high = 0, len(codes) - 1
-    while low < high:
-        middle = (low + high) // 2
-        if (value(middle) < target) == rising:
-            low = middle + 1
-        else:
-            high = middle
-    value(low)
-    if low > 0:
-        value(low - 1)
-    chosen = sorted(values)
-    return chosen[nearest([values[code] for code in chosen], target)], values
-
-
 def search(bench, frequency_code=None, report=print):
     """Width code, then frequency code, at 1.2 V and 27 C on the second burst. Returns both codes."""
-    # Search the width code
+    # Search the width code at frequency code 0, keeping the ring's frequency of each run
+    ring = {}
+
     def width(code):
-        t, traces = bench.run(f"width{code}", TRIM_VDD, TRIM_TEMP, code, 0, SEARCH_STOP, SEARCH_VECTORS)
+        t, traces = bench.run(f"width{code}", TRIM_VDD, TRIM_TEMP, code, 0, SEARCH_STOP, SEARCH_VECTORS + RING_NODES)
         value = bench.gate_width(t, traces, TRIM_VDD)
         report(f"search width code {code}: gate {value * 1e9:.4f} ns")
+        ring[code] = ring_times_three(bench, t, traces)
         return value
 
     width_code, _ = walk(width, WIDTH_CODES, 1, WIDTH_TARGET, rising=True)
@@ -235,16 +209,26 @@ def search(bench, frequency_code=None, report=print):
     # Search the frequency code on the ring itself, three times its frequency while the gate
     # is high in the second burst. The output's spectral peak is no measure here: a ring too
     # slow for the gate leaves a burst of one or two periods whose spectrum peaks at the
-    # filter's centre, so the peak did not fall with the code.
+    # filter's centre, so the peak did not fall with the code. The walk starts at code 0,
+    # whose run at the chosen width the width search has already made.
     def third_harmonic(code):
+        if code == 0:
+            value = ring[width_code]
+            report(f"search frequency code 0: ring times three {value / 1e9:.3f} GHz, from the width run")
+            return value
         t, traces = bench.run(f"frequency{code}", TRIM_VDD, TRIM_TEMP, width_code, code, SEARCH_STOP,
                               SEARCH_VECTORS + RING_NODES)
-        rising = measure.rising_edges(t, traces["v(xdut.gate)"], TRIM_VDD / 2)
-        opened = float(rising[rising > FIRST_EDGE + PERIOD - 0.2e-9][0])
-        closed = opened + bench.gate_width(t, traces, TRIM_VDD)
-        value = measure.ring_third_harmonic(t, [traces[node] for node in RING_NODES], opened, closed)
+        value = ring_times_three(bench, t, traces)
         report(f"search frequency code {code}: ring times three {value / 1e9:.3f} GHz")
         return value
 
-    frequency_code, _ = bisect(third_harmonic, FREQUENCY_CODES, FREQUENCY_TARGET, rising=False)
+    frequency_code, _ = walk(third_harmonic, FREQUENCY_CODES, 0, FREQUENCY_TARGET, rising=False)
     return width_code, frequency_code
+
+
+def ring_times_three(bench, t, traces):
+    """Three times the ring frequency while the gate is high in the second burst."""
+    rising = measure.rising_edges(t, traces["v(xdut.gate)"], TRIM_VDD / 2)
+    opened = float(rising[rising > FIRST_EDGE + PERIOD - 0.2e-9][0])
+    closed = opened + bench.gate_width(t, traces, TRIM_VDD)
+    return measure.ring_third_harmonic(t, [traces[node] for node in RING_NODES], opened, closed)

@@ -634,7 +634,8 @@ def test_walk_finds_nearest_rising_value(target, code):
 
 
 @pytest.mark.parametrize("target, code", [(8.1e9, 4), (9.9e9, 1), (11e9, 0), (5e9, 7), (7.3e9, 5), (8.35e9, 3)])
-def test_bisect_finds_nearest_falling_value(target, code):
+def test_walk_from_first_code_finds_nearest_falling_value(target, code):
+    # The frequency search starts at code 0, whose run the width search has made
     peaks = [10.8e9, 9.7e9, 9.0e9, 8.7e9, 8.0e9, 7.2e9, 6.9e9, 6.3e9]
     seen = []
 
@@ -642,17 +643,10 @@ def test_bisect_finds_nearest_falling_value(target, code):
         seen.append(index)
         return peaks[index]
 
-    chosen, values = trim.bisect(evaluate, range(8), target, rising=False)
+    chosen, values = trim.walk(evaluate, range(8), 0, target, rising=False)
     assert chosen == code
-    assert len(seen) == len(set(seen)) <= 5
+    assert seen == list(range(1 if peaks[0] < target else min(code + 2, 8)))
     assert set(values) == set(seen)
-
-
-@pytest.mark.parametrize("target, code", [(0.85e-9, 1), (0.6e-9, 0), (1.3e-9, 3), (1.0e-9, 2)])
-def test_bisect_finds_nearest_rising_value(target, code):
-    widths = [0.63e-9, 0.85e-9, 0.97e-9, 1.20e-9]
-    chosen, _ = trim.bisect(lambda index: widths[index], range(4), target, rising=True)
-    assert chosen == code
 
 
 def three_phase_ring(t, frequency, start, stop, low=0.07, high=0.82, rail=0.9):
