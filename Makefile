@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := typ slow_hot slow_cold fast_cold fast_hot
 
-.PHONY: setup test check pulse ring_vring crossings recorded clean
+.PHONY: setup test check pulse ring_vring crossings recorded spectra clean
 
 # Set up the Python environment
 setup: $(VENV)/ready
@@ -78,6 +78,27 @@ recorded: setup layout
 		cp build/recorded/run/spec/pulse/$$corner/command.log build/recorded/$$corner.code$$code.log || exit 1; \
 	done
 	python3 benches/recorded_table.py --output results/held_codes.md $(foreach run,$(RECORDED),build/recorded/$(subst :,.code,$(run)).log)
+
+# Run every frequency code at the trim point of each process
+SPECTRA_CORNERS := slow_hot typ fast_hot
+SPECTRA_JOBS ?= 4
+spectra: setup layout
+	mkdir -p results $(foreach corner,$(SPECTRA_CORNERS),build/spectra/$(corner))
+	rm -f build/spectra/*/code*.status build/spectra/*/code*.txt
+	for corner in $(SPECTRA_CORNERS); do \
+		at=$$(test $$corner = typ || echo --at vdd=1.2 --at temp=27); \
+		for code in 0 1 2 3 4 5 6 7; do \
+			while [ $$(jobs -rp | wc -l) -ge $(SPECTRA_JOBS) ]; do wait -n; done; \
+			run=build/spectra/$$corner/code$$code; \
+			echo "$$run: signoff sim at $$corner $$at, frequency code $$code"; \
+			(AGRIP_FREQUENCY_CODE=$$code AGRIP_NO_TRAIN=1 signoff sim signoff/agrip.toml pulse --corner $$corner --samples 0 \
+				-j 1 $$at --out $$run > $$run.txt 2>&1; echo $$? > $$run.status) & \
+		done; \
+	done; wait
+	status=0; \
+	python3 benches/spectra_table.py --output results/trim_spectra.md build/spectra || status=1; \
+	python3 benches/plot_spectra.py build/spectra doc/trim_spectra.png || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
