@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := typ slow_hot slow_cold fast_cold fast_hot
 
-.PHONY: setup test check pulse ring_vring crossings recorded spectra clean
+.PHONY: setup test check pulse ring_vring crossings recorded spectra crossings_blocks clean
 
 # Set up the Python environment
 setup: $(VENV)/ready
@@ -99,6 +99,36 @@ spectra: setup layout
 	python3 benches/spectra_table.py --output results/trim_spectra.md build/spectra || status=1; \
 	python3 benches/plot_spectra.py build/spectra doc/trim_spectra.png || status=1; \
 	exit $$status
+
+# Run each block's shortest bench at the crossings, outside CI
+CROSSINGS_CONFIG := signoff/recorded/crossings.toml
+CROSSINGS_POINTS := slow_cold_high_supply slow_hot_high_supply fast_hot_low_supply fast_cold_low_supply \
+	slow_hot_fast_passives slow_cold_fast_passives fast_cold_slow_passives fast_hot_slow_passives
+CROSSINGS_PASSIVES := slow_hot_fast_passives slow_cold_fast_passives fast_cold_slow_passives fast_hot_slow_passives
+CROSSINGS_BENCHES := pulse startup ring_supply idle glitch filter_dc
+CROSSINGS_JOBS ?= 4
+crossings_blocks: setup
+	@test -f build/layout/pulse_core.gds || { echo "crossings_blocks: build/layout/pulse_core.gds is missing, run make layout first"; exit 1; }
+	mkdir -p results $(foreach point,$(CROSSINGS_POINTS),build/crossings_blocks/$(point))
+	for bench in $(CROSSINGS_BENCHES); do \
+		for point in $(CROSSINGS_POINTS); do \
+			if [ $$bench = pulse ] && [[ " $(CROSSINGS_PASSIVES) " != *" $$point "* ]]; then continue; fi; \
+			while [ $$(jobs -rp | wc -l) -ge $(CROSSINGS_JOBS) ]; do wait -n; done; \
+			run=build/crossings_blocks/$$point/$$bench; \
+			rm -rf $$run $$run.txt $$run.status; \
+			echo "$$run: signoff sim $$bench at $$point"; \
+			(signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$point --samples 0 -j 1 --out $$run > $$run.txt 2>&1; \
+				echo $$? > $$run.status) & \
+		done; \
+	done; wait
+	python3 benches/crossings_blocks_table.py --output results/crossings_blocks.md build/crossings_blocks
+
+# Draw the datasheet's plots from the logs of make crossings and of the last make check
+MODEL_RUNS := build/signoff/agrip/spec/model
+datasheet_plots: setup
+	python3 benches/plot_temperature.py --output doc/frequency_temperature.png build/crossings/*/spec/pulse/*/command.log
+	python3 benches/plot_train.py --output doc/train_mask.png --label "model bench of make check, $$(date -u -r $(MODEL_RUNS) +%F)" \
+		$(foreach corner,$(CORNERS),$(MODEL_RUNS)/$(corner)/train_spectrum.txt)
 
 clean:
 	rm -rf build

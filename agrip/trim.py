@@ -192,7 +192,7 @@ def walk(evaluate, codes, start, target, rising):
 
 def search(bench, frequency_code=None, report=print):
     """Width code, then frequency code, at 1.2 V and 27 C on the second burst. Returns both codes."""
-    # Search the width code at frequency code 0, keeping the ring's frequency of each run
+    # Search the width code from code 0 at frequency code 0, keeping the ring's frequency of each run
     ring = {}
 
     def width(code):
@@ -202,7 +202,7 @@ def search(bench, frequency_code=None, report=print):
         ring[code] = ring_times_three(bench, t, traces)
         return value
 
-    width_code, _ = walk(width, WIDTH_CODES, 1, WIDTH_TARGET, rising=True)
+    width_code, _ = walk(width, WIDTH_CODES, 0, WIDTH_TARGET, rising=True)
     if frequency_code is not None:
         return width_code, frequency_code
 

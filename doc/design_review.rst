@@ -103,8 +103,9 @@ items with their figures.
    * - R12
      - The run-time estimate left out faults and layout checks.
      - minor
-     - Trim searches walk from a middle code and stop when the distance grows, and run at a
-       25 ps step, which keeps the peak within one 10 MHz bin.
+     - The width search walks from code 0, and the frequency search starts at code 0 from
+       the width search's own run and walks while the distance falls. Runs leave the step
+       to the truncation error with trtol=1 and a 400 ps limit, and use KLU.
      - CI's run time, printed by ``.ci/run`` and recorded in the README.
    * - S1
      - An inductor across the coupling capacitor, as the plan's remedy for rejection,

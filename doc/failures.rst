@@ -208,9 +208,16 @@ the duration 1.5% long, because Gear damps the 8 GHz ringing at about ten steps 
 and reltol=1e-3 read vpp 20% low. With trtol=1 and a 400 ps limit the truncation error
 sets the step: 66 s, with vpp 0.2925 V against 0.2923 V, rejection 20.38 dB against
 20.41 dB and the same start-up within 0.2 ps (scratch transients of the extracted core at
-typ). Every run now uses that, and the frequency search bisects the eight codes. KLU
+typ). Every run now uses that, and the frequency search then bisected the eight codes. KLU
 solves the same transient in 33 s instead of 82 s with identical figures, so the trim
-benches select it (the jitter bench keeps Sparse, because KLU breaks .noise).
+benches select it (noise analyses keep Sparse, because KLU breaks .noise). Once every
+process sat at frequency code 0 or 1 and width code 0, the frequency search was changed to
+start at code 0, whose run at the chosen width the width search has already made, and to
+walk up while the distance falls, and the width search to walk from code 0. That gives the
+same codes with one to four transients in place of five to six. ``signoff sim
+signoff/agrip.toml pulse --corner fast_cold`` on 2026-12-23, with the frequency search
+changed and the width search still from code 1, found the same codes and figures as before
+in 4.2 minutes.
 
 Revision 2: glitch_gen width span
 ---------------------------------
@@ -297,9 +304,10 @@ signoff/agrip.toml ring_supply``, the core extracted) and scratch decks of the b
 - A self-cascode NMOS mirror needed vring of at least 0.81 V at fast_hot and was replaced
   by a plain long mirror.
 - The operating point has false states, one with vring stuck at 0.29 V, and a fallback
-  that returned a non-solution. Every bench of the whole circuit therefore starts from a
-  supply ramp, and the ring_supply bench checks the broken loop's operating point against
-  the transient idle level.
+  that returned a non-solution. The idle and ring_supply benches therefore start from a
+  supply ramp, the trim benches settle their operating point with the vring tie and refuse
+  a rail under 0.6 V, and the ring_supply bench checks the broken loop's operating point
+  against the transient idle level.
 - The start-up release came before the reference carried current, so slow_hot took
   14.8 us to start. Gating the release on the reference current and shrinking the PTAT pair
   brought it to 6.6 us.
@@ -315,9 +323,11 @@ swapped), against about 1.5%. The diode voltage of every MOS device type and len
 kit moves 7.6% to 9.6% between ss and ff at its 0 K intercept, so a reference of MOS and
 rsil alone cannot hold the level across process without trim. The spread runs in the
 direction that narrows the ring's own spread (highest on ss), and the frequency trim
-absorbs it. The recovery after a burst takes 89 to 289 ns against the plan's 50 ns, and
-the loop's phase margin with a 20 MHz train's mean load of 80 uA is 33 degrees at
-fast_cold (the row, with the decoupling as load and no mean load, reads at least 62).
+absorbs it. The recovery after a burst took 89 to 289 ns against the plan's 50 ns in
+that work, and 111 to 346 ns in ``signoff run signoff/agrip.toml`` on 2026-12-23. The
+loop's phase margin with a 20 MHz train's mean load of 80 uA was 33 degrees at fast_cold
+in a scratch run, while the row, with the decoupling as load and no mean load, reads at
+least 48.3 degrees in that sign-off run.
 
 Revision 2: the core on the real ring rail
 ------------------------------------------
@@ -515,8 +525,8 @@ frequency read 7.53 GHz at ss code 0, 7.88 GHz at tt code 0, and 8.00 GHz (code 
 8.70 GHz (code 0) on ff. The slow process has no code left that reaches the 8.1 GHz target,
 the typical one none in reserve, and ff's step from code 1 to code 0 is 8.8%. Over the
 eight mismatch samples at typ code 0 read 7.43 to 8.14 GHz, all but one under the target.
-Held at the corners, the output peak is 7.15 GHz at slow_cold, 7.63 GHz at slow_hot,
-7.57 GHz at fast_cold and 8.81 GHz at fast_hot: on ff at 0.84 V the ring and the glitch
+Held at the corners, the second burst's peak is 7.18 GHz at slow_cold, 7.65 GHz at
+slow_hot, 7.65 GHz at fast_cold and 8.92 GHz at fast_hot in the same run: on ff at 0.84 V the ring and the glitch
 chain also move more with temperature (gate 0.84 ns cold and 0.68 ns hot), which with the
 coarse step leaves the fast corners away from the filter's centre and their vpp at 0.16 V.
 
@@ -638,3 +648,33 @@ pulse run at typ also showed the ring's three phases unevenly spaced on the extr
 (130.5, 123.4 and 119.4 ps at code 0), which leaves a first harmonic of 38 mV on the drain
 beside 256 mV of the third. Neither the search criterion nor the phase balance is changed in
 this revision.
+
+Jitter bench on the whole circuit
+---------------------------------
+
+The first jitter bench held each stage of the trigger path, the switch path and the ring at
+its trip point in the whole circuit, found that point by a DC sweep of the stage's input,
+and ran .noise there. Its operating point failed at every corner in ``signoff run
+signoff/agrip.toml`` on 2026-12-23: at typ, slow_hot and fast_cold ngspice fell back to a
+transient operating point in the first sweep, which the bench refused, and at slow_cold and
+fast_hot it stopped on a small time step. The regulator's loop around the whole circuit has
+false states (see Revision 2: ring_supply), and a DC sweep carries each point into the next.
+The bench also ran fixed codes (width 1, frequency 3) instead of the searched ones.
+
+The bench now runs the trim search, then simulates the held burst on a fixed rail, the
+neighbouring frequency code for the node capacitance, and a 2% lower rail for the ring's
+rail sensitivity, and takes .noise of one ring stage at its trip point (held there by its
+own rsil) and of ring_supply on its own. The edges of glitch_gen and of the switch path are
+not included. These blocks converge at every corner. The model bench makes the same estimate
+from its own block runs.
+
+Model: regulator output resistance in a train
+---------------------------------------------
+
+The model's first train spectrum added up the recovery after each burst as an exponential
+with the time constant read 50 ns after one burst (240 to 750 ns). That sums to a deficit of
+about nine dips, 63 mV at typ, and put the train's peak near 6.8 GHz. The recovery after a
+dip is not a small-signal one, and the deficit that a long train keeps is its mean current
+through the regulator's output resistance at low frequency, 177 to 696 ohm in the model
+bench (an AC run of ring_supply at 1 kHz), about 20 mV at typ. The model now takes that for
+the train and the exponential only for the one burst before the bench's second burst.

@@ -1,0 +1,314 @@
+# Block simulations for the model and jitter benches
+
+import math
+
+import numpy as np
+
+from . import measure, model, trim
+from .session import Session, SimulationError, deck_text, value
+
+TRANSITIONS_PER_PERIOD = 2 * model.STAGES
+
+EDGE = 0.2e-9
+WINDOW = measure.BURST_WINDOW
+STOP = EDGE + WINDOW
+STEP = 5e-12
+# The switches close after the ring has started, so the buffer's harmonics are read in the
+# last ring period of the gate, which must start this long after the gate opens.
+SWITCH_DELAY = 0.3e-9
+AC_POINTS = 2000
+AC_STOP = 20e9
+CHARGE_START = 1e-9
+CHARGE_WIDTH = 1e-9
+RECOVERY_STOP = CHARGE_START + trim.PERIOD + 2e-9
+CAPACITANCE_HZ = 300e6
+RESISTANCE_HZ = 1e3
+NOISE_BAND = "dec 20 1meg 100g"
+RAIL_NOISE_BAND = "dec 20 1k 1g"
+UNIT = "w=4.1u l=4.1u"
+RSIL = "w=0.5u l=280u"
+NODES = [f"v(xcore.n{number})" for number in (1, 2, 3)]
+
+CHAIN = """
+* Supply and pins
+vdd vdd 0 dc {vdd}
+vss vss 0 dc 0
+vrail vring 0 dc 1.0
+vwtrim0 wtrim0 0 dc 0
+vwtrim1 wtrim1 0 dc 0
+vftrim0 ftrim0 0 dc 0
+vftrim1 ftrim1 0 dc 0
+vftrim2 ftrim2 0 dc 0
+
+* Trigger through 50 ohm
+vtrig trigger_source 0 pulse(0 {vdd} 0.2n 50p 50p 10n 50n 1)
+rtrig trigger_source trig 50
+
+* Gate, core and filter on a fixed rail
+xglitch trig wtrim0 wtrim1 gate vring vdd vss glitch_gen
+xcore gate ftrim0 ftrim1 ftrim2 drain vring vdd vss CORE
+vport drain filter_in dc 0
+xfilter filter_in rfout vdd vss shaping_filter
+rload rfout 0 50
+cpad rfout 0 100f
+.option method=gear reltol=1e-4 trtol=1 klu
+"""
+
+SUPPLY = """
+* Regulator with a burst's charge as its load
+vdd vdd 0 dc {vdd} ac 1
+vss vss 0 dc 0
+xsupply vring vdd vss ring_supply
+iburst vring 0 dc 0 pulse(0 0 1n 50p 50p 1n 100n 1) ac 0
+.nodeset v(vring)=1.0
+.option method=gear reltol=1e-4
+"""
+
+PASSIVES = """
+* Filter with its pad and load, one trim unit and one feedback resistor
+vdd vdd 0 dc {vdd}
+vss vss 0 dc 0
+iport 0 filter_in dc 0 ac 1
+xfilter filter_in rfout vdd vss shaping_filter
+rload rfout 0 50
+cpad rfout 0 100f
+vunit unit 0 dc 0 ac 1
+xunit unit 0 cap_cmim UNIT
+vrsil rsil_top 0 dc 0.1
+xrsil rsil_top 0 0 rsil RSIL
+"""
+
+STAGE = """
+* One ring stage held at its trip point by its own rsil, sized as in ring_osc
+vring vring 0 dc 1.0 ac 1
+vdd vdd 0 dc {vdd}
+xp out in vring vring sg13_lv_pmos w=30u l=0.13u ng=10
+xn out in source 0 sg13_lv_nmos w=20u l=0.13u ng=10
+xfooter source vdd 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
+xr out in 0 rsil RSIL
+cout out 0 1f
+cin in 0 1f
+"""
+
+
+class Blocks:
+    """Block simulations, each in its own ngspice session, conditions set by alter."""
+
+    def __init__(self, folder, includes):
+        self.folder = folder
+        self.includes = includes
+        self.expected = {}
+        self.runs = 0
+
+    def session(self, name, body, extra=()):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(deck_text(f"Agrip block {name}", list(self.includes) + list(extra), body))
+        self.expected[name] = []
+        return Session(deck, self.folder / f"{name}.log", cwd=self.folder)
+
+    def conditions(self, session, vdd, temp):
+        """Set temperature and supply."""
+        session.send(f"option temp={temp:g}\nalter vdd dc = {vdd:g}")
+
+    def analysis(self, session, name, label, temp, vdd):
+        """Log one analysis with its meant temperature and measured vdd, for the conditions check."""
+        self.expected[name].append((label, temp, vdd))
+        session.note(measure.conditions_line(label, temp, vdd))
+
+    def check(self, name):
+        measure.check_conditions((self.folder / f"{name}.log").read_text(), self.expected[name])
+
+
+class Chain:
+    """glitch_gen, pulse_core and shaping_filter on a fixed vring: gate, ring and drain current."""
+
+    def __init__(self, blocks, name, core, extra=()):
+        self.blocks = blocks
+        self.name = name
+        self.session = blocks.session(name, CHAIN.replace("CORE", core), extra)
+
+    def run(self, label, vdd, temp, rail, width_code, frequency_code):
+        session = self.session
+        self.blocks.conditions(session, vdd, temp)
+        bits = {"vwtrim0": width_code & 1, "vwtrim1": width_code >> 1 & 1,
+                "vftrim0": frequency_code & 1, "vftrim1": frequency_code >> 1 & 1, "vftrim2": frequency_code >> 2 & 1}
+        lines = [f"alter vrail dc = {rail:.9g}"] + [f"alter {source} dc = {bit * vdd:g}" for source, bit in bits.items()]
+        lines.append(f"alter @vtrig[pulse] = [ 0 {vdd:g} {EDGE:g} {trim.EDGE:g} {trim.EDGE:g} {trim.TRIGGER_HIGH:g} {trim.PERIOD:g} 1 ]")
+        session.send("\n".join(lines))
+        self.blocks.runs += 1
+        data = self.blocks.folder / f"{self.name}{self.blocks.runs}.txt"
+        vectors = ["v(gate)", "i(vport)", "i(vrail)", "v(rfout)"] + NODES
+        reply = session.send("\n".join([
+            f"tran {STEP:g} {STOP:g}",
+            f"meas tran supply avg v(vdd) from=0 to={STOP:g}",
+            "set wr_vecnames",
+            f"wrdata {data} {' '.join(vectors)}",
+        ]))
+        self.blocks.analysis(session, self.name, label, temp, value(reply, "supply"))
+        t, traces = measure.read_wrdata(data, vectors)
+        return Burst(t, traces, vdd, rail)
+
+    def close(self):
+        self.session.close()
+        self.blocks.check(self.name)
+
+
+class Burst:
+    """Figures of one block burst."""
+
+    def __init__(self, t, traces, vdd, rail):
+        self.t = t
+        self.traces = traces
+        self.rail = rail
+        self.opened = float(measure.rising_edges(t, traces["v(gate)"], vdd / 2)[0])
+        self.gate = measure.pulse_width(t, traces["v(gate)"], vdd / 2, EDGE)
+        self.closed = self.opened + self.gate
+        self.third = measure.ring_third_harmonic(t, [traces[node] for node in NODES], self.opened, self.closed)
+        self.ring = self.third / 3
+
+        # Charge from the rail over the burst
+        inside = (t >= EDGE) & (t <= STOP)
+        self.charge = float(np.trapezoid(-traces["i(vrail)"][inside], t[inside]))
+
+    def current(self):
+        """Drain current into the filter, and its spectrum."""
+        start, stop = measure.burst_window(EDGE)
+        inside = (self.t >= start) & (self.t <= stop)
+        return model.spectrum(self.t[inside], self.traces["i(vport)"][inside], bin_hz=measure.BIN_HZ)
+
+    def conduction(self):
+        """Mean drain current and its third harmonic over the gate's last ring period."""
+        start = self.closed - 1 / self.ring
+        if start < self.opened + SWITCH_DELAY:
+            raise measure.WaveformError("the gate holds no ring period after the switch closes")
+        inside = (self.t >= start) & (self.t <= self.closed)
+        mean = float(np.trapezoid(self.traces["i(vport)"][inside], self.t[inside]) / (self.t[inside][-1] - self.t[inside][0]))
+        return mean, model.harmonic_amplitude(self.t, self.traces["i(vport)"], 3 * self.ring, start, self.closed)
+
+    def slew(self):
+        """Mean slope of the ring nodes through the middle of their swing while the gate is high."""
+        slopes = []
+        for node in NODES:
+            v = self.traces[node]
+            inside = (self.t >= self.opened) & (self.t <= self.closed)
+            level = (v[inside].max() + v[inside].min()) / 2
+            slope = np.gradient(v, self.t)
+            for edge in measure.rising_edges(self.t, v, level):
+                if self.opened < edge < self.closed:
+                    slopes.append(abs(np.interp(edge, self.t, slope)))
+        if not slopes:
+            raise measure.WaveformError("no ring edge while the gate is high")
+        return float(np.mean(slopes))
+
+
+def supply_figures(blocks, vdd, temp, label, charge=None):
+    """vring at idle, and with a burst's charge the rail capacitance, the dip and deficit after it, and rail noise."""
+    name = f"supply_{label}"
+    with blocks.session(name, SUPPLY) as session:
+        blocks.conditions(session, vdd, temp)
+        reply = session.send("op\nprint v(vdd) v(vring)")
+        supply = value(reply, "v(vdd)")
+        blocks.analysis(session, name, f"{label}_op", temp, supply)
+        rail = value(reply, "v(vring)")
+        if rail < trim.RAIL_FLOOR:
+            raise SimulationError(f"vring sits at {rail:.3f} V, so ring_supply did not start")
+        if charge is None:
+            session.close()
+            blocks.check(name)
+            return {"rail": rail}
+
+        # Integrate the rail noise
+        reply = session.send(f"noise v(vring) vdd {RAIL_NOISE_BAND}\n"
+                             "setplot noise2\nprint onoise_total")
+        blocks.analysis(session, name, f"{label}_noise", temp, supply)
+        rail_noise = value(reply, "onoise_total")
+
+        # Read the rail capacitance above the loop's bandwidth, and the output resistance far below it
+        impedance = {}
+        for point in (CAPACITANCE_HZ, RESISTANCE_HZ):
+            reply = session.send(f"alter @vdd[acmag] = 0\nalter @iburst[acmag] = 1\nac lin 1 {point:g} {point:g}\n"
+                                 "let impedance = mag(v(vring))\nprint impedance")
+            blocks.analysis(session, name, f"{label}_ac{point:g}", temp, supply)
+            impedance[point] = value(reply, "impedance")
+        capacitance = 1 / (2 * math.pi * CAPACITANCE_HZ * impedance[CAPACITANCE_HZ])
+
+        # Draw one burst's charge and follow the recovery
+        current = charge / CHARGE_WIDTH
+        reply = session.send("\n".join([
+            f"alter @iburst[pulse] = [ 0 {current:.6g} {CHARGE_START:g} 50p 50p {CHARGE_WIDTH - 50e-12:g} 100n 1 ]",
+            f"tran 10p {RECOVERY_STOP:g}",
+            f"meas tran supply avg v(vdd) from=0 to={RECOVERY_STOP:g}",
+            f"meas tran idle find v(vring) at={CHARGE_START:g}",
+            f"meas tran lowest min v(vring) from={CHARGE_START:g} to={RECOVERY_STOP:g}",
+            f"meas tran later find v(vring) at={CHARGE_START + trim.PERIOD:g}",
+        ]))
+        blocks.analysis(session, name, f"{label}_recovery", temp, value(reply, "supply"))
+        idle, lowest, later = value(reply, "idle"), value(reply, "lowest"), value(reply, "later")
+    blocks.check(name)
+    return {"rail": rail, "capacitance": capacitance, "resistance": impedance[RESISTANCE_HZ], "dip": idle - lowest,
+            "left": idle - later, "rail_noise": rail_noise}
+
+
+def passive_figures(blocks, vdd, temp):
+    """Filter transfer impedance, one trim unit's capacitance and one feedback resistor."""
+    with blocks.session("passives", PASSIVES.replace("UNIT", UNIT).replace("RSIL", RSIL)) as session:
+        blocks.conditions(session, vdd, temp)
+        data = blocks.folder / "transfer.txt"
+        reply = session.send("op\nprint v(vdd)\nlet resistance = 0.1 / abs(i(vrsil))\nprint resistance")
+        supply = value(reply, "v(vdd)")
+        blocks.analysis(session, "passives", "passives_op", temp, supply)
+        resistance = value(reply, "resistance")
+        reply = session.send("\n".join([
+            f"ac lin {AC_POINTS} {AC_STOP / AC_POINTS:g} {AC_STOP:g}",
+            "set wr_vecnames",
+            f"wrdata {data} v(rfout)",
+            "let unit = mag(i(vunit)) / (2 * pi * frequency)",
+            f"meas ac unit_f find unit at={CAPACITANCE_HZ:g}",
+        ]))
+        blocks.analysis(session, "passives", "passives_ac", temp, supply)
+        unit = value(reply, "unit_f")
+    blocks.check("passives")
+    frequency, transfer = read_ac(data)
+    return frequency, transfer, unit, resistance
+
+
+def read_ac(path):
+    """Frequency and complex values of one vector written by wrdata after an AC analysis."""
+    rows = []
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        if len(words) != 3:
+            raise measure.WaveformError(f"{path}: line {line!r} is not frequency, real and imaginary")
+        rows.append([float(word) for word in words])
+    if len(rows) < 2:
+        raise measure.WaveformError(f"{path}: no AC points")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def stage_noise(blocks, vdd, temp, rail, node):
+    """Integrated output noise of one ring stage at its trip point with the node's capacitance."""
+    body = STAGE.replace("RSIL", RSIL).replace("cout out 0 1f", f"cout out 0 {node:.6g}").replace("cin in 0 1f", f"cin in 0 {node:.6g}")
+    with blocks.session("stage", body) as session:
+        blocks.conditions(session, vdd, temp)
+        reply = session.send(f"alter vring dc = {rail:.9g}\nop\nprint v(vdd) v(out)")
+        supply = value(reply, "v(vdd)")
+        blocks.analysis(session, "stage", "stage_op", temp, supply)
+        reply = session.send(f"noise v(out) vring {NOISE_BAND}\nsetplot noise2\nprint onoise_total")
+        blocks.analysis(session, "stage", "stage_noise", temp, supply)
+        noise = value(reply, "onoise_total")
+    blocks.check("stage")
+    return noise
+
+
+def jitter(blocks, vdd, temp, rail, burst, supply, node, sensitivity):
+    """RMS timing error of the burst's last ring edge, from .noise of one stage and of ring_supply.
+
+    Returns the total and its ring stage and ring_supply parts, in s. glitch_gen's edges are
+    not included.
+    """
+    stage = stage_noise(blocks, vdd, temp, rail, node)
+    transitions = TRANSITIONS_PER_PERIOD * burst.ring * burst.gate
+    ring_sigma = model.accumulated_jitter(model.edge_jitter(stage, burst.slew()), transitions)
+    rail_sigma = model.rail_jitter(supply["rail_noise"], sensitivity, rail, burst.gate)
+    return model.total_jitter(ring_sigma, rail_sigma), ring_sigma, rail_sigma, stage
