@@ -3,6 +3,7 @@
 
 import argparse
 import datetime
+import math
 import re
 import sys
 import tomllib
@@ -32,7 +33,18 @@ def pulse_limits(path=LIMITS_FILE):
     return limits
 
 
-def read(path):
+def number(text, path):
+    """A finite figure of a log, or stop."""
+    try:
+        value = float(text)
+    except ValueError:
+        sys.exit(f"crossings_table: figure {text!r} in {path} is not a number")
+    if not math.isfinite(value):
+        sys.exit(f"crossings_table: figure {text!r} in {path} is not finite")
+    return value
+
+
+def read(path, processes=PROCESSES):
     """Conditions, the second burst's figures and every burst's figures of one pulse bench log."""
     text = Path(path).read_text()
     header = HEADER.search(text)
@@ -44,11 +56,13 @@ def read(path):
             burst = int(line.split()[1])
         match = FIGURE.match(line.strip())
         if match and burst:
-            bursts[burst][match.group(1)] = float(match.group(2))
+            bursts[burst][match.group(1)] = number(match.group(2), path)
         if match and (burst == 2 or match.group(1) in ("width_code", "frequency_code")):
-            figures[match.group(1)] = float(match.group(2))
+            figures[match.group(1)] = number(match.group(2), path)
     corner, vdd, temp = header.groups()
-    point = dict(process=PROCESSES[corner], vdd=float(vdd), temp=float(temp), bursts=bursts, **figures)
+    if corner not in processes:
+        sys.exit(f"crossings_table: corner {corner} of {path} has no process")
+    point = dict(process=processes[corner], vdd=number(vdd, path), temp=number(temp, path), bursts=bursts, **figures)
 
     # Keep a run that stopped as a miss with its reason
     failed = re.search(r"^pulse bench failed: (.+)$", text, re.MULTILINE)

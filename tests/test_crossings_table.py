@@ -51,3 +51,17 @@ def test_a_log_without_header_or_burst_stops(tmp_path):
         table.read(write(tmp_path, burst(1, 0.25) + burst(2, 0.25)))
     with pytest.raises(SystemExit):
         table.read(write(tmp_path, HEADER + burst(1, 0.25)))
+
+
+@pytest.mark.parametrize("vpp", ["nan", "inf", "0.2x5"])
+def test_a_garbled_or_unbounded_figure_stops(tmp_path, vpp):
+    with pytest.raises(SystemExit):
+        table.read(write(tmp_path, HEADER + burst(1, vpp) + burst(2, 0.25)))
+
+
+def test_a_corner_without_process_stops(tmp_path):
+    with pytest.raises(SystemExit):
+        table.read(write(tmp_path, HEADER.replace("fast_hot", "nocorner") + burst(1, 0.25) + burst(2, 0.25)))
+    point = table.read(write(tmp_path, HEADER.replace("fast_hot", "other") + burst(1, 0.25) + burst(2, 0.25)),
+                       table.PROCESSES | {"other": "ss"})
+    assert point["process"] == "ss"
