@@ -92,7 +92,9 @@ foreach code 0 1 2 3
   reset
   echo "running code $code"
   save v(gate) v(xdut.plate0) v(xdut.plate1) i(vdd) i(vring_glitch)
-  tran 1p 100n 0 20p
+  * The truncation error sets the step at the edges. A 100 ps limit gave the widths of a
+  * 20 ps limit within 0.1 ps and the idle gate level within 1% at typ, in 55% of the time.
+  tran 1p 100n 0 100p
 
   * Check that the gate idles low at both trigger levels
   * A code whose gate idles above the 20% level ends the loop, because the edge

@@ -16,8 +16,8 @@ from agrip.blocks import Blocks, Chain, jitter, passive_figures, supply_figures 
 from agrip.session import Session, SimulationError, deck_text  # noqa: E402
 
 RAIL_STEP = 0.02
-FINAL_STOP = trim.FIRST_EDGE + 2 * trim.PERIOD - 0.5e-9
 SECOND_EDGE = trim.FIRST_EDGE + trim.PERIOD
+FINAL_STOP = SECOND_EDGE + measure.BURST_WINDOW + 0.5e-9
 # Rows of the mask, as the model's figures
 MASK = {"fcc_uwb": ("fcc_uwb_dbm", model.UWB_BAND), "fcc_gps": ("fcc_gps_dbm", model.GPS_BAND)}
 PLOT_BAND = (0.02e9, 15e9)
