@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := typ slow_hot slow_cold fast_cold fast_hot
 
-.PHONY: setup test check pulse ring_vring crossings recorded spectra crossings_blocks clean
+.PHONY: setup test check pulse ring_vring crossings recorded spectra crossings_blocks datasheet_plots clean
 
 # Set up the Python environment
 setup: $(VENV)/ready

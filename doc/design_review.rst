@@ -44,8 +44,10 @@ items with their figures.
      - Drive differs by about 2.7 between slow_hot and fast_cold, so the fast_cold line of a
        20 MHz train can exceed the mask.
      - serious
-     - See R19. The mask rows need the model, which is not built.
-     - vpp is printed at every corner. fcc_uwb is not covered yet.
+     - See R19. The binding line is held by the model's train spectrum at every corner.
+     - vpp is printed at every corner, and the model bench prints fcc_uwb with its margin at
+       every corner: 12.4 dB at fast_cold and 5.5 dB at typ, the least, in ``signoff run
+       signoff/agrip.toml`` on 2026-12-23.
    * - R5
      - An off trim plate idling at 0 V is pushed below ground at each burst start and turns
        its switch on.
@@ -62,8 +64,10 @@ items with their figures.
      - serious
      - The buffer switches close about 150 ps after the gate (two inverters and a NAND of
        the gate and its delayed copy), when every phase has made its first transition.
-     - ``make pulse PULSE_CORNER=fast_cold`` plots output and drain. model_agreement is not
-       built, so the model side is not covered yet.
+     - ``make pulse PULSE_CORNER=fast_cold`` plots output and drain. The model takes the
+       drain current of a block run with the delayed switch, its step included (5.1 to
+       6.5 mA during conduction), and model_agreement holds within 1.70% at every corner
+       (fast_cold the largest) in ``signoff run signoff/agrip.toml`` on 2026-12-23.
    * - R7
      - Start-up and trim judged from the first burst after DC, a state that a train never
        reaches.
@@ -177,8 +181,8 @@ items with their figures.
        spread between corners).
      - The README gives the ratio of the largest to the smallest vpp over the corners (2.5
        on an ideal rail with the first cut's filter, 1.85 on ring_supply's rail in ``signoff
-       run signoff/agrip.toml`` on 2026-12-23). fcc_uwb at fast_cold is not covered, because
-       the model is not built.
+       run signoff/agrip.toml`` on 2026-12-23). fcc_uwb at fast_cold is -53.7 dBm/MHz in the
+       same run, 12.4 dB under the mask, because the fast corners' bursts are the smaller.
    * - R20
      - The temperature term does not hold at a fixed vring below 1.0 V.
      - fatal for peak at 0.9 to 0.95 V

@@ -678,3 +678,25 @@ dip is not a small-signal one, and the deficit that a long train keeps is its me
 through the regulator's output resistance at low frequency, 177 to 696 ohm in the model
 bench (an AC run of ring_supply at 1 kHz), about 20 mV at typ. The model now takes that for
 the train and the exponential only for the one burst before the bench's second burst.
+
+Block benches at the crossings
+------------------------------
+
+``make crossings_blocks`` on 2026-12-23 ran each block's bench at ss with 1.32 V, ff with
+1.08 V, and each process with the opposite resistor and capacitor corners
+(results/crossings_blocks.md). Two causes came out, and neither is mended in this revision.
+
+- ring_supply's start-up at 1.32 V. vring first rises to vdd (1.319 V at 1.7 us on ff with
+  wcs passives at -40 C) and then falls for some 20 us, so the start-up takes 20.1 us (ss,
+  -40 C), 22.2 us (ss, 125 C) and 25.1 us (ff with wcs passives, -40 C) against the
+  project's 20 us, and at the last two the bench's bursts found the rail unsettled. The fall
+  matches the idle load of about 10 uA on the 454 pF of decoupling, because the PMOS pass
+  device can only source (an estimate from the bench's levels). A release of the start-up
+  path before vring reaches its level, or a bleed that is switched on only at start-up, would
+  shorten it; neither was tried. The line regulation of 0.643% on ff with wcs passives at
+  125 C may be the same slow fall after the supply step, which no run has separated.
+- ff transistors with wcs passives. Code 0 leaves the ring at 7.67 GHz times three at the
+  trim point, short of the 8.1 GHz target, and vring sits at 0.809 V, so the pulse gives
+  0.105 to 0.154 V, and at -40 C 9.98 dB of rejection and a 1.30 ns envelope. The remedy is
+  the one for the fast corners' vpp: a rail held flatter over process, or a faster ring at
+  code 0 with a finer bank.

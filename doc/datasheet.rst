@@ -1,0 +1,503 @@
+Agrip datasheet
+===============
+
+Agrip is an impulse-radio pulse generator for the 6.5 to 10 GHz band in IHP SG13G2, made for
+the radar sensor of an automotive chip. Every rising edge that you apply to its trigger input
+becomes one burst of about a nanosecond on a 50 ohm pad. A glitch generator turns the edge
+into a gate pulse, which releases a three-stage ring oscillator from a held pattern. Three
+common-source devices on one drain combine the ring's three phases, so the drain carries three
+times the ring frequency into a coupled-resonator bandpass filter. The ring, its squarers and
+the glitch generator's delay chain run from vring, a rail that the block regulates from its
+single supply of 1.08 to 1.32 V.
+
+Unless a figure names another run, it comes from ``signoff run signoff/agrip.toml`` in
+``make check`` on 2026-12-23. In that run pulse_core was extracted from its layout (wiring
+capacitance only), and glitch_gen, ring_supply and shaping_filter were simulated as schematics
+with estimated wire loads. The mismatch figures come from eight samples at typ with fixed seeds.
+
+::
+
+   trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffer: 3 x square + CS]-- drain --[shaping_filter]-- rfout
+            |       ^ vring      |                  ^ vring                 ^ switches, gate AND delayed gate        |
+        wtrim1:0                 |             [ring_supply]           ftrim2:0 on ring_osc                  50 ohm || 100 fF
+                                 |<------------------------ pulse_core (drawn) ---------------------------->|
+
+Pins
+----
+
+==============  =========  =================================================================
+Pin             Direction  Function
+==============  =========  =================================================================
+trig            input      Trigger. A burst follows each rising edge.
+wtrim0, wtrim1  input      Gate width code, wtrim0 is the low bit. Code 0 is the shortest.
+ftrim0 to 2     input      Ring frequency code, ftrim0 is the low bit. Code 0 is the fastest.
+rfout           output     Burst into the pad. The output inductor holds rfout at 0 V DC
+                           through about 1.5 ohm to vss, so you must not bias it.
+vdd             supply     1.08 to 1.32 V for every block.
+vss             ground     Common ground.
+==============  =========  =================================================================
+
+Operating conditions
+--------------------
+
+The sign-off benches run under these conditions, and the few runs outside them are described
+under Triggers outside the conditions. The benches drive the trim pins from ideal sources at
+vss or vdd, set before the analysis starts.
+
+==================  ============================================================
+Condition           Value
+==================  ============================================================
+Supply vdd          1.08 to 1.32 V
+Temperature         -40 to 125 C
+Trigger             0 V to vdd from a 50 ohm source, 50 ps edges, high for 10 ns
+Trigger repetition  50 ns or more between rising edges (20 MHz at most)
+Load on rfout       50 ohm in parallel with 100 fF of pad
+Trim pins           static at vss or vdd
+==================  ============================================================
+
+The sign-off judges five corners, which combine the extremes of process, supply and
+temperature with the kit's resistor and capacitor corners.
+
+=========  =======  =======  ===============  ========================
+Corner     Process  vdd (V)  Temperature (C)  Resistors and capacitors
+=========  =======  =======  ===============  ========================
+typ        tt       1.20     27               typical
+slow_hot   ss       1.08     125              worst case
+slow_cold  ss       1.08     -40              worst case
+fast_cold  ff       1.32     -40              best case
+fast_hot   ff       1.32     125              best case
+=========  =======  =======  ===============  ========================
+
+Trim
+----
+
+You choose the two codes once for each process at 1.2 V and 27 C and then hold them over
+supply and temperature. First, with frequency code 0, take the width code whose gate pulse is
+nearest 0.85 ns. Then, with that width code, take the frequency code whose ring frequency times
+three is nearest 8.1 GHz, the geometric middle of the band. Where two codes are equally near,
+the lower one is taken. Both figures are read on the second of two bursts 50 ns apart, because
+the first burst after a DC operating point starts from a state that a pulse train never
+reaches. The ring frequency is read from the rising edges of the three ring nodes while the
+gate is high, and not from the output's spectral peak, which stays near the filter's centre
+when the ring is too slow for the gate. Because the gate and the ring nodes are internal nets,
+the codes come from the testbench, and this datasheet gives no procedure on silicon. The table
+gives the codes chosen in the sign-off run.
+
+=======  ==========  =========  ==============  ======================
+Process  Width code  Gate (ns)  Frequency code  Ring times three (GHz)
+=======  ==========  =========  ==============  ======================
+ss       0           0.928      0               7.53
+tt       0           0.860      0               7.88
+ff       0           0.760      1               8.00 (8.70 at code 0)
+=======  ==========  =========  ==============  ======================
+
+Every process sits at frequency code 0 or 1, because vring follows the process (see
+ring_supply). The eight mismatch samples at typ all held codes 0 and 0, with the ring at 7.43
+to 8.14 GHz times three.
+
+Electrical characteristics
+--------------------------
+
+The table has one line for each row of the specification that the sign-off judges. Minimum
+and maximum are taken over the corners (or the eight mismatch samples) and, for the pulse
+figures, over both bursts. Typical is the typ corner, with both bursts where the bench gives
+two. A row that holds at some corners only has no figure at the others. The core start-up row
+comes from ``signoff run signoff/pulse_core.toml`` in the same ``make check``, which runs the
+extracted core with the other blocks as schematics.
+
+==========================================  =================  ===========  ================  =============  ======
+Row and unit                                Minimum            Typical      Maximum           Limit          Status
+==========================================  =================  ===========  ================  =============  ======
+Bursts per rising edge at typ                                  1                              exactly 1      met
+Bursts per rising edge                      1                  1            1                 exactly 1      met
+Peak-to-peak output (V)                     0.151 fast_cold    0.253/0.257  0.280 slow_cold   at least 0.2   open
+Spectral peak (GHz)                         7.18 slow_cold     8.14/8.31    9.01 fast_hot     6.5 to 10      met
+Rejection in 4.9 to 5.9 GHz (dB)            13.7 fast_cold     19.7/20.5    20.6 fast_hot     at least 10    met
+Envelope above 10% of peak (ns)             0.816 fast_hot     1.06/1.07    1.08 fast_cold    at most 1.2    met
+Supply energy per pulse (pJ)                                   8.77                           at most 20     met
+Idle supply current (uA)                    8.95 slow_hot                   19.1 fast_hot     at most 50     met
+Ring start-up (ps)                          169.5 fast_hot     196.5        223.9 slow_cold   at most 300    met
+Core start-up, pulse_core (ps)              169.5 fast_hot     196.5        223.9 slow_cold   at most 300    met
+Peak-to-peak, mismatch (V)                  0.211 sample 6                  0.255 sample 5    at least 0.2   met
+Spectral peak, mismatch (GHz)               7.68 sample 4                   8.72 sample 6     6.5 to 10      met
+Ring start-up, mismatch (ps)                190.9 sample 5                  207.4 sample 4    at most 300    met
+DC current through the filter (uA)          2.5e-10 slow_cold  1.0e-9       3.5e-9 slow_hot   at most 1      met
+Gate level at idle (uV)                     1.7 slow_cold      3.7          25.9 fast_hot     at most 0.1 V  met
+vring line regulation (%)                   0.006 typ          0.006        0.207 fast_hot    at most 0.25   met
+vring droop in one burst (%)                0.50 slow_cold     0.74         0.78 fast_hot     at most 1      met
+ring_supply quiescent current (uA)          8.86 slow_hot                   16.2 fast_hot     at most 20     met
+ring_supply phase margin (degrees)          48.3 fast_cold     57.5         67.6 fast_hot     at least 45    met
+ring_supply start-up (us)                   5.51 fast_hot      16.8         18.3 fast_cold    at most 20     met
+Train spectrum, 3.1 to 10.6 GHz (dBm/MHz)   -53.7 fast_cold    -46.8        -46.8 typ         at most -41.3  met
+Train spectrum, 0.96 to 1.61 GHz (dBm/MHz)  -107.9 fast_cold   -106.3       -101.5 slow_cold  at most -75.3  met
+Model peak against transistors (%)          0.12 typ           0.12         1.70 fast_cold    at most 5      met
+RMS jitter, stretch (ps)                    1.02 fast_hot      1.55         2.03 fast_cold    at most 3      met
+==========================================  =================  ===========  ================  =============  ======
+
+The energy is the supply energy over the 50 ns period of the second burst, and its row holds
+at typ only. The bench also prints it at the other corners, 7.03 pJ (slow_hot) to 10.1 pJ
+(fast_cold), and 8.11 to 12.0 pJ for the last of three pulses at 20 MHz. Idle current and
+ring_supply's quiescent current are held at 125 C only. The two train rows and the model's
+agreement come from the model bench (see Model), and the train rows are figures of the model,
+not of a transistor run. The jitter is an estimate from .noise of one ring stage and of
+ring_supply (jitter bench), which leaves out glitch_gen's edges. In the startup bench the gate reaches half
+supply 0.18 ns (fast_cold) to 0.37 ns (slow_cold) after the trigger source starts its edge,
+and 0.25 ns at typ.
+
+Curves
+------
+
+.. figure:: pulse_typ.png
+
+   Second burst at typ, with drain and gate, and its energy spectral density. Drawn by
+   ``benches/plot_pulse.py``, the plot step of ``make pulse``, from the pulse bench's
+   waveform in the clean-clone CI run on 2026-12-23.
+
+The output keeps growing while the gate is high. Its largest swing comes just after the gate
+falls, when the drain steps as the buffer switches open, so a shorter gate gives less vpp.
+
+.. figure:: pulse_fast_cold.png
+
+   The same plot at fast_cold (``make pulse PULSE_CORNER=fast_cold``), drawn from the same
+   CI run.
+
+At fast_cold the drain shows the buffer switches closing after the ring has started, and the
+spectrum has a second lobe near 9.5 GHz beside the peak.
+
+.. figure:: frequency_temperature.png
+
+   Spectral peak of the second burst with the codes held, against temperature, for each
+   process at 1.08 and 1.32 V. Drawn by ``benches/plot_temperature.py`` from the logs of
+   ``make crossings`` on 2026-12-23, with pulse_core extracted.
+
+With the codes held, the peak rises with temperature on every process and at both supplies.
+From -40 to 125 C it moves by 0.47 to 0.61 GHz on ss, 0.83 to 1.09 GHz on tt and 1.27 to
+1.43 GHz on ff. Over both bursts the highest peak of a process over its lowest is 1.138 on ss,
+1.158 on tt and 1.197 on ff, inside the held-code budget of 1.34. All twelve points gave one
+burst per edge and met the peak, rejection and duration rows. Three ff points missed vpp
+(0.151 V at 1.32 V and -40 C, 0.166 V at 1.08 V and 125 C, 0.169 V at 1.32 V and 125 C).
+
+.. figure:: train_mask.png
+
+   Average spectrum of a 20 MHz pulse train in 1 MHz resolution into 50 ohm, from the model
+   at each corner, against the two rows of the mask (black). Drawn by
+   ``benches/plot_train.py`` (``make datasheet_plots``) from the model bench's lines in
+   ``make check`` on 2026-12-23.
+
+The train's highest line in 3.1 to 10.6 GHz is -46.8 dBm/MHz at typ (7.88 GHz) and
+-46.9 dBm/MHz at slow_cold, 5.5 dB under the mask. The fast corners sit near -53 dBm/MHz,
+because their bursts are smaller. In 0.96 to 1.61 GHz the highest line is -101.5 dBm/MHz
+(slow_cold), 26 dB under the mask.
+
+.. figure:: trim_spectra.png
+
+   Energy spectral density of the second burst at every frequency code, at the trim point
+   of each process (1.2 V, 27 C), with the width code searched. Drawn by
+   ``benches/plot_spectra.py`` from ``make spectra`` on 2026-12-23, whose table is
+   ``results/trim_spectra.md``.
+
+Over the codes the peak first falls with the code as the bank slows the ring, from 8.14 GHz
+at code 0 to 6.31 GHz at code 3 at typ. At ss and tt it jumps back up at code 4 (9.92 and
+9.34 GHz) with 2 to 4 dB of rejection, and on ff the codes from 5 on peak near 9 GHz with
+5.6 to 10.5 dB. There three times the ring lies well below the filter's passband, and the
+burst's spectrum peaks near the filter's own centre instead. The runs do not show what
+excites the filter there. Codes 0, 1 and 7 meet the peak and rejection rows at all three
+processes, and the trim picks code 0 or 1. Codes 3 to 6 give under 0.2 V at every process,
+so the upper half of the bank is of no use on this rail.
+
+Model
+-----
+
+The model (``agrip/model.py``) predicts the output of a trimmed burst and the spectrum of a
+long train from block simulations at the corner, and the model bench (``benches/model.py``)
+compares its peak with one trimmed transistor run of the whole circuit at the same corner.
+Each relation of the model is one function with its equation beside it.
+
+The bench runs these blocks, each on the extracted pulse_core where it holds it:
+
+* glitch_gen, pulse_core and shaping_filter with its load, on a fixed vring that ring_supply's
+  own operating point sets, at the trim point with codes 0 and 7 and the searched code, at
+  the corner's supply and 27 C, and at the corner. Each gives the gate width, three times
+  the ring frequency while the gate is high, the drain current into the filter and the
+  charge drawn from vring. A run at a 2% lower rail gives the ring's rail sensitivity.
+* The same chain with pulse_core's schematic, for the extraction term.
+* ring_supply alone: its level, its capacitance at 300 MHz and output resistance at 1 kHz,
+  its dip and its deficit 50 ns after one burst's charge, and the .noise of vring.
+* shaping_filter with its pad and load for its transfer impedance, one trim unit and one
+  feedback resistor, and one ring stage held at its trip point by its own rsil for .noise.
+
+From these the model takes the stage delay, the drive resistance and node capacitance of a
+stage from the delay's step with the trim capacitance, the rail's droop as the burst's
+charge over the rail capacitance, the deficit that the burst before leaves and the one that
+a long train keeps (its mean current through the output resistance), and scales the drain
+current's burst in time by the ring's slower rail. The filter's transfer impedance times the
+drain current's spectrum gives the burst, whose peak is the model's frequency. A line of the
+train carries 2 |V(f)|^2 PRF^2 / 50 ohm, and Gaussian jitter moves part of each line into a
+continuum between the lines.
+
+=========  ===============  ===========  ============  ============  ============  ======
+Corner     Transistor peak  Model peak   Model vpp     Train, UWB    Train, GPS    Error
+           (GHz, code)      (GHz)        (V)           (dBm/MHz)     (dBm/MHz)     (%)
+=========  ===============  ===========  ============  ============  ============  ======
+typ        8.14, 0          8.15         0.240         -46.8         -106.3        0.12
+slow_hot   7.65, 0          7.66         0.202         -48.3         -103.5        0.13
+slow_cold  7.18, 0          7.17         0.249         -46.9         -101.5        0.14
+fast_cold  7.65, 1          7.52         0.147         -53.7         -107.9        1.70
+fast_hot   8.92, 1          8.88         0.162         -53.1         -103.9        0.45
+=========  ===============  ===========  ============  ============  ============  ======
+
+The model picks the same frequency code as the trim search at every corner. Its vpp lies 1.5%
+to 6% under the transistor run's second burst. The drain current's third harmonic is 1.8 mA
+(fast_hot) to 3.6 mA (slow_cold) over the gate's last ring period, on a mean of 5.1 to 6.5
+mA.
+
+The error budget splits the held code's deviation from 8.1 GHz into steps that add up, each
+in percent as 100 times the natural logarithm of its ratio: process (the schematic ring at
+code 0 and the trim point against the target), extraction, trim step (the searched code
+against code 0), supply (the corner's supply at 27 C), temperature (the corner), rail (the
+burst's droop and the burst before it) and filter (the output peak against three times the
+ring). Their sum is the model's deviation, and the transistor run's deviation differs from
+it by the model's error, which the specification bounds at 5%.
+
+=========  =======  ==========  ====  ======  ===========  =====  ======  =====  ========
+Corner     Process  Extraction  Trim  Supply  Temperature  Rail   Filter  Sum    Measured
+=========  =======  ==========  ====  ======  ===========  =====  ======  =====  ========
+typ        +8.4     -8.0        0.0   0.0     0.0          -3.1   +3.4    +0.6   +0.5
+slow_hot   +4.9     -8.8        0.0   -2.5    +5.6         -2.6   -2.1    -5.6   -5.7
+slow_cold  +4.9     -8.8        0.0   -2.5    -3.6         -3.4   +1.2    -12.2  -12.1
+fast_cold  +16.5    -6.5        -8.6  +0.4    -9.9         -3.1   +3.8    -7.4   -5.7
+fast_hot   +16.5    -6.5        -8.6  +0.4    +13.7        -2.2   -4.2    +9.2   +9.6
+=========  =======  ==========  ====  ======  ===========  =====  ======  =====  ========
+
+Temperature is the largest term on ff (-9.9% to +13.7%), where vring sits near 0.84 V and the
+ring's rail sensitivity is 2.3 (hot) to 4.1 (cold). The extracted wiring slows the ring by
+6.5% to 8.8%, which the trim absorbs. The droop of one burst and the deficit left by the
+burst before it cost 2.2% to 3.4%.
+
+In a long 20 MHz train the rail sits lower than in the two-burst bench, by the train's mean
+current times ring_supply's output resistance (177 ohm at fast_cold to 696 ohm at fast_hot,
+325 ohm at typ), about 20 mV at typ. The model's train spectrum is built at that level, so
+the train's peak lies below the two-burst peak (7.88 GHz at typ).
+
+Blocks
+------
+
+glitch_gen
+~~~~~~~~~~
+
+glitch_gen buffers the trigger with an inverter pair on vdd and sends it down a delay chain of
+three inverters on vring, with one switched capacitor for each width bit. A cross-coupled level
+shifter brings the delayed edge back to vdd, and a NAND of the trigger and the delayed copy
+drives a tapered three-stage gate driver into the ring footers. The gate therefore lasts from
+the rising trigger edge until the delayed edge arrives. Because the chain runs on vring, a held
+code moves with vring's level and with temperature, and by only 2.4% to 3.3% from 1.08 V to
+1.32 V (``make crossings`` on 2026-12-23).
+
+The glitch bench runs the cell on an ideal 1.00 V vring at each corner's vdd, with pulse_core
+as its load. Rise and fall are the slowest 20% to 80% gate edges over the four codes.
+
+=========  ===========  ===========  ===========  ===========  =========  =========
+Corner     Code 0 (ns)  Code 1 (ns)  Code 2 (ns)  Code 3 (ns)  Rise (ps)  Fall (ps)
+=========  ===========  ===========  ===========  ===========  =========  =========
+typ        0.631        0.855        0.970        1.207        22.6       23.5
+slow_hot   0.815        1.136        1.280        1.621        33.5       35.9
+slow_cold  0.870        1.218        1.396        1.756        28.8       32.5
+fast_cold  0.481        0.641        0.708        0.879        15.6       16.5
+fast_hot   0.462        0.614        0.664        0.834        18.6       20.4
+=========  ===========  ===========  ===========  ===========  =========  =========
+
+On ring_supply's rail the held code 0 gives a gate of 0.860 ns at typ, 0.868 ns at slow_hot,
+0.937 ns at slow_cold, 0.836 ns at fast_cold and 0.677 ns at fast_hot (second burst, pulse
+bench). The cell draws at most 2.25 uA at idle (fast_hot) and 1.68 pJ in one period at code 3
+and typ. Its off trim plates stay between -0.021 V and 1.039 V at every corner.
+
+ring_supply
+~~~~~~~~~~~
+
+ring_supply makes vring from vdd and is always on. Its reference adds the PTAT drop across an
+rsil resistor to the voltage of an NMOS diode in weak inversion, and runs from vring itself. An
+error amplifier drives a 36 um PMOS pass device. 454 pF of decoupling (four 100 pF PMOS with a
+54 pF MIM plate placed over them) carries each burst, which the loop cannot follow. A start-up
+path holds the pass device on until the reference carries current. The ring_supply bench ramps
+vdd in 1 us, fires one burst and then eight at 20 MHz at frequency code 7, steps vdd from
+1.08 V to 1.32 V, and breaks the loop at its sense node for the loop gain.
+
+=========  =========  ========  =========  =========  ========  ===========  ==========  =========  =========
+Corner     vring (V)  Line (%)  Droop (%)  Idle (uA)  PM (deg)  Unity (MHz)  Start (us)  Back (ns)  Train (%)
+=========  =========  ========  =========  =========  ========  ===========  ==========  =========  =========
+typ        0.907      0.006     0.74       10.6       57.5      0.78         16.8        179        -0.31
+slow_hot   0.985      0.030     0.75       8.86       66.3      0.43         7.84        346        -1.06
+slow_cold  0.986      0.092     0.50       8.96       54.7      0.88         8.07        146        -0.19
+fast_cold  0.842      0.016     0.72       13.6       48.3      1.26         18.3        111        -0.11
+fast_hot   0.848      0.207     0.78       16.2       67.6      0.46         5.51        290        -0.62
+=========  =========  ========  =========  =========  ========  ===========  ==========  =========  =========
+
+Idle is the current from vdd with the idle draw of the core included, and PM is the phase
+margin at the unity-gain frequency (Unity). Back is the time after a burst until vring is
+within 0.2% of its idle level again, and Train is vring after eight bursts at 20 MHz against
+its idle level. Note that vring follows the process (0.985 V on ss, 0.907 V on tt and 0.842 to
+0.848 V on ff), because a reference of MOS devices and rsil alone cannot hold its level across
+process without trim. In the model bench its output resistance at 1 kHz is 177 ohm (fast_cold)
+to 696 ohm (fast_hot), so a 20 MHz train's mean current of about 60 uA holds vring some
+20 mV under its idle level at typ.
+
+At the crossings (``make crossings_blocks`` on 2026-12-23) the start-up at 1.32 V takes
+20.1 us (ss, -40 C), 22.2 us (ss, 125 C) and 25.1 us (ff with wcs passives, -40 C). vring
+first rises to vdd and then falls only as fast as its idle load discharges the decoupling,
+because the pass device cannot pull it down. With ff transistors and wcs passives at 125 C
+the line regulation reads 0.643%. These points miss the project's start-up and line rows and
+are not mended in this revision.
+
+ring_osc
+~~~~~~~~
+
+ring_osc is in pulse_core. Its three stages (20 um NMOS, 30 um PMOS) run on vring, each with
+its own 40 um footer, and a 280 um rsil (3.9 kohm at typ) across each stage that a transmission
+gate opens at idle. While the gate is low, n1 and n3 are held at vring and n2 at vss, so every
+node makes its first full transition within three stage delays of the gate. Each node carries a
+trim bank of seven 25.2 fF units in binary groups. The banks on n1 and n3 switch their plates
+to vring and the bank on n2 to vss, so that an off plate idles at the rail that its node leaves
+first.
+
+The startup bench holds the searched frequency code and the widest gate (width code 3), and
+times each node to 80% of its settled swing on the second burst.
+
+=========  ====  =======  =======  =======  =================
+Corner     Code  n1 (ps)  n2 (ps)  n3 (ps)  Settled swing (V)
+=========  ====  =======  =======  =======  =================
+typ        0     57.8     129.8    196.5    0.80 to 0.81
+slow_hot   0     73.4     143.3    210.3    0.90 to 0.91
+slow_cold  0     72.9     147.4    223.9    0.87
+fast_cold  1     47.5     125.5    188.2    0.67
+fast_hot   1     47.9     111.1    169.5    0.72 to 0.73
+=========  ====  =======  =======  =======  =================
+
+On an ideal rail (``make ring_vring`` on 2026-12-22, schematic) code 0 runs at 2.82 GHz (ss),
+3.62 GHz (tt) and 4.60 GHz (ff) at 1.00 V and 27 C, and it moves -2.2% to +3.1% against 27 C
+over -40 to 125 C. The frequency moves 2.1 (ff) to 2.8 (ss) times as fast as vring at code 0,
+and the bank spans 2.02 (ss) to 1.69 (ff) from code 0 to code 7. Each phase has a duty of
+0.494 to 0.518. With code 0 held at fast_cold, the off plate of the largest unit on n1 swings
+from 0.071 V to 0.886 V (``make recorded`` on 2026-12-23).
+
+out_buffer
+~~~~~~~~~~
+
+out_buffer is in pulse_core. Each ring phase is squared by two inverters on vring and drives
+a 48 um common-source NMOS on the shared drain, in series with a 48 um NMOS switch. The
+currents of the three paths cancel at the ring frequency and its second harmonic and add at
+the third. The switches close on the gate ANDed with a copy delayed by two inverters, once
+every phase has made its first transition, and open with the gate. Their driver runs on vring,
+so every switch sees the same gate level at every supply. No bench prints the switch delay on
+its own, but the fast_cold plot shows it on the drain.
+
+shaping_filter
+~~~~~~~~~~~~~~
+
+shaping_filter is a coupled-resonator bandpass filter outside the drawn core.
+
+=======  ========  =======================================================
+Element  Value     Place
+=======  ========  =======================================================
+L1       1.401 nH  vdd to drain, with 4.69 ohm in series (Q 15 at 8 GHz)
+Cc       0.13 pF   drain to rfout, cap_cmim
+L2       0.434 nH  rfout to vss, with 1.46 ohm in series (Q 15 at 8 GHz)
+C2       0.80 pF   rfout to vss, cap_cmim, in parallel with the 100 fF pad
+=======  ========  =======================================================
+
+The three amplifier drains and their wire are the drain resonator's capacitance. The
+inductors are ideal with a series resistance, because the kit has no inductor model for
+ngspice, so a drawn inductor must be checked for its own value, Q and self-resonance. Any
+branch that you add across Cc must carry its own series cap_cmim, since an inductor there
+closes a DC path from vdd through L1 and L2 to vss, and its series resonance must stay outside
+0.96 to 1.61 GHz. The filter draws at most 3.5e-9 uA from vdd (filter_dc bench). No recorded
+run gives the filter's passband on its own, and its figures are those of the pulse bench.
+
+Layout of pulse_core
+~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: pulse_core_layout.png
+
+   pulse_core as drawn by ``layout/pulse_core.py``, pictured by ``make layout_png`` and
+   committed on 2026-12-22 with the layout script that the sign-off run checked.
+
+pulse_core has three identical tiles, each with a ring stage, its footer, feedback resistor,
+trim bank and buffer path, over the switch driver and the trim code buffers. Its area is
+3889.6 um2, from the LVS check of ``signoff run signoff/pulse_core.toml`` on 2026-12-23, in
+which 105 devices and 8 ports matched. DRC found no violation, but density and antenna rules
+were not run. The extraction holds 531.8 fF of wiring capacitance and no wire resistance.
+glitch_gen, ring_supply and shaping_filter are not drawn.
+
+Power-up
+--------
+
+When vdd comes up, ring_supply starts by itself. In the ring_supply bench, with a 1 us ramp,
+vring settles to within 1% of its idle level 5.5 us (fast_hot) to 18.3 us (fast_cold) after
+the ramp starts, and 16.8 us after it at typ. On its way vring first rises to vdd at typ,
+slow_cold and fast_cold, and to 0.976 V at fast_hot, and comes down to its level once the
+reference takes over. At slow_hot it rises without overshoot. At 1.32 V on the slow process, and on the fast
+process with wcs passives, it settles only after 20.1 to 25.1 us (see ring_supply). No run
+has placed a trigger edge on a rail that was still settling, so you should hold the trigger
+low for at least 30 us after the start of the vdd ramp. Slower ramps were not run.
+
+The idle bench ramps vdd in the same way and reads 8.95 uA at slow_hot and 19.1 uA at
+fast_hot, 28 to 30 us after the ramp starts, with vring at 0.985 V and 0.848 V. While the gate
+is low the ring holds n1 and n3 at vring and n2 at vss. No bench prints these idle levels, but
+the startup bench times each node's first transition from them. The glitch bench finds the gate
+at most 25.9 uV above vss (fast_hot) at the operating point and at idle, with the trigger low
+or high, over the four width codes. That bench runs on an ideal vring from its operating point,
+and no run records the gate or rfout during the vdd ramp.
+
+Triggers outside the conditions
+-------------------------------
+
+The idle bench raises the trigger once at 30 us and holds it high for 10 us. The supply current
+from 38 to 40 us is 8.95 uA at slow_hot and 19.1 uA at fast_hot, the same as with the trigger
+low. That bench records neither rfout nor the gate, and no run held the trigger high for
+longer. The glitch bench finds the gate low while the trigger is high, and the pulse bench
+counts exactly one burst per rising edge at every corner, mismatch sample and crossing, with no
+burst on the falling edge.
+
+Rising edges closer than 50 ns were not run. At 50 ns, the shortest spacing that ran, vring has
+not recovered from one burst before the next (111 to 346 ns to return within 0.2%) and sits
+0.11% to 1.06% low after eight bursts. In the sign-off run the second burst peaks 90 to 170 MHz
+below the first at four corners and 30 MHz above it at fast_cold, and the last pulse of a
+20 MHz train takes 1.12 (fast_hot) to 1.27 (typ) times the energy of the second of two bursts.
+
+A trigger edge during the vdd ramp or before vring has settled, slow trigger edges, trigger
+pulses shorter than 10 ns and trigger levels other than 0 V and vdd were not run. Every bench
+drives the trigger from a 50 ohm source with 50 ps edges.
+
+Open items
+----------
+
+These items are open in the list that the sign-off prints, ``signoff/pending``. The row of the
+specification comes first, then the targets of the design plan and the crossing points.
+
+=====================  =====================================================================
+Item                   Figure and reason
+=====================  =====================================================================
+vpp                    0.151 V at fast_cold and 0.169 V at fast_hot against 0.2 V. vring
+                       sits near 0.84 V on ff, which shortens the gate and lowers the
+                       amplifiers' drive, and the held code leaves ff's peak at 7.65 GHz
+                       cold and 8.92 GHz hot, away from the filter's centre. Holding code 0
+                       instead of the searched code 1 at fast_cold gave 0.194 V
+                       (``make recorded`` on 2026-12-23).
+vpp_stretch            0.151 V at fast_cold against the stretch goal of 0.3 V. Not gating.
+vpp spread             The largest vpp over the smallest is 1.85 (0.280 V at slow_cold over
+                       0.151 V at fast_cold) against the plan's 1.5, from vring's process
+                       spread.
+ring_supply level      0.985 V at slow_hot, 0.907 V at typ and 0.842 V at fast_cold against
+                       the plan's level held to about 1.5%.
+ring_supply recovery   111 ns (fast_cold) to 346 ns (slow_hot) back within 0.2% after a burst,
+                       against the plan's 50 ns.
+Train energy           The 20 MHz train takes 1.27 times the two-burst energy at typ and 1.25
+                       at slow_cold, against the plan's 1.2.
+ff crossings           vpp of 0.166 V (1.08 V, 125 C), 0.151 V (1.32 V, -40 C) and 0.169 V
+                       (1.32 V, 125 C), with the same cause as the vpp row.
+ring_supply crossings  Start-up of 20.1 to 25.1 us at 1.32 V on ss and on ff with wcs
+                       passives, and line regulation of 0.643% on ff with wcs passives at
+                       125 C, against the project's 20 us and 0.25% (see ring_supply).
+ff with wcs passives   vpp 0.105 to 0.154 V at both temperatures, and at -40 C rejection of
+                       9.98 dB and a duration of 1.30 ns, because code 0 leaves the ring at
+                       7.67 GHz times three, short of the 8.1 GHz target.
+=====================  =====================================================================

@@ -22,10 +22,14 @@ trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffe
 ## Results
 
 The figures below come from `signoff run signoff/agrip.toml` and `signoff run
-signoff/pulse_core.toml` on 2026-12-23, with pulse_core extracted from its layout and the
-other blocks as schematics with wire loads, in `make check` and again in the clean-clone CI
-run, which gave the same figures. The codes are searched at each corner's process, 1.2 V and
-27 C, then held. Each pulse figure counts both bursts of the bench. Rows that are not met are listed with their reasons in `signoff/pending`.
+signoff/pulse_core.toml` in `make check` on 2026-12-23, with pulse_core extracted from its
+layout and the other blocks as schematics with wire loads. The codes are searched at each
+corner's process, 1.2 V and 27 C, then held. Each pulse figure counts both bursts of the
+bench. The two train rows are figures of the model, built from block simulations at each
+corner, and the model's agreement is its peak against a trimmed transistor run of the whole
+circuit at the same corner. Rows that are not met are listed with their reasons in
+`signoff/pending`. `doc/datasheet.rst` gives the same figures with minimum, typical and
+maximum, and each block's own figures.
 
 | Row | Limit | typ | Worst corner | Status |
 |---|---|---|---|---|
@@ -48,9 +52,10 @@ run, which gave the same figures. The codes are searched at each corner's proces
 | ring_supply phase margin | at least 45 degrees | 57.5 | 48.3 at fast_cold | met |
 | ring_supply start-up | at most 20 us | 16.8 us | 18.3 us at fast_cold | met |
 | Core start-up (pulse_core alone, extracted) | at most 300 ps | 196 ps | 224 ps at slow_cold | met |
-| 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | | | not built |
-| 20 MHz train, 0.96 to 1.61 GHz (model) | at most -75.3 dBm/MHz | | | not built |
-| Model peak against transistors | at most 5% | | | not built |
+| 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | -46.8 dBm/MHz | -46.8 at typ, -46.9 at slow_cold | met |
+| 20 MHz train, 0.96 to 1.61 GHz (model) | at most -75.3 dBm/MHz | -106.3 dBm/MHz | -101.5 at slow_cold | met |
+| Model peak against transistors | at most 5% | 0.12% | 1.70% at fast_cold | met |
+| RMS jitter, estimate from .noise (stretch) | at most 3 ps | 1.55 ps | 2.03 ps at fast_cold | met |
 
 The largest vpp over the smallest over the corners is 1.85 (0.280 V in slow_cold's first
 burst over 0.151 V in fast_cold's second), against the plan's 1.5. On an ideal 1.00 V rail
@@ -68,6 +73,44 @@ held, then run at 1.08 and 1.32 V and -40 and 125 C) found one burst at all twel
 with the held code's peak spread over both bursts 1.138 on ss, 1.158 on tt and 1.197 on ff
 against the plan's budget of 1.34. Three ff points miss vpp (0.151 to 0.169 V), and every
 other row is met at every point (`results/crossings.md`).
+
+`make crossings_blocks` on 2026-12-23 ran each block's own bench (glitch, ring_supply,
+filter_dc, idle and startup) at eight further points: ss at 1.32 V, ff at 1.08 V, and each
+process with the opposite resistor and capacitor corners, with the pulse bench at the last
+four (`results/crossings_blocks.md`). At 1.32 V ring_supply's start-up overshoots to vdd and
+settles in 20.1 to 25.1 us at three points against the project's 20 us, and with ff
+transistors and wcs passives its line regulation reads 0.643% at 125 C and the pulse misses
+vpp (0.105 to 0.154 V) and, at -40 C, rejection (9.98 dB) and duration (1.30 ns). These
+points are listed in `signoff/pending` and are not mended in this revision.
+
+### Model
+
+`agrip/model.py` is a model of errors and noise, one function for each relation with its
+equation beside it, and `benches/model.py` is its bench. At each corner the bench simulates
+the blocks on the extracted core (glitch_gen, pulse_core and the filter on a fixed vring at
+the trim point, at the corner's supply and at the corner, ring_supply alone, the filter's
+transfer impedance, one trim unit, one rsil and one ring stage for .noise), builds the burst
+from the drain current, the filter and the rail's droop and recovery, and builds the average
+spectrum of a long 20 MHz train with the jitter estimate. It then runs the trim search and
+one two-burst run of the whole circuit at the corner for the reference. In `make check` on
+2026-12-23 the model's peak was within 0.12% to 0.45% of the transistors at four corners and
+1.70% at fast_cold, it chose the same frequency code as the trim search everywhere, and its
+vpp lay 1.5% to 6% under the transistors'. Its error budget splits the held code's deviation
+from 8.1 GHz into process, extraction, trim step, supply, temperature, rail and filter terms
+that add up to the model's own deviation (the datasheet gives the table). In a long train the
+rail sits about 20 mV low at typ, because ring_supply's output resistance at low frequency is
+177 to 696 ohm, so the train's spectrum peaks below the two-burst figure.
+
+![20 MHz train against the mask](doc/train_mask.png)
+
+The planted fault `filter_zero_in_gps_band` adds a transmission-zero branch across the
+coupling capacitor whose series resonance lands at 1.3 GHz. It keeps the filter free of DC,
+and the model's 0.96 to 1.61 GHz line rises to -59.7 to -64.8 dBm/MHz against -75.3.
+
+`make spectra` ran the pulse at each of the eight frequency codes at the three trim points
+(`results/trim_spectra.md`, `doc/trim_spectra.png`). Codes 0, 1 and 7 meet the peak and
+rejection rows at every process, and codes 3 to 6, where three times the ring lies below
+the filter's passband, give under 0.2 V.
 
 ![Trimmed burst at typ](doc/pulse_typ.png)
 
@@ -113,6 +156,9 @@ is nearest 8.1 GHz, the geometric middle of the band.
 | `cells/out_buffer.spice` | three squaring paths and common-source NMOS on one drain, switches and their delay |
 | `cells/shaping_filter.spice` | two coupled resonators, kept outside the drawn core |
 | `layout/pulse_core.py` | the KLayout script that draws pulse_core from the kit's PCells |
+| `agrip/model.py` | the model of errors and noise, one relation a function |
+| `agrip/blocks.py` | the block simulations that the model and jitter benches share |
+| `agrip/trim.py`, `agrip/measure.py` | the trim search on the whole circuit and the waveform measures |
 
 ## Set-up
 
@@ -140,13 +186,17 @@ matplotlib from PyPI. Each of these packages is served, so no substitute is used
 | `make ring_vring` | characterises the loaded ring against vring into `results/ring_vring.md` |
 | `make crossings` | runs the held codes at the crossings of supply and temperature into `results/crossings.md` |
 | `make recorded` | runs the pulse bench with held codes into `results/held_codes.md` |
+| `make spectra` | runs the pulse at every frequency code at the three trim points into `results/trim_spectra.md` and `doc/trim_spectra.png` |
+| `make crossings_blocks` | runs each block's bench at the supply and passive crossings into `results/crossings_blocks.md` |
+| `make datasheet_plots` | draws `doc/frequency_temperature.png` from `make crossings` and `doc/train_mask.png` from the last `make check` |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`,
 which `make check` prints first. While you design, run one bench at one corner, for example
 `signoff sim signoff/agrip.toml pulse --corner typ --samples 0`.
 
-CI runs `.ci/run`, which installs what it needs and calls `make check`. On 2026-12-23
-`.ci/run` on a clean clone with an empty HOME took 1505 s (25 minutes) of wall time on 8
-cores, most of it in the trim searches on the extracted core, and gave the same figures as
-the results above.
+CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its own run
+time as its last line. On 2026-12-23 `make check` took 2317 s while recorded runs held four
+of the machine's eight cores for 22 of its minutes. Of that, the planted faults took 533 s,
+most of it the model bench again at five corners with the filter fault, two corners at a
+time, because the sign-off command gives each of the four faults a quarter of the cores.
