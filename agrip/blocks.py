@@ -1,6 +1,7 @@
 # Block simulations for the model and jitter benches
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -25,8 +26,7 @@ CAPACITANCE_HZ = 300e6
 RESISTANCE_HZ = 1e3
 NOISE_BAND = "dec 20 1meg 100g"
 RAIL_NOISE_BAND = "dec 20 1k 1g"
-UNIT = "w=4.1u l=4.1u"
-RSIL = "w=0.5u l=280u"
+RING = Path(__file__).resolve().parent.parent / "cells" / "ring_osc.spice"
 NODES = [f"v(xcore.n{number})" for number in (1, 2, 3)]
 
 CHAIN = """
@@ -66,29 +66,38 @@ iburst vring 0 dc 0 pulse(0 0 1n 50p 50p 1n 100n 1) ac 0
 
 PASSIVES = """
 * Filter with its pad and load, one trim unit and one feedback resistor
-vdd vdd 0 dc {vdd}
+vdd vdd 0 dc {{vdd}}
 vss vss 0 dc 0
 iport 0 filter_in dc 0 ac 1
 xfilter filter_in rfout vdd vss shaping_filter
 rload rfout 0 50
 cpad rfout 0 100f
 vunit unit 0 dc 0 ac 1
-xunit unit 0 cap_cmim UNIT
+xunit unit 0 cap_cmim {unit}
 vrsil rsil_top 0 dc 0.1
-xrsil rsil_top 0 0 rsil RSIL
+xrsil rsil_top 0 0 rsil {rsil}
 """
 
 STAGE = """
-* One ring stage held at its trip point by its own rsil, sized as in ring_osc
+* One ring stage held at its trip point by its own rsil, the node capacitance on both sides
 vring vring 0 dc 1.0 ac 1
-vdd vdd 0 dc {vdd}
-xp out in vring vring sg13_lv_pmos w=30u l=0.13u ng=10
-xn out in source 0 sg13_lv_nmos w=20u l=0.13u ng=10
-xfooter source vdd 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
-xr out in 0 rsil RSIL
-cout out 0 1f
-cin in 0 1f
+vdd vdd 0 dc {{vdd}}
+xp out in vring vring sg13_lv_pmos {pmos}
+xn out in source 0 sg13_lv_nmos {nmos}
+xfooter source vdd 0 0 sg13_lv_nmos {footer}
+xr out in 0 rsil {rsil}
+cout out 0 {node:.6g}
+cin in 0 {node:.6g}
 """
+
+
+def ring_parameters(name, device):
+    """Parameters of one device line of ring_osc, so that the block decks follow its sizes."""
+    for line in RING.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0] == name and device in words:
+            return " ".join(words[words.index(device) + 1:])
+    raise SimulationError(f"no {device} named {name} in {RING}")
 
 
 class Blocks:
@@ -130,9 +139,7 @@ class Chain:
     def run(self, label, vdd, temp, rail, width_code, frequency_code):
         session = self.session
         self.blocks.conditions(session, vdd, temp)
-        bits = {"vwtrim0": width_code & 1, "vwtrim1": width_code >> 1 & 1,
-                "vftrim0": frequency_code & 1, "vftrim1": frequency_code >> 1 & 1, "vftrim2": frequency_code >> 2 & 1}
-        lines = [f"alter vrail dc = {rail:.9g}"] + [f"alter {source} dc = {bit * vdd:g}" for source, bit in bits.items()]
+        lines = [f"alter vrail dc = {rail:.9g}"] + trim.code_lines(vdd, width_code, frequency_code)
         lines.append(f"alter @vtrig[pulse] = [ 0 {vdd:g} {EDGE:g} {trim.EDGE:g} {trim.EDGE:g} {trim.TRIGGER_HIGH:g} {trim.PERIOD:g} 1 ]")
         session.send("\n".join(lines))
         self.blocks.runs += 1
@@ -160,7 +167,10 @@ class Burst:
         self.t = t
         self.traces = traces
         self.rail = rail
-        self.opened = float(measure.rising_edges(t, traces["v(gate)"], vdd / 2)[0])
+        rising = measure.rising_edges(t, traces["v(gate)"], vdd / 2)
+        if rising.size == 0:
+            raise measure.WaveformError("the gate never rises through half supply")
+        self.opened = float(rising[0])
         self.gate = measure.pulse_width(t, traces["v(gate)"], vdd / 2, EDGE)
         self.closed = self.opened + self.gate
         self.third = measure.ring_third_harmonic(t, [traces[node] for node in NODES], self.opened, self.closed)
@@ -251,7 +261,8 @@ def supply_figures(blocks, vdd, temp, label, charge=None):
 
 def passive_figures(blocks, vdd, temp):
     """Filter transfer impedance, one trim unit's capacitance and one feedback resistor."""
-    with blocks.session("passives", PASSIVES.replace("UNIT", UNIT).replace("RSIL", RSIL)) as session:
+    body = PASSIVES.format(unit=ring_parameters("xc1", "cap_cmim"), rsil=ring_parameters("xr1", "rsil"))
+    with blocks.session("passives", body) as session:
         blocks.conditions(session, vdd, temp)
         data = blocks.folder / "transfer.txt"
         reply = session.send("op\nprint v(vdd)\nlet resistance = 0.1 / abs(i(vrsil))\nprint resistance")
@@ -288,7 +299,8 @@ def read_ac(path):
 
 def stage_noise(blocks, vdd, temp, rail, node):
     """Integrated output noise of one ring stage at its trip point with the node's capacitance."""
-    body = STAGE.replace("RSIL", RSIL).replace("cout out 0 1f", f"cout out 0 {node:.6g}").replace("cin in 0 1f", f"cin in 0 {node:.6g}")
+    body = STAGE.format(pmos=ring_parameters("xp1", "sg13_lv_pmos"), nmos=ring_parameters("xn1", "sg13_lv_nmos"),
+                        footer=ring_parameters("xfooter1", "sg13_lv_nmos"), rsil=ring_parameters("xr1", "rsil"), node=node)
     with blocks.session("stage", body) as session:
         blocks.conditions(session, vdd, temp)
         reply = session.send(f"alter vring dc = {rail:.9g}\nop\nprint v(vdd) v(out)")

@@ -62,6 +62,13 @@ baid xdut.vring 0 i = time > 0 ? 0 : v(aid_on) * (v(xdut.vring) - v(aid_level)) 
 """
 
 
+def code_lines(vdd, width_code, frequency_code):
+    """alter lines that set the trim pins' sources to the codes' bits at vdd."""
+    bits = {"vwtrim0": width_code & 1, "vwtrim1": width_code >> 1 & 1,
+            "vftrim0": frequency_code & 1, "vftrim1": frequency_code >> 1 & 1, "vftrim2": frequency_code >> 2 & 1}
+    return [f"alter {source} dc = {bit * vdd:g}" for source, bit in bits.items()]
+
+
 class TrimBench:
     """Transients of the whole circuit in one ngspice session, codes and conditions set by alter."""
 
@@ -73,10 +80,7 @@ class TrimBench:
         self.runs = 0
 
     def set_conditions(self, vdd, temp, width_code, frequency_code, edges=2):
-        bits = {"vwtrim0": width_code & 1, "vwtrim1": width_code >> 1 & 1,
-                "vftrim0": frequency_code & 1, "vftrim1": frequency_code >> 1 & 1, "vftrim2": frequency_code >> 2 & 1}
-        lines = [f"option temp={temp:g}", f"alter vdd dc = {vdd:g}"]
-        lines += [f"alter {source} dc = {bit * vdd:g}" for source, bit in bits.items()]
+        lines = [f"option temp={temp:g}", f"alter vdd dc = {vdd:g}"] + code_lines(vdd, width_code, frequency_code)
         lines.append(f"alter @vtrig[pulse] = [ 0 {vdd:g} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {TRIGGER_HIGH:g} {PERIOD:g} {edges} ]")
         self.session.send("\n".join(lines))
 

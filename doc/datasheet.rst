@@ -492,6 +492,10 @@ ring_supply recovery   111 ns (fast_cold) to 346 ns (slow_hot) back within 0.2% 
                        against the plan's 50 ns.
 Train energy           The 20 MHz train takes 1.27 times the two-burst energy at typ and 1.25
                        at slow_cold, against the plan's 1.2.
+Envelope target        1.06 ns at typ, 1.08 ns at fast_cold and up to 1.10 ns over the mismatch
+                       samples, against the plan's 1.05 ns. The 1.2 ns row is met.
+Jitter target          2.03 ps at fast_cold, against the plan's 2 ps, nearly all from
+                       ring_supply's noise. The 3 ps stretch row is met.
 ff crossings           vpp of 0.166 V (1.08 V, 125 C), 0.151 V (1.32 V, -40 C) and 0.169 V
                        (1.32 V, 125 C), with the same cause as the vpp row.
 ring_supply crossings  Start-up of 20.1 to 25.1 us at 1.32 V on ss and on ff with wcs
