@@ -11,9 +11,11 @@ the glitch generator's delay chain run from vring, a rail that the block regulat
 single supply of 1.08 to 1.32 V.
 
 Unless a figure names another run, it comes from ``signoff run signoff/agrip.toml`` in
-``make check`` on 2026-12-23. In that run pulse_core was extracted from its layout (wiring
-capacitance only), and glitch_gen, ring_supply and shaping_filter were simulated as schematics
-with estimated wire loads. The mismatch figures come from eight samples at typ with fixed seeds.
+``.ci/run`` on a clean clone on 2026-12-23 (commit 285e6eb), which gave the figures of the
+``make check`` before it except the glitch bench's, whose step limit changed between the two.
+In that run pulse_core was extracted from its layout (wiring capacitance only), and
+glitch_gen, ring_supply and shaping_filter were simulated as schematics with estimated wire
+loads. The mismatch figures come from eight samples at typ with fixed seeds.
 
 ::
 
@@ -102,7 +104,7 @@ The table has one line for each row of the specification that the sign-off judge
 and maximum are taken over the corners (or the eight mismatch samples) and, for the pulse
 figures, over both bursts. Typical is the typ corner, with both bursts where the bench gives
 two. A row that holds at some corners only has no figure at the others. The core start-up row
-comes from ``signoff run signoff/pulse_core.toml`` in the same ``make check``, which runs the
+comes from ``signoff run signoff/pulse_core.toml`` in the same run, which runs the
 extracted core with the other blocks as schematics.
 
 ==========================================  =================  ===========  ================  =============  ======

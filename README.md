@@ -22,14 +22,16 @@ trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffe
 ## Results
 
 The figures below come from `signoff run signoff/agrip.toml` and `signoff run
-signoff/pulse_core.toml` in `make check` on 2026-12-23, with pulse_core extracted from its
-layout and the other blocks as schematics with wire loads. The codes are searched at each
-corner's process, 1.2 V and 27 C, then held. Each pulse figure counts both bursts of the
-bench. The two train rows are figures of the model, built from block simulations at each
-corner, and the model's agreement is its peak against a trimmed transistor run of the whole
-circuit at the same corner. Rows that are not met are listed with their reasons in
-`signoff/pending`. `doc/datasheet.rst` gives the same figures with minimum, typical and
-maximum, and each block's own figures.
+signoff/pulse_core.toml` in `.ci/run` on a clean clone on 2026-12-23 (commit 285e6eb), with
+pulse_core extracted from its layout and the other blocks as schematics with wire loads.
+The `make check` before it gave the same figures, except the gate level at idle, which
+moved in its fourth digit when the glitch bench's step limit changed between the two. The
+codes are searched at each corner's process, 1.2 V and 27 C, then held. Each pulse figure
+counts both bursts of the bench. The two train rows are figures of the model, built from
+block simulations at each corner, and the model's agreement is its peak against a trimmed
+transistor run of the whole circuit at the same corner. Rows that are not met are listed
+with their reasons in `signoff/pending`. `doc/datasheet.rst` gives the same figures with
+minimum, typical and maximum, and each block's own figures.
 
 | Row | Limit | typ | Worst corner | Status |
 |---|---|---|---|---|
@@ -37,7 +39,7 @@ maximum, and each block's own figures.
 | Peak-to-peak output | at least 0.2 V | 0.253 to 0.257 V | 0.151 V at fast_cold, 0.169 V at fast_hot | open |
 | Spectral peak | 6.5 to 10 GHz | 8.14 to 8.31 GHz | 7.18 GHz at slow_cold to 9.01 GHz at fast_hot | met |
 | Rejection in 4.9 to 5.9 GHz | at least 10 dB | 19.7 dB least | 13.7 dB at fast_cold | met |
-| Envelope above 10% | at most 1.2 ns | 1.07 ns | 1.08 ns at fast_cold | met |
+| Envelope above 10% | at most 1.2 ns | 1.06 to 1.07 ns | 1.08 ns at fast_cold | met |
 | Supply energy per pulse | at most 20 pJ | 8.77 pJ (11.1 pJ in a 20 MHz train) | typ only | met |
 | Idle supply current | at most 50 uA | | 19.1 uA at fast_hot | met |
 | Ring start-up | at most 300 ps | 196 ps | 224 ps at slow_cold | met |
@@ -196,7 +198,8 @@ which `make check` prints first. While you design, run one bench at one corner, 
 `signoff sim signoff/agrip.toml pulse --corner typ --samples 0`.
 
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its own run
-time as its last line. On 2026-12-23 `make check` took 2317 s while recorded runs held four
-of the machine's eight cores for 22 of its minutes. Of that, the planted faults took 533 s,
-most of it the model bench again at five corners with the filter fault, two corners at a
-time, because the sign-off command gives each of the four faults a quarter of the cores.
+time as its last line. On 2026-12-23 `.ci/run` on a clean clone of commit 285e6eb with an
+empty HOME took 1404 s (23 minutes) on 8 cores: 866 s for the agrip specification and 519 s
+for the planted faults. Most of the faults' time is the model bench again at five corners with
+the filter fault, two corners at a time, because the sign-off command gives each of the four
+faults a quarter of the cores.
