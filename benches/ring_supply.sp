@@ -6,10 +6,12 @@
 
 * Supply ramp, idle, load bursts, then a slow step from 1.08 V to 1.32 V
 * The block under test has its own source so that its current can be read alone. Each
-* supply ramp takes 2 us, several times the loop's settling time, so the line figure is
-* a static one.
-vsupply vdd_supply 0 dc 0 pwl(0 0 1u {vdd} 32u {vdd} 34u 1.08 37u 1.08 39u 1.32 42u 1.32)
-vdd vdd 0 dc 0 pwl(0 0 1u {vdd} 32u {vdd} 34u 1.08 37u 1.08 39u 1.32 42u 1.32)
+* supply ramp takes 2 us, and each level is held 12 us before it is read, so the line
+* figure is a static one: at ff with wcs passives and 125 C the rail moved 0.7% in the 3 us
+* after a ramp, as the reference that it feeds settled, and was within 0.01% of its level
+* after 8 us (a scratch run of this deck with longer holds).
+vsupply vdd_supply 0 dc 0 pwl(0 0 1u {vdd} 32u {vdd} 34u 1.08 46u 1.08 48u 1.32 60u 1.32)
+vdd vdd 0 dc 0 pwl(0 0 1u {vdd} 32u {vdd} 34u 1.08 46u 1.08 48u 1.32 60u 1.32)
 
 * Gate source through 50 ohm, one burst at 30 us, then eight at 20 MHz from 31 us
 vgate gate_source 0 pwl(0 0
@@ -53,7 +55,7 @@ save v(vring) v(gate) i(vsupply) v(vdd_supply) v(vring_loop) v(sense_loop)
 * Run the supply ramp and the load bursts
 * The step limit of 20 ns holds only where nothing switches. The gate edges are breakpoints
 * and the truncation error shortens the step within each burst.
-tran 20n 42u 0 uic
+tran 20n 60u 0 uic
 echo "transient done"
 
 * Read the idle level and the quiescent current
@@ -142,10 +144,10 @@ let level_low = -1
 let level_high = -1
 let check_low = -1
 let check_high = -1
-meas tran level_low avg v(vring) from=36u to=37u
-meas tran level_high avg v(vring) from=41u to=42u
-meas tran check_low avg v(vdd_supply) from=36u to=37u
-meas tran check_high avg v(vdd_supply) from=41u to=42u
+meas tran level_low avg v(vring) from=45u to=46u
+meas tran level_high avg v(vring) from=59u to=60u
+meas tran check_low avg v(vdd_supply) from=45u to=46u
+meas tran check_high avg v(vdd_supply) from=59u to=60u
 if (level_low < 0) or (level_high < 0) or (abs(check_low - 1.08) > 1e-3) or (abs(check_high - 1.32) > 1e-3)
   echo "FAIL supply step levels missing"
   set failed = yes

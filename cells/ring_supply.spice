@@ -61,6 +61,17 @@ xmsd drive detect vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; overrides the ampli
 * Pass device
 xpass vring drive vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18   ; 80 uA of train load at 70 mV dropout, ss, -40 C
 
+* Sink
+* The pass device can only source, so a rail above its level falls only as fast as its idle
+* load of about 10 uA discharges the 454 pF. At power-up on 1.32 V vring follows vdd while the
+* reference starts, and it took 20 to 25 us to come down at ss and at ff with wcs passives.
+* A one-finger replica of the pass device senses its current, and once that is under about
+* 1.6 uA, below the idle load of the divider and the reference, sink_gate falls and a PMOS
+* pulls vring down. In regulation sink_gate sits near vdd and the sink is off.
+xmsr sink_gate drive vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; one of the pass device's 18 fingers
+xmsi sink_gate bias_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1   ; a sixteenth of xmn2, about 0.09 uA
+xmsk vss sink_gate vring vring sg13_lv_pmos w=1u l=0.13u ng=1   ; about 200 uA with its gate low, 0.5 V off vring in some 2 us
+
 * Decoupling
 * Each burst takes up to 3.9 pC from vring within 1 ns, which the loop cannot follow.
 * PMOS in inversion gives 12.5 fF/um2 at a sixth of the NMOS gate leakage. L is 2 um to
@@ -75,6 +86,7 @@ xdecap_mim vring vss cap_cmim w=190u l=190u   ; 54 pF over the same area
 xwire_vref vref vss cparasitic c=5f
 xwire_feedback feedback vss cparasitic c=5f
 xwire_drive drive vss cparasitic c=8f
+xwire_sink sink_gate vss cparasitic c=2f
 xwire_bias bias_n vss cparasitic c=5f
 xwire_vring vring vss cparasitic c=100f   ; strap across the decap to the core
 
