@@ -16,7 +16,7 @@ r1 l1_tap in 4.69   ; Q 15 at 8 GHz
 * Any branch added across Cc must carry its own series cap_cmim, because an inductor
 * there closes a DC path vdd, L1, L2, vss. Keep the series resonance of such a branch
 * outside 0.96 to 1.61 GHz.
-xcc in out cap_cmim w=9.34u l=9.34u   ; 0.13 pF, passband width against rejection at 5.9 GHz
+xcc in out cap_cmim w=10.68u l=10.68u   ; 0.17 pF, raised from 0.13 pF for vpp; rejection at 5.9 GHz limits it
 
 * Output resonator
 l2 out l2_tap 0.434n   ; 6% under the first cut's 0.462 nH
