@@ -11,9 +11,8 @@ the glitch generator's delay chain run from vring, a rail that the block regulat
 single supply of 1.08 to 1.32 V.
 
 Unless a figure names another run, it comes from ``signoff run signoff/agrip.toml`` in
-``.ci/run`` on a clean clone on 2026-12-23 (commit 285e6eb), which gave the figures of the
-``make check`` before it except the glitch bench's, whose step limit changed between the two.
-In that run pulse_core was extracted from its layout (wiring capacitance only), and
+``make check`` on 2026-12-23, on the sources of this revision (ring_supply with its sink and
+the filter with a 0.17 pF coupling capacitor). In that run pulse_core was extracted from its layout (wiring capacitance only), and
 glitch_gen, ring_supply and shaping_filter were simulated as schematics with estimated wire
 loads. The mismatch figures come from eight samples at typ with fixed seeds.
 
@@ -94,8 +93,8 @@ ff       0           0.760      1               8.00 (8.70 at code 0)
 =======  ==========  =========  ==============  ======================
 
 Every process sits at frequency code 0 or 1, because vring follows the process (see
-ring_supply). The eight mismatch samples at typ all held codes 0 and 0, with the ring at 7.43
-to 8.14 GHz times three.
+ring_supply). The eight mismatch samples at typ all held codes 0 and 0, with the ring at 7.37
+to 8.26 GHz times three.
 
 Electrical characteristics
 --------------------------
@@ -112,33 +111,33 @@ Row and unit                                Minimum            Typical      Maxi
 ==========================================  =================  ===========  ================  =============  ======
 Bursts per rising edge at typ                                  1                              exactly 1      met
 Bursts per rising edge                      1                  1            1                 exactly 1      met
-Peak-to-peak output (V)                     0.151 fast_cold    0.253/0.257  0.280 slow_cold   at least 0.2   open
-Spectral peak (GHz)                         7.18 slow_cold     8.14/8.31    9.01 fast_hot     6.5 to 10      met
-Rejection in 4.9 to 5.9 GHz (dB)            13.7 fast_cold     19.7/20.5    20.6 fast_hot     at least 10    met
-Envelope above 10% of peak (ns)             0.816 fast_hot     1.06/1.07    1.08 fast_cold    at most 1.2    met
-Supply energy per pulse (pJ)                                   8.77                           at most 20     met
-Idle supply current (uA)                    8.95 slow_hot                   19.1 fast_hot     at most 50     met
-Ring start-up (ps)                          169.5 fast_hot     196.5        223.9 slow_cold   at most 300    met
-Core start-up, pulse_core (ps)              169.5 fast_hot     196.5        223.9 slow_cold   at most 300    met
-Peak-to-peak, mismatch (V)                  0.211 sample 6                  0.255 sample 5    at least 0.2   met
-Spectral peak, mismatch (GHz)               7.68 sample 4                   8.72 sample 6     6.5 to 10      met
-Ring start-up, mismatch (ps)                190.9 sample 5                  207.4 sample 4    at most 300    met
-DC current through the filter (uA)          2.5e-10 slow_cold  1.0e-9       3.5e-9 slow_hot   at most 1      met
+Peak-to-peak output (V)                     0.183 fast_hot     0.259/0.263  0.301 slow_cold   at least 0.2   open
+Spectral peak (GHz)                         7.05 slow_cold     8.03/8.19    8.93 fast_hot     6.5 to 10      met
+Rejection in 4.9 to 5.9 GHz (dB)            13.3 slow_hot      16.2/17.3    17.8 fast_cold    at least 10    met
+Envelope above 10% of peak (ns)             0.846 fast_hot     1.01/1.02    1.06 fast_cold    at most 1.2    met
+Supply energy per pulse (pJ)                                   8.73                           at most 20     met
+Idle supply current (uA)                    9.02 slow_hot                   19.2 fast_hot     at most 50     met
+Ring start-up (ps)                          169.6 fast_hot     196.5        224.0 slow_cold   at most 300    met
+Core start-up, pulse_core (ps)              169.6 fast_hot     196.5        224.0 slow_cold   at most 300    met
+Peak-to-peak, mismatch (V)                  0.209 sample 6                  0.267 sample 8    at least 0.2   met
+Spectral peak, mismatch (GHz)               7.58 sample 4                   8.61 sample 6     6.5 to 10      met
+Ring start-up, mismatch (ps)                188.3 sample 5                  207.8 sample 4    at most 300    met
+DC current through the filter (uA)          4.2e-10 slow_cold  6.6e-10      6.6e-9 fast_hot   at most 1      met
 Gate level at idle (uV)                     1.7 slow_cold      3.7          25.9 fast_hot     at most 0.1 V  met
-vring line regulation (%)                   0.006 typ          0.006        0.207 fast_hot    at most 0.25   met
-vring droop in one burst (%)                0.50 slow_cold     0.74         0.78 fast_hot     at most 1      met
-ring_supply quiescent current (uA)          8.86 slow_hot                   16.2 fast_hot     at most 20     met
-ring_supply phase margin (degrees)          48.3 fast_cold     57.5         67.6 fast_hot     at least 45    met
-ring_supply start-up (us)                   5.51 fast_hot      16.8         18.3 fast_cold    at most 20     met
-Train spectrum, 3.1 to 10.6 GHz (dBm/MHz)   -53.7 fast_cold    -46.8        -46.8 typ         at most -41.3  met
-Train spectrum, 0.96 to 1.61 GHz (dBm/MHz)  -107.9 fast_cold   -106.3       -101.5 slow_cold  at most -75.3  met
-Model peak against transistors (%)          0.12 typ           0.12         1.70 fast_cold    at most 5      met
-RMS jitter, stretch (ps)                    1.02 fast_hot      1.55         2.03 fast_cold    at most 3      met
+vring line regulation (%)                   0.003 fast_cold    0.007        0.092 slow_cold   at most 0.25   met
+vring droop in one burst (%)                0.50 slow_cold     0.75         0.78 fast_hot     at most 1      met
+ring_supply quiescent current (uA)          8.93 slow_hot                   16.3 fast_hot     at most 20     met
+ring_supply phase margin (degrees)          47.3 fast_cold     56.8         67.3 fast_hot     at least 45    met
+ring_supply start-up (us)                   3.88 fast_cold     4.97         7.63 slow_hot     at most 20     met
+Train spectrum, 3.1 to 10.6 GHz (dBm/MHz)   -53.1 fast_hot     -46.2        -45.4 slow_cold   at most -41.3  met
+Train spectrum, 0.96 to 1.61 GHz (dBm/MHz)  -105.6 fast_cold   -103.9       -99.1 slow_cold   at most -75.3  met
+Model peak against transistors (%)          0.11 fast_hot      0.62         0.62 typ          at most 5      met
+RMS jitter, stretch (ps)                    1.02 fast_hot      1.55         2.04 fast_cold    at most 3      met
 ==========================================  =================  ===========  ================  =============  ======
 
 The energy is the supply energy over the 50 ns period of the second burst, and its row holds
-at typ only. The bench also prints it at the other corners, 7.03 pJ (slow_hot) to 10.1 pJ
-(fast_cold), and 8.11 to 12.0 pJ for the last of three pulses at 20 MHz. Idle current and
+at typ only. The bench also prints it at the other corners, 7.00 pJ (slow_hot) to 10.0 pJ
+(fast_cold), and 8.05 to 12.0 pJ for the last of three pulses at 20 MHz. Idle current and
 ring_supply's quiescent current are held at 125 C only. The two train rows and the model's
 agreement come from the model bench (see Model), and the train rows are figures of the model,
 not of a transistor run. The jitter is an estimate from .noise of one ring stage and of
@@ -153,7 +152,7 @@ Curves
 
    Second burst at typ, with drain and gate, and its energy spectral density. Drawn by
    ``benches/plot_pulse.py``, the plot step of ``make pulse``, from the pulse bench's
-   waveform in the clean-clone CI run on 2026-12-23.
+   waveform in ``make check`` on 2026-12-23.
 
 The output keeps growing while the gate is high. Its largest swing comes just after the gate
 falls, when the drain steps as the buffer switches open, so a shorter gate gives less vpp.
@@ -161,10 +160,10 @@ falls, when the drain steps as the buffer switches open, so a shorter gate gives
 .. figure:: pulse_fast_cold.png
 
    The same plot at fast_cold (``make pulse PULSE_CORNER=fast_cold``), drawn from the same
-   CI run.
+   run.
 
 At fast_cold the drain shows the buffer switches closing after the ring has started, and the
-spectrum has a second lobe near 9.5 GHz beside the peak.
+spectrum has a second lobe near 9.3 GHz beside the peak at 7.3 GHz.
 
 .. figure:: frequency_temperature.png
 
@@ -172,12 +171,13 @@ spectrum has a second lobe near 9.5 GHz beside the peak.
    process at 1.08 and 1.32 V. Drawn by ``benches/plot_temperature.py`` from the logs of
    ``make crossings`` on 2026-12-23, with pulse_core extracted.
 
-With the codes held, the peak rises with temperature on every process and at both supplies.
-From -40 to 125 C it moves by 0.47 to 0.61 GHz on ss, 0.83 to 1.09 GHz on tt and 1.27 to
-1.43 GHz on ff. Over both bursts the highest peak of a process over its lowest is 1.138 on ss,
-1.158 on tt and 1.197 on ff, inside the held-code budget of 1.34. All twelve points gave one
-burst per edge and met the peak, rejection and duration rows. Three ff points missed vpp
-(0.151 V at 1.32 V and -40 C, 0.166 V at 1.08 V and 125 C, 0.169 V at 1.32 V and 125 C).
+With the codes held, the peak of the second burst rises with temperature on every process and
+at both supplies. From -40 to 125 C it moves by 0.47 to 0.65 GHz on ss, 0.78 to
+1.10 GHz on tt and 1.50 to 1.54 GHz on ff. Over both bursts the highest peak of a process over
+its lowest is 1.148 on ss, 1.164 on tt and 1.236 on ff, inside the held-code budget of 1.34.
+All twelve points gave one burst per edge and met the peak, rejection and duration rows. Three
+ff points missed vpp (0.184 V at 1.08 V and 125 C, 0.184 V at 1.32 V and -40 C, 0.183 V at
+1.32 V and 125 C).
 
 .. figure:: train_mask.png
 
@@ -186,10 +186,10 @@ burst per edge and met the peak, rejection and duration rows. Three ff points mi
    ``benches/plot_train.py`` (``make datasheet_plots``) from the model bench's lines in
    ``make check`` on 2026-12-23.
 
-The train's highest line in 3.1 to 10.6 GHz is -46.8 dBm/MHz at typ (7.88 GHz) and
--46.9 dBm/MHz at slow_cold, 5.5 dB under the mask. The fast corners sit near -53 dBm/MHz,
-because their bursts are smaller. In 0.96 to 1.61 GHz the highest line is -101.5 dBm/MHz
-(slow_cold), 26 dB under the mask.
+The train's highest line in 3.1 to 10.6 GHz is -45.4 dBm/MHz at slow_cold (6.90 GHz), 4.1 dB
+under the mask, and -46.2 dBm/MHz at typ (7.72 GHz). The fast corners sit at -51.4 and
+-53.1 dBm/MHz, because their bursts are smaller. In 0.96 to 1.61 GHz the highest line is
+-99.1 dBm/MHz (slow_cold), 23.8 dB under the mask.
 
 .. figure:: trim_spectra.png
 
@@ -198,14 +198,16 @@ because their bursts are smaller. In 0.96 to 1.61 GHz the highest line is -101.5
    ``benches/plot_spectra.py`` from ``make spectra`` on 2026-12-23, whose table is
    ``results/trim_spectra.md``.
 
-Over the codes the peak first falls with the code as the bank slows the ring, from 8.14 GHz
-at code 0 to 6.31 GHz at code 3 at typ. At ss and tt it jumps back up at code 4 (9.92 and
-9.34 GHz) with 2 to 4 dB of rejection, and on ff the codes from 5 on peak near 9 GHz with
-5.6 to 10.5 dB. There three times the ring lies well below the filter's passband, and the
-burst's spectrum peaks near the filter's own centre instead. The runs do not show what
-excites the filter there. Codes 0, 1 and 7 meet the peak and rejection rows at all three
-processes, and the trim picks code 0 or 1. Codes 3 to 6 give under 0.2 V at every process,
-so the upper half of the bank is of no use on this rail.
+Over the codes the peak first falls with the code as the bank slows the ring, from 8.03 GHz
+at code 0 to 6.30 GHz at code 3 at typ (second bursts). At ss and tt it jumps back up at
+code 5 (8.80 and 9.46 GHz, with 10.1 and 4.3 dB of rejection), and on ff codes 3 to 7 peak at
+6.95 to 7.70 GHz with 2.6 to 8.8 dB. There three times the ring lies well below the filter's
+passband, and the burst's spectrum peaks near the filter's own centre or on a lower lobe
+instead. The runs do not show what excites the filter there. Codes 0 and 1 meet the peak and
+rejection rows at all three processes, and the trim picks code 0 or 1. Code 2 meets them at
+tt and ff, codes 5 and 6 at ss only, code 7 at ss and tt, and codes 3 and 4 at none. Of codes
+3 to 6 only code 4 gives more than 0.2 V (0.207 to 0.232 V), with its rejection under 1 dB
+on ss and tt and 8.8 dB on ff, so the upper half of the bank is of no use on this rail.
 
 Model
 -----
@@ -241,16 +243,16 @@ continuum between the lines.
 Corner     Transistor peak  Model peak   Model vpp     Train, UWB    Train, GPS    Error
            (GHz, code)      (GHz)        (V)           (dBm/MHz)     (dBm/MHz)     (%)
 =========  ===============  ===========  ============  ============  ============  ======
-typ        8.14, 0          8.15         0.240         -46.8         -106.3        0.12
-slow_hot   7.65, 0          7.66         0.202         -48.3         -103.5        0.13
-slow_cold  7.18, 0          7.17         0.249         -46.9         -101.5        0.14
-fast_cold  7.65, 1          7.52         0.147         -53.7         -107.9        1.70
-fast_hot   8.92, 1          8.88         0.162         -53.1         -103.9        0.45
+typ        8.03, 0          7.98         0.253         -46.2         -103.9        0.62
+slow_hot   7.52, 0          7.54         0.223         -47.3         -101.3        0.27
+slow_cold  7.05, 0          7.04         0.279         -45.4         -99.1         0.14
+fast_cold  7.28, 1          7.24         0.174         -51.4         -105.6        0.55
+fast_hot   8.82, 1          8.81         0.177         -53.1         -101.5        0.11
 =========  ===============  ===========  ============  ============  ============  ======
 
-The model picks the same frequency code as the trim search at every corner. Its vpp lies 1.5%
-to 6% under the transistor run's second burst. The drain current's third harmonic is 1.8 mA
-(fast_hot) to 3.6 mA (slow_cold) over the gate's last ring period, on a mean of 5.1 to 6.5
+The model picks the same frequency code as the trim search at every corner. Its vpp lies 2.3%
+to 5.2% under the transistor run's second burst. The drain current's third harmonic is 1.3 mA
+(fast_hot) to 2.9 mA (slow_cold) over the gate's last ring period, on a mean of 5.1 to 6.5
 mA.
 
 The error budget splits the held code's deviation from 8.1 GHz into steps that add up, each
@@ -264,22 +266,22 @@ it by the model's error, which the specification bounds at 5%.
 =========  =======  ==========  ====  ======  ===========  =====  ======  =====  ========
 Corner     Process  Extraction  Trim  Supply  Temperature  Rail   Filter  Sum    Measured
 =========  =======  ==========  ====  ======  ===========  =====  ======  =====  ========
-typ        +8.4     -8.0        0.0   0.0     0.0          -3.1   +3.4    +0.6   +0.5
-slow_hot   +4.9     -8.8        0.0   -2.5    +5.6         -2.6   -2.1    -5.6   -5.7
-slow_cold  +4.9     -8.8        0.0   -2.5    -3.6         -3.4   +1.2    -12.2  -12.1
-fast_cold  +16.5    -6.5        -8.6  +0.4    -9.9         -3.1   +3.8    -7.4   -5.7
-fast_hot   +16.5    -6.5        -8.6  +0.4    +13.7        -2.2   -4.2    +9.2   +9.6
+typ        +8.4     -8.0        0.0   0.0     0.0          -3.1   +1.3    -1.5   -0.9
+slow_hot   +4.9     -8.8        0.0   -2.5    +5.6         -2.6   -3.6    -7.2   -7.4
+slow_cold  +4.9     -8.8        0.0   -2.5    -3.6         -3.5   -0.6    -14.0  -13.9
+fast_cold  +16.5    -6.5        -8.6  +0.4    -9.9         -3.1   0.0     -11.2  -10.7
+fast_hot   +16.5    -6.5        -8.6  +0.4    +13.7        -2.2   -5.0    +8.4   +8.5
 =========  =======  ==========  ====  ======  ===========  =====  ======  =====  ========
 
 Temperature is the largest term on ff (-9.9% to +13.7%), where vring sits near 0.84 V and the
 ring's rail sensitivity is 2.3 (hot) to 4.1 (cold). The extracted wiring slows the ring by
 6.5% to 8.8%, which the trim absorbs. The droop of one burst and the deficit left by the
-burst before it cost 2.2% to 3.4%.
+burst before it cost 2.2% to 3.5%.
 
 In a long 20 MHz train the rail sits lower than in the two-burst bench, by the train's mean
 current times ring_supply's output resistance (177 ohm at fast_cold to 696 ohm at fast_hot,
 325 ohm at typ), about 20 mV at typ. The model's train spectrum is built at that level, so
-the train's peak lies below the two-burst peak (7.88 GHz at typ).
+the train's peak lies below the two-burst peak (7.72 GHz at typ).
 
 Blocks
 ------
@@ -320,18 +322,21 @@ ring_supply makes vring from vdd and is always on. Its reference adds the PTAT d
 rsil resistor to the voltage of an NMOS diode in weak inversion, and runs from vring itself. An
 error amplifier drives a 36 um PMOS pass device. 454 pF of decoupling (four 100 pF PMOS with a
 54 pF MIM plate placed over them) carries each burst, which the loop cannot follow. A start-up
-path holds the pass device on until the reference carries current. The ring_supply bench ramps
-vdd in 1 us, fires one burst and then eight at 20 MHz at frequency code 7, steps vdd from
-1.08 V to 1.32 V, and breaks the loop at its sense node for the loop gain.
+path holds the pass device on until the reference carries current. Because the pass device can
+only source, a sink pulls vring down when the pass device carries under about 1.6 uA, as it does
+when vring has risen to vdd at power-up; in regulation the sink is off. The ring_supply bench
+ramps vdd in 1 us, fires one burst and then eight at 20 MHz at frequency code 7, steps vdd from
+1.08 V to 1.32 V and holds each level 12 us before it reads the line regulation, and breaks the
+loop at its sense node for the loop gain.
 
 =========  =========  ========  =========  =========  ========  ===========  ==========  =========  =========
 Corner     vring (V)  Line (%)  Droop (%)  Idle (uA)  PM (deg)  Unity (MHz)  Start (us)  Back (ns)  Train (%)
 =========  =========  ========  =========  =========  ========  ===========  ==========  =========  =========
-typ        0.907      0.006     0.74       10.6       57.5      0.78         16.8        179        -0.31
-slow_hot   0.985      0.030     0.75       8.86       66.3      0.43         7.84        346        -1.06
-slow_cold  0.986      0.092     0.50       8.96       54.7      0.88         8.07        146        -0.19
-fast_cold  0.842      0.016     0.72       13.6       48.3      1.26         18.3        111        -0.11
-fast_hot   0.848      0.207     0.78       16.2       67.6      0.46         5.51        290        -0.62
+typ        0.907      0.007     0.75       10.7       56.8      0.77         4.97        182        -0.30
+slow_hot   0.985      0.013     0.75       8.93       65.8      0.43         7.63        347        -1.05
+slow_cold  0.986      0.092     0.50       9.01       53.9      0.88         4.45        148        -0.18
+fast_cold  0.842      0.003     0.72       13.7       47.3      1.25         3.88        113        -0.12
+fast_hot   0.848      0.058     0.78       16.3       67.3      0.46         4.80        291        -0.60
 =========  =========  ========  =========  =========  ========  ===========  ==========  =========  =========
 
 Idle is the current from vdd with the idle draw of the core included, and PM is the phase
@@ -343,12 +348,11 @@ process without trim. In the model bench its output resistance at 1 kHz is 177 o
 to 696 ohm (fast_hot), so a 20 MHz train's mean current of about 60 uA holds vring some
 20 mV under its idle level at typ.
 
-At the crossings (``make crossings_blocks`` on 2026-12-23) the start-up at 1.32 V takes
-20.1 us (ss, -40 C), 22.2 us (ss, 125 C) and 25.1 us (ff with wcs passives, -40 C). vring
-first rises to vdd and then falls only as fast as its idle load discharges the decoupling,
-because the pass device cannot pull it down. With ff transistors and wcs passives at 125 C
-the line regulation reads 0.643%. These points miss the project's start-up and line rows and
-are not mended in this revision.
+At the crossings (``make crossings_blocks`` on 2026-12-23, with the sink) every ring_supply
+row is met: start-up 3.6 to 8.5 us, line regulation at most 0.174% (ff with wcs passives,
+125 C) and phase margin at least 47.2 degrees. Without the sink an earlier run of the same day
+took 20.1 to 25.1 us to start at 1.32 V on ss and on ff with wcs passives, because vring rose
+to vdd and then fell only as fast as its idle load discharged the decoupling.
 
 ring_osc
 ~~~~~~~~
@@ -368,10 +372,10 @@ times each node to 80% of its settled swing on the second burst.
 Corner     Code  n1 (ps)  n2 (ps)  n3 (ps)  Settled swing (V)
 =========  ====  =======  =======  =======  =================
 typ        0     57.8     129.8    196.5    0.80 to 0.81
-slow_hot   0     73.4     143.3    210.3    0.90 to 0.91
-slow_cold  0     72.9     147.4    223.9    0.87
-fast_cold  1     47.5     125.5    188.2    0.67
-fast_hot   1     47.9     111.1    169.5    0.72 to 0.73
+slow_hot   0     73.4     143.3    210.4    0.90 to 0.91
+slow_cold  0     73.0     147.5    224.0    0.87
+fast_cold  1     47.5     125.6    188.3    0.67
+fast_hot   1     47.9     111.1    169.6    0.72 to 0.73
 =========  ====  =======  =======  =======  =================
 
 On an ideal rail (``make ring_vring`` on 2026-12-22, schematic) code 0 runs at 2.82 GHz (ss),
@@ -401,7 +405,7 @@ shaping_filter is a coupled-resonator bandpass filter outside the drawn core.
 Element  Value     Place
 =======  ========  =======================================================
 L1       1.401 nH  vdd to drain, with 4.69 ohm in series (Q 15 at 8 GHz)
-Cc       0.13 pF   drain to rfout, cap_cmim
+Cc       0.17 pF   drain to rfout, cap_cmim
 L2       0.434 nH  rfout to vss, with 1.46 ohm in series (Q 15 at 8 GHz)
 C2       0.80 pF   rfout to vss, cap_cmim, in parallel with the 100 fF pad
 =======  ========  =======================================================
@@ -411,7 +415,8 @@ inductors are ideal with a series resistance, because the kit has no inductor mo
 ngspice, so a drawn inductor must be checked for its own value, Q and self-resonance. Any
 branch that you add across Cc must carry its own series cap_cmim, since an inductor there
 closes a DC path from vdd through L1 and L2 to vss, and its series resonance must stay outside
-0.96 to 1.61 GHz. The filter draws at most 3.5e-9 uA from vdd (filter_dc bench). No recorded
+0.96 to 1.61 GHz. Cc was raised from the first cut's 0.13 pF to 0.17 pF, which raised vpp at
+every corner and lowered the rejection at 5.9 GHz (see the design failures). The filter draws at most 3.5e-9 uA from vdd (filter_dc bench). No recorded
 run gives the filter's passband on its own, and its figures are those of the pulse bench.
 
 Layout of pulse_core
@@ -433,15 +438,15 @@ Power-up
 --------
 
 When vdd comes up, ring_supply starts by itself. In the ring_supply bench, with a 1 us ramp,
-vring settles to within 1% of its idle level 5.5 us (fast_hot) to 18.3 us (fast_cold) after
-the ramp starts, and 16.8 us after it at typ. On its way vring first rises to vdd at typ,
-slow_cold and fast_cold, and to 0.976 V at fast_hot, and comes down to its level once the
-reference takes over. At slow_hot it rises without overshoot. At 1.32 V on the slow process, and on the fast
-process with wcs passives, it settles only after 20.1 to 25.1 us (see ring_supply). No run
-has placed a trigger edge on a rail that was still settling, so you should hold the trigger
-low for at least 30 us after the start of the vdd ramp. Slower ramps were not run.
+vring settles to within 1% of its idle level 3.9 us (fast_cold) to 7.6 us (slow_hot) after
+the ramp starts, and 5.0 us after it at typ. On its way vring first rises to vdd at typ,
+slow_cold and fast_cold, and to 0.989 V at fast_hot, and the sink brings it down to its level
+once the reference takes over. At slow_hot it rises without overshoot. At the crossings it
+settles within 3.6 to 8.5 us (see ring_supply). No run has placed a trigger edge on a rail
+that was still settling, so you should hold the trigger low for at least 30 us after the start
+of the vdd ramp, as the ring_supply and idle benches do. Slower ramps were not run.
 
-The idle bench ramps vdd in the same way and reads 8.95 uA at slow_hot and 19.1 uA at
+The idle bench ramps vdd in the same way and reads 9.02 uA at slow_hot and 19.2 uA at
 fast_hot, 28 to 30 us after the ramp starts, with vring at 0.985 V and 0.848 V. While the gate
 is low the ring holds n1 and n3 at vring and n2 at vss. No bench prints these idle levels, but
 the startup bench times each node's first transition from them. The glitch bench finds the gate
@@ -453,16 +458,16 @@ Triggers outside the conditions
 -------------------------------
 
 The idle bench raises the trigger once at 30 us and holds it high for 10 us. The supply current
-from 38 to 40 us is 8.95 uA at slow_hot and 19.1 uA at fast_hot, the same as with the trigger
+from 38 to 40 us is 9.02 uA at slow_hot and 19.2 uA at fast_hot, the same as with the trigger
 low. That bench records neither rfout nor the gate, and no run held the trigger high for
 longer. The glitch bench finds the gate low while the trigger is high, and the pulse bench
 counts exactly one burst per rising edge at every corner, mismatch sample and crossing, with no
 burst on the falling edge.
 
 Rising edges closer than 50 ns were not run. At 50 ns, the shortest spacing that ran, vring has
-not recovered from one burst before the next (111 to 346 ns to return within 0.2%) and sits
-0.11% to 1.06% low after eight bursts. In the sign-off run the second burst peaks 90 to 170 MHz
-below the first at four corners and 30 MHz above it at fast_cold, and the last pulse of a
+not recovered from one burst before the next (113 to 347 ns to return within 0.2%) and sits
+0.12% to 1.05% low after eight bursts. In the sign-off run the second burst peaks 70 to 160 MHz
+below the first at every corner, and the last pulse of a
 20 MHz train takes 1.12 (fast_hot) to 1.27 (typ) times the energy of the second of two bursts.
 
 A trigger edge during the vdd ramp or before vring has settled, slow trigger edges, trigger
@@ -478,32 +483,31 @@ specification comes first, then the targets of the design plan and the crossing 
 =====================  =====================================================================
 Item                   Figure and reason
 =====================  =====================================================================
-vpp                    0.151 V at fast_cold and 0.169 V at fast_hot against 0.2 V. vring
+vpp                    0.184 V at fast_cold and 0.183 V at fast_hot against 0.2 V. vring
                        sits near 0.84 V on ff, which shortens the gate and lowers the
-                       amplifiers' drive, and the held code leaves ff's peak at 7.65 GHz
-                       cold and 8.92 GHz hot, away from the filter's centre. Holding code 0
-                       instead of the searched code 1 at fast_cold gave 0.194 V
+                       amplifiers' drive, and the held code leaves ff's peak at 7.3 GHz
+                       cold and 8.8 to 8.9 GHz hot, away from the filter's centre. Holding
+                       code 0 instead of the searched code 1 at fast_cold gave 0.194 V
                        (``make recorded`` on 2026-12-23).
-vpp_stretch            0.151 V at fast_cold against the stretch goal of 0.3 V. Not gating.
-vpp spread             The largest vpp over the smallest is 1.85 (0.280 V at slow_cold over
-                       0.151 V at fast_cold) against the plan's 1.5, from vring's process
+vpp_stretch            0.183 V at fast_hot against the stretch goal of 0.3 V. Not gating.
+vpp spread             The largest vpp over the smallest is 1.64 (0.301 V at slow_cold over
+                       0.183 V at fast_hot) against the plan's 1.5, from vring's process
                        spread.
 ring_supply level      0.985 V at slow_hot, 0.907 V at typ and 0.842 V at fast_cold against
                        the plan's level held to about 1.5%.
-ring_supply recovery   111 ns (fast_cold) to 346 ns (slow_hot) back within 0.2% after a burst,
+ring_supply recovery   113 ns (fast_cold) to 347 ns (slow_hot) back within 0.2% after a burst,
                        against the plan's 50 ns.
 Train energy           The 20 MHz train takes 1.27 times the two-burst energy at typ and 1.25
                        at slow_cold, against the plan's 1.2.
-Envelope target        1.06 ns at typ, 1.08 ns at fast_cold and up to 1.10 ns over the mismatch
+Envelope target        1.02 ns at typ, 1.06 ns at fast_cold and up to 1.06 ns over the mismatch
                        samples, against the plan's 1.05 ns. The 1.2 ns row is met.
-Jitter target          2.03 ps at fast_cold, against the plan's 2 ps, nearly all from
+Jitter target          2.04 ps at fast_cold, against the plan's 2 ps, nearly all from
                        ring_supply's noise. The 3 ps stretch row is met.
-ff crossings           vpp of 0.166 V (1.08 V, 125 C), 0.151 V (1.32 V, -40 C) and 0.169 V
+ff crossings           vpp of 0.184 V (1.08 V, 125 C), 0.184 V (1.32 V, -40 C) and 0.183 V
                        (1.32 V, 125 C), with the same cause as the vpp row.
-ring_supply crossings  Start-up of 20.1 to 25.1 us at 1.32 V on ss and on ff with wcs
-                       passives, and line regulation of 0.643% on ff with wcs passives at
-                       125 C, against the project's 20 us and 0.25% (see ring_supply).
-ff with wcs passives   vpp 0.105 to 0.154 V at both temperatures, and at -40 C rejection of
-                       9.98 dB and a duration of 1.30 ns, because code 0 leaves the ring at
-                       7.67 GHz times three, short of the 8.1 GHz target.
+ff with wcs passives   vpp 0.128 to 0.164 V at both temperatures, at -40 C a duration of
+                       1.30 ns and rejection of 8.87 dB, because code 0 leaves the ring at
+                       7.67 GHz times three, short of the 8.1 GHz target, and at 125 C
+                       rejection of 9.13 dB, which the 0.17 pF coupling capacitor costs
+                       there (``make crossings_blocks`` on 2026-12-23).
 =====================  =====================================================================

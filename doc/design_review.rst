@@ -46,8 +46,8 @@ items with their figures.
      - serious
      - See R19. The binding line is held by the model's train spectrum at every corner.
      - vpp is printed at every corner, and the model bench prints fcc_uwb with its margin at
-       every corner: 12.4 dB at fast_cold and 5.5 dB at typ, the least, in ``signoff run
-       signoff/agrip.toml`` on 2026-12-23.
+       every corner: 10.1 dB at fast_cold and 4.1 dB at slow_cold, the least, in ``make
+       check`` on 2026-12-23 with the 0.17 pF coupling capacitor.
    * - R5
      - An off trim plate idling at 0 V is pushed below ground at each burst start and turns
        its switch on.
@@ -66,8 +66,8 @@ items with their figures.
        the gate and its delayed copy), when every phase has made its first transition.
      - ``make pulse PULSE_CORNER=fast_cold`` plots output and drain. The model takes the
        drain current of a block run with the delayed switch, its step included (5.1 to
-       6.5 mA during conduction), and model_agreement holds within 1.70% at every corner
-       (fast_cold the largest) in ``signoff run signoff/agrip.toml`` on 2026-12-23.
+       6.5 mA during conduction), and model_agreement holds within 0.62% at every corner
+       (typ the largest) in ``make check`` on 2026-12-23.
    * - R7
      - Start-up and trim judged from the first burst after DC, a state that a train never
        reaches.
@@ -132,8 +132,8 @@ items with their figures.
      - The ring, its squarers, the switch driver and the glitch delay chain run on vring
        from ring_supply.
      - ``make crossings`` (results/crossings.md, 2026-12-23, pulse_core extracted): the held-code
-       spread over both bursts is 1.138 on ss, 1.158 on tt and 1.197 on ff, within the budget
-       of 1.34. Three ff points miss vpp (0.151 to 0.169 V, the same cause as the fast
+       spread over both bursts is 1.148 on ss, 1.164 on tt and 1.236 on ff, within the budget
+       of 1.34. Three ff points miss vpp (0.183 to 0.184 V, the same cause as the fast
        corners' vpp row); they are listed in signoff/pending.
    * - R15
      - Figures read from residues pass rows.
@@ -180,9 +180,10 @@ items with their figures.
        of at most 1.5 is not reached; three attempts are in the design failures (Amplitude
        spread between corners).
      - The README gives the ratio of the largest to the smallest vpp over the corners (2.5
-       on an ideal rail with the first cut's filter, 1.85 on ring_supply's rail in ``signoff
-       run signoff/agrip.toml`` on 2026-12-23). fcc_uwb at fast_cold is -53.7 dBm/MHz in the
-       same run, 12.4 dB under the mask, because the fast corners' bursts are the smaller.
+       on an ideal rail with the first cut's filter, 1.64 on ring_supply's rail with the
+       0.17 pF coupling capacitor in ``make check`` on 2026-12-23). fcc_uwb at fast_cold is
+       -51.4 dBm/MHz in the same run, 10.1 dB under the mask, because the fast corners'
+       bursts are the smaller.
    * - R20
      - The temperature term does not hold at a fixed vring below 1.0 V.
      - fatal for peak at 0.9 to 0.95 V

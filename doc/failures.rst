@@ -641,13 +641,16 @@ Frequency code against vpp
 
 The search holds the code whose ring, read as three times its frequency at 1.2 V and 27 C,
 is nearest 8.1 GHz. That is not always the code with the most amplitude. In ``make
-recorded`` on 2026-12-23 (results/held_codes.md, retuned filter) fast_cold gave 0.192 V and
+recorded`` on 2026-12-23 (retuned filter with the 0.13 pF coupling capacitor) fast_cold gave 0.192 V and
 0.194 V at code 0 against 0.162 V and 0.151 V at the searched code 1, and slow_hot gave
 0.253 V and 0.249 V at code 1 against 0.211 V and 0.205 V at the searched code 0. A scratch
 pulse run at typ also showed the ring's three phases unevenly spaced on the extracted core
 (130.5, 123.4 and 119.4 ps at code 0), which leaves a first harmonic of 38 mV on the drain
 beside 256 mV of the third. Neither the search criterion nor the phase balance is changed in
-this revision.
+this revision. With the 0.17 pF coupling capacitor (see vpp under mismatch after a new draw),
+the same ``make recorded`` gives 0.194 V and 0.196 V at code 0 at fast_cold against 0.193 V and
+0.184 V at the searched code 1, and 0.252 V and 0.253 V at code 1 at slow_hot against 0.232 V
+and 0.228 V at the searched code 0, and results/held_codes.md now holds those runs.
 
 Jitter bench on the whole circuit
 ---------------------------------
@@ -682,21 +685,128 @@ the train and the exponential only for the one burst before the bench's second b
 Block benches at the crossings
 ------------------------------
 
-``make crossings_blocks`` on 2026-12-23 ran each block's bench at ss with 1.32 V, ff with
-1.08 V, and each process with the opposite resistor and capacitor corners
-(results/crossings_blocks.md). Two causes came out, and neither is mended in this revision.
+``make crossings_blocks`` on 2026-12-23, before the sink below, ran each block's bench at ss
+with 1.32 V, ff with 1.08 V, and each process with the opposite resistor and capacitor
+corners. Two causes came out.
 
 - ring_supply's start-up at 1.32 V. vring first rises to vdd (1.319 V at 1.7 us on ff with
-  wcs passives at -40 C) and then falls for some 20 us, so the start-up takes 20.1 us (ss,
+  wcs passives at -40 C) and then falls for some 20 us, so the start-up took 20.1 us (ss,
   -40 C), 22.2 us (ss, 125 C) and 25.1 us (ff with wcs passives, -40 C) against the
-  project's 20 us, and at the last two the bench's bursts found the rail unsettled. The fall
-  matches the idle load of about 10 uA on the 454 pF of decoupling, because the PMOS pass
-  device can only source (an estimate from the bench's levels). A release of the start-up
-  path before vring reaches its level, or a bleed that is switched on only at start-up, would
-  shorten it; neither was tried. The line regulation of 0.643% on ff with wcs passives at
-  125 C may be the same slow fall after the supply step, which no run has separated.
+  project's 20 us, and at the last two the bench's bursts found the rail unsettled. A scratch
+  copy of the ring_supply bench on ff with wcs passives at -40 C that saved the loop's nodes
+  showed why. The start-up path let go of the pass device at 1.5 us, when vring was already
+  at vdd, and vref overshot to 1.26 V while the reference started, so the amplifier could not
+  have held vring down before about 2.5 us either. From 3 us the pass device was off (drive at
+  vdd) and vring fell 30 mV/us and later 15 mV/us, the idle load of 10 to 14 uA on the 454 pF
+  of decoupling, because the PMOS pass device can only source.
+
+  Fix: a sink. A one-finger replica of the pass device senses its current against 0.09 uA from
+  the reference, and when the pass device carries under about 1.6 uA a 1 um PMOS pulls vring
+  down with about 200 uA. In regulation the pass device carries the divider's and the
+  reference's current and more, and the sink's gate sits within 15 mV of vdd. Scratch copies
+  of the bench at 1.32 V gave start-ups of 4.6 us (ss, -40 C), 4.6 us (ss with wcs passives,
+  125 C), 4.9 us (ff with wcs passives, -40 C) and 7.8 us (ff with wcs passives, 125 C)
+  against 20.1, 22.2, 25.1 and 18.7 us without the sink, with the same level, droop and line
+  figures. ``signoff sim signoff/agrip.toml ring_supply`` with the sink gave start-ups of 3.9
+  us (fast_cold) to 7.6 us (slow_hot), phase margin 47.3 degrees at fast_cold (48.3 before, the
+  replica's gate is on the drive node) and quiescent 16.3 uA at fast_hot (16.2 before).
+- The line regulation of 0.643% on ff with wcs passives at 125 C was not static. The bench held
+  each supply level 3 us after its 2 us ramp, and in that time vring moved 0.7% as the
+  reference that it feeds settled. A scratch copy with 13 us holds read 0.81558 V at 1.08 V
+  and 0.81699 V at 1.32 V, 0.17%, each within 0.01% of its final level 8 us after the ramp.
+  The bench now holds each level 12 us, and the line figures at the sign-off corners fell with
+  it (0.207% at fast_hot to 0.058%), so the earlier fast_hot figure was partly the same
+  settling. The rail's slow settling after a supply ramp is a property of the design that no
+  row of the specification holds; it is written here and not changed.
 - ff transistors with wcs passives. Code 0 leaves the ring at 7.67 GHz times three at the
-  trim point, short of the 8.1 GHz target, and vring sits at 0.809 V, so the pulse gives
-  0.105 to 0.154 V, and at -40 C 9.98 dB of rejection and a 1.30 ns envelope. The remedy is
+  trim point, short of the 8.1 GHz target, and vring sits at 0.809 V, so the pulse gave
+  0.105 to 0.154 V, and at -40 C 9.95 dB of rejection and a 1.30 ns envelope. The remedy is
   the one for the fast corners' vpp: a rail held flatter over process, or a faster ring at
-  code 0 with a finer bank.
+  code 0 with a finer bank. It is not mended in this revision. With the 0.17 pF coupling
+  capacitor (below) ``make crossings_blocks`` gave 0.128 to 0.164 V, 8.87 dB at -40 C, and at
+  125 C 9.13 dB of rejection against 13.5 dB before, a new miss that the wider passband costs
+  at this point.
+
+vpp under mismatch after a new draw
+-----------------------------------
+
+The sink added to ring_supply (see Block benches at the crossings) took the typ mismatch
+sample 6 from 0.211 V to 0.1996 V in ``make check`` on 2026-12-23, under the 0.2 V row. A
+scratch copy with the three sink devices present but tied off (every terminal at vss, no
+current) gave the same 0.199575 V (``signoff sim signoff/agrip.toml pulse --corner typ
+--samples 6``), and one without them gave 0.210584 V. The sink therefore does nothing to the
+burst: three more devices ahead of pulse_core in the netlist move the mismatch draws that
+follow them, so samples 1 to 8 of pulse_core are new draws, while glitch_gen's, ahead of
+ring_supply, are not (sample 6's gate is 0.794 and 0.810 ns in both). Over the new draws vpp
+at typ spreads from 0.200 to 0.262 V with a standard deviation of 16.5 mV, so the earlier
+0.211 V least was the luck of one draw, and the row needs more vpp, not another draw.
+
+Attempts, each a scratch copy of the project with the sink, on the pulse bench with pulse_core
+extracted (``signoff sim signoff/agrip.toml pulse``, typ with 8 samples and the four corners
+without; vpp of the first and second burst, V, and the least WLAN rejection of the two, dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter
+     - typ
+     - Least typ sample
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Least rejection
+   * - Cc 0.13 pF (before)
+     - 0.257 / 0.253
+     - 0.200 / 0.204 (sample 6)
+     - 0.211 / 0.205
+     - 0.162 / 0.151
+     - 0.170 / 0.169
+     - 13.7 (fast_cold, CI run before the sink)
+   * - Cc 0.15 pF
+     - 0.261 / 0.259
+     - 0.206 / 0.205 (sample 6)
+     - 0.224 / 0.219
+     - 0.180 / 0.170
+     - 0.179 / 0.178
+     - 13.7 (fast_cold)
+   * - Cc 0.17 pF
+     - 0.263 / 0.259
+     - 0.215 / 0.209 (sample 6)
+     - 0.232 / 0.228
+     - 0.193 / 0.184
+     - 0.184 / 0.183
+     - 13.3 (slow_hot)
+   * - Cc 0.19 pF
+     - 0.264 / 0.260
+     - 0.222 / 0.215 (sample 6)
+     - 0.234 / 0.232
+     - 0.199 / 0.192
+     - 0.188 / 0.187
+     - 11.3 (slow_hot)
+   * - Cc 0.19 pF, both inductors 3% smaller
+     - 0.264 / 0.260
+     - 0.220 / 0.212 (sample 6)
+     - 0.234 / 0.230
+     - 0.196 / 0.188
+     - 0.189 / 0.188
+     - 12.1 (slow_hot)
+   * - Cc 0.21 pF, both inductors 4% smaller
+     - 0.263 / 0.259
+     - 0.223 / 0.216 (sample 6)
+     - 0.233 / 0.230
+     - 0.197 / 0.191
+     - 0.192 / 0.190
+     - 10.5 (slow_hot)
+
+The first cut's coupling left the two resonators under-coupled for a burst of about eight
+cycles: a larger Cc raises vpp at every corner and shortens the envelope, and it widens the
+passband, so the rejection at 5.9 GHz falls, fastest at slow_hot, whose peak sits lowest.
+Beyond 0.19 pF vpp hardly rises. Cc of 0.17 pF was taken, which keeps 3.3 dB of rejection
+margin at slow_hot for the crossings and lifts the least typ sample to 0.209 V. The two fault
+patches that add a branch across Cc were rebased on it, with their inductors chosen for the
+same zeros (5.1 nH for 5.4 GHz, 5.3 nH for 5.5 GHz, whose series resonance with 2.2 pF is
+then 1.5 GHz). ``make check`` with it met every row but vpp at every corner, the typ samples
+at 0.209 V and up, and caught all four faults. The open vpp row moved from 0.151 V to 0.184 V
+at fast_cold and from 0.169 V to 0.183 V at fast_hot. At the crossings the wider passband
+costs ff with wcs passives at 125 C its rejection (9.13 dB, see Block benches at the
+crossings), a point outside the sign-off corners that stays open.

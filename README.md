@@ -22,10 +22,9 @@ trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffe
 ## Results
 
 The figures below come from `signoff run signoff/agrip.toml` and `signoff run
-signoff/pulse_core.toml` in `.ci/run` on a clean clone on 2026-12-23 (commit 285e6eb), with
-pulse_core extracted from its layout and the other blocks as schematics with wire loads.
-The `make check` before it gave the same figures, except the gate level at idle, which
-moved in its fourth digit when the glitch bench's step limit changed between the two. The
+signoff/pulse_core.toml` in `make check` on 2026-12-23, on the sources of this revision
+(ring_supply with its sink, the filter with a 0.17 pF coupling capacitor), with pulse_core
+extracted from its layout and the other blocks as schematics with wire loads. The
 codes are searched at each corner's process, 1.2 V and 27 C, then held. Each pulse figure
 counts both bursts of the bench. The two train rows are figures of the model, built from
 block simulations at each corner, and the model's agreement is its peak against a trimmed
@@ -36,34 +35,38 @@ minimum, typical and maximum, and each block's own figures.
 | Row | Limit | typ | Worst corner | Status |
 |---|---|---|---|---|
 | Bursts per rising edge | 1 | 1 | 1 at every corner | met |
-| Peak-to-peak output | at least 0.2 V | 0.253 to 0.257 V | 0.151 V at fast_cold, 0.169 V at fast_hot | open |
-| Spectral peak | 6.5 to 10 GHz | 8.14 to 8.31 GHz | 7.18 GHz at slow_cold to 9.01 GHz at fast_hot | met |
-| Rejection in 4.9 to 5.9 GHz | at least 10 dB | 19.7 dB least | 13.7 dB at fast_cold | met |
-| Envelope above 10% | at most 1.2 ns | 1.06 to 1.07 ns | 1.08 ns at fast_cold | met |
-| Supply energy per pulse | at most 20 pJ | 8.77 pJ (11.1 pJ in a 20 MHz train) | typ only | met |
-| Idle supply current | at most 50 uA | | 19.1 uA at fast_hot | met |
+| Peak-to-peak output | at least 0.2 V | 0.259 to 0.263 V | 0.184 V at fast_cold, 0.183 V at fast_hot | open |
+| Spectral peak | 6.5 to 10 GHz | 8.03 to 8.19 GHz | 7.05 GHz at slow_cold to 8.93 GHz at fast_hot | met |
+| Rejection in 4.9 to 5.9 GHz | at least 10 dB | 16.2 dB least | 13.3 dB at slow_hot | met |
+| Envelope above 10% | at most 1.2 ns | 1.01 to 1.02 ns | 1.06 ns at fast_cold | met |
+| Supply energy per pulse | at most 20 pJ | 8.73 pJ (11.1 pJ in a 20 MHz train) | typ only | met |
+| Idle supply current | at most 50 uA | | 19.2 uA at fast_hot | met |
 | Ring start-up | at most 300 ps | 196 ps | 224 ps at slow_cold | met |
-| Peak-to-peak, 8 mismatch samples | at least 0.2 V | 0.211 V least (sample 6) | | met |
-| Spectral peak, 8 mismatch samples | 6.5 to 10 GHz | 7.68 to 8.72 GHz | | met |
-| Start-up, 8 mismatch samples | at most 300 ps | 207 ps most | | met |
+| Peak-to-peak, 8 mismatch samples | at least 0.2 V | 0.209 V least (sample 6) | | met |
+| Spectral peak, 8 mismatch samples | 6.5 to 10 GHz | 7.58 to 8.61 GHz | | met |
+| Start-up, 8 mismatch samples | at most 300 ps | 208 ps most | | met |
 | Gate level at idle | at most 0.1 V | | 26 uV at fast_hot | met |
-| DC current through the filter | at most 1 uA | | 3.5e-9 uA at slow_hot | met |
-| vring line regulation | at most 0.25% | 0.006% | 0.207% at fast_hot | met |
+| DC current through the filter | at most 1 uA | | 6.6e-9 uA at fast_hot | met |
+| vring line regulation | at most 0.25% | 0.007% | 0.092% at slow_cold | met |
 | vring droop in one burst | at most 1% | 0.75% | 0.78% at fast_hot | met |
-| ring_supply quiescent current | at most 20 uA | | 16.2 uA at fast_hot | met |
-| ring_supply phase margin | at least 45 degrees | 57.5 | 48.3 at fast_cold | met |
-| ring_supply start-up | at most 20 us | 16.8 us | 18.3 us at fast_cold | met |
+| ring_supply quiescent current | at most 20 uA | | 16.3 uA at fast_hot | met |
+| ring_supply phase margin | at least 45 degrees | 56.8 | 47.3 at fast_cold | met |
+| ring_supply start-up | at most 20 us | 4.97 us | 7.63 us at slow_hot | met |
 | Core start-up (pulse_core alone, extracted) | at most 300 ps | 196 ps | 224 ps at slow_cold | met |
-| 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | -46.8 dBm/MHz | -46.8 at typ, -46.9 at slow_cold | met |
-| 20 MHz train, 0.96 to 1.61 GHz (model) | at most -75.3 dBm/MHz | -106.3 dBm/MHz | -101.5 at slow_cold | met |
-| Model peak against transistors | at most 5% | 0.12% | 1.70% at fast_cold | met |
-| RMS jitter, estimate from .noise (stretch) | at most 3 ps | 1.55 ps | 2.03 ps at fast_cold | met |
+| 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | -46.2 dBm/MHz | -45.4 at slow_cold | met |
+| 20 MHz train, 0.96 to 1.61 GHz (model) | at most -75.3 dBm/MHz | -103.9 dBm/MHz | -99.1 at slow_cold | met |
+| Model peak against transistors | at most 5% | 0.62% | 0.62% at typ | met |
+| RMS jitter, estimate from .noise (stretch) | at most 3 ps | 1.55 ps | 2.04 ps at fast_cold | met |
 
-The largest vpp over the smallest over the corners is 1.85 (0.280 V in slow_cold's first
-burst over 0.151 V in fast_cold's second), against the plan's 1.5. On an ideal 1.00 V rail
+The largest vpp over the smallest over the corners is 1.64 (0.301 V in slow_cold's first
+burst over 0.183 V in fast_hot's second), against the plan's 1.5. A coupling capacitor of
+0.17 pF in place of the first cut's 0.13 pF raised vpp at every corner (fast_cold from
+0.151 V to 0.184 V) and cost rejection (13.3 dB at slow_hot), and it was taken when the typ
+mismatch samples, drawn anew, came to 0.1996 V at the old filter (see the design
+failures). On an ideal 1.00 V rail
 the same extracted core met every row at the five corners, with vpp from 0.208 V (slow_hot)
 to 0.513 V (fast_cold), a ratio of 2.5, with the first cut's filter (scratch configuration,
-described in the design failures). The open rows come from ring_supply's rail, whose level
+described in the design failures). The open row comes from ring_supply's rail, whose level
 follows the process (0.985 V at slow_hot, 0.907 V at typ and 0.848 V at fast_hot in the
 ring_supply bench):
 the fast process gets less gate drive and a shorter gate, and every process sits at
@@ -72,18 +75,24 @@ The core's area is 3889.6 um2, from signoff's lvs figure.
 
 `make crossings` on 2026-12-23 (pulse_core extracted, codes searched at 1.2 V and 27 C and
 held, then run at 1.08 and 1.32 V and -40 and 125 C) found one burst at all twelve points,
-with the held code's peak spread over both bursts 1.138 on ss, 1.158 on tt and 1.197 on ff
-against the plan's budget of 1.34. Three ff points miss vpp (0.151 to 0.169 V), and every
+with the held code's peak spread over both bursts 1.148 on ss, 1.164 on tt and 1.236 on ff
+against the plan's budget of 1.34. Three ff points miss vpp (0.183 to 0.184 V), and every
 other row is met at every point (`results/crossings.md`).
 
 `make crossings_blocks` on 2026-12-23 ran each block's own bench (glitch, ring_supply,
 filter_dc, idle and startup) at eight further points: ss at 1.32 V, ff at 1.08 V, and each
 process with the opposite resistor and capacitor corners, with the pulse bench at the last
-four (`results/crossings_blocks.md`). At 1.32 V ring_supply's start-up overshoots to vdd and
-settles in 20.1 to 25.1 us at three points against the project's 20 us, and with ff
-transistors and wcs passives its line regulation reads 0.643% at 125 C and the pulse misses
-vpp (0.105 to 0.154 V) and, at -40 C, rejection (9.98 dB) and duration (1.30 ns). These
-points are listed in `signoff/pending` and are not mended in this revision.
+four (`results/crossings_blocks.md`). Every ring_supply, glitch, filter_dc, idle and startup
+row is met at every point. An earlier run of the same day found ring_supply's start-up at
+1.32 V at 20.1 to 25.1 us against the project's 20 us, because vring rose to vdd and the
+pass device can only source; ring_supply now has a sink for that, and the start-up takes
+3.6 to 8.5 us at the eight points (see the design failures). The bench also reads the line
+regulation 12 us after each supply ramp instead of 3 us, while the rail was still settling
+(0.643% on ff with wcs passives at 125 C, 0.174% once settled). With ff transistors and wcs
+passives the pulse misses vpp (0.128 to 0.164 V), at -40 C also duration (1.30 ns) and
+rejection (8.87 dB), and at 125 C rejection (9.13 dB), which the 0.17 pF coupling capacitor
+costs there (13.5 dB with 0.13 pF). These two points are listed in `signoff/pending` and are
+not mended in this revision.
 
 ### Model
 
@@ -95,9 +104,9 @@ transfer impedance, one trim unit, one rsil and one ring stage for .noise), buil
 from the drain current, the filter and the rail's droop and recovery, and builds the average
 spectrum of a long 20 MHz train with the jitter estimate. It then runs the trim search and
 one two-burst run of the whole circuit at the corner for the reference. In `make check` on
-2026-12-23 the model's peak was within 0.12% to 0.45% of the transistors at four corners and
-1.70% at fast_cold, it chose the same frequency code as the trim search everywhere, and its
-vpp lay 1.5% to 6% under the transistors'. Its error budget splits the held code's deviation
+2026-12-23 the model's peak was within 0.11% to 0.62% of the transistors at the five corners,
+it chose the same frequency code as the trim search everywhere, and its vpp lay 2.3% to 5.2%
+under the transistors'. Its error budget splits the held code's deviation
 from 8.1 GHz into process, extraction, trim step, supply, temperature, rail and filter terms
 that add up to the model's own deviation (the datasheet gives the table). In a long train the
 rail sits about 20 mV low at typ, because ring_supply's output resistance at low frequency is
@@ -106,13 +115,14 @@ rail sits about 20 mV low at typ, because ring_supply's output resistance at low
 ![20 MHz train against the mask](doc/train_mask.png)
 
 The planted fault `filter_zero_in_gps_band` adds a transmission-zero branch across the
-coupling capacitor whose series resonance lands at 1.3 GHz. It keeps the filter free of DC,
-and the model's 0.96 to 1.61 GHz line rises to -59.7 to -64.8 dBm/MHz against -75.3.
+coupling capacitor whose series resonance lands at 1.5 GHz. It keeps the filter free of DC,
+and the model's 0.96 to 1.61 GHz line rises to -60.8 to -68.4 dBm/MHz against -75.3.
 
 `make spectra` ran the pulse at each of the eight frequency codes at the three trim points
-(`results/trim_spectra.md`, `doc/trim_spectra.png`). Codes 0, 1 and 7 meet the peak and
-rejection rows at every process, and codes 3 to 6, where three times the ring lies below
-the filter's passband, give under 0.2 V.
+(`results/trim_spectra.md`, `doc/trim_spectra.png`). Codes 0 and 1 meet the peak and
+rejection rows at every process, and the trim picks one of them. Codes 3 to 6, where three
+times the ring lies below the filter's passband, miss rejection or the peak at two processes
+or more, and code 7 misses rejection on ff (6.0 dB).
 
 ![Trimmed burst at typ](doc/pulse_typ.png)
 
@@ -120,10 +130,10 @@ The plot is the second burst at typ and its energy spectral density, made by `ma
 `make pulse PULSE_CORNER=fast_cold` makes the same plot at fast_cold
 (`doc/pulse_fast_cold.png`), where the drain shows the buffer switches closing after the
 ring has started. Both plots were drawn by `benches/plot_pulse.py` from the pulse bench's
-`final.txt` of the clean-clone CI run on 2026-12-23. The output keeps growing while the gate
+`final.txt` of `make check` on 2026-12-23. The output keeps growing while the gate
 is high, and its largest swing comes just after the gate falls, when the drain steps as the
 switches open, so a shorter gate gives less vpp. At fast_cold the spectrum has a second lobe
-near 9.5 GHz beside the 7.6 GHz peak.
+near 9.3 GHz beside the 7.3 GHz peak.
 
 ![pulse_core layout](doc/pulse_core_layout.png)
 
@@ -202,4 +212,6 @@ time as its last line. On 2026-12-23 `.ci/run` on a clean clone of commit 285e6e
 empty HOME took 1404 s (23 minutes) on 8 cores: 866 s for the agrip specification and 519 s
 for the planted faults. Most of the faults' time is the model bench again at five corners with
 the filter fault, two corners at a time, because the sign-off command gives each of the four
-faults a quarter of the cores.
+faults a quarter of the cores. That run came before ring_supply's sink and the longer supply
+step of its bench; `make check` of this revision took 1584 s of wall time while other
+recorded runs shared the machine, 1080 s of it for the agrip specification.

@@ -25,14 +25,14 @@ Rows: gate_idle (gate_idle_v, at most 0.1 V, the project's).
 
 | Point | Transistors, passives | vdd (V) | Temperature (C) | gate_idle_v | Misses |
 |---|---|---|---|---|---|
-| slow_cold_high_supply | ss, wcs | 1.32 | -40 | 2.137e-06 | none |
-| slow_hot_high_supply | ss, wcs | 1.32 | 125 | 4.533e-06 | none |
-| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 2.81e-05 | none |
-| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 2.916e-06 | none |
-| slow_hot_fast_passives | ss, bcs | 1.08 | 125 | 6.883e-06 | none |
-| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 1.744e-06 | none |
-| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 1.888e-06 | none |
-| fast_hot_slow_passives | ff, wcs | 1.32 | 125 | 2.469e-05 | none |
+| slow_cold_high_supply | ss, wcs | 1.32 | -40 | 2.086e-06 | none |
+| slow_hot_high_supply | ss, wcs | 1.32 | 125 | 4.574e-06 | none |
+| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 2.801e-05 | none |
+| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 2.879e-06 | none |
+| slow_hot_fast_passives | ss, bcs | 1.08 | 125 | 6.823e-06 | none |
+| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 1.743e-06 | none |
+| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 1.865e-06 | none |
+| fast_hot_slow_passives | ff, wcs | 1.32 | 125 | 2.468e-05 | none |
 
 ## ring_supply (ring_supply bench)
 
@@ -40,14 +40,14 @@ Rows: ring_supply_line (line_regulation_pct, at most 0.25 %, the project's); rin
 
 | Point | Transistors, passives | vdd (V) | Temperature (C) | vring_v | line_regulation_pct | droop_pct | quiescent_ua | phase_margin_deg | startup_us | Misses |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold_high_supply | ss, wcs | 1.32 | -40 | 0.9874 | 0.09228 | 0.5467 | 8.969 | 48.15 | **20.08** | startup_us 20.08 (at most 20) |
-| slow_hot_high_supply | ss, wcs | 1.32 | 125 | 0.985 | 0.03795 | 0.7815 | 8.884 | 62.99 | **22.19** | failed (FAIL vring not settled before the bursts), startup_us 22.19 (at most 20) |
-| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 0.8473 | 0.1557 | 0.7907 | 15.84 | 68.88 | 8.227 | none |
-| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 0.8423 | 0.01419 | 0.7111 | 13.38 | 54.38 | 11.44 | none |
-| slow_hot_fast_passives | ss, bcs | 1.08 | 125 | 1.019 | 0.06388 | 0.7813 | 12.02 | 64 | 7.925 | none |
-| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 1.019 | 0.1012 | 0.7199 | 12.48 | 52.9 | 4.898 | none |
-| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 0.8091 | 0.07836 | 0.4739 | 10.03 | 50.31 | **25.09** | failed (FAIL vring not settled before the bursts), startup_us 25.09 (at most 20) |
-| fast_hot_slow_passives | ff, wcs | 1.32 | 125 | 0.817 | **0.6433** | 0.7907 | 12.79 | 70.06 | 18.71 | line_regulation_pct 0.6433 (at most 0.25) |
+| slow_cold_high_supply | ss, wcs | 1.32 | -40 | 0.9874 | 0.09164 | 0.5469 | 9.026 | 47.15 | 4.617 | none |
+| slow_hot_high_supply | ss, wcs | 1.32 | 125 | 0.985 | 0.01338 | 0.7809 | 8.955 | 62.4 | 4.572 | none |
+| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 0.8473 | 0.05847 | 0.7917 | 15.95 | 68.63 | 8.472 | none |
+| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 0.8423 | 0.002956 | 0.7108 | 13.49 | 53.6 | 3.747 | none |
+| slow_hot_fast_passives | ss, bcs | 1.08 | 125 | 1.019 | 0.06005 | 0.7817 | 12.11 | 63.58 | 7.546 | none |
+| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 1.019 | 0.1011 | 0.7202 | 12.56 | 52.15 | 3.647 | none |
+| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 0.8091 | 0.007873 | 0.4691 | 10.14 | 49.29 | 4.908 | none |
+| fast_hot_slow_passives | ff, wcs | 1.32 | 125 | 0.817 | 0.1737 | 0.7908 | 12.87 | 69.82 | 7.727 | none |
 
 ## shaping_filter (filter_dc bench)
 
@@ -55,14 +55,14 @@ Rows: filter_dc (filter_dc_ua, at most 1 uA, the project's).
 
 | Point | Transistors, passives | vdd (V) | Temperature (C) | filter_dc_ua | Misses |
 |---|---|---|---|---|---|
-| slow_cold_high_supply | ss, wcs | 1.32 | -40 | 3.081e-10 | none |
-| slow_hot_high_supply | ss, wcs | 1.32 | 125 | 4.259e-09 | none |
-| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 1.737e-09 | none |
-| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 7.07e-10 | none |
-| slow_hot_fast_passives | ss, bcs | 1.08 | 125 | 1.737e-09 | none |
-| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 7.07e-10 | none |
-| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 3.081e-10 | none |
-| fast_hot_slow_passives | ff, wcs | 1.32 | 125 | 4.259e-09 | none |
+| slow_cold_high_supply | ss, wcs | 1.32 | -40 | 5.261e-10 | none |
+| slow_hot_high_supply | ss, wcs | 1.32 | 125 | 2.491e-09 | none |
+| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 5.389e-09 | none |
+| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 4.307e-10 | none |
+| slow_hot_fast_passives | ss, bcs | 1.08 | 125 | 5.389e-09 | none |
+| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 4.307e-10 | none |
+| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 5.261e-10 | none |
+| fast_hot_slow_passives | ff, wcs | 1.32 | 125 | 2.491e-09 | none |
 
 ## Whole circuit at idle (idle bench)
 
@@ -72,14 +72,14 @@ idle_ua is printed twice, with the trigger low and then high after its burst.
 
 | Point | Transistors, passives | vdd (V) | Temperature (C) | idle_ua | Misses |
 |---|---|---|---|---|---|
-| slow_cold_high_supply | ss, wcs | 1.32 | -40 | 8.971 / 8.971 | none |
-| slow_hot_high_supply | ss, wcs | 1.32 | 125 | 8.986 / 8.991 | none |
-| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 18.41 / 18.41 | none |
-| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 13.39 / 13.39 | none |
-| slow_hot_fast_passives | ss, bcs | 1.08 | 125 | 12.11 / 12.11 | none |
-| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 12.48 / 12.48 | none |
-| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 10.06 / 10.08 | none |
-| fast_hot_slow_passives | ff, wcs | 1.32 | 125 | 15.73 / 15.72 | none |
+| slow_cold_high_supply | ss, wcs | 1.32 | -40 | 9.028 / 9.028 | none |
+| slow_hot_high_supply | ss, wcs | 1.32 | 125 | 9.057 / 9.058 | none |
+| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 18.52 / 18.51 | none |
+| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 13.5 / 13.5 | none |
+| slow_hot_fast_passives | ss, bcs | 1.08 | 125 | 12.19 / 12.2 | none |
+| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 12.56 / 12.56 | none |
+| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 10.17 / 10.16 | none |
+| fast_hot_slow_passives | ff, wcs | 1.32 | 125 | 15.82 / 15.8 | none |
 
 ## Ring start-up of pulse_core (startup bench)
 
@@ -89,13 +89,13 @@ The bench searches the codes at the point's transistors and passives, 1.2 V and 
 
 | Point | Transistors, passives | vdd (V) | Temperature (C) | startup_ps | Misses |
 |---|---|---|---|---|---|
-| slow_cold_high_supply | ss, wcs | 1.32 | -40 | 195 | none |
+| slow_cold_high_supply | ss, wcs | 1.32 | -40 | 195.1 | none |
 | slow_hot_high_supply | ss, wcs | 1.32 | 125 | 195.1 | none |
 | fast_hot_low_supply | ff, bcs | 1.08 | 125 | 177.7 | none |
-| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 202.9 | none |
+| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 203 | none |
 | slow_hot_fast_passives | ss, bcs | 1.08 | 125 | 194.8 | none |
-| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 198.2 | none |
-| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 201.5 | none |
+| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 198.3 | none |
+| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 201.6 | none |
 | fast_hot_slow_passives | ff, wcs | 1.32 | 125 | 174.3 | none |
 
 ## One trimmed burst of the whole circuit (pulse bench)
@@ -106,21 +106,14 @@ Each figure is given for the first burst and then the second, and both count. Th
 
 | Point | Transistors, passives | vdd (V) | Temperature (C) | Codes (width, frequency) | pulses_per_edge | vpp_v | peak_ghz | wlan_rejection_db | duration_ns | Misses |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_hot_fast_passives | ss, bcs | 1.08 | 125 | 0, 0 | 1 / 1 | 0.2325 / 0.2363 | 8.96 / 8.84 | 27.23 / 26.25 | 1.017 / 1.015 | none |
-| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 0, 0 | 1 / 1 | 0.2293 / 0.2254 | 8.58 / 8.4 | 18.93 / 17.01 | 0.9889 / 1.02 | none |
-| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 0, 0 | 1 / 1 | **0.1154** / **0.1051** | 6.99 / 6.98 | 15.75 / **9.985** | 1.148 / **1.304** | vpp_v 0.115 in burst 1, vpp_v 0.105 in burst 2, wlan_rejection_db 9.98 in burst 2, duration_ns 1.3 in burst 2 |
-| fast_hot_slow_passives | ff, wcs | 1.32 | 125 | 0, 0 | 1 / 1 | **0.1541** / **0.1535** | 8.87 / 8.79 | 13.55 / 13.82 | 0.9765 / 0.9682 | vpp_v 0.154 in burst 1, vpp_v 0.154 in burst 2 |
+| slow_hot_fast_passives | ss, bcs | 1.08 | 125 | 0, 0 | 1 / 1 | 0.2307 / 0.2334 | 8.84 / 8.71 | 23.44 / 22.62 | 0.9801 / 0.9844 | none |
+| slow_cold_fast_passives | ss, bcs | 1.08 | -40 | 0, 0 | 1 / 1 | 0.2648 / 0.2607 | 8.45 / 8.27 | 16.45 / 14.48 | 0.9384 / 0.9519 | none |
+| fast_cold_slow_passives | ff, wcs | 1.32 | -40 | 0, 0 | 1 / 1 | **0.1367** / **0.1277** | 6.85 / 6.81 | 15.26 / **8.871** | **1.294** / **1.301** | vpp_v 0.137 in burst 1, duration_ns 1.29 in burst 1, vpp_v 0.128 in burst 2, wlan_rejection_db 8.87 in burst 2, duration_ns 1.3 in burst 2 |
+| fast_hot_slow_passives | ff, wcs | 1.32 | 125 | 0, 0 | 1 / 1 | **0.1644** / **0.1634** | 8.79 / 8.68 | **9.125** / **9.506** | 0.9687 / 0.9686 | vpp_v 0.164 in burst 1, wlan_rejection_db 9.13 in burst 1, vpp_v 0.163 in burst 2, wlan_rejection_db 9.51 in burst 2 |
 
 ## Summary
 
 Runs that miss a row:
 
-- ring_supply at slow_cold_high_supply: startup_us 20.08 (at most 20)
-- ring_supply at fast_hot_slow_passives: line_regulation_pct 0.6433 (at most 0.25)
-- pulse at fast_cold_slow_passives: vpp_v 0.115 in burst 1, vpp_v 0.105 in burst 2, wlan_rejection_db 9.98 in burst 2, duration_ns 1.3 in burst 2
-- pulse at fast_hot_slow_passives: vpp_v 0.154 in burst 1, vpp_v 0.154 in burst 2
-
-Runs that failed:
-
-- ring_supply at slow_hot_high_supply: FAIL vring not settled before the bursts
-- ring_supply at fast_cold_slow_passives: FAIL vring not settled before the bursts
+- pulse at fast_cold_slow_passives: vpp_v 0.137 in burst 1, duration_ns 1.29 in burst 1, vpp_v 0.128 in burst 2, wlan_rejection_db 8.87 in burst 2, duration_ns 1.3 in burst 2
+- pulse at fast_hot_slow_passives: vpp_v 0.164 in burst 1, wlan_rejection_db 9.13 in burst 1, vpp_v 0.163 in burst 2, wlan_rejection_db 9.51 in burst 2

@@ -6,15 +6,15 @@ with pulse_core extracted from its layout and the other blocks as schematics wit
 
 | Corner | Code | Burst | Pulses per edge | Vpp (V) | Peak (GHz) | Rejection (dB) | Duration (ns) | Gate (ns) |
 |---|---|---|---|---|---|---|---|---|
-| fast_cold | 0 | 1 | 1 | 0.192 | 8.630 | 19.2 | 0.980 | 0.822 |
-| fast_cold | 0 | 2 | 1 | 0.194 | 8.470 | 17.9 | 1.078 | 0.840 |
-| fast_cold | 7 | 1 | 1 | 0.126 | 9.460 | 13.7 | 1.128 | 0.821 |
-| fast_cold | 7 | 2 | 1 | 0.111 | 9.230 | 14.9 | 1.122 | 0.838 |
-| slow_hot | 1 | 1 | 1 | 0.253 | 7.800 | 16.6 | 0.971 | 0.851 |
-| slow_hot | 1 | 2 | 1 | 0.249 | 7.680 | 16.9 | 0.974 | 0.865 |
+| fast_cold | 0 | 1 | 1 | 0.194 | 8.510 | 16.1 | 1.029 | 0.822 |
+| fast_cold | 0 | 2 | 1 | 0.196 | 8.350 | 14.9 | 1.046 | 0.840 |
+| fast_cold | 7 | 1 | 1 | 0.145 | 9.380 | 9.9 | 1.067 | 0.821 |
+| fast_cold | 7 | 2 | 1 | 0.128 | 9.170 | 11.6 | 1.102 | 0.838 |
+| slow_hot | 1 | 1 | 1 | 0.252 | 7.680 | 13.8 | 0.972 | 0.851 |
+| slow_hot | 1 | 2 | 1 | 0.253 | 7.560 | 14.4 | 0.973 | 0.865 |
 
 | Corner | Code | Width code | Energy (pJ) | Plate minimum (V) | Plate maximum (V) | Peak, burst 2 less burst 1 (MHz) |
 |---|---|---|---|---|---|---|
-| fast_cold | 0 | 0 | 11.17 | 0.071 | 0.886 | -160 |
-| fast_cold | 7 | 0 | 10.68 | 0.581 | 0.937 | -230 |
-| slow_hot | 1 | 0 | 6.74 | 0.104 | 1.015 | -120 |
+| fast_cold | 0 | 0 | 11.09 | 0.071 | 0.886 | -160 |
+| fast_cold | 7 | 0 | 10.61 | 0.581 | 0.937 | -210 |
+| slow_hot | 1 | 0 | 6.72 | 0.104 | 1.015 | -120 |

@@ -8,14 +8,14 @@ The figures are those of the second burst, on which the trim search measures the
 
 | Frequency code | Width code | Pulses per edge | Vpp (V) | Peak (GHz) | Rejection (dB) | Duration (ns) | First burst peak (GHz) | First burst rejection (dB) | Marks |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 1 | 0.214 | 7.62 | 20.0 | 1.086 | 7.76 | 19.3 | none |
-| 1 | 0 | 1 | 0.211 | 7.33 | 16.3 | 1.132 | 7.48 | 15.8 | none |
-| 2 | 0 | 1 | 0.262 | 6.55 | 5.3 | 1.101 | 6.68 | 7.4 | rejection under 10 dB |
-| 3 | 0 | 1 | 0.102 | 6.23 | 0.2 | 2.055 | 6.33 | 0.8 | peak outside 6.5 to 10 GHz, rejection under 10 dB |
-| 4 | 0 | 1 | 0.188 | 9.92 | 3.6 | 1.099 | 8.58 | 2.4 | rejection under 10 dB |
-| 5 | 0 | 1 | 0.124 | 8.88 | 14.6 | 1.087 | 9.00 | 12.0 | none |
-| 6 | 0 | 1 | 0.108 | 7.95 | 16.0 | 0.992 | 8.16 | 15.9 | none |
-| 7 | 0 | 1 | 0.229 | 7.80 | 13.3 | 1.122 | 8.01 | 15.3 | none |
+| 0 | 0 | 1 | 0.240 | 7.50 | 16.9 | 1.081 | 7.65 | 15.8 | none |
+| 1 | 0 | 1 | 0.232 | 7.23 | 14.7 | 1.060 | 7.39 | 13.9 | none |
+| 2 | 0 | 1 | 0.318 | 6.48 | 5.0 | 1.101 | 6.59 | 6.9 | peak outside 6.5 to 10 GHz, rejection under 10 dB |
+| 3 | 0 | 1 | 0.140 | 5.89 | 0.0 | 2.009 | 6.27 | 0.4 | peak outside 6.5 to 10 GHz, rejection under 10 dB |
+| 4 | 0 | 1 | 0.217 | 5.66 | 0.0 | 1.122 | 5.72 | 0.0 | peak outside 6.5 to 10 GHz, rejection under 10 dB |
+| 5 | 0 | 1 | 0.138 | 8.80 | 10.1 | 1.037 | 8.94 | 7.4 | none |
+| 6 | 0 | 1 | 0.121 | 7.86 | 12.1 | 1.125 | 8.06 | 12.6 | none |
+| 7 | 0 | 1 | 0.237 | 7.72 | 10.0 | 1.073 | 7.92 | 11.7 | none |
 
 Codes without a mark: 0, 1, 5, 6, 7.
 
@@ -23,28 +23,28 @@ Codes without a mark: 0, 1, 5, 6, 7.
 
 | Frequency code | Width code | Pulses per edge | Vpp (V) | Peak (GHz) | Rejection (dB) | Duration (ns) | First burst peak (GHz) | First burst rejection (dB) | Marks |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 1 | 0.253 | 8.14 | 20.5 | 1.065 | 8.31 | 19.7 | none |
-| 1 | 0 | 1 | 0.159 | 7.43 | 17.1 | 0.880 | 7.55 | 16.7 | none |
-| 2 | 0 | 1 | 0.232 | 7.03 | 12.3 | 0.971 | 7.15 | 15.1 | none |
-| 3 | 0 | 1 | 0.104 | 6.31 | 1.6 | 1.713 | 6.40 | 2.4 | peak outside 6.5 to 10 GHz, rejection under 10 dB |
-| 4 | 0 | 1 | 0.171 | 9.34 | 2.0 | 1.097 | 9.46 | 1.0 | rejection under 10 dB |
-| 5 | 0 | 1 | 0.103 | 9.49 | 9.0 | 1.051 | 9.65 | 7.7 | rejection under 10 dB |
-| 6 | 0 | 1 | 0.103 | 8.44 | 12.8 | 1.045 | 8.61 | 11.9 | none |
-| 7 | 0 | 1 | 0.202 | 8.52 | 15.5 | 1.062 | 8.68 | 15.3 | none |
+| 0 | 0 | 1 | 0.259 | 8.03 | 17.3 | 1.021 | 8.19 | 16.2 | none |
+| 1 | 0 | 1 | 0.198 | 7.24 | 15.5 | 0.978 | 7.35 | 14.8 | none |
+| 2 | 0 | 1 | 0.255 | 6.91 | 11.9 | 0.945 | 7.01 | 14.7 | none |
+| 3 | 0 | 1 | 0.135 | 6.30 | 1.7 | 1.674 | 6.38 | 2.4 | peak outside 6.5 to 10 GHz, rejection under 10 dB |
+| 4 | 0 | 1 | 0.207 | 6.11 | 0.5 | 1.008 | 6.17 | 0.8 | peak outside 6.5 to 10 GHz, rejection under 10 dB |
+| 5 | 0 | 1 | 0.117 | 9.46 | 4.3 | 0.989 | 9.65 | 3.0 | rejection under 10 dB |
+| 6 | 0 | 1 | 0.117 | 8.34 | 9.4 | 1.079 | 8.51 | 8.2 | rejection under 10 dB |
+| 7 | 0 | 1 | 0.218 | 8.38 | 12.6 | 1.024 | 8.54 | 12.1 | none |
 
-Codes without a mark: 0, 1, 2, 6, 7.
+Codes without a mark: 0, 1, 2, 7.
 
 ## ff (fast_hot, 1.2 V, 27 C)
 
 | Frequency code | Width code | Pulses per edge | Vpp (V) | Peak (GHz) | Rejection (dB) | Duration (ns) | First burst peak (GHz) | First burst rejection (dB) | Marks |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 0 | 1 | 0.165 | 9.06 | 18.3 | 1.011 | 9.20 | 18.8 | none |
-| 1 | 0 | 1 | 0.173 | 8.09 | 24.9 | 0.948 | 8.21 | 26.2 | none |
-| 2 | 0 | 1 | 0.177 | 7.90 | 19.1 | 0.922 | 8.00 | 21.2 | none |
-| 3 | 0 | 1 | 0.125 | 7.05 | 8.3 | 1.393 | 7.12 | 9.7 | rejection under 10 dB |
-| 4 | 0 | 1 | 0.188 | 7.30 | 9.0 | 0.949 | 7.40 | 9.8 | rejection under 10 dB |
-| 5 | 0 | 1 | 0.099 | 8.89 | 6.6 | 0.973 | 7.31 | 6.7 | rejection under 10 dB |
-| 6 | 0 | 1 | 0.099 | 9.36 | 5.6 | 1.024 | 9.50 | 4.8 | rejection under 10 dB |
-| 7 | 0 | 1 | 0.186 | 9.46 | 10.5 | 1.020 | 9.57 | 9.4 | none |
+| 0 | 0 | 1 | 0.183 | 8.96 | 14.8 | 0.977 | 9.07 | 15.4 | none |
+| 1 | 0 | 1 | 0.195 | 7.89 | 23.0 | 0.936 | 8.02 | 24.3 | none |
+| 2 | 0 | 1 | 0.190 | 7.67 | 17.4 | 0.790 | 7.78 | 19.1 | none |
+| 3 | 0 | 1 | 0.162 | 6.95 | 8.4 | 0.981 | 7.01 | 9.7 | rejection under 10 dB |
+| 4 | 0 | 1 | 0.232 | 7.08 | 8.8 | 0.951 | 7.17 | 9.4 | rejection under 10 dB |
+| 5 | 0 | 1 | 0.118 | 7.05 | 5.7 | 0.908 | 7.06 | 6.0 | rejection under 10 dB |
+| 6 | 0 | 1 | 0.115 | 7.70 | 2.6 | 1.020 | 7.85 | 2.1 | rejection under 10 dB |
+| 7 | 0 | 1 | 0.210 | 7.61 | 6.0 | 0.955 | 7.74 | 5.4 | rejection under 10 dB |
 
-Codes without a mark: 0, 1, 2, 7.
+Codes without a mark: 0, 1, 2.
