@@ -70,7 +70,7 @@ xpass vring drive vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18   ; 80 uA of train lo
 * pulls vring down. In regulation sink_gate sits near vdd and the sink is off.
 xmsr sink_gate drive vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; one of the pass device's 18 fingers
 xmsi sink_gate bias_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1   ; a sixteenth of xmn2, about 0.09 uA
-xmsk vss sink_gate vring vring sg13_lv_pmos w=1u l=0.13u ng=1   ; about 200 uA with its gate low, 0.5 V off vring in some 2 us
+xmsk vss sink_gate vring vring sg13_lv_pmos w=1u l=0.13u ng=1   ; about 200 uA with its gate low: 1.32 V to 0.85 V in 1.5 us (ff, wcs, -40 C)
 
 * Decoupling
 * Each burst takes up to 3.9 pC from vring within 1 ns, which the loop cannot follow.
