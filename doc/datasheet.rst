@@ -11,8 +11,9 @@ the glitch generator's delay chain run from vring, a rail that the block regulat
 single supply of 1.08 to 1.32 V.
 
 Unless a figure names another run, it comes from ``signoff run signoff/agrip.toml`` in
-``make check`` on 2026-12-23, on the sources of this revision (ring_supply with its sink and
-the filter with a 0.17 pF coupling capacitor). In that run pulse_core was extracted from its layout (wiring capacitance only), and
+``.ci/run`` on a clean clone of commit c7510cf on 2026-12-23, whose circuits and benches are
+those of this revision (ring_supply with its sink and the filter with a 0.17 pF coupling
+capacitor), and ``make check`` before it gave the same values. In that run pulse_core was extracted from its layout (wiring capacitance only), and
 glitch_gen, ring_supply and shaping_filter were simulated as schematics with estimated wire
 loads. The mismatch figures come from eight samples at typ with fixed seeds.
 
@@ -503,6 +504,15 @@ Envelope target        1.02 ns at typ, 1.06 ns at fast_cold and up to 1.06 ns ov
                        samples, against the plan's 1.05 ns. The 1.2 ns row is met.
 Jitter target          2.04 ps at fast_cold, against the plan's 2 ps, nearly all from
                        ring_supply's noise. The 3 ps stretch row is met.
+Peak target            7.05 GHz at slow_cold against the plan's 7.1 to 9.2 GHz (7.18 GHz with
+                       the 0.13 pF coupling capacitor). The 6.5 GHz row is met.
+Budget terms           Terms of the plan's held-code budget that exceed their shares, while
+                       the spread within a process at the crossings (at most 1.236) stays
+                       inside the budget's 1.34: temperature -9.9% to +13.7% on ff against
+                       +-5%; supply up to 5.6% from 1.08 to 1.32 V on ss against +-1%; trim
+                       step up to +-7% on ss against +-5.5%; the model's 20 MHz train peak
+                       1.4% to 7.0% below the two-burst peak against +-1%; and mismatch,
+                       -5.6% to +5.0% over the typ samples, against +-2%.
 ff crossings           vpp of 0.184 V (1.08 V, 125 C), 0.184 V (1.32 V, -40 C) and 0.183 V
                        (1.32 V, 125 C), with the same cause as the vpp row.
 ff with wcs passives   vpp 0.128 to 0.164 V at both temperatures, at -40 C a duration of

@@ -22,8 +22,10 @@ trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffe
 ## Results
 
 The figures below come from `signoff run signoff/agrip.toml` and `signoff run
-signoff/pulse_core.toml` in `make check` on 2026-12-23, on the sources of this revision
-(ring_supply with its sink, the filter with a 0.17 pF coupling capacitor), with pulse_core
+signoff/pulse_core.toml` in `.ci/run` on a clean clone of commit c7510cf on 2026-12-23,
+whose circuits, benches and configurations are those of this revision (ring_supply with its
+sink, the filter with a 0.17 pF coupling capacitor), and `make check` before it gave the same
+values, with pulse_core
 extracted from its layout and the other blocks as schematics with wire loads. The
 codes are searched at each corner's process, 1.2 V and 27 C, then held. Each pulse figure
 counts both bursts of the bench. The two train rows are figures of the model, built from
@@ -208,10 +210,8 @@ which `make check` prints first. While you design, run one bench at one corner, 
 `signoff sim signoff/agrip.toml pulse --corner typ --samples 0`.
 
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its own run
-time as its last line. On 2026-12-23 `.ci/run` on a clean clone of commit 285e6eb with an
-empty HOME took 1404 s (23 minutes) on 8 cores: 866 s for the agrip specification and 519 s
+time as its last line. On 2026-12-23 `.ci/run` on a clean clone of commit c7510cf with an
+empty HOME took 1404 s (23 minutes) on 8 cores: 868 s for the agrip specification and 518 s
 for the planted faults. Most of the faults' time is the model bench again at five corners with
 the filter fault, two corners at a time, because the sign-off command gives each of the four
-faults a quarter of the cores. That run came before ring_supply's sink and the longer supply
-step of its bench; `make check` of this revision took 1584 s of wall time while other
-recorded runs shared the machine, 1080 s of it for the agrip specification.
+faults a quarter of the cores.
