@@ -15,11 +15,15 @@ vtrig trig_source 0 pulse(0 {vdd} 1n 50p 50p 10n 50n)
 rtrig trig_source trig 50
 
 * Trim code
-.param bit0=0 bit1=0
+.param bit0=0 bit1=0 bit2=0 rail_ready=1
 vwtrim0 wtrim0 0 {vdd*bit0}
 vwtrim1 wtrim1 0 {vdd*bit1}
+vwtrim2 wtrim2 0 {vdd*bit2}
 
-xdut trig wtrim0 wtrim1 gate vring_glitch vdd 0 glitch_gen
+* ready from ring_supply, held high except in the last run
+vready ready 0 {vdd*rail_ready}
+
+xdut trig wtrim0 wtrim1 wtrim2 ready gate vring_glitch vdd 0 glitch_gen
 
 * Pulse core load
 vftrim0 ftrim0 0 0
@@ -30,15 +34,15 @@ rdrain vdd_load drain 50
 
 .control
 set failed = no
-let widths = vector(4)
-let rises = vector(4)
-let falls = vector(4)
-let plate_low = vector(4)
-let plate_high = vector(4)
-let energies = vector(4)
-let idle_lows = vector(4)
-let idle_highs = vector(4)
-let gate_levels = 0*vector(5)
+let widths = vector(8)
+let rises = vector(8)
+let falls = vector(8)
+let plate_low = vector(8)
+let plate_high = vector(8)
+let energies = vector(8)
+let idle_lows = vector(8)
+let idle_highs = vector(8)
+let gate_levels = 0*vector(9)
 set idle_high = no
 
 * Print one drain junction capacitance
@@ -59,7 +63,7 @@ set high = "$&high"
 * Check that the gate idles low at the operating point
 * The transients are skipped when the gate idles high, because the ring would then
 * run through all of them and take the run past its time-out.
-let gate_levels[4] = v(gate)
+let gate_levels[8] = v(gate)
 let gate_op = v(gate)
 echo "gate at the operating point $&gate_op V, trigger low, code 0"
 if gate_op > $low
@@ -67,31 +71,25 @@ if gate_op > $low
   set idle_high = yes
 end
 
-foreach code 0 1 2 3
+foreach code 0 1 2 3 4 5 6 7
   if $idle_high eq yes
     break
   end
 
   * Set the trim bits
-  if $code = 0
-    alterparam bit0=0
-    alterparam bit1=0
-  end
-  if $code = 1
-    alterparam bit0=1
-    alterparam bit1=0
-  end
-  if $code = 2
-    alterparam bit0=0
-    alterparam bit1=1
-  end
-  if $code = 3
-    alterparam bit0=1
-    alterparam bit1=1
-  end
+  let code_value = $code
+  let code_bit2 = floor(code_value/4)
+  let code_bit1 = floor(code_value/2) - 2*code_bit2
+  let code_bit0 = code_value - 2*floor(code_value/2)
+  set code_bit0 = "$&code_bit0"
+  set code_bit1 = "$&code_bit1"
+  set code_bit2 = "$&code_bit2"
+  alterparam bit0=$code_bit0
+  alterparam bit1=$code_bit1
+  alterparam bit2=$code_bit2
   reset
-  echo "running code $code"
-  save v(gate) v(xdut.plate0) v(xdut.plate1) i(vdd) i(vring_glitch)
+  echo "running code $code, bits $code_bit2 $code_bit1 $code_bit0"
+  save v(gate) v(xdut.plate0) v(xdut.plate1) v(xdut.plate2) i(vdd) i(vring_glitch)
   * The truncation error sets the step at the edges. A 100 ps limit gave the widths of a
   * 20 ps limit within 0.1 ps and the idle gate level within 1% at typ, in 55% of the time.
   tran 1p 100n 0 100p
@@ -153,25 +151,22 @@ foreach code 0 1 2 3
   let fall_time = fall20 - fall80
 
   * Check the off plates
-  * Both plates swing between the rails of the chain, 0 V and vring.
-  let plate0_min = -9
-  let plate0_max = -9
-  let plate1_min = -9
-  let plate1_max = -9
-  meas tran plate0_min min v(xdut.plate0) from=0.5n to=100n
-  meas tran plate0_max max v(xdut.plate0) from=0.5n to=100n
-  meas tran plate1_min min v(xdut.plate1) from=0.5n to=100n
-  meas tran plate1_max max v(xdut.plate1) from=0.5n to=100n
-  if $code < 2
-    if (plate1_min < -0.1) or (plate1_max > $rail + 0.1)
-      echo "FAIL code $code plate1 off but leaves the rails"
-      set failed = yes
-    end
-  end
-  if ($code = 0) or ($code = 2)
-    if (plate0_min < -0.1) or (plate0_max > $rail + 0.1)
-      echo "FAIL code $code plate0 off but leaves the rails"
-      set failed = yes
+  * Every off plate swings between the rails of the chain, 0 V and vring.
+  let off_low = 9
+  let off_high = -9
+  foreach plate 0 1 2
+    let plate_min = -9
+    let plate_max = -9
+    meas tran plate_min min v(xdut.plate$plate) from=0.5n to=100n
+    meas tran plate_max max v(xdut.plate$plate) from=0.5n to=100n
+    let plate_bit = floor($code/2^$plate) - 2*floor($code/2^($plate + 1))
+    if plate_bit = 0
+      if (plate_min < -0.1) or (plate_max > $rail + 0.1)
+        echo "FAIL code $code plate$plate off but leaves the rails"
+        set failed = yes
+      end
+      let off_low = min(off_low, plate_min)
+      let off_high = max(off_high, plate_max)
     end
   end
 
@@ -198,18 +193,24 @@ foreach code 0 1 2 3
   let energies[$code] = energy_period*1e12
   let idle_lows[$code] = current_low*1e6
   let idle_highs[$code] = current_high*1e6
-  if $code = 0
-    let plate_low[0] = min(plate0_min, plate1_min)
-    let plate_high[0] = max(plate0_max, plate1_max)
-  end
-  if $code = 1
-    let plate_low[1] = plate1_min
-    let plate_high[1] = plate1_max
-  end
-  if $code = 2
-    let plate_low[2] = plate0_min
-    let plate_high[2] = plate0_max
-  end
+  let plate_low[$code] = off_low
+  let plate_high[$code] = off_high
+end
+
+* Trigger with ready low
+* Two trigger edges while ring_supply holds ready low must leave the gate low.
+let gate_not_ready_v = 9
+if $idle_high eq no
+  alterparam bit0=0
+  alterparam bit1=0
+  alterparam bit2=0
+  alterparam rail_ready=0
+  reset
+  echo "running code 0 with ready low"
+  save v(gate)
+  tran 1p 70n 0 100p
+  meas tran gate_not_ready_v max v(gate) from=0.5n to=70n
+  print gate_not_ready_v
 end
 
 * Print the figures
@@ -220,15 +221,20 @@ if $idle_high eq no
   let width_code1_ns = widths[1]
   let width_code2_ns = widths[2]
   let width_code3_ns = widths[3]
+  let width_code4_ns = widths[4]
+  let width_code5_ns = widths[5]
+  let width_code6_ns = widths[6]
+  let width_code7_ns = widths[7]
   let rise_ps = vecmax(rises)
   let fall_ps = vecmax(falls)
-  let off_plate_min_v = vecmin(plate_low[0,2])
-  let off_plate_max_v = vecmax(plate_high[0,2])
-  let energy_code3_pj = energies[3]
+  let off_plate_min_v = vecmin(plate_low[0,6])
+  let off_plate_max_v = vecmax(plate_high[0,6])
+  let energy_code7_pj = energies[7]
   let glitch_idle_low_ua = vecmax(idle_lows)
   let glitch_idle_high_ua = vecmax(idle_highs)
   print width_code0_ns width_code1_ns width_code2_ns width_code3_ns
-  print rise_ps fall_ps off_plate_min_v off_plate_max_v energy_code3_pj
+  print width_code4_ns width_code5_ns width_code6_ns width_code7_ns
+  print rise_ps fall_ps off_plate_min_v off_plate_max_v energy_code7_pj
   print glitch_idle_low_ua glitch_idle_high_ua
 end
 if $failed eq yes

@@ -1,5 +1,5 @@
 * Glitch generator
-.subckt glitch_gen trig wtrim0 wtrim1 gate vring vdd vss
+.subckt glitch_gen trig wtrim0 wtrim1 wtrim2 ready gate vring vdd vss
 
 * Input buffer
 * A single inverter would put the pulse on the falling trigger edge, so the
@@ -24,9 +24,9 @@ xchain3p chain3 chain2 vring vring sg13_lv_pmos w=1.5u l=0.13u ng=1 $ same inver
 xchain3n chain3 chain2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sets the chain3 fall
 
 * Fixed chain loads
-xload1 chain1 vss cap_cmim w=2.85u l=2.85u $ code 0 of 0.63 ns at typ, which ss stretches to 0.85 ns
-xload2 chain2 vss cap_cmim w=3.5u l=3.5u $ code 0 of 0.63 ns at typ, which ss stretches to 0.85 ns
-xload3 chain3 vss cap_cmim w=2.85u l=2.85u $ code 0 of 0.63 ns at typ, which ss stretches to 0.85 ns
+xload1 chain1 vss cap_cmim w=2.7u l=2.7u $ code 0 near 0.85 ns on ss at 1.2 V, 27 C on a 1.00 V rail
+xload2 chain2 vss cap_cmim w=3.35u l=3.35u $ code 0 near 0.85 ns on ss at 1.2 V, 27 C on a 1.00 V rail
+xload3 chain3 vss cap_cmim w=2.7u l=2.7u $ code 0 near 0.85 ns on ss at 1.2 V, 27 C on a 1.00 V rail
 
 * Edge restore
 xsharp1p sharp1 chain3 vring vring sg13_lv_pmos w=1.5u l=0.13u ng=1 $ ring stage ratio, trips at half of vring
@@ -34,20 +34,24 @@ xsharp1n sharp1 chain3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ ring stage ratio
 xsharp2p sharp2 sharp1 vring vring sg13_lv_pmos w=3u l=0.13u ng=1 $ drives one level shifter input
 xsharp2n sharp2 sharp1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drives one level shifter input
 
-* Trim bit 0
-* chain1 idles high and falls first, so its switch is a PMOS to vring. The off
-* plate then sits at vring and only moves down with the node. The switch gate
-* is driven from vring, because a gate held at vdd charges the floating plate
-* through gate leakage until its junction conducts, 0.16 V over vring at fast_cold.
-xtrim0 chain1 plate0 cap_cmim w=6.27u l=6.27u $ adds 0.22 ns at typ, so tt code 1 lands near 0.85 ns
-xswitch0 plate0 wtrim0_n vring vring sg13_lv_pmos w=6u l=0.13u ng=3 $ on-resistance well below the chain edge time
+* Width trim
+* Each bit adds its plate to one slow stage, in binary steps of about 0.08 ns at typ on a
+* 1.00 V rail, so that eight codes span the 1.7 to 1.9 that one code's gate spreads between
+* ss and ff. An off plate must sit at the rail that its node leaves first: chain1 and chain3
+* idle high and fall first, so their switches are PMOS to vring, and chain2 idles low and
+* rises first, so its switch is an NMOS to vss. The PMOS gates are driven from vring, because
+* a gate held at vdd charges the floating plate through gate leakage until its junction
+* conducts, 0.16 V over vring at fast_cold.
+xtrim0 chain1 plate0 cap_cmim w=3.86u l=3.86u $ 22 fF, the unit step, so ff reaches 0.85 ns by code 6
+xswitch0 plate0 wtrim0_n vring vring sg13_lv_pmos w=2u l=0.13u ng=1 $ on-resistance well below the chain edge time
 xinvert0p wtrim0_n wtrim0 vring vring sg13_lv_pmos w=1u l=0.13u ng=1 $ static, off gate at vring
 xinvert0n wtrim0_n wtrim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static, minimum useful size
-
-* Trim bit 1
-* chain2 idles low and rises first, so its switch is an NMOS to vss.
-xtrim1 chain2 plate1 cap_cmim w=6.88u l=6.88u $ adds 0.34 ns at typ, so ff code 3 lands near 0.85 ns
-xswitch1 plate1 wtrim1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ on-resistance well below the chain edge time
+xtrim1 chain2 plate1 cap_cmim w=4.81u l=4.81u $ 35 fF, two units on the faster PMOS edge
+xswitch1 plate1 wtrim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ on-resistance well below the chain edge time
+xtrim2 chain3 plate2 cap_cmim w=7.78u l=7.78u $ 91 fF, four units
+xswitch2 plate2 wtrim2_n vring vring sg13_lv_pmos w=8u l=0.13u ng=4 $ scaled with the plate
+xinvert2p wtrim2_n wtrim2 vring vring sg13_lv_pmos w=1u l=0.13u ng=1 $ static, off gate at vring
+xinvert2n wtrim2_n wtrim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static, minimum useful size
 
 * Level shifter
 * A vdd gate driven from vring would leave its PMOS partly on, so the chain
@@ -59,10 +63,14 @@ xshiftap late late_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ weak, so the late 
 xshiftbp late_n late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ weak, matched to xshiftap
 
 * Edge NAND
+* ready is the third input, so the gate stays low until ring_supply has settled. Its NMOS sits
+* at the bottom of the stack, where it is static and its node is already discharged.
 xnandap pulse_n trig_buf vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ restores pulse_n after a short trigger
 xnandbp pulse_n late vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ pulse_n rise ends the gate pulse
-xnandan pulse_n trig_buf nand_stack vss sg13_lv_nmos w=6u l=0.13u ng=3 $ series pair, fast pulse_n fall into drive1
-xnandbn nand_stack late vss vss sg13_lv_nmos w=6u l=0.13u ng=3 $ series pair, fast pulse_n fall into drive1
+xnandcp pulse_n ready vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ static, holds pulse_n high before ready
+xnandan pulse_n trig_buf nand_stack vss sg13_lv_nmos w=8u l=0.13u ng=4 $ stack of three, fast pulse_n fall into drive1
+xnandbn nand_stack late ready_stack vss sg13_lv_nmos w=8u l=0.13u ng=4 $ stack of three
+xnandcn ready_stack ready vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ stack of three
 
 * Driver stages 1 and 2
 xdrive1p drive1 pulse_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ skewed up for the gate rise path
@@ -90,5 +98,7 @@ xwire12 drive1 vss cparasitic c=4f
 xwire13 drive2 vss cparasitic c=10f
 xwire14 plate0 vss cparasitic c=0.5f
 xwire15 plate1 vss cparasitic c=0.5f
+xwire16 plate2 vss cparasitic c=0.5f
+xwire17 ready vss cparasitic c=2f
 
 .ends glitch_gen
