@@ -16,6 +16,7 @@ BURST_WINDOW = 3e-9
 PROMPT_WINDOW = 0.5e-9
 PEAK_FLOOR_HZ = 0.5e9
 WLAN_BAND = (4.9e9, 5.9e9)
+LOBE_DIP_DB = 3
 TEMP_TOLERANCE = 0.01
 VDD_TOLERANCE = 1e-3
 STARTUP_FRACTION = 0.8
@@ -252,6 +253,31 @@ def vpp(t, v, start, stop):
     return float(values.max() - values.min())
 
 
+def mean_over(t, v, start, stop, step=STEP):
+    """Time average of v between start and stop (s)."""
+    grid, values = resample(t, v, start, stop, step)
+    if len(grid) < 2:
+        raise WaveformError("window %.4g s to %.4g s holds no step" % (start, stop))
+    return float(np.trapezoid(values, grid) / (grid[-1] - grid[0]))
+
+
+def largest_terminal_voltage(traces, devices):
+    """Largest voltage (V) across any two terminals of any device, and that device's name.
+
+    devices maps a name to its terminals' traces, all on one time grid.
+    """
+    if not devices:
+        raise WaveformError("no devices to judge")
+    worst, name = -math.inf, None
+    for device, terminals in devices.items():
+        for first in range(len(terminals)):
+            for second in range(first + 1, len(terminals)):
+                across = float(np.max(np.abs(np.asarray(traces[terminals[first]]) - np.asarray(traces[terminals[second]]))))
+                if across > worst:
+                    worst, name = across, device
+    return worst, name
+
+
 def energy_spectral_density(t, v, start, stop, bin_hz=BIN_HZ, step=STEP):
     """Energy spectral density of the window.
 
@@ -289,6 +315,32 @@ def wlan_rejection_db(t, v, start, stop, bin_hz=BIN_HZ, step=STEP, band=WLAN_BAN
     if inband.max() <= 0:
         return math.inf
     return float(10 * np.log10(peak / inband.max()))
+
+
+def second_lobe_db(t, v, start, stop, bin_hz=BIN_HZ, step=STEP, dip_db=LOBE_DIP_DB):
+    """Level of the highest spectral lobe other than the main one under the peak (dB).
+
+    A lobe is a local maximum of the ESD above PEAK_FLOOR_HZ that a dip of at least dip_db
+    under the lower of the two separates from every higher lobe. Returns inf for a single lobe.
+    """
+    frequency, density = energy_spectral_density(t, v, start, stop, bin_hz, step)
+    keep = frequency >= PEAK_FLOOR_HZ
+    level = 10 * np.log10(np.maximum(density[keep], 1e-300))
+    peak = int(np.argmax(level))
+
+    # Walk out from the main lobe on each side, tracking the deepest dip passed
+    best = -math.inf
+    for direction in (-1, 1):
+        lowest = level[peak]
+        index = peak + direction
+        while 0 <= index < len(level):
+            lowest = min(lowest, level[index])
+            is_maximum = all(level[index] >= level[neighbour] for neighbour in (index - 1, index + 1)
+                             if 0 <= neighbour < len(level))
+            if is_maximum and level[index] - lowest >= dip_db:
+                best = max(best, level[index])
+            index += direction
+    return float(level[peak] - best) if best > -math.inf else math.inf
 
 
 def envelope_span(t, v, start, stop, fraction=BURST_FRACTION, step=STEP):

@@ -683,3 +683,63 @@ def test_ring_third_harmonic_refuses_a_ring_that_does_not_run():
     held = [np.full_like(t, 0.9), np.zeros_like(t), np.full_like(t, 0.9)]
     with pytest.raises(WaveformError):
         measure.ring_third_harmonic(t, held, 1.0e-9, 1.85e-9)
+
+
+# Rail level, second lobe and device stress
+
+def test_mean_over_a_ramp():
+    t = ngspice_times(10e-9)
+    assert measure.mean_over(t, 2e8 * t, 2e-9, 6e-9) == pytest.approx(0.8, rel=1e-6)
+
+
+def test_mean_over_an_empty_window_raises():
+    t = ngspice_times(10e-9)
+    with pytest.raises(WaveformError):
+        measure.mean_over(t, t, 6e-9, 2e-9)
+
+
+def two_tones(t, first, second, frequencies=(8e9, 4e9)):
+    """Two tones of the given peak-to-peak values under one 1 ns Hann window."""
+    window = hann(t, 1e-9, 1e-9)
+    return window * sum(0.5 * amplitude * np.sin(2 * np.pi * frequency * t)
+                        for amplitude, frequency in zip((first, second), frequencies))
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_second_lobe_of_two_tones(first, second):
+    # A tone three times weaker lies 9.5 dB under the peak, whichever is the larger
+    t = ngspice_times(3e-9)
+    level = measure.second_lobe_db(t, two_tones(t, first, second), 0, 3e-9)
+    assert level == pytest.approx(20 * math.log10(3), abs=0.3)
+
+
+def test_second_lobe_of_one_tone_is_its_window_sidelobe():
+    # The Hann window's first sidelobe lies 31.5 dB under its peak
+    t = ngspice_times(3e-9)
+    level = measure.second_lobe_db(t, two_tones(t, 0.3, 0), 0, 3e-9)
+    assert level == pytest.approx(31.5, abs=1)
+
+
+def test_second_lobe_ignores_an_unresolved_tone():
+    # Tones 0.4 GHz apart under a 1 ns window merge into one lobe, so no lobe lies near the peak
+    t = ngspice_times(3e-9)
+    level = measure.second_lobe_db(t, two_tones(t, 0.3, 0.25, frequencies=(8e9, 8.4e9)), 0, 3e-9)
+    assert level > 20
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_terminal_voltage_takes_the_worst_device(order):
+    t = np.linspace(0, 1e-9, 101)
+    traces = {"d": 1.2 + 0.5 * np.sin(2e10 * t), "s": np.zeros_like(t), "g": np.full_like(t, 1.0),
+              "m": 0.4 + 0.1 * np.sin(2e10 * t)}
+    devices = {"cascode": ["d", "g", "m"], "amplifier": ["m", "g", "s"]}
+    if order:
+        devices = dict(reversed(list(devices.items())))
+    worst, name = measure.largest_terminal_voltage(traces, devices)
+    assert name == "cascode"
+    assert worst == pytest.approx(1.2, abs=0.01)
+
+
+def test_largest_terminal_voltage_of_nothing_raises():
+    with pytest.raises(WaveformError):
+        measure.largest_terminal_voltage({}, {})
