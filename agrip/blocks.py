@@ -36,6 +36,7 @@ vss vss 0 dc 0
 vrail vring 0 dc 1.0
 vwtrim0 wtrim0 0 dc 0
 vwtrim1 wtrim1 0 dc 0
+vwtrim2 wtrim2 0 dc 0
 vftrim0 ftrim0 0 dc 0
 vftrim1 ftrim1 0 dc 0
 vftrim2 ftrim2 0 dc 0
@@ -44,8 +45,8 @@ vftrim2 ftrim2 0 dc 0
 vtrig trigger_source 0 pulse(0 {vdd} 0.2n 50p 50p 10n 50n 1)
 rtrig trigger_source trig 50
 
-* Gate, core and filter on a fixed rail
-xglitch trig wtrim0 wtrim1 gate vring vdd vss glitch_gen
+* Gate, core and filter on a fixed rail, with ready held high
+xglitch trig wtrim0 wtrim1 wtrim2 vdd gate vring vdd vss glitch_gen
 xcore gate ftrim0 ftrim1 ftrim2 drain vring vdd vss CORE
 vport drain filter_in dc 0
 xfilter filter_in rfout vdd vss shaping_filter
@@ -58,7 +59,10 @@ SUPPLY = """
 * Regulator with a burst's charge as its load
 vdd vdd 0 dc {vdd} ac 1
 vss vss 0 dc 0
-xsupply vring vdd vss ring_supply
+vrtrim0 rtrim0 0 dc 0
+vrtrim1 rtrim1 0 dc 0
+vrtrim2 rtrim2 0 dc 0
+xsupply rtrim0 rtrim1 rtrim2 ready vring vdd vss ring_supply
 iburst vring 0 dc 0 pulse(0 0 1n 50p 50p 1n 100n 1) ac 0
 .nodeset v(vring)=1.0
 .option method=gear reltol=1e-4
@@ -211,11 +215,12 @@ class Burst:
         return float(np.mean(slopes))
 
 
-def supply_figures(blocks, vdd, temp, label, charge=None):
+def supply_figures(blocks, vdd, temp, label, rail_code, charge=None):
     """vring at idle, and with a burst's charge the rail capacitance, the dip and deficit after it, and rail noise."""
     name = f"supply_{label}"
     with blocks.session(name, SUPPLY) as session:
         blocks.conditions(session, vdd, temp)
+        session.send("\n".join(f"alter {source} dc = {bit * vdd:g}" for source, bit in trim.code_bits("rtrim", rail_code).items()))
         reply = session.send("op\nprint v(vdd) v(vring)")
         supply = value(reply, "v(vdd)")
         blocks.analysis(session, name, f"{label}_op", temp, supply)

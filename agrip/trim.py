@@ -14,8 +14,17 @@ PERIOD = 50e-9
 TRIGGER_HIGH = 10e-9
 EDGE = 50e-12
 SEARCH_STOP = FIRST_EDGE + PERIOD + 3e-9
-WIDTH_CODES = range(4)
+RAIL_TARGET = 1.0
+RAIL_CODES = range(8)
+RAIL_START = 3
+WIDTH_CODES = range(8)
 FREQUENCY_CODES = range(8)
+# The width search runs at this frequency code, where the frequency walk then starts, since
+# the gate does not depend on the ring's code.
+FREQUENCY_START = 3
+# The rail is read at idle over the second half of a transient with the trigger held low.
+RAIL_STOP = 100e-9
+RAIL_SETTLED = 1e-3
 # The step is left to the truncation error with trtol=1, which follows the 8 GHz ringing
 # as closely as a 2 ps step (vpp within 0.1%) and strides across the idle time between bursts.
 MAX_STEP = 400e-12
@@ -36,6 +45,10 @@ vdd vdd 0 dc {vdd}
 vss vss 0 dc 0
 vwtrim0 wtrim0 0 dc 0
 vwtrim1 wtrim1 0 dc 0
+vwtrim2 wtrim2 0 dc 0
+vrtrim0 rtrim0 0 dc 0
+vrtrim1 rtrim1 0 dc 0
+vrtrim2 rtrim2 0 dc 0
 vftrim0 ftrim0 0 dc 0
 vftrim1 ftrim1 0 dc 0
 vftrim2 ftrim2 0 dc 0
@@ -45,7 +58,7 @@ vtrig trigger_source 0 pulse(0 {vdd} 1n 50p 50p 10n 50n 2)
 rtrig trigger_source trig 50
 
 * Device and pad load
-xdut trig wtrim0 wtrim1 ftrim0 ftrim1 ftrim2 rfout vdd vss agrip
+xdut trig wtrim0 wtrim1 wtrim2 ftrim0 ftrim1 ftrim2 rtrim0 rtrim1 rtrim2 rfout vdd vss agrip
 rload rfout 0 50
 cpad rfout 0 100f
 
@@ -62,10 +75,19 @@ baid xdut.vring 0 i = time > 0 ? 0 : v(aid_on) * (v(xdut.vring) - v(aid_level)) 
 """
 
 
-def code_lines(vdd, width_code, frequency_code):
-    """alter lines that set the trim pins' sources to the codes' bits at vdd."""
-    bits = {"vwtrim0": width_code & 1, "vwtrim1": width_code >> 1 & 1,
-            "vftrim0": frequency_code & 1, "vftrim1": frequency_code >> 1 & 1, "vftrim2": frequency_code >> 2 & 1}
+def code_bits(prefix, code):
+    """The three pins' sources of one code, bit 0 first."""
+    return {f"v{prefix}{bit}": code >> bit & 1 for bit in range(3)}
+
+
+def code_lines(vdd, width_code, frequency_code, rail_code=None):
+    """alter lines that set the trim pins' sources to the codes' bits at vdd.
+
+    A deck on a fixed vring has no rail pins, so the rail code is left out when it is None.
+    """
+    bits = code_bits("wtrim", width_code) | code_bits("ftrim", frequency_code)
+    if rail_code is not None:
+        bits |= code_bits("rtrim", rail_code)
     return [f"alter {source} dc = {bit * vdd:g}" for source, bit in bits.items()]
 
 
@@ -78,10 +100,14 @@ class TrimBench:
         self.folder = folder
         self.expected = []
         self.runs = 0
+        # The rail code is chosen first and then held for every run, as on a trimmed die
+        self.rail_code = 0
+        self.rail_level = None
 
-    def set_conditions(self, vdd, temp, width_code, frequency_code, edges=2):
-        lines = [f"option temp={temp:g}", f"alter vdd dc = {vdd:g}"] + code_lines(vdd, width_code, frequency_code)
-        lines.append(f"alter @vtrig[pulse] = [ 0 {vdd:g} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {TRIGGER_HIGH:g} {PERIOD:g} {edges} ]")
+    def set_conditions(self, vdd, temp, width_code, frequency_code, edges=2, first_edge=FIRST_EDGE):
+        lines = [f"option temp={temp:g}", f"alter vdd dc = {vdd:g}"]
+        lines += code_lines(vdd, width_code, frequency_code, self.rail_code)
+        lines.append(f"alter @vtrig[pulse] = [ 0 {vdd:g} {first_edge:g} {EDGE:g} {EDGE:g} {TRIGGER_HIGH:g} {PERIOD:g} {edges} ]")
         self.session.send("\n".join(lines))
 
     def settle(self, label, vdd, temp, conditions):
@@ -128,13 +154,14 @@ class TrimBench:
             level = found
         raise SimulationError(f"{label}: vring still moved {1e3 * moved:.3f} mV after {AID_STEPS} steps of the tie")
 
-    def run(self, label, vdd, temp, width_code, frequency_code, stop, vectors, edges=2, max_step=MAX_STEP):
+    def run(self, label, vdd, temp, width_code, frequency_code, stop, vectors, edges=2, max_step=MAX_STEP,
+            first_edge=FIRST_EDGE):
         """One transient. Returns (t, {vector: values}).
 
         A run away from the trim conditions first settles its operating point with the vring tie.
         """
         def conditions():
-            self.set_conditions(vdd, temp, width_code, frequency_code, edges)
+            self.set_conditions(vdd, temp, width_code, frequency_code, edges, first_edge)
 
         conditions()
         if (vdd, temp) != (TRIM_VDD, TRIM_TEMP):
@@ -194,13 +221,36 @@ def walk(evaluate, codes, start, target, rising):
     return chosen[nearest([values[code] for code in chosen], target)], values
 
 
+def rail_level(bench, code, report=print):
+    """Idle vring at rail code code, 1.2 V and 27 C, from a transient with the trigger held low."""
+    bench.rail_code = code
+    t, traces = bench.run(f"rail{code}", TRIM_VDD, TRIM_TEMP, 0, FREQUENCY_START, RAIL_STOP, ["v(xdut.vring)"],
+                          first_edge=2 * RAIL_STOP)
+    rail = traces["v(xdut.vring)"]
+    early = measure.mean_over(t, rail, 0.25 * RAIL_STOP, 0.5 * RAIL_STOP)
+    level = measure.mean_over(t, rail, 0.5 * RAIL_STOP, RAIL_STOP)
+    if abs(level - early) > RAIL_SETTLED * level:
+        raise SimulationError(f"rail code {code}: vring still moves from {early:.6f} V to {level:.6f} V at idle")
+    report(f"search rail code {code}: vring {level:.6f} V")
+    return level
+
+
 def search(bench, frequency_code=None, report=print):
-    """Width code, then frequency code, at 1.2 V and 27 C on the second burst. Returns both codes."""
-    # Search the width code from code 0 at frequency code 0, keeping the ring's frequency of each run
+    """Rail code, width code, then frequency code, at 1.2 V and 27 C on the second burst.
+
+    Returns the three codes and leaves the rail code set on the bench.
+    """
+    # Walk the rail code from the middle of its range, a higher code giving a higher vring
+    rail_code, levels = walk(lambda code: rail_level(bench, code, report), RAIL_CODES, RAIL_START, RAIL_TARGET, rising=True)
+    bench.rail_code = rail_code
+    bench.rail_level = levels[rail_code]
+
+    # Search the width code from code 0, keeping the ring's frequency of each run
     ring = {}
 
     def width(code):
-        t, traces = bench.run(f"width{code}", TRIM_VDD, TRIM_TEMP, code, 0, SEARCH_STOP, SEARCH_VECTORS + RING_NODES)
+        t, traces = bench.run(f"width{code}", TRIM_VDD, TRIM_TEMP, code, FREQUENCY_START, SEARCH_STOP,
+                              SEARCH_VECTORS + RING_NODES)
         value = bench.gate_width(t, traces, TRIM_VDD)
         report(f"search width code {code}: gate {value * 1e9:.4f} ns")
         ring[code] = ring_times_three(bench, t, traces)
@@ -208,17 +258,17 @@ def search(bench, frequency_code=None, report=print):
 
     width_code, _ = walk(width, WIDTH_CODES, 0, WIDTH_TARGET, rising=True)
     if frequency_code is not None:
-        return width_code, frequency_code
+        return rail_code, width_code, frequency_code
 
     # Search the frequency code on the ring itself, three times its frequency while the gate
     # is high in the second burst. The output's spectral peak is no measure here: a ring too
     # slow for the gate leaves a burst of one or two periods whose spectrum peaks at the
-    # filter's centre, so the peak did not fall with the code. The walk starts at code 0,
+    # filter's centre, so the peak did not fall with the code. The walk starts at the code
     # whose run at the chosen width the width search has already made.
     def third_harmonic(code):
-        if code == 0:
+        if code == FREQUENCY_START:
             value = ring[width_code]
-            report(f"search frequency code 0: ring times three {value / 1e9:.3f} GHz, from the width run")
+            report(f"search frequency code {code}: ring times three {value / 1e9:.3f} GHz, from the width run")
             return value
         t, traces = bench.run(f"frequency{code}", TRIM_VDD, TRIM_TEMP, width_code, code, SEARCH_STOP,
                               SEARCH_VECTORS + RING_NODES)
@@ -226,8 +276,8 @@ def search(bench, frequency_code=None, report=print):
         report(f"search frequency code {code}: ring times three {value / 1e9:.3f} GHz")
         return value
 
-    frequency_code, _ = walk(third_harmonic, FREQUENCY_CODES, 0, FREQUENCY_TARGET, rising=False)
-    return width_code, frequency_code
+    frequency_code, _ = walk(third_harmonic, FREQUENCY_CODES, FREQUENCY_START, FREQUENCY_TARGET, rising=False)
+    return rail_code, width_code, frequency_code
 
 
 def ring_times_three(bench, t, traces):

@@ -33,14 +33,15 @@ def main():
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     print(f"jitter bench at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'none'}",
           flush=True)
-    width_code, frequency_code = search(folder, header, netlist)
+    rail_code, width_code, frequency_code = search(folder, header, netlist)
+    print(f"rail_code = {rail_code}")
     print(f"width_code = {width_code}")
     print(f"frequency_code = {frequency_code}", flush=True)
 
     # Run the held burst, a neighbouring code and a lower rail
     blocks = Blocks(folder, [header, netlist])
     _, _, unit, _ = passive_figures(blocks, vdd, temp)
-    rail = supply_figures(blocks, vdd, temp, "rail")["rail"]
+    rail = supply_figures(blocks, vdd, temp, "rail", rail_code)["rail"]
     neighbour = frequency_code + 1 if frequency_code < max(trim.FREQUENCY_CODES) else frequency_code - 1
     chain = Chain(blocks, "chain", "pulse_core")
     burst = chain.run("held", vdd, temp, rail, width_code, frequency_code)
@@ -53,7 +54,7 @@ def main():
     drive = (model.stage_delay(other.ring) - delay) / ((neighbour - frequency_code) * unit)
     node = model.node_capacitance(delay, drive)
     sensitivity = model.rail_sensitivity(burst.ring, lowered.ring, rail, rail * (1 - RAIL_STEP))
-    supply = supply_figures(blocks, vdd, temp, "rail_burst", burst.charge)
+    supply = supply_figures(blocks, vdd, temp, "rail_burst", rail_code, burst.charge)
     print(f"vring_v = {rail:.6g}")
     print(f"ring_ghz = {burst.ring / 1e9:.6g}")
     print(f"gate_ns = {burst.gate * 1e9:.6g}")

@@ -30,7 +30,7 @@ def reference(folder, header, netlist, corner_vdd, corner_temp):
     log = folder / "reference.log"
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
-        width_code, frequency_code = trim.search(bench, None, lambda line: print(line, flush=True))
+        rail_code, width_code, frequency_code = trim.search(bench, None, lambda line: print(line, flush=True))
         t, traces = bench.run("final", corner_vdd, corner_temp, width_code, frequency_code, FINAL_STOP,
                               trim.SEARCH_VECTORS)
     measure.check_conditions(log.read_text(), bench.expected)
@@ -39,7 +39,7 @@ def reference(folder, header, netlist, corner_vdd, corner_temp):
     figures = measure.burst_figures(t, output, SECOND_EDGE, count)
     if "peak_ghz" not in figures:
         raise measure.WaveformError("the transistor run found no second burst, so it has no peak")
-    return width_code, frequency_code, figures
+    return rail_code, width_code, frequency_code, figures
 
 
 def schematic_core(name):
@@ -74,8 +74,9 @@ def main():
           f"pulse_core {'extracted' if extracted else 'schematic'}", flush=True)
 
     # Run the transistor reference
-    width_code, frequency_code, figures = reference(folder, header, netlist, corner_vdd, corner_temp)
+    rail_code, width_code, frequency_code, figures = reference(folder, header, netlist, corner_vdd, corner_temp)
     measured = figures["peak_ghz"] * 1e9
+    print(f"reference_rail_code = {rail_code}")
     print(f"reference_width_code = {width_code}")
     print(f"reference_frequency_code = {frequency_code}")
     print(f"reference_peak_ghz = {figures['peak_ghz']:.6g}")
@@ -93,7 +94,7 @@ def main():
     # Find each point's rail, then run the chain there
     rails = {}
     for point in dict.fromkeys([trim_point, middle, here]):
-        rails[point] = supply_figures(blocks, *point, f"rail_{point[0]:g}V_{point[1]:g}C")["rail"]
+        rails[point] = supply_figures(blocks, *point, f"rail_{point[0]:g}V_{point[1]:g}C", rail_code)["rail"]
     chain = Chain(blocks, "chain", "pulse_core")
     bursts = {}
     for point, code in dict.fromkeys([(trim_point, 0), (trim_point, model.TRIM_UNITS), (trim_point, frequency_code),
@@ -127,7 +128,7 @@ def main():
     print(f"frequency_code_model = {code_model}")
 
     # Follow the rail through a burst and the one before it
-    rail = supply_figures(blocks, *here, "rail_burst", burst.charge)
+    rail = supply_figures(blocks, *here, "rail_burst", rail_code, burst.charge)
     dip = model.droop(burst.charge, rail["capacitance"])
     tau = model.recovery_time_constant(rail["dip"], rail["left"], trim.PERIOD)
     sensitivity = model.rail_sensitivity(burst.ring, lowered.ring, rails[here], low_rail)

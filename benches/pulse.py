@@ -17,7 +17,7 @@ TRAIN_EDGES = 3
 TRAIN_STOP = trim.FIRST_EDGE + TRAIN_EDGES * trim.PERIOD - 0.5e-9
 # The largest off plate of the high bank on n1, as named in the schematic and in the extraction
 PLATE = {"schematic": "xdut.xcore.xring.xbank1.plate4", "extracted": "xdut.xcore.xring_xbank1_plate4"}
-VECTORS = ["v(rfout)", "v(xdut.gate)", "v(xdut.drain)", "v(vdd)", "i(vdd)"]
+VECTORS = ["v(rfout)", "v(xdut.gate)", "v(xdut.drain)", "v(xdut.vring)", "v(vdd)", "i(vdd)"]
 
 
 def parse():
@@ -52,7 +52,8 @@ def main():
     vectors = VECTORS + [f"v({plate_node})"] * options.plate
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
-        width_code, frequency_code = trim.search(bench, options.frequency_code, lambda line: print(line, flush=True))
+        rail_code, width_code, frequency_code = trim.search(bench, options.frequency_code,
+                                                            lambda line: print(line, flush=True))
 
         # Measure two bursts at the corner with the codes held
         t, traces = bench.run("final", corner_vdd, corner_temp, width_code, frequency_code, FINAL_STOP, vectors)
@@ -69,14 +70,31 @@ def main():
     counts = measure.pulses_per_edge(t, output, edges)
     if options.frequency_code is not None:
         print(f"frequency code held at {options.frequency_code}, no search")
+    print(f"rail_code = {rail_code}")
     print(f"width_code = {width_code}")
     print(f"frequency_code = {frequency_code}")
+    print(f"vring_trim_v = {bench.rail_level:.6g}")
+    print(f"rail_error_pct = {abs(bench.rail_level / trim.RAIL_TARGET - 1) * 100:.6g}")
+    idle = measure.mean_over(t, traces["v(xdut.vring)"], edges[1] - 10e-9, edges[1])
+    print(f"vring_v = {idle:.6g}")
     for burst, (edge, count) in enumerate(zip(edges, counts), 1):
         print(f"burst {burst}")
         print(f"pulses_per_edge = {count}")
         for name, figure in measure.burst_figures(t, output, edge, count).items():
             print(f"{name} = {figure:.6g}")
-        print(f"gate_ns = {measure.pulse_width(t, traces['v(xdut.gate)'], corner_vdd / 2, edge - 0.2e-9) * 1e9:.6g}")
+        gate = measure.pulse_width(t, traces["v(xdut.gate)"], corner_vdd / 2, edge - 0.2e-9)
+        print(f"gate_ns = {gate * 1e9:.6g}")
+        if count < 1:
+            continue
+
+        # Judge how much of the burst the ring builds while the gate is high
+        rising = measure.rising_edges(t, traces["v(xdut.gate)"], corner_vdd / 2)
+        opened = float(rising[rising > edge - 0.2e-9][0])
+        within = measure.vpp(t, output, opened, opened + gate)
+        start, stop = measure.burst_window(edge)
+        print(f"vpp_gate_v = {within:.6g}")
+        print(f"gate_fill = {within / measure.vpp(t, output, start, stop):.6g}")
+        print(f"second_lobe_db = {measure.second_lobe_db(t, output, start, stop):.6g}")
     energy = measure.supply_energy(t, traces["v(vdd)"], traces["i(vdd)"], edges[1] - 0.5e-9, FINAL_STOP)
     print(f"energy_pj = {energy * 1e12:.6g}")
     if not options.no_train:

@@ -37,7 +37,7 @@ def main():
     log = folder / "session.log"
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
-        _, frequency_code = trim.search(bench, None, lambda line: print(line, flush=True))
+        rail_code, _, frequency_code = trim.search(bench, None, lambda line: print(line, flush=True))
 
         # Start the held ring at the corner
         vectors = ["v(xdut.gate)"] + list(NODES.values())
@@ -52,6 +52,7 @@ def main():
     crossing = rising[0]
     width = measure.pulse_width(t, traces["v(xdut.gate)"], corner_vdd / 2, second - 0.2e-9)
     settled = (crossing + SETTLE, crossing + width - 20e-12)
+    print(f"rail_code = {rail_code}")
     print(f"frequency_code = {frequency_code}")
     print(f"gate crossing {crossing * 1e9:.4f} ns, gate {width * 1e9:.4f} ns wide")
 

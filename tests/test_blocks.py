@@ -23,5 +23,12 @@ def test_a_device_missing_from_the_cell_stops_the_bench():
 def test_code_bits_on_the_trim_pins():
     # Width code 2 and frequency code 5 at 1.2 V: wtrim1, ftrim0 and ftrim2 high
     lines = trim.code_lines(1.2, 2, 5)
-    assert lines == ["alter vwtrim0 dc = 0", "alter vwtrim1 dc = 1.2", "alter vftrim0 dc = 1.2",
+    assert lines == ["alter vwtrim0 dc = 0", "alter vwtrim1 dc = 1.2", "alter vwtrim2 dc = 0", "alter vftrim0 dc = 1.2",
                      "alter vftrim1 dc = 0", "alter vftrim2 dc = 1.2"]
+
+
+def test_rail_code_bits_on_the_trim_pins():
+    # Rail code 6 at 1.08 V: rtrim1 and rtrim2 high, after the width and frequency pins
+    lines = trim.code_lines(1.08, 7, 0, 6)
+    assert lines[:3] == ["alter vwtrim0 dc = 1.08", "alter vwtrim1 dc = 1.08", "alter vwtrim2 dc = 1.08"]
+    assert lines[-3:] == ["alter vrtrim0 dc = 0", "alter vrtrim1 dc = 1.08", "alter vrtrim2 dc = 1.08"]

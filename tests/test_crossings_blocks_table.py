@@ -49,8 +49,8 @@ def test_points_and_rows_come_from_the_configuration():
     assert len(CONFIG["points"]) == 8
     assert table.bench_points(CONFIG, "pulse") == ["slow_hot_fast_passives", "slow_cold_fast_passives",
                                                    "fast_cold_slow_passives", "fast_hot_slow_passives"]
-    assert table.judged(CONFIG, "ring_supply") == ["line_regulation_pct", "droop_pct", "quiescent_ua",
-                                                  "phase_margin_deg", "startup_us"]
+    assert table.judged(CONFIG, "ring_supply") == ["phase_margin_deg", "startup_us", "line_regulation_pct",
+                                                  "droop_pct", "quiescent_ua"]
     assert table.point_limits(CONFIG, "idle", "fast_hot_low_supply") == {"idle_ua": (None, 50)}
     assert table.point_limits(CONFIG, "idle", "fast_cold_low_supply") == {}
     assert "energy_pj" not in table.judged(CONFIG, "pulse")
@@ -62,7 +62,7 @@ def test_a_measured_log_gives_its_line(tmp_path):
     run = table.read_run(root, CONFIG, "fast_hot_low_supply", "ring_supply")
     assert run["values"]["quiescent_ua"] == [21.5]
     assert table.table_line(CONFIG, "ring_supply", "fast_hot_low_supply", run) == (
-        "| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 0.8473 | 0.1557 | 0.7907 | **21.5** | 68.88 | 8.227 "
+        "| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 0.8473 | 68.88 | 8.227 | 0.1557 | 0.7907 | **21.5** "
         "| quiescent_ua 21.5 (at most 20) |")
 
 
@@ -71,7 +71,7 @@ def test_a_row_held_at_the_hot_corners_is_not_judged_cold(tmp_path):
     root = lay_out(tmp_path, "fast_cold_low_supply", "ring_supply", SUMMARY + ROWS + PLAIN, 1, "crossings_blocks_measured.log")
     run = table.read_run(root, CONFIG, "fast_cold_low_supply", "ring_supply")
     assert table.table_line(CONFIG, "ring_supply", "fast_cold_low_supply", run) == (
-        "| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 0.8473 | 0.1557 | 0.7907 | 21.5 | 68.88 | 8.227 | none |")
+        "| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 0.8473 | 68.88 | 8.227 | 0.1557 | 0.7907 | 21.5 | none |")
 
 
 def test_a_missing_figure_stops(tmp_path):
@@ -94,7 +94,7 @@ def test_a_failed_run_gives_a_failed_line(tmp_path):
     run = table.read_run(root, CONFIG, "fast_hot_low_supply", "ring_supply")
     assert run["failed"] == "FAIL loop gain crossover missing"
     assert table.table_line(CONFIG, "ring_supply", "fast_hot_low_supply", run) == (
-        "| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 0.8473 | 0.1557 | 0.7907 | 15.84 | 68.88 | 8.227 "
+        "| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 0.8473 | 68.88 | 8.227 | 0.1557 | 0.7907 | 15.84 "
         "| failed (FAIL loop gain crossover missing) |")
 
 

@@ -10,7 +10,7 @@ from agrip.session import Session, SimulationError, deck_text, value
 
 # A passive stand-in for the top cell, so that the test needs no device models
 STAND_IN = """
-.subckt agrip trig wtrim0 wtrim1 ftrim0 ftrim1 ftrim2 rfout vdd vss
+.subckt agrip trig wtrim0 wtrim1 wtrim2 ftrim0 ftrim1 ftrim2 rtrim0 rtrim1 rtrim2 rfout vdd vss
 rgate trig gate 1k
 cgate gate vss 0.1p
 rout gate rfout 1k
