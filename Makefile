@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := typ slow_hot slow_cold fast_cold fast_hot
 
-.PHONY: setup test check pulse ring_vring crossings recorded spectra crossings_blocks datasheet_plots clean
+.PHONY: setup test check pulse ring_vring crossings recorded spectra crossings_blocks train datasheet_plots clean
 
 # Set up the Python environment
 setup: $(VENV)/ready
@@ -122,6 +122,19 @@ crossings_blocks: setup
 		done; \
 	done; wait
 	python3 benches/crossings_blocks_table.py --output results/crossings_blocks.md build/crossings_blocks
+
+# Fire 20 bursts of a 20 MHz train at the five corners, outside CI
+OUTSIDE_CONFIG := signoff/recorded/outside.toml
+TRAIN_JOBS ?= 3
+train: setup layout
+	mkdir -p results build/train
+	for corner in $(CORNERS); do \
+		while [ $$(jobs -rp | wc -l) -ge $(TRAIN_JOBS) ]; do wait -n; done; \
+		echo "build/train/$$corner: signoff sim train at $$corner"; \
+		(signoff sim $(OUTSIDE_CONFIG) train --corner $$corner --samples 0 -j 1 --out build/train/$$corner \
+			> build/train/$$corner.txt 2>&1; echo $$? > build/train/$$corner.status) & \
+	done; wait
+	python3 benches/train_table.py --output results/train.md $(foreach corner,$(CORNERS),build/train/$(corner)/spec/train/$(corner)/command.log)
 
 # Draw the datasheet's plots from the logs of make crossings and of the last make check
 MODEL_RUNS := build/signoff/agrip/spec/model
