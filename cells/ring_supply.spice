@@ -1,12 +1,12 @@
 * Regulated ring supply
 
-.subckt ring_supply vring vdd vss
-xloop vring vring vdd vss ring_supply_loop
+.subckt ring_supply rtrim0 rtrim1 rtrim2 ready vring vdd vss
+xloop rtrim0 rtrim1 rtrim2 ready vring vring vdd vss ring_supply_loop
 .ends ring_supply
 
 * The loop is a subcircuit of its own so that a testbench can break it at sense, which
 * feeds both the feedback divider and the reference. Both paths close through vring.
-.subckt ring_supply_loop vring sense vdd vss
+.subckt ring_supply_loop rtrim0 rtrim1 rtrim2 ready vring sense vdd vss
 
 * PTAT current
 * The reference runs from the regulated rail, so its supply rejection only has to hold
@@ -35,11 +35,20 @@ xr2 vref ctat vss rsil w=0.5u l=1440u b=9   ; 198 kohm, ratio to xr1 tilts vring
 xmn5 ctat ctat vss vss sg13_lv_nmos w=4u l=0.3u ng=1   ; weak inversion at 1.4 uA
 xcref vref vss cap_cmim w=30u l=30u   ; 1.35 pF, filters vref and its coupling from sense
 
-* Feedback divider
-* The capacitors follow the resistor ratio, so the divider stays flat where the rsil
-* capacitance would otherwise add a pole near the crossover.
-xrtop sense feedback vss rsil w=0.5u l=1065u b=9   ; 146 kohm, vring at 0.99 V on ss
-xrbot feedback vss vss rsil w=0.5u l=1350u b=9   ; 185 kohm, 2.7 uA minimum load on the pass device
+* Feedback divider and level code
+* Each code bit opens a PMOS that otherwise shorts its segment at the top of the divider,
+* so a higher code adds resistance above the feedback tap and raises vring. The switches
+* sit near vring with their gates at vss or vdd, and carry the divider's few microamps.
+xrcode4 sense code4 vss rsil w=0.5u l=264u b=9   ; 36.2 kohm, four code steps
+xrcode2 code4 code2 vss rsil w=0.5u l=132u b=9   ; 18.1 kohm
+xrcode1 code2 code1 vss rsil w=0.5u l=66u b=9   ; 9.1 kohm, a 3% step, since vref also rises with vring
+xswitch4 sense rtrim2 code4 sense sg13_lv_pmos w=8u l=0.13u ng=2   ; about 0.5 kohm on, under 0.2% of the divider
+xswitch2 code4 rtrim1 code2 sense sg13_lv_pmos w=8u l=0.13u ng=2
+xswitch1 code2 rtrim0 code1 sense sg13_lv_pmos w=8u l=0.13u ng=2
+xrtop code1 window_high vss rsil w=0.5u l=1000u b=9   ; 137 kohm, code 0 sits 1.5% under the revision 2 level
+xrwindow_high window_high feedback vss rsil w=0.5u l=67.5u b=3   ; 3.7 kohm, 2% of the bottom leg
+xrwindow_low feedback window_low vss rsil w=0.5u l=67.5u b=3
+xrbot window_low vss vss rsil w=0.5u l=1323u b=9   ; 185 kohm with xrwindow_low, 2.7 uA minimum load on the pass device
 xctop sense feedback cap_cmim w=26u l=26u   ; 1.0 pF
 xcbot feedback vss cap_cmim w=20u l=20u   ; 0.6 pF, the input gate adds 0.4 pF
 
@@ -57,6 +66,43 @@ xmdp detect sense vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1   ; weak, under 0.1 uA o
 xmdn detect sense detect_stack vss sg13_lv_nmos w=1u l=0.5u ng=1
 xmdr detect_stack bias_n vss vss sg13_lv_nmos w=8u l=16u ng=4   ; copy of xmn2
 xmsd drive detect vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; overrides the amplifier at power-up
+
+* Ready window
+* window_high and window_low sit 2% above and below the feedback tap, so each comparator
+* flips where vring leaves the 2% band around the level that vref sets.
+xmch_tail ch_tail bias_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1   ; a sixteenth of xmn2, about 0.09 uA
+xmch1 ch_mirror window_high ch_tail vss sg13_lv_nmos w=4u l=4u ng=1   ; 16 um2 for an offset well under the 10 mV band
+xmch2 above_low vref ch_tail vss sg13_lv_nmos w=4u l=4u ng=1
+xmchl1 ch_mirror ch_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1
+xmchl2 above_low ch_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1
+xmcl_tail cl_tail bias_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1
+xmcl1 cl_mirror vref cl_tail vss sg13_lv_nmos w=4u l=4u ng=1
+xmcl2 below_high window_low cl_tail vss sg13_lv_nmos w=4u l=4u ng=1
+xmcll1 cl_mirror cl_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1
+xmcll2 below_high cl_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1
+
+* Ready timer
+* Any of the four conditions pulls wait to vdd: vring under the band, vring over it, the
+* start-up override on, or the sink on (sink_gate already low enough to turn on a PMOS
+* from vdd is before the sink itself turns on). Once all four hold, 0.09 uA discharges the
+* 0.5 pF, and ready rises about 3 us later. The capacitor goes to vdd, so wait starts high
+* at power-up before the bias exists.
+xmrp released detect vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmrn released detect vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmwl wait above_low vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1   ; long for a leakage far under 0.09 uA at ff, 125 C
+xmwh wait below_high vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
+xmwd wait released vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
+xmws wait sink_gate vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
+xmwi wait bias_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1   ; about 0.09 uA
+xcwait vdd wait cap_cmim w=18u l=18u   ; 0.49 pF
+
+* Ready output
+xmo1p ready_1 wait vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1   ; long, wait ramps slowly through its threshold
+xmo1n ready_1 wait vss vss sg13_lv_nmos w=0.5u l=1u ng=1
+xmo2p ready_2 ready_1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmo2n ready_2 ready_1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmo3p ready ready_2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmo3n ready ready_2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Pass device
 xpass vring drive vdd vdd sg13_lv_pmos w=36u l=0.13u ng=18   ; 80 uA of train load at 70 mV dropout, ss, -40 C
@@ -85,6 +131,8 @@ xdecap_mim vring vss cap_cmim w=190u l=190u   ; 54 pF over the same area
 * Wire loads
 xwire_vref vref vss cparasitic c=5f
 xwire_feedback feedback vss cparasitic c=5f
+xwire_wait wait vss cparasitic c=2f
+xwire_ready ready vss cparasitic c=5f
 xwire_drive drive vss cparasitic c=8f
 xwire_sink sink_gate vss cparasitic c=2f
 xwire_bias bias_n vss cparasitic c=5f
