@@ -30,7 +30,7 @@ xnbn stack delayed vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 * at once, the drain current's DC part stops in L1 and kicks the filter at its own frequency.
 xep enable enable_b vring vring sg13_lv_pmos w=48u l=0.13u ng=16   ; about 60 ps rise into 120 um of switch gate
 xen enable enable_b pull vss sg13_lv_nmos w=32u l=0.13u ng=16
-xrpull pull vss vss rsil w=0.5u l=70u   ; 0.98 kohm at typ, sets the opening time with the switch gates
+xrpull pull vss vss rsil w=0.5u l=70u   ; 0.96 kohm at typ, sets the opening time with the switch gates
 
 .ends out_buffer
 
