@@ -18,6 +18,20 @@ TRAIN_STOP = trim.FIRST_EDGE + TRAIN_EDGES * trim.PERIOD - 0.5e-9
 # The largest off plate of the high bank on n1, as named in the schematic and in the extraction
 PLATE = {"schematic": "xdut.xcore.xring.xbank1.plate4", "extracted": "xdut.xcore.xring_xbank1_plate4"}
 VECTORS = ["v(rfout)", "v(xdut.gate)", "v(xdut.drain)", "v(xdut.vring)", "v(vdd)", "i(vdd)"]
+PATHS = (1, 2, 3)
+
+
+def stressed_devices(extracted):
+    """Terminal traces of each path's cascode, amplifier and switch; vss is the bench's 0 V."""
+    def node(path, name):
+        return f"v(xdut.xcore.xbuffer_xpath{path}_{name})" if extracted else f"v(xdut.xcore.xbuffer.xpath{path}.{name})"
+    enable = "v(xdut.xcore.xbuffer_enable)" if extracted else "v(xdut.xcore.xbuffer.enable)"
+    devices = {}
+    for path in PATHS:
+        devices[f"path{path} cascode"] = ["v(xdut.drain)", "v(vdd)", node(path, "mid"), "ground"]
+        devices[f"path{path} amplifier"] = [node(path, "mid"), node(path, "square2"), node(path, "source"), "ground"]
+        devices[f"path{path} switch"] = [node(path, "source"), enable, "ground"]
+    return devices
 
 
 def parse():
@@ -48,8 +62,11 @@ def main():
     deck = folder / "pulse.sp"
     deck.write_text(deck_text("Agrip pulse bench", [header, netlist, ROOT / "cells" / "agrip.spice"], trim.CIRCUIT))
     log = folder / "session.log"
-    plate_node = PLATE["extracted" if "xring_xbank1_plate4" in Path(netlist).read_text() else "schematic"]
-    vectors = VECTORS + [f"v({plate_node})"] * options.plate
+    extracted = "xring_xbank1_plate4" in Path(netlist).read_text()
+    plate_node = PLATE["extracted" if extracted else "schematic"]
+    devices = stressed_devices(extracted)
+    stress_vectors = sorted({trace for terminals in devices.values() for trace in terminals} - {"ground"} - set(VECTORS))
+    vectors = VECTORS + stress_vectors + [f"v({plate_node})"] * options.plate
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
         rail_code, width_code, frequency_code = trim.search(bench, options.frequency_code,
@@ -101,6 +118,12 @@ def main():
         last = trim.FIRST_EDGE + (TRAIN_EDGES - 1) * trim.PERIOD
         energy = measure.supply_energy(train_t, train["v(vdd)"], train["i(vdd)"], last - 0.5e-9, TRAIN_STOP)
         print(f"energy_train_pj = {energy * 1e12:.6g}")
+
+    # Find the largest voltage across any thin-oxide output device
+    traces["ground"] = 0 * t
+    stress, device = measure.largest_terminal_voltage(traces, devices)
+    print(f"stress_device = {device}")
+    print(f"stress_v = {stress:.6g}")
     if options.plate:
         plate = traces[f"v({plate_node})"]
         print(f"plate_min_v = {plate.min():.6g}")
