@@ -50,15 +50,20 @@ def read(path, processes=PROCESSES):
     header = HEADER.search(text)
     if not header:
         sys.exit(f"crossings_table: no bench header in {path}")
-    figures, bursts, burst = {}, {1: {}, 2: {}}, 0
+    figures, bursts, burst, once = {}, {1: {}, 2: {}}, 0, {}
     for line in text.splitlines():
         if line.strip() in ("burst 1", "burst 2"):
             burst = int(line.split()[1])
         match = FIGURE.match(line.strip())
         if match and burst:
             bursts[burst][match.group(1)] = number(match.group(2), path)
+        elif match:
+            once[match.group(1)] = number(match.group(2), path)
         if match and (burst == 2 or match.group(1) in ("width_code", "frequency_code")):
             figures[match.group(1)] = number(match.group(2), path)
+
+    # Give each burst the figures printed once before the bursts, such as the rail and the stress
+    bursts = {index: once | found for index, found in bursts.items()}
     corner, vdd, temp = header.groups()
     if corner not in processes:
         sys.exit(f"crossings_table: corner {corner} of {path} has no process")

@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -28,9 +30,10 @@ def stressed_devices(extracted):
     enable = "v(xdut.xcore.xbuffer_enable)" if extracted else "v(xdut.xcore.xbuffer.enable)"
     devices = {}
     for path in PATHS:
-        devices[f"path{path} cascode"] = ["v(xdut.drain)", "v(vdd)", node(path, "mid"), "ground"]
-        devices[f"path{path} amplifier"] = [node(path, "mid"), node(path, "square2"), node(path, "source"), "ground"]
-        devices[f"path{path} switch"] = [node(path, "source"), enable, "ground"]
+        devices[f"path{path} cascode"] = {"drain": "v(xdut.drain)", "gate": "v(vdd)", "source": node(path, "mid"), "bulk": "ground"}
+        devices[f"path{path} amplifier"] = {"drain": node(path, "mid"), "gate": node(path, "square2"), "source": node(path, "source"),
+                                            "bulk": "ground"}
+        devices[f"path{path} switch"] = {"drain": node(path, "source"), "gate": enable, "source": "ground"}
     return devices
 
 
@@ -65,7 +68,7 @@ def main():
     extracted = "xring_xbank1_plate4" in Path(netlist).read_text()
     plate_node = PLATE["extracted" if extracted else "schematic"]
     devices = stressed_devices(extracted)
-    stress_vectors = sorted({trace for terminals in devices.values() for trace in terminals} - {"ground"} - set(VECTORS))
+    stress_vectors = sorted({trace for terminals in devices.values() for trace in terminals.values()} - {"ground"} - set(VECTORS))
     vectors = VECTORS + stress_vectors + [f"v({plate_node})"] * options.plate
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
@@ -94,6 +97,14 @@ def main():
     print(f"rail_error_pct = {abs(bench.rail_level / trim.RAIL_TARGET - 1) * 100:.6g}")
     idle = measure.mean_over(t, traces["v(xdut.vring)"], edges[1] - 10e-9, edges[1])
     print(f"vring_v = {idle:.6g}")
+
+    # Find the largest voltage across any thin-oxide output device
+    traces["ground"] = 0 * t
+    stress, device = measure.largest_terminal_voltage(traces, {name: list(terminals.values()) for name, terminals in devices.items()})
+    pair = max(((first, second) for first in devices[device] for second in devices[device] if first < second),
+               key=lambda names: float(np.max(np.abs(traces[devices[device][names[0]]] - traces[devices[device][names[1]]]))))
+    print(f"stress_device = {device}, {pair[0]} to {pair[1]}")
+    print(f"stress_v = {stress:.6g}")
     for burst, (edge, count) in enumerate(zip(edges, counts), 1):
         print(f"burst {burst}")
         print(f"pulses_per_edge = {count}")
@@ -119,11 +130,6 @@ def main():
         energy = measure.supply_energy(train_t, train["v(vdd)"], train["i(vdd)"], last - 0.5e-9, TRAIN_STOP)
         print(f"energy_train_pj = {energy * 1e12:.6g}")
 
-    # Find the largest voltage across any thin-oxide output device
-    traces["ground"] = 0 * t
-    stress, device = measure.largest_terminal_voltage(traces, devices)
-    print(f"stress_device = {device}")
-    print(f"stress_v = {stress:.6g}")
     if options.plate:
         plate = traces[f"v({plate_node})"]
         print(f"plate_min_v = {plate.min():.6g}")

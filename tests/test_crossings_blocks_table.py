@@ -50,7 +50,8 @@ def test_points_and_rows_come_from_the_configuration():
     assert table.bench_points(CONFIG, "pulse") == ["slow_hot_fast_passives", "slow_cold_fast_passives",
                                                    "fast_cold_slow_passives", "fast_hot_slow_passives"]
     assert table.judged(CONFIG, "ring_supply") == ["phase_margin_deg", "startup_us", "line_regulation_pct",
-                                                  "droop_pct", "quiescent_ua"]
+                                                  "droop_pct", "quiescent_ua", "train_pct", "phase_margin_idle_deg",
+                                                  "phase_margin_train_deg", "ready_early"]
     assert table.point_limits(CONFIG, "idle", "fast_hot_low_supply") == {"idle_ua": (None, 50)}
     assert table.point_limits(CONFIG, "idle", "fast_cold_low_supply") == {}
     assert "energy_pj" not in table.judged(CONFIG, "pulse")
@@ -63,7 +64,7 @@ def test_a_measured_log_gives_its_line(tmp_path):
     assert run["values"]["quiescent_ua"] == [21.5]
     assert table.table_line(CONFIG, "ring_supply", "fast_hot_low_supply", run) == (
         "| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 0.8473 | 68.88 | 8.227 | 0.1557 | 0.7907 | **21.5** "
-        "| quiescent_ua 21.5 (at most 20) |")
+        "| 0.3521 | 71.2 | 68.88 | 0 | quiescent_ua 21.5 (at most 20) |")
 
 
 def test_a_row_held_at_the_hot_corners_is_not_judged_cold(tmp_path):
@@ -71,7 +72,8 @@ def test_a_row_held_at_the_hot_corners_is_not_judged_cold(tmp_path):
     root = lay_out(tmp_path, "fast_cold_low_supply", "ring_supply", SUMMARY + ROWS + PLAIN, 1, "crossings_blocks_measured.log")
     run = table.read_run(root, CONFIG, "fast_cold_low_supply", "ring_supply")
     assert table.table_line(CONFIG, "ring_supply", "fast_cold_low_supply", run) == (
-        "| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 0.8473 | 68.88 | 8.227 | 0.1557 | 0.7907 | 21.5 | none |")
+        "| fast_cold_low_supply | ff, bcs | 1.08 | -40 | 0.8473 | 68.88 | 8.227 | 0.1557 | 0.7907 | 21.5 | 0.3521 | 71.2 "
+        "| 68.88 | 0 | none |")
 
 
 def test_a_missing_figure_stops(tmp_path):
@@ -95,7 +97,7 @@ def test_a_failed_run_gives_a_failed_line(tmp_path):
     assert run["failed"] == "FAIL loop gain crossover missing"
     assert table.table_line(CONFIG, "ring_supply", "fast_hot_low_supply", run) == (
         "| fast_hot_low_supply | ff, bcs | 1.08 | 125 | 0.8473 | 68.88 | 8.227 | 0.1557 | 0.7907 | 15.84 "
-        "| failed (FAIL loop gain crossover missing) |")
+        "|  |  |  |  | failed (FAIL loop gain crossover missing) |")
 
 
 def test_a_failed_run_without_log_takes_signoff_word(tmp_path):
@@ -132,14 +134,15 @@ def test_both_pulse_bursts_count(tmp_path):
     print("reading a pulse log whose first burst misses vpp", flush=True)
     point = "fast_cold_slow_passives"
     bursts = "".join(f"burst {number}\npulses_per_edge = 1\nvpp_v = {vpp}\npeak_ghz = 7.0\nwlan_rejection_db = 15\n"
-                     f"duration_ns = 1.1\ngate_ns = 1.0\n" for number, vpp in ((1, 0.15), (2, 0.25)))
-    text = f"pulse bench at {point}, sample none, held at 1.32 V and -40 C\nwidth_code = 0\nfrequency_code = 0\n" + bursts
+                     f"duration_ns = 1.1\ngate_ns = 1.0\ngate_fill = 0.95\nsecond_lobe_db = 12\n" for number, vpp in ((1, 0.15), (2, 0.25)))
+    text = (f"pulse bench at {point}, sample none, held at 1.32 V and -40 C\nwidth_code = 0\nfrequency_code = 0\n"
+            "rail_error_pct = 1.2\nstress_v = 1.5\n" + bursts)
     output = f"pulse {{point}}: width_code=0, frequency_code=0, vpp_v=0.15..0.25\nrow vpp, missed on the schematic: 0.15 V\n" + \
         PLAIN.replace("ring_supply, shaping_filter", "glitch_gen, ring_supply, shaping_filter").replace("ring_supply/spec", "pulse/spec")
     root = lay_out(tmp_path, point, "pulse", output, 1, text=text)
     run = table.read_run(root, CONFIG, point, "pulse")
     assert table.table_line(CONFIG, "pulse", point, run) == (
-        f"| {point} | ff, wcs | 1.32 | -40 | 0, 0 | 1 / 1 | **0.15** / 0.25 | 7 / 7 | 15 / 15 | 1.1 / 1.1 | vpp_v 0.15 in burst 1 |")
+        f"| {point} | ff, wcs | 1.32 | -40 | 0, 0 | 1 / 1 | **0.15** / 0.25 | 7 / 7 | 15 / 15 | 1.1 / 1.1 | 1.2 / 1.2 | 1.5 / 1.5 | 0.95 / 0.95 | 12 / 12 | vpp_v 0.15 in burst 1 |")
     garbled = tmp_path / "garbled"
     lay_out(garbled, point, "pulse", output, 1, text=text.replace("vpp_v = 0.25", "vpp_v = nan"))
     with pytest.raises(SystemExit, match="vpp_v has no number"):
