@@ -27,6 +27,7 @@ RESISTANCE_HZ = 1e3
 NOISE_BAND = "dec 20 1meg 100g"
 RAIL_NOISE_BAND = "dec 20 1k 1g"
 RING = Path(__file__).resolve().parent.parent / "cells" / "ring_osc.spice"
+BANK_ELEMENTS = 7
 NODES = [f"v(xcore.n{number})" for number in (1, 2, 3)]
 
 CHAIN = """
@@ -69,16 +70,14 @@ iburst vring 0 dc 0 pulse(0 0 1n 50p 50p 1n 100n 1) ac 0
 """
 
 PASSIVES = """
-* Filter with its pad and load, one trim unit and one feedback resistor
+* Filter with its pad and load, the trim bank's elements and one feedback resistor
 vdd vdd 0 dc {{vdd}}
 vss vss 0 dc 0
 iport 0 filter_in dc 0 ac 1
 xfilter filter_in rfout vdd vss shaping_filter
 rload rfout 0 50
 cpad rfout 0 100f
-vunit unit 0 dc 0 ac 1
-xunit unit 0 cap_cmim {unit}
-vrsil rsil_top 0 dc 0.1
+{elements}vrsil rsil_top 0 dc 0.1
 xrsil rsil_top 0 0 rsil {rsil}
 """
 
@@ -265,8 +264,12 @@ def supply_figures(blocks, vdd, temp, label, rail_code, charge=None):
 
 
 def passive_figures(blocks, vdd, temp):
-    """Filter transfer impedance, one trim unit's capacitance and one feedback resistor."""
-    body = PASSIVES.format(unit=ring_parameters("xc1", "cap_cmim"), rsil=ring_parameters("xr1", "rsil"))
+    """Filter transfer impedance, the capacitance of each trim element in code order, and one feedback resistor."""
+    numbers = range(1, BANK_ELEMENTS + 1)
+    elements = "".join(f"velement{number} element{number} 0 dc 0 ac 1\n"
+                       f"xelement{number} element{number} 0 cap_cmim {ring_parameters(f'xc{number}', 'cap_cmim')}\n"
+                       for number in numbers)
+    body = PASSIVES.format(elements=elements, rsil=ring_parameters("xr1", "rsil"))
     with blocks.session("passives", body) as session:
         blocks.conditions(session, vdd, temp)
         data = blocks.folder / "transfer.txt"
@@ -278,14 +281,14 @@ def passive_figures(blocks, vdd, temp):
             f"ac lin {AC_POINTS} {AC_STOP / AC_POINTS:g} {AC_STOP:g}",
             "set wr_vecnames",
             f"wrdata {data} v(rfout)",
-            "let unit = mag(i(vunit)) / (2 * pi * frequency)",
-            f"meas ac unit_f find unit at={CAPACITANCE_HZ:g}",
+            *[f"let element{number} = mag(i(velement{number})) / (2 * pi * frequency)\n"
+              f"meas ac element{number}_f find element{number} at={CAPACITANCE_HZ:g}" for number in numbers],
         ]))
         blocks.analysis(session, "passives", "passives_ac", temp, supply)
-        unit = value(reply, "unit_f")
+        capacitances = [value(reply, f"element{number}_f") for number in numbers]
     blocks.check("passives")
     frequency, transfer = read_ac(data)
-    return frequency, transfer, unit, resistance
+    return frequency, transfer, capacitances, resistance
 
 
 def read_ac(path):

@@ -37,11 +37,11 @@ def stage_delay(ring_hz, stages=STAGES):
     return 1 / (2 * stages * ring_hz)
 
 
-def drive_resistance(delay_low, delay_high, unit_capacitance, units=TRIM_UNITS):
-    """R_drive = (t_d(7) - t_d(0)) / (7 C_unit): the stage delay grows with the trim capacitance"""
-    if unit_capacitance <= 0:
-        raise ModelError(f"trim unit capacitance {unit_capacitance} is not positive")
-    return (delay_high - delay_low) / (units * unit_capacitance)
+def drive_resistance(delay_low, delay_high, elements):
+    """R_drive = (t_d(7) - t_d(0)) / (C_1 + ... + C_7): the stage delay grows with the switched capacitance"""
+    if len(elements) != TRIM_UNITS or min(elements) <= 0:
+        raise ModelError(f"the bank needs {TRIM_UNITS} positive elements, not {list(elements)}")
+    return (delay_high - delay_low) / sum(elements)
 
 
 def node_capacitance(delay, resistance):
@@ -51,9 +51,11 @@ def node_capacitance(delay, resistance):
     return delay / resistance
 
 
-def trimmed_delay(delay_low, resistance, unit_capacitance, code):
-    """t_d(code) = t_d(0) + R_drive code C_unit, a binary bank of code units"""
-    return delay_low + resistance * code * unit_capacitance
+def trimmed_delay(delay_low, resistance, elements, code):
+    """t_d(code) = t_d(0) + R_drive (C_1 + ... + C_code): code k switches in elements 1 to k"""
+    if not 0 <= code <= len(elements):
+        raise ModelError(f"code {code} is outside a bank of {len(elements)} elements")
+    return delay_low + resistance * sum(elements[:code])
 
 
 def output_frequency(ring_hz, harmonic=3):

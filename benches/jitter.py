@@ -40,7 +40,7 @@ def main():
 
     # Run the held burst, a neighbouring code and a lower rail
     blocks = Blocks(folder, [header, netlist])
-    _, _, unit, _ = passive_figures(blocks, vdd, temp)
+    _, _, elements, _ = passive_figures(blocks, vdd, temp)
     rail = supply_figures(blocks, vdd, temp, "rail", rail_code)["rail"]
     neighbour = frequency_code + 1 if frequency_code < max(trim.FREQUENCY_CODES) else frequency_code - 1
     chain = Chain(blocks, "chain", "pulse_core")
@@ -51,7 +51,8 @@ def main():
 
     # Find the node capacitance from the bank's step
     delay = model.stage_delay(burst.ring)
-    drive = (model.stage_delay(other.ring) - delay) / ((neighbour - frequency_code) * unit)
+    switched = sum(elements[:neighbour]) - sum(elements[:frequency_code])
+    drive = (model.stage_delay(other.ring) - delay) / switched
     node = model.node_capacitance(delay, drive)
     sensitivity = model.rail_sensitivity(burst.ring, lowered.ring, rail, rail * (1 - RAIL_STEP))
     supply = supply_figures(blocks, vdd, temp, "rail_burst", rail_code, burst.charge)

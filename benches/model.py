@@ -87,8 +87,9 @@ def main():
     trim_point = (trim.TRIM_VDD, trim.TRIM_TEMP)
     middle = (corner_vdd, trim.TRIM_TEMP)
     here = (corner_vdd, corner_temp)
-    frequency, transfer, unit, resistance = passive_figures(blocks, *here)
-    print(f"trim_unit_ff = {unit * 1e15:.6g}")
+    frequency, transfer, elements, resistance = passive_figures(blocks, *here)
+    for number, element in enumerate(elements, 1):
+        print(f"trim_element{number}_ff = {element * 1e15:.6g}")
     print(f"rsil_kohm = {resistance / 1e3:.6g}", flush=True)
 
     # Find each point's rail, then run the chain there
@@ -118,9 +119,9 @@ def main():
     burst = bursts[here, frequency_code]
     delay_low = model.stage_delay(bursts[trim_point, 0].ring)
     delay_high = model.stage_delay(bursts[trim_point, model.TRIM_UNITS].ring)
-    drive = model.drive_resistance(delay_low, delay_high, unit)
-    node = model.node_capacitance(model.trimmed_delay(delay_low, drive, unit, frequency_code), drive)
-    predicted = [model.output_frequency(model.ring_frequency(model.trimmed_delay(delay_low, drive, unit, code)))
+    drive = model.drive_resistance(delay_low, delay_high, elements)
+    node = model.node_capacitance(model.trimmed_delay(delay_low, drive, elements, frequency_code), drive)
+    predicted = [model.output_frequency(model.ring_frequency(model.trimmed_delay(delay_low, drive, elements, code)))
                  for code in trim.FREQUENCY_CODES]
     code_model = model.trim_code(predicted)
     print(f"drive_resistance_ohm = {drive:.6g}")

@@ -125,13 +125,19 @@ def test_ring_frequency_of_three_stages():
 
 
 def test_trim_relation_through_the_bank():
-    # 60 ps at code 0 and 95 ps at code 7 with 25 fF units: 200 ohm of drive, 300 fF of node
-    resistance = model.drive_resistance(60e-12, 95e-12, 25e-15)
+    # 60 ps at code 0 and 95 ps at code 7 with 175 fF switched: 200 ohm of drive, 300 fF of node
+    elements = [20e-15, 22e-15, 24e-15, 25e-15, 26e-15, 28e-15, 30e-15]
+    resistance = model.drive_resistance(60e-12, 95e-12, elements)
     assert resistance == pytest.approx(200.0)
     assert model.node_capacitance(60e-12, resistance) == pytest.approx(300e-15)
-    assert model.trimmed_delay(60e-12, resistance, 25e-15, 3) == pytest.approx(75e-12)
+    assert model.trimmed_delay(60e-12, resistance, elements, 3) == pytest.approx(73.2e-12)
+    assert model.trimmed_delay(60e-12, resistance, elements, 7) == pytest.approx(95e-12)
     with pytest.raises(model.ModelError):
         model.node_capacitance(60e-12, 0.0)
+    with pytest.raises(model.ModelError):
+        model.trimmed_delay(60e-12, resistance, elements, 8)
+    with pytest.raises(model.ModelError):
+        model.drive_resistance(60e-12, 95e-12, elements[:3])
 
 
 @pytest.mark.parametrize("frequencies, code", [
