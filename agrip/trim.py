@@ -70,6 +70,11 @@ vaid_on aid_on 0 dc 0
 vaid_level aid_level 0 dc 0
 baid xdut.vring 0 i = time > 0 ? 0 : v(aid_on) * (v(xdut.vring) - v(aid_level)) / 1000
 
+* ready's timer has no history in the operating point, and at ss source stepping left its
+* node part-charged from vdd with every pull-up off, so ready started low. The tie pulls
+* it with 1 Mohm in the operating point only, which any active pull-up overrides.
+bwait xdut.xsupply.xloop.wait 0 i = time > 0 ? 0 : v(xdut.xsupply.xloop.wait) / 1e6
+
 * KLU solves the extracted core about 2.5 times faster than Sparse, with the same waveforms.
 .option method=gear reltol=1e-4 trtol=1 klu
 """
@@ -283,6 +288,9 @@ def search(bench, frequency_code=None, report=print):
 def ring_times_three(bench, t, traces):
     """Three times the ring frequency while the gate is high in the second burst."""
     rising = measure.rising_edges(t, traces["v(xdut.gate)"], TRIM_VDD / 2)
-    opened = float(rising[rising > FIRST_EDGE + PERIOD - 0.2e-9][0])
+    rising = rising[rising > FIRST_EDGE + PERIOD - 0.2e-9]
+    if len(rising) == 0:
+        raise measure.WaveformError("the gate never rises in the second burst of a search run")
+    opened = float(rising[0])
     closed = opened + bench.gate_width(t, traces, TRIM_VDD)
     return measure.ring_third_harmonic(t, [traces[node] for node in RING_NODES], opened, closed)

@@ -17,7 +17,14 @@ rout gate rfout 1k
 rdrain gate drain 1k
 cdrain drain vss 0.1p
 rvring vdd vring 10
+xsupply vdd vss supply_stand_in
 .ends agrip
+.subckt supply_stand_in vdd vss
+xloop vdd vss loop_stand_in
+.ends supply_stand_in
+.subckt loop_stand_in vdd vss
+rwait wait vss 1meg
+.ends loop_stand_in
 .temp 125
 .param vdd=1.08
 """
