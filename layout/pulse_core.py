@@ -1,17 +1,16 @@
 # Pulse core layout
 
 import os
-import re
 
 import pya
 
 # Copy sizes from the schematic
-# MOS are (w, ng), rsil and cap_cmim (w, l); # stands for the stage or bit number.
+# MOS are (w, ng), rsil and cap_cmim (w, l); # stands for the stage, bit or element number.
 SIZES = {
-    "xp#": ("30u", 10),
-    "xn#": ("20u", 10),
-    "xfooter#": ("40u", 20),
-    "xr#": ("0.5u", "280u"),
+    "xp#": ("39u", 13),
+    "xn#": ("26u", 13),
+    "xfooter#": ("52u", 26),
+    "xr#": ("0.5u", "180u"),
     "xtn#": ("2u", 1),
     "xtp#": ("2u", 1),
     "xh#p": ("1u", 1),
@@ -19,25 +18,22 @@ SIZES = {
     "xcn#": ("1.2u", "1.2u"),
     "xgbp": ("4u", 2),
     "xgbn": ("2u", 1),
-    "xcb#p": ("1u", 1),
-    "xcb#n": ("0.5u", 1),
-    "xcn#p": ("1u", 1),
-    "xcn#n": ("0.5u", 1),
-    "xc#p": ("1u", 1),
-    "xc#n": ("0.5u", 1),
-    "ring_bank_high.xs1": ("2u", 1),
-    "ring_bank_high.xs2": ("4u", 2),
-    "ring_bank_high.xs4": ("8u", 4),
-    "ring_bank_low.xs1": ("1u", 1),
-    "ring_bank_low.xs2": ("2u", 1),
-    "ring_bank_low.xs4": ("4u", 2),
-    "ring_bank.xc": ("4.1u", "4.1u"),
-    "xs1p": ("9u", 3),
-    "xs1n": ("6u", 3),
-    "xs2p": ("36u", 12),
-    "xs2n": ("24u", 12),
-    "xamp": ("48u", 24),
-    "xswitch": ("48u", 24),
+    "ring_decoder.x": ("0.5u", 1),
+    "ring_bank.xc1": ("4.2u", "4.2u"),
+    "ring_bank.xc2": ("4.35u", "4.35u"),
+    "ring_bank.xc3": ("4.52u", "4.52u"),
+    "ring_bank.xc4": ("4.73u", "4.73u"),
+    "ring_bank.xc5": ("4.96u", "4.96u"),
+    "ring_bank.xc6": ("5.19u", "5.19u"),
+    "ring_bank.xc7": ("5.46u", "5.46u"),
+    "ring_bank.xs1": ("3.06u", 2),
+    "ring_bank.xs2": ("3.28u", 2),
+    "ring_bank.xs3": ("3.56u", 2),
+    "ring_bank.xs4": ("3.88u", 2),
+    "ring_bank.xs5": ("4.26u", 2),
+    "ring_bank.xs6": ("4.68u", 2),
+    "ring_bank.xs7": ("5.18u", 2),
+    "ring_bank.xk#": ("0.15u", 1, "2u"),
     "xd1p": ("1u", 1),
     "xd1n": ("0.5u", 1),
     "xd2p": ("4u", 2),
@@ -48,9 +44,38 @@ SIZES = {
     "xnbn": ("16u", 8),
     "xep": ("48u", 16),
     "xen": ("32u", 16),
+    "xrpull": ("0.5u", "70u"),
+    "buffer_path.xs1p": ("9u", 3),
+    "buffer_path.xs1n": ("6u", 3),
+    "buffer_path.xs2p": ("36u", 12),
+    "buffer_path.xs2n": ("24u", 12),
+    "buffer_path.xcascode": ("48u", 24),
+    "buffer_path.xamp": ("40u", 20),
+    "buffer_path.xswitch": ("40u", 20),
+    "buffer_path.xhold": ("7.3u", "7.3u"),
 }
+ELEMENTS = range(1, 8)
 
-DELAY_STAGES = sorted({int(match) for match in re.findall(r"xd(\d+)p", " ".join(SIZES))})
+# Decoder netlist as (name, drain, gate, source) for each kind
+DECODER_NMOS = [
+    ("xa4", "a1", "ftrim0", "vss"), ("xa5", "a1", "ftrim1", "vss"), ("xa6", "a1", "ftrim2", "vss"), ("xa8", "on1", "a1", "vss"),
+    ("xb3", "a2", "ftrim1", "vss"), ("xb4", "a2", "ftrim2", "vss"), ("xb6", "on2", "a2", "vss"),
+    ("xc4", "a3", "ftrim2", "vss"), ("xc5", "a3", "ftrim1", "a3s2"), ("xc6", "a3s2", "ftrim0", "vss"), ("xc8", "on3", "a3", "vss"),
+    ("xd2", "a4", "ftrim2", "vss"), ("xd4", "on4", "a4", "vss"),
+    ("xe4", "a5", "ftrim2", "a5s2"), ("xe5", "a5s2", "ftrim1", "vss"), ("xe6", "a5s2", "ftrim0", "vss"), ("xe8", "on5", "a5", "vss"),
+    ("xf3", "a6", "ftrim2", "a6s1"), ("xf4", "a6s1", "ftrim1", "vss"), ("xf6", "on6", "a6", "vss"),
+    ("xg4", "a7", "ftrim2", "a7s1"), ("xg5", "a7s1", "ftrim1", "a7s2"), ("xg6", "a7s2", "ftrim0", "vss"), ("xg8", "on7", "a7", "vss"),
+]
+DECODER_PMOS = [
+    ("xa1", "a1", "ftrim0", "a1s1"), ("xa2", "a1s1", "ftrim1", "a1s2"), ("xa3", "a1s2", "ftrim2", "vring"), ("xa7", "on1", "a1", "vring"),
+    ("xb1", "a2", "ftrim1", "a2s1"), ("xb2", "a2s1", "ftrim2", "vring"), ("xb5", "on2", "a2", "vring"),
+    ("xc1", "a3", "ftrim2", "a3s1"), ("xc2", "a3s1", "ftrim1", "vring"), ("xc3", "a3s1", "ftrim0", "vring"), ("xc7", "on3", "a3", "vring"),
+    ("xd1", "a4", "ftrim2", "vring"), ("xd3", "on4", "a4", "vring"),
+    ("xe1", "a5", "ftrim2", "vring"), ("xe2", "a5", "ftrim1", "a5s1"), ("xe3", "a5s1", "ftrim0", "vring"), ("xe7", "on5", "a5", "vring"),
+    ("xf1", "a6", "ftrim2", "vring"), ("xf2", "a6", "ftrim1", "vring"), ("xf5", "on6", "a6", "vring"),
+    ("xg1", "a7", "ftrim2", "vring"), ("xg2", "a7", "ftrim1", "vring"), ("xg3", "a7", "ftrim0", "vring"), ("xg7", "on7", "a7", "vring"),
+]
+
 OUTPUT = "build/layout/pulse_core.gds"
 GRID = 0.005
 
@@ -74,6 +99,24 @@ LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
+# Pitches and clearances of the floorplan
+FINGER_PITCH = 0.51    # kit's MOS finger pitch
+DEVICE_GAP = 1.0       # active to next active in a row, past the side gate contact
+RAIL = 2.0             # tap rail with Metal1 and Metal2 on it
+N_GAP = 0.4            # ptap rail to NMOS active
+P_GAP = 0.55           # PMOS active to ntap rail
+BAR = 0.28             # active edge to gate bar
+CHANNEL_EDGE = 0.9     # active edge to the first or last track
+TRACK = 0.6            # Metal4 track pitch
+SPINE = 1.0            # Metal5 spine pitch
+WIRE = 0.145           # half width of a via pad on a wire
+RISER = 0.2            # Metal3 riser width
+RSIL_PITCH = 0.8       # serpentine segment pitch
+CAP_GAP = 0.4          # between the bottom plates of two cap_cmim
+STRAP = 4.0            # edge strap width
+STRAP_GAP = 0.8
+BANK_PITCH = 3.6       # one bank element, switch and keeper
+
 
 def um(text):
     return float(text.rstrip("u"))
@@ -83,33 +126,32 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-def finger(key):
-    width, ng = SIZES[key]
-    return snap(um(width) / ng)
-
-
 def span(ng):
-    """Active width of a transistor with ng fingers at the kit's 0.51 um pitch."""
-    return snap(0.3 + 0.51 * ng)
+    return snap(0.3 + FINGER_PITCH * ng)
 
 
 # Draw shapes
+# Shapes on Metal2 to Metal5 carry their net, so that a short shows up before LVS does.
+NET_SHAPES = {}
 
-def rect(layer, x1, y1, x2, y2):
+
+def rect(layer, x1, y1, x2, y2, net=None):
     box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
     top.shapes(LAYER[layer]).insert(box)
+    if net is not None and layer in METALS[1:5]:
+        NET_SHAPES.setdefault((layer, net), pya.Region()).insert(pya.Box.from_dbox(box.transformed(pya.DCplxTrans(1000))))
 
 
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
+def square(layer, x, y, half, net=None):
+    rect(layer, x - half, y - half, x + half, y + half, net)
 
 
-def hwire(layer, y, x1, x2, width):
-    rect(layer, x1, y - width / 2, x2, y + width / 2)
+def hwire(layer, y, x1, x2, width, net=None):
+    rect(layer, x1, y - width / 2, x2, y + width / 2, net)
 
 
-def vwire(layer, x, y1, y2, width):
-    rect(layer, x - width / 2, y1, x + width / 2, y2)
+def vwire(layer, x, y1, y2, width, net=None):
+    rect(layer, x - width / 2, y1, x + width / 2, y2, net)
 
 
 def label(layer, text, x, y):
@@ -122,621 +164,604 @@ def pcell(kind, x, y, params):
     return cell
 
 
-WIRE = 0.145
-
-
-def via(x, y, lower, upper, half=0.195):
+def via(x, y, lower, upper, net=None, half=0.195):
     """Stack cuts between two metals; the default pads meet the area rules alone, half=WIRE on wires."""
     for level in range(METALS.index(lower), METALS.index(upper)):
         if CUTS[level] == "TopVia1":
             square("TopVia1", x, y, 0.21)
-            square("Metal5", x, y, 0.31)
+            square("Metal5", x, y, 0.31, net)
             square("TopMetal1", x, y, 0.82)
             continue
         square(CUTS[level], x, y, 0.095)
         for metal in METALS[level:level + 2]:
-            square(metal, x, y, max(half, WIRE) if metal == "Metal1" else half)
+            square(metal, x, y, max(half, WIRE) if metal == "Metal1" else half, net)
 
 
-def contact(x, y, pad=True):
-    square("Cont", x, y, 0.08)
-    square("GatPoly", x, y, 0.15)
-    if pad:
-        square("Metal1", x, y, WIRE)
+def via_array(x1, x2, y1, y2, lower, upper, net, pitch=0.5):
+    """Cuts at a fixed pitch between two metals over a box that both metals already cover."""
+    columns, rows = max(1, int((x2 - x1) / pitch)), max(1, int((y2 - y1) / pitch))
+    for column in range(columns):
+        for row in range(rows):
+            x = snap(x1 + (x2 - x1) * (column + 0.5) / columns)
+            y = snap(y1 + (y2 - y1) * (row + 0.5) / rows)
+            for level in range(METALS.index(lower), METALS.index(upper)):
+                square(CUTS[level], x, y, 0.095)
+                if METALS[level + 1] != upper:
+                    square(METALS[level + 1], x, y, 0.195, net)
+    return columns * rows
 
 
-def gate_tap(x, y):
-    """Via1 from a gate strip to a Metal2 riser."""
-    rect("Metal1", x - 0.16, y - WIRE, x + 0.16, y + WIRE)
-    square("Via1", x, y, 0.095)
-    rect("Metal2", x - WIRE, y - 0.25, x + WIRE, y + 0.25)
-
-
-def column_via(x, y):
-    square("Metal1", x, y, WIRE)
-    square("Via1", x, y, 0.095)
-
-
-# Place transistors
-
-def shapes_of(cell, layer):
-    found, iterator = [], cell.begin_shapes_rec(LAYER[layer])
-    while not iterator.at_end():
-        found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
-        iterator.next()
-    return found
-
+# Place one transistor
+# Columns alternate between the two channel terminals. The gate bar is contacted beside
+# the active, and each terminal gets a Metal2 strap at its own height, so a Metal3 riser
+# can leave from any of its columns.
 
 class Mos:
-    """One kit transistor, with its columns and fingers read back from the PCell."""
-
-    def __init__(self, kind, key, x, y=None, top_edge=None, ng=None):
-        width, self.ng = SIZES[key]
-        self.finger = finger(key)
-        assert self.finger >= 0.3 or abs(self.finger * 100 - round(self.finger * 100)) < 1e-6, f"{key}: the PCell breaks this finger"
+    def __init__(self, kind, key, x, y, nets, bars="above", rail=None, ng=None, y_rail=None):
+        width, self.ng = SIZES[key][:2]
         if ng is not None:
-            width, self.ng = f"{snap(self.finger * ng):g}u", ng
-        y = top_edge - self.finger if y is None else y
-        cell = pcell(kind, x, y, {"w": width, "l": "0.13u", "ng": str(self.ng)})
-        self.x1, self.y1, self.y2 = snap(x), snap(y), snap(y + self.finger)
-        metal = [box for box in shapes_of(cell, "Metal1") if abs(box.height() - self.finger) < 0.01]
-        self.cols = sorted({snap(self.x1 + box.center().x) for box in metal})
-        self.fingers = sorted({snap(self.x1 + box.center().x) for box in shapes_of(cell, "GatPoly")})
-        self.x2 = snap(self.x1 + span(self.ng))
-        assert len(self.cols) == self.ng + 1 and len(self.fingers) == self.ng, key
-        assert abs(self.cols[-1] + 0.15 - self.x2) < 0.01, key
+            width, self.ng = f"{snap(um(width) / SIZES[key][1] * ng):g}u", ng
+        self.finger = snap(um(width) / self.ng)
+        assert self.finger >= 0.3, f"{key}: finger under 0.3 um"
+        self.kind, self.nets = kind, dict(zip(("d", "g", "s"), nets))
+        pcell(kind, x, y, {"w": width, "l": "0.13u", "ng": str(self.ng)})
+        self.x1, self.y1 = snap(x), snap(y)
+        self.x2, self.y2 = snap(x + span(self.ng)), snap(y + self.finger)
+        self.cols = [snap(self.x1 + 0.15 + FINGER_PITCH * index) for index in range(self.ng + 1)]
+        self.fingers = [snap(self.x1 + 0.405 + FINGER_PITCH * index) for index in range(self.ng)]
+        self.terminal = {"s": self.cols[0::2], "d": self.cols[1::2]}
+        self.height = {}
 
-    @property
-    def even(self):
-        return self.cols[0::2]
+        # Tie the rail terminal by its columns
+        for name in ("s", "d"):
+            if self.nets[name] == rail:
+                for x_col in self.terminal[name]:
+                    vwire("Metal1", x_col, min(y_rail, self.y1 + 0.1), max(y_rail, self.y2 - 0.1), 0.16)
+                self.terminal[name] = []
 
-    @property
-    def odd(self):
-        return self.cols[1::2]
+        # Strap each other terminal
+        straps = [name for name in ("s", "d") if self.terminal[name]]
+        for index, name in enumerate(straps):
+            cols, net = self.terminal[name], self.nets[name]
+            if self.ng == 1:
+                y = snap((self.y1 + self.y2) / 2)
+                for x_col in cols:
+                    square("Metal1", x_col, y, WIRE)
+                    square("Via1", x_col, y, 0.095)
+                    rect("Metal2", x_col - WIRE, y - 0.25, x_col + WIRE, y + 0.25, net)
+            else:
+                share = 0.3 if index == 0 else 0.7
+                y = snap(self.y1 + self.finger * (share if len(straps) == 2 else 0.5))
+                for x_col in cols:
+                    square("Metal1", x_col, y, WIRE)
+                    square("Via1", x_col, y, 0.095)
+                left, right = min(cols) - WIRE, max(cols) + WIRE
+                if right - left < 0.5:
+                    left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
+                hwire("Metal2", y, left, right, 0.29, net)
+            self.height[name] = y
 
-    def mid(self):
-        return snap((self.y1 + self.y2) / 2)
+        # Contact the gate beside the active
+        y_bar = snap(self.y2 + BAR if bars == "above" else self.y1 - BAR)
+        edge = self.y2 if bars == "above" else self.y1
+        for x_finger in self.fingers:
+            vwire("GatPoly", x_finger, edge, y_bar, 0.13)
+        self.x_gate = snap(self.x2 + 0.45)
+        hwire("GatPoly", y_bar, self.fingers[0] - 0.15, self.x_gate + 0.15, 0.3)
+        square("Cont", self.x_gate, y_bar, 0.08)
+        rect("Metal1", self.x_gate - 0.16, y_bar - WIRE, self.x_gate + 0.16, y_bar + WIRE)
+        square("Via1", self.x_gate, y_bar, 0.095)
+        rect("Metal2", self.x_gate - WIRE, y_bar - 0.25, self.x_gate + WIRE, y_bar + 0.25, self.nets["g"])
+        self.y_bar = y_bar
 
-    def extend(self, cols, y):
-        """Metal1 columns from the active edge out to y."""
-        edge = self.y2 if y > self.y2 else self.y1
-        for x in cols:
-            vwire("Metal1", x, edge, y, 0.16)
-
-    def strap(self, cols, x_end=None, y=None, width=0.29):
-        """Via1 on each column and a Metal2 strap across them, out to x_end."""
-        y = self.mid() if y is None else y
-        for x in cols:
-            column_via(x, y)
-        xs = list(cols) + ([x_end] if x_end is not None else [])
-        left, right = min(xs) - WIRE, max(xs) + WIRE
-        if right - left < 0.5:
-            left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
-        hwire("Metal2", y, left, right, width)
-
-    def bar(self, y, ends=False):
-        """Poly bar joining the fingers at y, contacted at every finger, or only right of the
-        active when columns cross the bar."""
-        edge = self.y2 if y > self.y2 else self.y1
-        for x in self.fingers:
-            vwire("GatPoly", x, edge, y, 0.13)
-        points = [snap(self.x2 + 0.45)] if ends else self.fingers
-        hwire("GatPoly", y, self.fingers[0] - 0.15, max(points) + 0.15, 0.3)
-        for x in points:
-            contact(x, y, pad=ends)
-        if not ends:
-            hwire("Metal1", y, points[0] - 0.13, points[-1] + 0.13, 0.16)
-        return points[-1]
-
-
-def inverter(p, n, y_mid, x_in, x_out, y_p_rail, y_n_rail):
-    """Join a PMOS and an NMOS as an inverter: common gate strip tapped at x_in, output riser at x_out."""
-    p.bar(y_mid)
-    n.bar(y_mid)
-    hwire("Metal1", y_mid, min(x_in, p.fingers[0]), max(x_in, p.fingers[0]), 0.16)
-    gate_tap(x_in, y_mid)
-    p.extend(p.even, y_p_rail)
-    n.extend(n.even, y_n_rail)
-    p.strap(p.odd, x_out)
-    n.strap(n.odd, x_out)
-    vwire("Metal2", x_out, n.mid() - WIRE, p.mid() + WIRE, 0.2)
+    def pins(self, name, count=1):
+        """Where risers of a terminal leave: (x, y) on its strap or gate pad."""
+        if name == "g":
+            return [(self.x_gate, self.y_bar)]
+        cols = self.terminal[name]
+        picks = [cols[round(index * (len(cols) - 1) / max(1, count - 1))] for index in range(min(count, len(cols)))]
+        return [(x, self.height[name]) for x in picks]
 
 
-# Place taps
+# Place a keeper
+# The PCell draws l = 2 um across x with the contacts at both ends, so the gate is
+# contacted from the poly's middle.
 
-RAIL = 0.6
-RING = 1.0
+class Keeper:
+    def __init__(self, x, y, nets):
+        width, _, length = SIZES["ring_bank.xk#"]
+        pcell("pmos", x, y, {"w": width, "l": length, "ng": "1"})
+        self.nets = dict(zip(("d", "g", "s"), nets))
+        self.x1, self.y1 = snap(x), snap(y)
+        self.x2, self.y2 = snap(x + 2.74), snap(y + 0.3)
+        self.x_gate, self.y_bar = snap(x + 1.37), snap(y - 0.105 - 0.3)
+        rect("GatPoly", self.x_gate - 0.15, self.y_bar - 0.15, self.x_gate + 0.15, y)
+        square("Cont", self.x_gate, self.y_bar, 0.08)
+        rect("Metal1", self.x_gate - 0.16, self.y_bar - 0.18, self.x_gate + 0.16, self.y_bar + 0.18)
+        square("Via1", self.x_gate, self.y_bar, 0.095)
+        rect("Metal2", self.x_gate - WIRE, self.y_bar - 0.25, self.x_gate + WIRE, self.y_bar + 0.25, self.nets["g"])
+        vwire("Metal1", x + 0.15, y + 0.1, self.y2 + P_GAP + 0.2, 0.16)
+        self.x_drain = snap(x + 2.59)
+        y_mid = snap(y + 0.15)
+        rect("Metal1", self.x_drain - WIRE, y_mid - 0.18, self.x_drain + WIRE, y_mid + 0.18)
+        square("Via1", self.x_drain, y_mid, 0.095)
+        rect("Metal2", self.x_drain - WIRE, y_mid - 0.25, self.x_drain + WIRE, y_mid + 0.25, self.nets["d"])
+        self.y_mid = y_mid
+
+    def pins(self, name, count=1):
+        return [(self.x_gate, self.y_bar)] if name == "g" else [(self.x_drain, self.y_mid)]
 
 
-def rail(kind, x1, x2, y, height=RAIL):
-    """Substrate or well tap strip under a Metal1 rail."""
-    pcell(kind, x1, y, {"w": f"{snap(x2 - x1):g}u", "l": f"{snap(height):g}u"})
-    rect("Metal1", x1, y, x2, y + height)
+# Place a band
+# A band is a row of devices with their bars above, a channel of Metal4 tracks, and a row
+# with their bars below. Each row sits on its own tap rail, on the far side from the channel.
+
+class Band:
+    def __init__(self, y0, lower, upper, tracks, x1, x2, lower_rail=True, upper_rail=True):
+        self.lower_kind, lower_height = lower
+        self.upper_kind, upper_height = upper
+        self.y_lower_rail = snap(y0)
+        gap_below = N_GAP if self.lower_kind == "nmos" else P_GAP
+        gap_above = N_GAP if self.upper_kind == "nmos" else P_GAP
+        self.y_lower = snap(y0 + RAIL + gap_below)
+        first = snap(self.y_lower + lower_height + CHANNEL_EDGE)
+        self.track = {net: snap(first + TRACK * index) for index, net in enumerate(tracks)}
+        self.y_upper = snap(first + TRACK * (len(tracks) - 1) + CHANNEL_EDGE)
+        self.upper_top = snap(self.y_upper + upper_height)
+        self.y_upper_rail = snap(self.upper_top + gap_above)
+        self.top = snap(self.y_upper_rail + RAIL)
+        self.x1, self.x2 = x1, x2
+        self.lower_height, self.upper_height = lower_height, upper_height
+        if lower_rail:
+            rail(self.lower_kind, x1, x2, self.y_lower_rail)
+        if upper_rail:
+            rail(self.upper_kind, x1, x2, self.y_upper_rail)
+        for kind, y_bottom, y_top in ((self.lower_kind, self.y_lower, self.y_lower + lower_height),
+                                      (self.upper_kind, self.y_upper, self.upper_top)):
+            if kind == "pmos":
+                rect("pSD", x1, y_bottom - 0.3, x2, y_top + 0.3)
+
+    def lower_device(self, key, x, nets, rail_net, ng=None):
+        return Mos(self.lower_kind, key, x, self.y_lower, nets, "above", rail_net, ng, self.y_lower_rail + RAIL - 0.2)
+
+    def upper_device(self, key, x, nets, rail_net, ng=None):
+        return Mos(self.upper_kind, key, x, self.y_upper, nets, "below", rail_net, ng, self.y_upper_rail + 0.2)
 
 
-def via_row(x1, x2, y, lower, upper, pitch=0.6, half=0.195):
-    count = max(1, int((x2 - x1) / pitch))
-    for index in range(count):
-        via(snap(x1 + (x2 - x1) * (index + 0.5) / count), y, lower, upper, half)
+RAIL_NETS = {"nmos": "vss", "pmos": "vring"}
+RAILS = []
 
 
-# Plan one tile in x
-# A tile holds one ring stage, its trim bank and its buffer path.
+def rail(kind, x1, x2, y, net=None):
+    """Tap rail with Metal1 and Metal2 joined by a row of Via1, under every row of devices."""
+    net = net or RAIL_NETS[kind]
+    tap = "ptap1" if kind == "nmos" else "ntap1"
+    pcell(tap, x1 + 0.3, y + 0.5, {"w": f"{snap(x2 - x1 - 0.6):g}u", "l": "1u"})
+    rect("Metal1", x1, y, x2, y + RAIL)
+    rect("Metal2", x1, y, x2, y + RAIL, net)
+    via_array(x1 + 0.2, x2 - 0.2, y + 0.2, y + RAIL - 0.2, "Metal1", "Metal2", net)
+    if kind == "pmos":
+        rect("NWell", x1, y + 0.26, x2, y + 1.74)
+    RAILS.append((net, x1, x2, y))
 
-RISERS_A = [0.3, 0.8, 1.3]
-X_HOLD = 1.75
-X_TG = X_HOLD + 1.3
-X_SPINE = X_TG + 0.15
-X_FEEDBACK = X_TG + 0.66
-RISERS_B = [X_TG + 1.25, X_TG + 1.75]
-X_INV = X_TG + 2.25
-X_OUT = X_INV + span(max(SIZES["xp#"][1], SIZES["xn#"][1])) + 0.35
-X_FOOT = 0.6
-X_FOOT_GATE = X_FOOT + span(SIZES["xfooter#"][1]) + 0.45
-X_SPINE_LOW = 0.45
-X_SQ1 = 0.95
-X_SQ1_OUT = X_SQ1 + span(max(SIZES["xs1p"][1], SIZES["xs1n"][1])) + 0.2
-X_SQ2 = X_SQ1_OUT + 0.5
-X_SQ2_OUT = X_SQ2 + span(max(SIZES["xs2p"][1], SIZES["xs2n"][1])) + 0.2
-UNIT_W, UNIT_L = (um(value) for value in SIZES["ring_bank.xc"])
-NODE_W, NODE_L = (um(value) for value in SIZES["xcn#"])
-CAP_STEP = snap(UNIT_W + 0.6)
-BANK_W = CAP_STEP + UNIT_W
-BITS = [max(SIZES[f"ring_bank_{kind}.xs{1 << bit}"][1] for kind in ("high", "low")) for bit in range(3)]
-X_SWITCHES = [snap(1.4 + sum(span(ng) + 1.6 for ng in BITS[:bit])) for bit in range(3)]
-TILE = snap(max(X_OUT + 0.6, X_FOOT_GATE + 0.55, X_SQ2_OUT + 0.6, BANK_W + 0.08 + 1.7, X_SWITCHES[2] + span(BITS[2]) + 0.6) + 0.005)
 
-X_CAP = snap((TILE - BANK_W) / 2)
-X_SHEET = snap(min(X_CAP - 0.04, X_SPINE - 0.82))
-X_SHEET_END = snap(max(X_CAP + BANK_W + 0.04, X_SPINE + 0.82))
-assert TILE - (X_SHEET_END - X_SHEET) >= 1.64
+def riser(net, x, y_from, y_to, y_end=None):
+    """Metal3 from a strap or pad to a Metal4 track, run on to y_end where a wire must match others."""
+    y_end = y_to if y_end is None else y_end
+    via(x, y_from, "Metal2", "Metal3", net, WIRE)
+    low, high = min(y_from, y_to, y_end), max(y_from, y_to, y_end)
+    vwire("Metal3", x, low - 0.1, high + 0.1, RISER, net)
+    via(x, y_to, "Metal3", "Metal4", net, WIRE)
 
-# Fold amplifier and switch
-# They split into two stacked parts when one row would not fit the tile.
-X_BUFFER = 0.6
-AMP_NG = SIZES["xamp"][1]
-PARTS = 1 if X_BUFFER + span(AMP_NG) + 0.85 < X_SQ2_OUT - 0.3 else 2
-AMP_PARTS = [AMP_NG // PARTS + (index < AMP_NG % PARTS) for index in range(PARTS)]
-SWITCH_NG = SIZES["xswitch"][1]
-SWITCH_PARTS = [SWITCH_NG // PARTS + (index < SWITCH_NG % PARTS) for index in range(PARTS)]
-X_BUFFER_END = X_BUFFER + span(max(AMP_PARTS + SWITCH_PARTS))
-X_DRAIN = snap(X_BUFFER + span(AMP_PARTS[0]) / 2)
-assert X_BUFFER_END + 0.85 < X_SQ2_OUT, "amplifier parts do not fit the tile"
 
-# Plan rows from the bottom
+def connect(device, name, band, count=1, key=None, y_end=None):
+    net = device.nets[name]
+    for x, y in device.pins(name, count):
+        riser(net, x, y, band.track[key or net], y_end)
 
-BAR_GAP = 0.7
-STACK_GAP = 0.6
-N_GAP = 0.4
-P_GAP = 0.55
-GAP = 1.4
 
-f_switch, f_amp = finger("xswitch"), finger("xamp")
-Y_SWITCH = [RING + BAR_GAP]
-Y_AMP = [Y_SWITCH[0] + f_switch + STACK_GAP]
-if PARTS == 2:
-    Y_AMP.append(snap(Y_AMP[0] + f_amp + 0.56))
-    Y_SWITCH.append(snap(Y_AMP[1] + f_amp + STACK_GAP))
-    Y_RAIL_B1 = Y_SWITCH[1] + f_switch + BAR_GAP
-else:
-    Y_RAIL_B1 = Y_AMP[0] + f_amp + BAR_GAP
-# Clear the NAND row's well tap, since the buffer rows reach over it
-Y_NAND_TOP = RING + N_GAP + max(finger("xnan"), finger("xnbn")) + GAP + max(finger("xnap"), finger("xnbp")) + P_GAP + RAIL + 0.24
-Y_RAIL_B1 = snap(max(Y_RAIL_B1, Y_NAND_TOP + 0.5))
-Y_ENABLE = snap(Y_SWITCH[0] + f_switch / 2)
-Y_SQN_TOP = Y_RAIL_B1 + RAIL + N_GAP + max(finger("xs1n"), finger("xs2n"), finger("xen"))
-Y_SQP = Y_SQN_TOP + GAP
-Y_SQ_MID = snap(Y_SQN_TOP + GAP / 2)
-Y_RAIL_B2 = Y_SQP + max(finger("xs1p"), finger("xs2p"), finger("xep")) + P_GAP
-Y_RAIL_S0 = snap(Y_RAIL_B2 + RAIL + 0.24 + 0.5)
-Y_JOG = snap(Y_RAIL_S0 - 0.37)
-Y_FOOT = Y_RAIL_S0 + RAIL + BAR_GAP
-Y_GATE_TRACKS = {"gate": snap(Y_FOOT - 0.45), "gate_b": snap(Y_FOOT + 0.2), "vdd": snap(Y_FOOT + 0.85)}
-Y_SOURCE = snap(Y_FOOT + finger("xfooter#") + 0.45)
-Y_STN_TOP = Y_FOOT + finger("xfooter#") + 0.9 + max(finger("xn#"), finger("xtn#"), finger("xh#n"))
-Y_STP = Y_STN_TOP + GAP
-Y_RAIL_S1 = Y_STP + max(finger("xp#"), finger("xtp#"), finger("xh#p")) + P_GAP
-CHANNEL = ["vss", "n1", "vss", "n2", "vss", "n3", "vss"]
-PITCH_TRACK = 1.15
-Y_TRACK = [snap(Y_RAIL_S1 + RAIL + 0.24 + 0.6 + PITCH_TRACK * index) for index in range(len(CHANNEL))]
-Y_STACK = snap(Y_TRACK[-1] + 0.8)
-SEGMENTS = 2 * int((TILE - 1.2) / 0.7 / 2 + 0.5)
-while (SEGMENTS - 1) * 0.7 + 0.85 > TILE - 0.35:
-    SEGMENTS -= 2
-RSIL_L = snap(um(SIZES["xr#"][1]) / SEGMENTS)
-Y_RSIL = snap(Y_STACK + 0.82 + 0.6 + 0.53)
-Y_RAIL_SW = snap(Y_RSIL + RSIL_L + 0.53 + 0.45)
-Y_SW = Y_RAIL_SW + RAIL + P_GAP
-CODES = ["code0_b", "code1_b", "code2_b", "code0", "code1", "code2"]
-Y_CODE = {name: snap(Y_SW + 2.0 + 0.28 + 0.7 + 0.6 * index) for index, name in enumerate(CODES)}
-Y_BANK = snap(Y_RSIL + 0.8)
-Y_PLATES = {"plate4": Y_BANK, "plate2": snap(Y_BANK + CAP_STEP + UNIT_L + 1.8)}
-Y_PLATES["plate1"] = snap(Y_PLATES["plate2"] + UNIT_L + 1.8)
-Y_BANK_TOP = Y_PLATES["plate1"] + UNIT_L + 1.2
-Y_TOP_RING = snap(max(Y_CODE["code2"] + 0.65, Y_BANK_TOP + 1.0))
+def track(key, band, x1, x2, net=None, width=0.2):
+    hwire("Metal4", band.track[key], x1, x2, width, net or key)
 
-# Plan the logic column
 
-X_COLUMN = RING + 0.75
-X_VDD = X_COLUMN + 0.2
-X_GATE = X_COLUMN + 0.75
-X_ENABLE_B = X_GATE + 0.55
-X_DRIVER = X_ENABLE_B + 0.5
-X_NAND_A = X_ENABLE_B + 0.45
-X_NAND_B = X_NAND_A + span(max(SIZES["xnap"][1], SIZES["xnan"][1])) + 0.8
-X_DELAYED = snap(X_NAND_B + span(max(SIZES["xnbp"][1], SIZES["xnbn"][1])) + 0.3)
-X_NAND_END = X_DELAYED + 0.4
-X_DELAY_END = snap(X_GATE + 0.4 + span(max(SIZES["xgbp"][1], SIZES["xgbn"][1])) + 0.2
-                   + sum(0.5 + span(max(SIZES[f"xd{stage}p"][1], SIZES[f"xd{stage}n"][1])) + 0.2 for stage in DELAY_STAGES) + 0.4)
-X_CODE = X_GATE
-CODE_PITCH = snap(0.45 + span(max(SIZES["xcn#p"][1], SIZES["xcn#n"][1])) + 0.7 + span(max(SIZES["xc#p"][1], SIZES["xc#n"][1])) + 0.2 + 0.5)
-X_CODE_END = snap(X_CODE + 3 * CODE_PITCH - 0.1)
-X_ENABLE = snap(max(X_DRIVER + span(max(SIZES["xep"][1], SIZES["xen"][1])) + 0.2, X_NAND_END + 0.35))
-X0 = snap(max(X_ENABLE + 0.5 - X_BUFFER + 0.3, X_NAND_END + 0.3 + 0.24 + 1.0 - X_BUFFER + 0.1,
-               X_DELAY_END + 0.3 + 1.8 + 0.3 + 0.1, X_CODE_END + 0.2))
-X_TILES = [snap(X0 + TILE * index) for index in range(3)]
-X_END = X_TILES[2] + TILE
-X_STRAP = X_END + 0.9
-X_RING = X_END + 2.6
+def nwell(x1, y1, x2, y2):
+    rect("NWell", x1, y1, x2, y2)
+
+
+def row_width(keys):
+    return sum(span(SIZES[key][1]) + DEVICE_GAP for key in keys)
+
+
+# Plan the columns
+X_VSS_LEFT = 0.0
+X_VRING_LEFT = STRAP + STRAP_GAP
+SPINE_NETS = ["vdd", "gate", "gate_b", "enable"] + [f"on{element}" for element in ELEMENTS]
+X_SPINE = {net: snap(2 * (STRAP + STRAP_GAP) + 0.6 + SPINE * index) for index, net in enumerate(SPINE_NETS)}
+X_TILE0 = snap(max(X_SPINE.values()) + 1.5)
+FOOTER_PARTS = 2
+STAGE_ROW = 0.6 + 3 * span(13) + 2 * span(1) + 4 * 0.45 + 3 * 1.1 + 4 * DEVICE_GAP + 1.2 + 0.6
+TILE = snap(max(STAGE_ROW, 2 * (span(20) + DEVICE_GAP) + 1.2, 7 * BANK_PITCH + 1.2, 26.2) + 0.6)
+X_TILES = [snap(X_TILE0 + TILE * index) for index in range(3)]
+X_CORE_END = snap(X_TILES[2] + TILE)
+X_VRING_RIGHT = snap(X_CORE_END + 0.6)
+X_VSS_RIGHT = snap(X_VRING_RIGHT + STRAP + STRAP_GAP)
+X_END = snap(X_VSS_RIGHT + STRAP)
+X_RAILS = (0.0, X_END)
+
+# Plan the bands from the bottom
+NMOS_LOGIC_HEIGHT = max(snap(um(SIZES[key][0]) / SIZES[key][1]) for key in ("xgbn", "xd1n", "xd2n", "xnan", "xnbn", "xen"))
+PMOS_LOGIC_HEIGHT = max(snap(um(SIZES[key][0]) / SIZES[key][1]) for key in ("xgbp", "xd1p", "xd2p", "xnap", "xnbp", "xep"))
+CONTROL_TRACKS = ["vss", "gate", "gate_b", "delay1", "delayed", "enable_b", "stack", "pull", "enable", "vdd"]
+DECODER_TRACKS = (["vss", "ftrim0", "ftrim1", "ftrim2"] + [f"a{index}" for index in ELEMENTS]
+                  + ["a1s1", "a1s2", "a2s1", "a3s1", "a3s2", "a5s1", "a5s2", "a6s1", "a7s1", "a7s2"]
+                  + [f"on{element}" for element in ELEMENTS] + ["vring"])
+BUFFER_TRACKS = ["vss", "enable", "source", "square2", "mid", "drain", "vdd"]
+SQUARER_TRACKS = ["vss", "node", "square1", "square2", "vring"]
+NODE_TRACKS = ["vss", "n1", "vss1", "n2", "vss2", "n3", "vss3"]
+STAGE_TRACKS = NODE_TRACKS + ["source", "feedback", "gate_b", "gate", "vdd", "vring"]
+BANK_TRACKS = ["vss"] + [f"on{element}" for element in ELEMENTS] + ["vring"] + [f"plate{element}" for element in ELEMENTS]
+HOLD = um(SIZES["buffer_path.xhold"][0])
+
+print("pulse_core: control and decoder bands")
+control = Band(0.0, ("nmos", NMOS_LOGIC_HEIGHT), ("pmos", PMOS_LOGIC_HEIGHT), CONTROL_TRACKS, *X_RAILS, upper_rail=False)
+decoder = Band(control.top + 1.0, ("nmos", 0.5), ("pmos", 0.5), DECODER_TRACKS, *X_RAILS)
+Y_HOLD = snap(decoder.top + 1.5)
+buffer = Band(snap(Y_HOLD + HOLD + 2.0), ("nmos", 2.0), ("nmos", 2.0), BUFFER_TRACKS, *X_RAILS)
+squarer = Band(buffer.y_upper_rail, ("nmos", 2.0), ("pmos", 3.0), SQUARER_TRACKS, *X_RAILS, lower_rail=False)
+stage = Band(squarer.y_upper_rail, ("pmos", 3.0), ("nmos", 2.0), STAGE_TRACKS, *X_RAILS, lower_rail=False)
+SEGMENTS = 24
+RSIL_SEGMENT = snap(um(SIZES["xr#"][1]) / SEGMENTS)
+Y_RSIL = snap(stage.top + 1.2)
+bank = Band(snap(Y_RSIL + RSIL_SEGMENT + 1.5), ("nmos", 2.6), ("pmos", 0.3), BANK_TRACKS, *X_RAILS)
+Y_JOGS = snap(bank.top + 0.8)
+Y_CAPS = snap(Y_JOGS + TRACK * 8 + 0.6)
+
+# Wells of the PMOS rows
+nwell(X_RAILS[0], squarer.y_upper - 0.31, X_RAILS[1], stage.y_lower + 3.0 + 0.31)
+nwell(X_RAILS[0], bank.y_upper - 0.6, X_RAILS[1], bank.y_upper_rail + RAIL)
+nwell(X_RAILS[0], decoder.y_upper - 0.31, X_RAILS[1], decoder.y_upper_rail + RAIL)
 
 
 # Draw one tile
+# The three tiles are the same drawing. Only the track that a node riser lands on and the
+# gate nets of the holders and keepers change, and every such riser runs over all of its
+# candidate tracks, so the wires of n1, n2 and n3 are alike.
+HOLDER_OFFSET = 1.2    # NMOS holder right of the PMOS one, so their gate risers pass
+KEEPER_OFFSET = 1.0    # keeper right of its switch, so their risers pass
+LANE = 1.1             # riser lane right of a gate contact
+
 
 def tile(index):
     x0 = X_TILES[index]
-    stage = index + 1
-    node, following = f"n{stage}", f"n{stage % 3 + 1}"
-    high = stage != 2
+    number = index + 1
+    node, following = f"n{number}", f"n{number % 3 + 1}"
+    source, feedback = f"source{number}", f"feedback{number}"
+    node_low, node_high = stage.track["vss"], stage.track["vss3"]
 
     def at(x):
         return snap(x0 + x)
 
-    # Place stage inverter
-    p = Mos("pmos", "xp#", at(X_INV), Y_STP)
-    n = Mos("nmos", "xn#", at(X_INV), top_edge=Y_STN_TOP)
-    y_mid = snap((Y_STN_TOP + Y_STP) / 2)
-    inverter(p, n, y_mid, at(X_SPINE), at(X_OUT), Y_RAIL_S1 + 0.1, Y_SOURCE)
+    # Place stage inverter, transmission gate and holders
+    holder_high = "gate" if number == 1 else "vdd"
+    holder_low = "gate_b" if number == 2 else "vss"
+    xp = stage.lower_device("xp#", at(0.6), (following, node, "vring"), "vring")
+    xn = stage.upper_device("xn#", at(0.6), (following, node, source), None)
+    x_feedback_lane = snap(xn.x_gate + LANE)
+    x = snap(x_feedback_lane + LANE)
+    xtp = stage.lower_device("xtp#", x, (feedback, "gate_b", node), None)
+    xtn = stage.upper_device("xtn#", x, (feedback, "gate", node), None)
+    x = snap(xtn.x2 + DEVICE_GAP)
+    xhp = stage.lower_device("xh#p", x, (node, holder_high, "vring"), "vring")
+    xhn = stage.upper_device("xh#n", x + HOLDER_OFFSET, (node, holder_low, "vss"), "vss")
+    footers = []
+    x = snap(xhn.x2 + DEVICE_GAP)
+    for part in range(FOOTER_PARTS):
+        footers.append(stage.upper_device("xfooter#", x, (source, "gate", "vss"), "vss", ng=SIZES["xfooter#"][1] // FOOTER_PARTS))
+        x = snap(footers[-1].x2 + DEVICE_GAP)
+    x_following_lane = snap(footers[-1].x_gate + LANE)
+    assert x_following_lane < at(TILE - 0.6), "stage row does not fit the tile"
 
-    # Place footer
-    # Its vss columns cross the gate bar, so the bar is contacted beside the active only.
-    footer = Mos("nmos", "xfooter#", at(X_FOOT), Y_FOOT)
-    footer.extend(footer.even, Y_SOURCE + 0.15)
-    footer.extend(footer.odd, Y_RAIL_S0 + RAIL - 0.1)
-    y_bar = snap(Y_FOOT - 0.28)
-    x_gate = footer.bar(y_bar, ends=True)
-    gate_tap(x_gate, y_bar)
-    vwire("Metal2", x_gate, y_bar, Y_GATE_TRACKS["gate"], 0.29)
-    via(x_gate, Y_GATE_TRACKS["gate"], "Metal2", "Metal3", WIRE)
-    hwire("Metal1", Y_SOURCE, footer.cols[0] - 0.08, max(footer.cols[-1], n.cols[-1]) + 0.08, 0.3)
-
-    # Place transmission gate
-    tp = Mos("pmos", "xtp#", at(X_TG), Y_STP)
-    tn = Mos("nmos", "xtn#", at(X_TG), top_edge=Y_STN_TOP)
-    y_upper, y_lower = snap(Y_STP - 0.28), snap(Y_STN_TOP + 0.28)
-    for device, y, x_riser, net in ((tp, y_upper, RISERS_B[0], "gate_b"), (tn, y_lower, RISERS_B[1], "gate")):
-        device.bar(y)
-        hwire("Metal1", y, device.fingers[0], at(x_riser), 0.16)
-        gate_tap(at(x_riser), y)
-        vwire("Metal2", at(x_riser), Y_GATE_TRACKS[net] - WIRE, y, 0.2)
-        via(at(x_riser), Y_GATE_TRACKS[net], "Metal2", "Metal3", WIRE)
-        for x in device.cols:
-            column_via(x, device.mid())
-
-    # Place holders
-    # Every node gets both holders for equal load; only their gate nets differ.
-    hp = Mos("pmos", "xh#p", at(X_HOLD), Y_STP)
-    hn = Mos("nmos", "xh#n", at(X_HOLD), top_edge=Y_STN_TOP)
-    y_floor = Y_RAIL_S0 + RAIL / 2
-    for device, y, x_riser in ((hp, y_upper, RISERS_A[0]), (hn, y_lower, RISERS_A[1])):
-        device.bar(y)
-        hwire("Metal1", y, at(x_riser), device.fingers[0], 0.16)
-        gate_tap(at(x_riser), y)
-        vwire("Metal2", at(x_riser), y_floor, y, 0.2)
-    rect("pSD", hp.x1 - 0.18, Y_STP - 0.3, tp.x2 + 0.18, hp.y2 + 0.3)
-    hp.extend(hp.cols[:1], Y_RAIL_S1 + 0.1)
-    hwire("Metal1", snap(Y_STP + 0.5), hp.cols[1] - 0.08, tp.cols[0] + 0.08, 0.3)
-    hwire("Metal1", snap(Y_STN_TOP - 0.25), hn.cols[1] - 0.08, tn.cols[0] + 0.08, 0.3)
-    column_via(hn.cols[0], hn.mid())
-    hwire("Metal2", hn.mid(), at(RISERS_A[2]) - WIRE, hn.cols[0] + WIRE, 0.29)
-    vwire("Metal2", at(RISERS_A[2]), y_floor, hn.mid(), 0.2)
-    via(at(RISERS_A[2]), y_floor, "Metal1", "Metal2", WIRE)
-    via(at(RISERS_A[0]), Y_GATE_TRACKS["gate" if stage == 1 else "vdd"], "Metal2", "Metal3", WIRE)
-    if stage == 2:
-        via(at(RISERS_A[1]), Y_GATE_TRACKS["gate_b"], "Metal2", "Metal3", WIRE)
-    else:
-        via(at(RISERS_A[1]), y_floor, "Metal1", "Metal2", WIRE)
+    # Join the stage to its channel
+    for device, y_end in ((xp, node_high), (xn, node_low)):
+        for x_pin, y_pin in device.pins("d", 4):
+            riser(following, x_pin, y_pin, stage.track[following], y_end)
+        riser(node, device.x_gate, device.y_bar, stage.track[node], y_end)
+    connect(xn, "s", stage, 4, "source")
+    for footer in footers:
+        connect(footer, "d", stage, 4, "source")
+        connect(footer, "g", stage)
+    for device, y_end in ((xtp, node_high), (xtn, node_low)):
+        connect(device, "d", stage, 1, "feedback")
+        connect(device, "g", stage)
+        x_pin, y_pin = device.pins("s")[0]
+        riser(node, x_pin, y_pin, stage.track[node], y_end)
+    x_pin, y_pin = xhp.pins("d")[0]
+    riser(node, x_pin, y_pin, stage.track[node], node_high)
+    x_pin, y_pin = xhn.pins("d")[0]
+    riser(node, x_pin, y_pin, stage.track[node], node_low)
+    riser(holder_high, xhp.x_gate, xhp.y_bar, stage.track[holder_high], stage.track["vdd"])
+    riser(holder_low, xhn.x_gate, xhn.y_bar, stage.track[holder_low], stage.track["vss"])
+    track("source", stage, at(0.3), at(TILE - 0.3), source)
+    track("feedback", stage, at(0.3), at(TILE - 0.3), feedback)
 
     # Split feedback resistor
     # Straight segments keep the PCell's own l, and an even count puts both ends at the bottom.
     heads = []
     for segment in range(SEGMENTS):
-        x = at(0.35 + 0.7 * segment)
-        pcell("rsil", x, Y_RSIL, {"w": SIZES["xr#"][0], "l": f"{RSIL_L:g}u"})
-        heads.append(x + 0.25)
+        x_segment = at(0.6 + RSIL_PITCH * segment)
+        pcell("rsil", x_segment, Y_RSIL, {"w": SIZES["xr#"][0], "l": f"{RSIL_SEGMENT:g}u"})
+        heads.append(snap(x_segment + 0.25))
     for segment in range(SEGMENTS - 1):
-        y = Y_RSIL + RSIL_L + 0.2 if segment % 2 == 0 else Y_RSIL - 0.2
+        y = Y_RSIL + RSIL_SEGMENT + 0.2 if segment % 2 == 0 else Y_RSIL - 0.2
         hwire("Metal1", y, heads[segment] - 0.23, heads[segment + 1] + 0.23, 0.26)
-    y_head = Y_RSIL - 0.2
-    for x in (heads[0], heads[-1]):
-        square("Via1", x, y_head, 0.095)
-    for x_head, x_riser in ((heads[0], at(X_FEEDBACK)), (heads[-1], at(X_OUT))):
-        hwire("Metal2", y_head, min(x_head, x_riser) - WIRE, max(x_head, x_riser) + WIRE, 0.29)
-    vwire("Metal2", at(X_FEEDBACK), tn.mid() - WIRE, y_head, 0.2)
-
-    # Run node wires
-    # The input spine goes from the top plate through the channel down to the squarer, and
-    # the output riser up through the channel to the resistor, both in every tile alike.
-    vwire("Metal2", at(X_SPINE), Y_JOG - 0.1, Y_STACK + 0.2, 0.2)
-    hwire("Metal2", Y_JOG, at(X_SPINE_LOW) - 0.1, at(X_SPINE) + 0.1, 0.2)
-    vwire("Metal2", at(X_SPINE_LOW), Y_SQ_MID, Y_JOG + 0.1, 0.2)
-    vwire("Metal2", at(X_OUT), n.mid() - WIRE, y_head + WIRE, 0.29)
-    via(at(X_SPINE), Y_TRACK[CHANNEL.index(node)], "Metal2", "Metal3", WIRE)
-    via(at(X_OUT), Y_TRACK[CHANNEL.index(following)], "Metal2", "Metal3", WIRE)
-
-    # Place trim bank
-    x_cap = at(X_CAP)
-    groups = {"plate4": (Y_PLATES["plate4"], 2, 2), "plate2": (Y_PLATES["plate2"], 1, 2), "plate1": (Y_PLATES["plate1"], 1, 1)}
-    plate_top = {}
-    for plate, (y_plate, rows, columns) in groups.items():
-        for row in range(rows):
-            for column in range(columns):
-                pcell("cmim", x_cap + column * CAP_STEP, y_plate + 0.6 + row * CAP_STEP,
-                      {"w": SIZES["ring_bank.xc"][0], "l": SIZES["ring_bank.xc"][1]})
-        rect("Metal5", x_cap - 0.6, y_plate, x_cap + (columns - 1) * CAP_STEP + UNIT_W + 0.6, y_plate + (rows - 1) * CAP_STEP + UNIT_L + 1.2)
-        plate_top[plate] = y_plate + (rows - 1) * CAP_STEP + UNIT_L + 1.2
-    y_trim = groups["plate1"][0]
-    x_trim = snap(x_cap + CAP_STEP + 1.2)
-    pcell("cmim", x_trim, y_trim + 0.6, {"w": SIZES["xcn#"][0], "l": SIZES["xcn#"][1]})
-    rect("Metal5", x_trim - 0.6, y_trim, x_trim + NODE_W + 0.6, y_trim + NODE_L + 1.2)
-    rect("TopMetal1", at(X_SHEET), Y_BANK + 0.56, at(X_SHEET_END), plate_top["plate1"] - 0.56)
-    via(at(X_SPINE), Y_STACK, "Metal2", "TopMetal1")
-    rect("TopMetal1", at(X_SPINE) - 0.82, Y_STACK - 0.82, at(X_SPINE) + 0.82, Y_BANK + 1.0)
-    bank = "ring_bank_high" if high else "ring_bank_low"
-    odd_counts = [(SIZES[f"{bank}.xs{1 << bit}"][1] + 1) // 2 for bit in range(3)]
-    x_plates = [at(x + 0.15 + 0.51 * (2 * (count // 2) + 1)) for x, count in zip(X_SWITCHES, odd_counts)]
-    x_trim_vss = max((snap(x_trim - 0.35), snap(x_trim + NODE_W + 0.35)),
-                     key=lambda x: min(abs(x - plate) for plate in x_plates))
-    via(x_trim_vss, y_trim + 0.3, "Metal4", "Metal5")
-    vwire("Metal4", x_trim_vss, y_trim + 0.3, Y_TOP_RING + RING / 2, 0.4)
-    via(x_trim_vss, Y_TOP_RING + RING / 2, "Metal1", "Metal4")
-
-    # Place bank switches
-    kind = "pmos" if high else "nmos"
-    codes = CODES[:3] if high else CODES[3:]
-    rail("ntap1" if high else "ptap1", at(0.5), at(TILE - 0.5), Y_RAIL_SW)
-    if high:
-        rect("NWell", at(0.2), Y_RAIL_SW - 0.3, at(TILE - 0.2), Y_SW + 2.0 + 0.31)
-        via_row(at(0.6), at(TILE - 0.6), Y_RAIL_SW + RAIL / 2, "Metal1", "Metal3", pitch=1.5)
-    else:
-        x_tie = at(TILE - 1.0)
-        via(x_tie, Y_RAIL_SW + RAIL / 2, "Metal1", "Metal2", WIRE)
-        vwire("Metal2", x_tie, Y_RAIL_SW + RAIL / 2, Y_TOP_RING + RING / 2, 0.3)
-        via(x_tie, Y_TOP_RING + RING / 2, "Metal1", "Metal2", WIRE)
-    for bit, (plate, x) in enumerate(zip(["plate1", "plate2", "plate4"], X_SWITCHES)):
-        switch = Mos(kind, f"{bank}.xs{1 << bit}", at(x), Y_SW)
-        switch.extend(switch.even, Y_RAIL_SW + RAIL - 0.1)
-        x_stack = switch.odd[len(switch.odd) // 2]
-        assert x_stack == x_plates[bit]
-        switch.strap(switch.odd)
-        via(x_stack, switch.mid(), "Metal2", "Metal4")
-        vwire("Metal4", x_stack, min(plate_top[plate] - 0.3, switch.mid()) - 0.2, max(plate_top[plate] - 0.3, switch.mid()) + 0.2, 0.4)
-        via(x_stack, plate_top[plate] - 0.3, "Metal4", "Metal5")
-        y_gate = snap(switch.y2 + 0.28)
-        switch.bar(y_gate)
-        x_gate = snap(switch.x1 - 0.45)
-        hwire("Metal1", y_gate, x_gate, switch.fingers[0], 0.16)
-        gate_tap(x_gate, y_gate)
-        vwire("Metal2", x_gate, y_gate, Y_CODE[codes[bit]], 0.2)
-        via(x_gate, Y_CODE[codes[bit]], "Metal2", "Metal3", WIRE)
+    y_head = snap(Y_RSIL - 0.2)
+    for x_head, x_lane, net, y_to, y_end in ((heads[0], x_feedback_lane, feedback, stage.track["feedback"], None),
+                                             (heads[-1], x_following_lane, following, stage.track[following], node_low)):
+        square("Via1", x_head, y_head, 0.095)
+        hwire("Metal2", y_head, min(x_head, x_lane) - WIRE, max(x_head, x_lane) + WIRE, 0.29, net)
+        riser(net, x_lane, y_head, y_to, y_end)
 
     # Place squarers
-    s1p = Mos("pmos", "xs1p", at(X_SQ1), Y_SQP)
-    s1n = Mos("nmos", "xs1n", at(X_SQ1), top_edge=Y_SQN_TOP)
-    s2p = Mos("pmos", "xs2p", at(X_SQ2), Y_SQP)
-    s2n = Mos("nmos", "xs2n", at(X_SQ2), top_edge=Y_SQN_TOP)
-    inverter(s1p, s1n, Y_SQ_MID, at(X_SPINE_LOW), at(X_SQ1_OUT), Y_RAIL_B2 + 0.1, Y_RAIL_B1 + RAIL - 0.1)
-    inverter(s2p, s2n, Y_SQ_MID, at(X_SQ1_OUT), at(X_SQ2_OUT), Y_RAIL_B2 + 0.1, Y_RAIL_B1 + RAIL - 0.1)
-    rect("pSD", s1p.x1 - 0.18, Y_SQP - 0.3, s2p.x2 + 0.18, Y_SQP + max(s1p.finger, s2p.finger) + 0.3)
+    s1n = squarer.lower_device("buffer_path.xs1n", at(0.6), ("square1", node, "vss"), "vss")
+    s1p = squarer.upper_device("buffer_path.xs1p", at(0.6), ("square1", node, "vring"), "vring")
+    x = snap(max(s1n.x_gate, s1p.x_gate) + 0.6)
+    s2n = squarer.lower_device("buffer_path.xs2n", x, ("square2", "square1", "vss"), "vss")
+    s2p = squarer.upper_device("buffer_path.xs2p", x, ("square2", "square1", "vring"), "vring")
+    for device in (s1n, s1p, s2n, s2p):
+        connect(device, "d", squarer, 3 if device.ng > 3 else 1)
+        connect(device, "g", squarer, 1, "node" if device.nets["g"] == node else None)
+    track("node", squarer, at(0.3), at(TILE - 0.3), node)
+    for name in ("square1", "square2"):
+        track(name, squarer, at(0.3), at(TILE - 0.3))
 
-    # Stack amplifier on switch
-    # A second part is mirrored above the first around one shared gate bar.
-    amps = [Mos("nmos", "xamp", at(X_BUFFER), Y_AMP[part], ng=AMP_PARTS[part]) for part in range(PARTS)]
-    switches = [Mos("nmos", "xswitch", at(X_BUFFER), Y_SWITCH[part], ng=SWITCH_PARTS[part]) for part in range(PARTS)]
-    y_amp_bar = snap(amps[0].y2 + 0.28)
-    for amp in amps:
-        amp.bar(y_amp_bar)
-        amp.strap(amp.odd, width=0.4)
-    hwire("Metal1", y_amp_bar, amps[0].fingers[-1], at(X_SQ2_OUT), 0.16)
-    gate_tap(at(X_SQ2_OUT), y_amp_bar)
-    vwire("Metal2", at(X_SQ2_OUT), y_amp_bar, s2n.mid(), 0.2)
-    vwire("Metal2", at(X_DRAIN), RING / 2, amps[-1].mid() + 0.2, 0.6)
-    via(at(X_DRAIN), RING / 2, "Metal2", "Metal3", WIRE)
-    y_links = []
-    for part, (amp, switch) in enumerate(zip(amps, switches)):
-        below = part == 0
-        amp.extend(amp.even, switch.y2 if below else switch.y1)
-        switch.extend(switch.even, amp.y1 if below else amp.y2)
-        y_link = snap((switch.y2 + amp.y1) / 2 if below else (amp.y2 + switch.y1) / 2)
-        hwire("Metal1", y_link, at(X_BUFFER) - 0.38, max(amp.even[-1], switch.even[-1]) + 0.08, 0.24)
-        y_links.append(y_link)
-        switch.extend(switch.odd, RING - 0.1 if below else Y_RAIL_B1 + 0.1)
-        y_switch_bar = snap(switch.y1 - 0.28 if below else switch.y2 + 0.28)
-        x_gate = switch.bar(y_switch_bar, ends=True)
-        gate_tap(x_gate, y_switch_bar)
-        vwire("Metal2", x_gate, y_switch_bar, Y_ENABLE, 0.29)
-        via(x_gate, Y_ENABLE, "Metal2", "Metal3", WIRE)
-    vwire("Metal1", at(X_BUFFER) - 0.3, y_links[0] - 0.12, y_links[-1] + 0.12, 0.16)
+    # Stack switch, amplifier and cascode
+    switch = buffer.lower_device("buffer_path.xswitch", at(0.6), ("source", "enable", "vss"), "vss")
+    # Put the amplifier an odd number of fingers past the cascode, so their mid columns line up
+    offset = FINGER_PITCH * (2 * int((switch.x2 + DEVICE_GAP - at(0.6)) / FINGER_PITCH / 2 + 0.5) + 1)
+    amp = buffer.lower_device("buffer_path.xamp", snap(at(0.6) + offset), ("mid", "square2", "source"), None)
+    cascode = buffer.upper_device("buffer_path.xcascode", at(0.6), ("drain", "vdd", "mid"), None)
+    for device, name, count in ((switch, "d", 4), (switch, "g", 1), (amp, "s", 4), (amp, "d", 4), (amp, "g", 1),
+                                (cascode, "s", 4), (cascode, "d", 4), (cascode, "g", 1)):
+        connect(device, name, buffer, count)
+    for name in ("source", "square2", "mid"):
+        track(name, buffer, at(0.3), at(TILE - 0.3))
+
+    # Lift square2 to the amplifier's channel
+    # The second squarer's output drops past the cascode's end, where no other riser runs.
+    x_lift = snap(max(cascode.x_gate, amp.x_gate, s2n.x_gate, s2p.x_gate) + LANE)
+    assert x_lift < at(TILE - 0.6)
+    via(x_lift, squarer.track["square2"], "Metal3", "Metal4", "square2", WIRE)
+    vwire("Metal3", x_lift, buffer.track["square2"] - 0.1, squarer.track["square2"] + 0.1, RISER, "square2")
+    via(x_lift, buffer.track["square2"], "Metal3", "Metal4", "square2", WIRE)
+
+    # Hold the buffer's source
+    # The plate's top drops on the switch's drain column; its bottom lands on the vss rail above.
+    x_hold = at(1.2)
+    pcell("cmim", x_hold, Y_HOLD, {"w": SIZES["buffer_path.xhold"][0], "l": SIZES["buffer_path.xhold"][1]})
+    x_top, _ = switch.pins("d", 4)[1]
+    x_top_via = snap(x_hold + HOLD + 1.6)
+    y_top = snap(Y_HOLD + HOLD / 2)
+    rect("TopMetal1", x_hold, Y_HOLD + 0.5, x_top_via + 0.82, Y_HOLD + HOLD - 0.5)
+    via(x_top_via, y_top, "Metal4", "TopMetal1", "source")
+    hwire("Metal4", y_top, x_top - 0.2, x_top_via + 0.2, 0.4, "source")
+    via(x_top, y_top, "Metal3", "Metal4", "source", WIRE)
+    vwire("Metal3", x_top, y_top - 0.1, switch.height["d"], RISER, "source")
+    for x_bottom in (x_hold - 0.3, snap(x_hold + HOLD + 0.3)):
+        vwire("Metal5", x_bottom, Y_HOLD, buffer.y_lower_rail + 1.0, 0.4, "vss")
+        via(x_bottom, buffer.y_lower_rail + 1.0, "Metal2", "Metal5", "vss")
+
+    # Place bank switches and keepers
+    keepers = []
+    for element in ELEMENTS:
+        x = at(0.6 + BANK_PITCH * (element - 1))
+        plate, code = f"plate{element}", f"on{element}"
+        gate = "vring" if number == 2 else code
+        switch = bank.lower_device(f"ring_bank.xs{element}", x, (plate, code, "vss"), "vss")
+        keeper = Keeper(snap(x + KEEPER_OFFSET), bank.y_upper, (plate, gate, "vring"))
+        connect(switch, "d", bank)
+        connect(switch, "g", bank)
+        x_pin, y_pin = keeper.pins("d")[0]
+        riser(plate, x_pin, y_pin, bank.track[plate])
+        riser(gate, keeper.x_gate, keeper.y_bar, bank.track[gate], bank.track["on1"])
+        track(plate, bank, x, keeper.x_drain + 0.3)
+        keepers.append(keeper)
+
+    # Place bank plates
+    # Each bottom plate drops to a jog of its own, which runs over to its keeper's drain.
+    # The second row starts 1 um further in, so its drops pass the first row's.
+    caps = {}
+    y = Y_CAPS
+    for row, x_start in (([1, 2, 3, 4], 2.0), ([5, 6, 7, "node"], 3.0)):
+        x = at(x_start)
+        height = 0
+        for element in row:
+            key = f"ring_bank.xc{element}" if element != "node" else "xcn#"
+            side = um(SIZES[key][0])
+            pcell("cmim", x + 0.6, y + 0.6, {"w": SIZES[key][0], "l": SIZES[key][1]})
+            caps[element] = (x, y)
+            x = snap(x + side + 1.2 + CAP_GAP)
+            height = max(height, side + 1.2)
+        y = snap(y + height + CAP_GAP)
+    y_caps_top = y
+    for element, (x_cap, y_cap) in caps.items():
+        x_end = keepers[element - 1].x_drain if element != "node" else at(TILE - 0.6)
+        x_drop, y_drop = snap(x_cap + 0.3), snap(y_cap + 0.3)
+        if abs(x_drop - x_end) < 0.6:
+            x_drop = snap(x_cap + 0.9)
+        jog = snap(Y_JOGS + TRACK * (element if element != "node" else 0))
+        net = f"plate{element}" if element != "node" else "vss"
+        via(x_drop, y_drop, "Metal3", "Metal5", net)
+        vwire("Metal3", x_drop, jog - 0.1, y_drop + 0.1, RISER, net)
+        via(x_drop, jog, "Metal3", "Metal4", net, WIRE)
+        hwire("Metal4", jog, min(x_drop, x_end) - 0.2, max(x_drop, x_end) + 0.2, 0.2, net)
+        via(x_end, jog, "Metal3", "Metal4", net, WIRE)
+        y_low = bank.y_upper if element != "node" else bank.track["vss"]
+        vwire("Metal3", x_end, y_low - 0.1, jog + 0.1, RISER, net)
+        if element == "node":
+            via(x_end, bank.track["vss"], "Metal3", "Metal4", net, WIRE)
+    rect("TopMetal1", at(0.3), Y_CAPS + 0.6, at(TILE - 1.9), y_caps_top - CAP_GAP - 0.6)
+
+    # Run the node spine
+    # Metal5 joins the sheet over the bank to the stage's node track and the squarers' input.
+    x_spine = at(1.0)
+    vwire("Metal5", x_spine, squarer.track["node"] - 0.3, Y_CAPS + 1.5, 0.6, node)
+    via(x_spine, Y_CAPS + 1.2, "Metal5", "TopMetal1", node)
+    via(x_spine, stage.track[node], "Metal4", "Metal5", node)
+    via(x_spine, squarer.track["node"], "Metal4", "Metal5", node)
+    return snap(y_caps_top)
 
 
 for index in range(3):
     print(f"pulse_core: tile {index + 1}")
-    tile(index)
-print("pulse_core: logic column and tracks")
-
-# Draw shared rails and wells
-rail("ptap1", X_DRIVER - 0.1, X_RING, Y_RAIL_B1)
-rail("ntap1", X_DRIVER - 0.1, X_END + 1.5, Y_RAIL_B2)
-rail("ptap1", X_TILES[0], X_RING, Y_RAIL_S0)
-rail("ntap1", X_TILES[0], X_END + 1.5, Y_RAIL_S1)
-rect("NWell", X_DRIVER - 0.41, Y_SQP - 0.41, X_END + 1.8, Y_RAIL_B2 + RAIL + 0.24)
-rect("NWell", X_TILES[0] - 0.3, Y_STP - 0.41, X_END + 1.8, Y_RAIL_S1 + RAIL + 0.24)
-
-# Place switch driver
-ep = Mos("pmos", "xep", X_DRIVER, Y_SQP)
-en = Mos("nmos", "xen", X_DRIVER, top_edge=Y_SQN_TOP)
-inverter(ep, en, Y_SQ_MID, X_ENABLE_B, X_ENABLE, Y_RAIL_B2 + 0.1, Y_RAIL_B1 + RAIL - 0.1)
-vwire("Metal2", X_ENABLE, Y_ENABLE, ep.mid(), 0.2)
-via(X_ENABLE, Y_ENABLE, "Metal2", "Metal3", WIRE)
+    Y_TOP = tile(index)
 
 
-class Row:
-    """Logic row: NMOS on a vss rail, gate strips in the gap, PMOS under a well tap rail."""
+# Place the switch timing and driver
+# Each device has a slot of its own, so risers from above and below never share a column.
+# The gate inverse, delay and NAND sit on vdd in one well, and the driver on vring in its own.
+print("pulse_core: control band")
+CONTROL = [("xgbp", "upper", ("gate_b", "gate", "vdd")), ("xgbn", "lower", ("gate_b", "gate", "vss")),
+           ("xd1p", "upper", ("delay1", "gate", "vdd")), ("xd1n", "lower", ("delay1", "gate", "vss")),
+           ("xd2p", "upper", ("delayed", "delay1", "vdd")), ("xd2n", "lower", ("delayed", "delay1", "vss")),
+           ("xnap", "upper", ("enable_b", "gate", "vdd")), ("xnan", "lower", ("enable_b", "gate", "stack")),
+           ("xnbp", "upper", ("enable_b", "delayed", "vdd")), ("xnbn", "lower", ("stack", "delayed", "vss")),
+           ("xep", "upper", ("enable", "enable_b", "vring")), ("xen", "lower", ("enable", "enable_b", "pull"))]
+x = snap(X_TILE0)
+devices = []
+for key, row, nets in CONTROL:
+    if key == "xep":
+        x_vdd_well = snap(x - 0.3)
+        x = snap(x + 4.0)
+    place = control.upper_device if row == "upper" else control.lower_device
+    rail_net = nets[2] if nets[2] in ("vdd", "vring", "vss") else None
+    device = place(key, x, nets, rail_net)
+    devices.append(device)
+    x = snap(device.x_gate + 0.8)
+ep, en = devices[-2:]
+for device in devices:
+    for name in ("d", "g", "s"):
+        if name == "g" or device.terminal[name]:
+            connect(device, name, control, 3 if name != "g" and device.ng > 3 else 1)
+nwell(X_RAILS[0], control.y_upper - 0.31, x_vdd_well, control.y_upper_rail + RAIL)
+nwell(snap(x_vdd_well + 3.6), control.y_upper - 0.31, X_RAILS[1], control.y_upper_rail + RAIL)
+rail("pmos", X_RAILS[0], x_vdd_well, control.y_upper_rail, "vdd")
+rail("pmos", snap(x_vdd_well + 3.6), X_RAILS[1], control.y_upper_rail)
 
-    def __init__(self, y_vss, n_height, p_height, x2, own_rail=True):
-        self.y_vss_top = snap(y_vss + (RAIL if own_rail else RING))
-        if own_rail:
-            rail("ptap1", RING, x2, y_vss)
-        self.n_top = snap(self.y_vss_top + N_GAP + n_height)
-        self.p_bottom = snap(self.n_top + GAP)
-        self.mid = snap(self.n_top + GAP / 2)
-        self.y_vdd = snap(self.p_bottom + p_height + P_GAP)
-        rail("ntap1", X_COLUMN, x2, self.y_vdd)
-        rect("NWell", X_COLUMN - 0.3, self.p_bottom - 0.41, x2 + 0.3, self.y_vdd + RAIL + 0.24)
-        rect("pSD", X_COLUMN, self.p_bottom - 0.3, x2, self.p_bottom + p_height + 0.3)
+# Split the driver's pull-down resistor
+PULL_SEGMENTS = 10
+PULL_SEGMENT = snap(um(SIZES["xrpull"][1]) / PULL_SEGMENTS)
+x_pull = snap(max(ep.x_gate, en.x_gate) + 1.5)
+y_pull = snap(control.y_lower + 1.6)
+heads = []
+for segment in range(PULL_SEGMENTS):
+    pcell("rsil", x_pull + RSIL_PITCH * segment, y_pull, {"w": SIZES["xrpull"][0], "l": f"{PULL_SEGMENT:g}u"})
+    heads.append(snap(x_pull + RSIL_PITCH * segment + 0.25))
+for segment in range(PULL_SEGMENTS - 1):
+    y = y_pull + PULL_SEGMENT + 0.2 if segment % 2 == 0 else y_pull - 0.2
+    hwire("Metal1", y, heads[segment] - 0.23, heads[segment + 1] + 0.23, 0.26)
+for x_head, net in ((heads[0], "pull"), (heads[-1], "vss")):
+    y_head = snap(y_pull - 0.2)
+    square("Via1", x_head, y_head, 0.095)
+    rect("Metal2", x_head - WIRE, y_head - 0.25, x_head + WIRE, y_head + 0.25, net)
+    riser(net, x_head, y_head, control.track[net])
+x_control_end = snap(heads[-1] + 1.0)
+for net in CONTROL_TRACKS:
+    if net not in ("vss", "vdd", "gate", "gate_b", "enable"):
+        track(net, control, snap(X_TILE0 - 0.3), x_control_end)
 
-    def inverter(self, x, p_key, n_key, x_in):
-        p = Mos("pmos", p_key, x, self.p_bottom)
-        n = Mos("nmos", n_key, x, top_edge=self.n_top)
-        x_out = snap(x + span(max(p.ng, n.ng)) + 0.2)
-        inverter(p, n, self.mid, x_in, x_out, self.y_vdd + 0.1, self.y_vss_top - 0.1)
-        return x_out
+# Tie the control band's vdd rail to the vdd spine
+# The rail is cut where the driver's vring well begins.
+print("pulse_core: decoder band")
 
+# Place the decoder
+# NMOS below and PMOS above the channel, in the netlist's order, one device per slot.
+DECODER_SLOT = 3.4
+DECODER_SHIFT = 1.75   # PMOS half a slot over, so the two rows' risers interleave
+x_decoder = snap(X_TILE0)
+for devices_of_kind, place, shift in ((DECODER_NMOS, decoder.lower_device, 0.0), (DECODER_PMOS, decoder.upper_device, DECODER_SHIFT)):
+    for slot, (name, drain, gate, source) in enumerate(devices_of_kind):
+        rail_net = "vss" if place == decoder.lower_device else "vring"
+        device = place("ring_decoder.x", snap(x_decoder + DECODER_SLOT * slot + shift), (drain, gate, source), rail_net)
+        for terminal in ("d", "g", "s"):
+            if terminal == "g" or device.terminal[terminal]:
+                connect(device, terminal, decoder)
+x_decoder_end = snap(x_decoder + DECODER_SLOT * len(DECODER_NMOS) + DECODER_SHIFT)
+for net in DECODER_TRACKS:
+    if net not in ("vss", "vring") and not net.startswith("on"):
+        track(net, decoder, snap(x_decoder - 0.6), x_decoder_end)
 
-def heights(*keys):
-    return max(finger(key) for key in keys)
+# Run global tracks from their spines
+for band, nets in ((control, ["gate", "gate_b", "enable", "vdd"]), (decoder, [f"on{element}" for element in ELEMENTS]),
+                   (buffer, ["enable", "drain", "vdd"]), (stage, ["gate", "gate_b", "vdd"]),
+                   (bank, [f"on{element}" for element in ELEMENTS])):
+    for net in nets:
+        x_end = x_control_end if band is control else (x_decoder_end if band is decoder else X_CORE_END)
+        if net not in X_SPINE:
+            track(net, band, X_TILES[0] + 0.3, x_end)
+            continue
+        track(net, band, X_SPINE[net] - 0.3, x_end)
+        via(X_SPINE[net], band.track[net], "Metal4", "Metal5", net)
+for net, x_spine in X_SPINE.items():
+    bands = [band for band in (control, decoder, buffer, stage, bank) if net in band.track]
+    low = min(band.track[net] for band in bands)
+    high = max(band.track[net] for band in bands)
+    vwire("Metal5", x_spine, low - 0.3, high + 0.3, 0.4, net)
 
+# Tie the vdd rail of the control band to its spine
+via(X_SPINE["vdd"], control.y_upper_rail + RAIL / 2, "Metal2", "Metal5", "vdd")
 
-# Place NAND on the bottom ring
-nand = Row(0.0, heights("xnan", "xnbn"), heights("xnap", "xnbp"), X_NAND_END, own_rail=False)
-nap, nan = Mos("pmos", "xnap", X_NAND_A, nand.p_bottom), Mos("nmos", "xnan", X_NAND_A, top_edge=nand.n_top)
-nbp, nbn = Mos("pmos", "xnbp", X_NAND_B, nand.p_bottom), Mos("nmos", "xnbn", X_NAND_B, top_edge=nand.n_top)
-for device in (nap, nan, nbp, nbn):
-    device.bar(nand.mid)
-hwire("Metal1", nand.mid, X_GATE, nap.fingers[0], 0.16)
-gate_tap(X_GATE, nand.mid)
-hwire("Metal1", nand.mid, nbp.fingers[-1], X_DELAYED, 0.16)
-gate_tap(X_DELAYED, nand.mid)
-nap.extend(nap.even, nand.y_vdd + 0.1)
-nbp.extend(nbp.even, nand.y_vdd + 0.1)
-nbn.extend(nbn.even, RING - 0.1)
-y_stack, y_enable_b = snap(nan.y1 + 0.45), snap(nan.y2 - 0.45)
-for x in nap.odd + nbp.odd:
-    column_via(x, nap.mid())
-hwire("Metal2", nap.mid(), X_ENABLE_B - WIRE, nbp.odd[-1] + WIRE, 0.29)
-nan.strap(nan.odd, X_ENABLE_B, y=y_enable_b)
-for x in nan.even + nbn.odd:
-    column_via(x, y_stack)
-hwire("Metal2", y_stack, nan.even[0] - WIRE, nbn.odd[-1] + WIRE, 0.29)
-vwire("Metal2", X_ENABLE_B, y_enable_b - WIRE, Y_SQ_MID, 0.2)
+# Run node tracks and their shields
+# Every node track has the same length and a vss track on each side.
+for key in NODE_TRACKS:
+    if key.startswith("n"):
+        track(key, stage, X_TILES[0] + 0.3, X_CORE_END - 0.3)
 
-# Place gate inverse and switch delay
-delay_row = Row(snap(Y_RAIL_B2 + RAIL + 0.8), heights("xgbn", *[f"xd{stage}n" for stage in DELAY_STAGES]),
-                heights("xgbp", *[f"xd{stage}p" for stage in DELAY_STAGES]), X_DELAY_END)
-x_gate_b = delay_row.inverter(X_GATE + 0.4, "xgbp", "xgbn", X_GATE)
-x_in, x = X_GATE, x_gate_b + 0.5
-for stage in DELAY_STAGES:
-    x_in = delay_row.inverter(x, f"xd{stage}p", f"xd{stage}n", x_in)
-    x = x_in + 0.5
-
-# Drop delayed to the NAND
-# Metal4 crosses the driver and the gate tracks without a via.
-via(x_in, delay_row.mid, "Metal2", "Metal4")
-hwire("Metal4", delay_row.mid, min(x_in, X_DELAYED) - 0.2, max(x_in, X_DELAYED) + 0.2, 0.4)
-vwire("Metal4", X_DELAYED, nand.mid, delay_row.mid, 0.4)
-via(X_DELAYED, nand.mid, "Metal2", "Metal4")
-
-# Join column to gate tracks
-vwire("Metal2", X_GATE, nand.mid, max(Y_GATE_TRACKS["gate"], delay_row.mid) + WIRE, 0.2)
-via(X_GATE, Y_GATE_TRACKS["gate"], "Metal2", "Metal3", WIRE)
-vwire("Metal2", x_gate_b, min(delay_row.mid, Y_GATE_TRACKS["gate_b"]) - WIRE, max(delay_row.mid, Y_GATE_TRACKS["gate_b"]) + WIRE, 0.2)
-via(x_gate_b, Y_GATE_TRACKS["gate_b"], "Metal2", "Metal3", WIRE)
-
-# Place code buffers
-# ftrim feeds a vdd pair for the low bank's switches and a vring inverter for the high banks'.
-code_row = Row(Y_RSIL, heights("xcn#n", "xc#n"), heights("xcn#p", "xc#p"), X_CODE_END)
-code_b_row = Row(snap(code_row.y_vdd + RAIL + 0.8), heights("xcb#n"), heights("xcb#p"), X_CODE_END)
-for bit in range(3):
-    x = X_CODE + CODE_PITCH * bit
-    label("Metal2", f"ftrim{bit}", x, code_row.mid)
-    x_code_n = code_row.inverter(x + 0.45, f"xcn#p", f"xcn#n", x)
-    x_code = code_row.inverter(x_code_n + 0.5, "xc#p", "xc#n", x_code_n)
-    x_code_b = code_b_row.inverter(x + 0.45, "xcb#p", "xcb#n", x)
-    vwire("Metal2", x, code_row.mid, code_b_row.mid, 0.2)
-    for net, x_net, row in ((f"code{bit}_b", x_code_b, code_b_row), (f"code{bit}", x_code, code_row)):
-        vwire("Metal2", x_net, row.mid, Y_CODE[net] + WIRE, 0.2)
-        via(x_net, Y_CODE[net], "Metal2", "Metal3", WIRE)
-x_code_tie = snap((x_code_b + x_code) / 2)
-
-# Feed the vring row from the switch row's strap
-vwire("Metal2", X_VDD, code_b_row.y_vdd + RAIL / 2, Y_RAIL_SW + RAIL / 2, 0.3)
-via(X_VDD, code_b_row.y_vdd + RAIL / 2, "Metal1", "Metal2", WIRE)
-via(X_VDD, Y_RAIL_SW + RAIL / 2, "Metal2", "Metal3", WIRE)
-
-# Join vdd rails
-vwire("Metal2", X_VDD, nand.y_vdd, code_row.y_vdd + RAIL, 0.3)
-for row in (nand, delay_row, code_row):
-    via(X_VDD, row.y_vdd + RAIL / 2, "Metal1", "Metal2", WIRE)
-via(X_VDD, Y_GATE_TRACKS["vdd"], "Metal2", "Metal3", WIRE)
-
-# Draw node tracks between shields
-x_first, x_last = X_TILES[0] + X_SPINE - 0.2, X_TILES[2] + X_OUT + 0.2
-for index, net in enumerate(CHANNEL):
-    if net == "vss":
-        hwire("Metal3", Y_TRACK[index], x_first - 0.3, X_RING + 0.5, 0.2)
-        via(X_RING + 0.5, Y_TRACK[index], "Metal1", "Metal3")
-    else:
-        hwire("Metal3", Y_TRACK[index], x_first, x_last, 0.3)
-
-# Flank outer banks with dummy plates
-# A vss top plate beside each outer bank gives every node's plate a neighbour at the same
-# spacing on both sides. The left one is tied between two code risers.
-y_plate_bottom, y_plate_top = Y_BANK + 0.56, Y_BANK_TOP - 0.56
-for x_dummy, x_tie, y_tie in ((X_TILES[0] + X_SHEET_END - TILE - 1.64, x_code_tie, code_b_row.y_vss_top - RAIL / 2),
-                              (X_END + X_SHEET, X_RING + 0.18, snap((y_plate_bottom + y_plate_top) / 2))):
-    rect("TopMetal1", x_dummy, y_plate_bottom, x_dummy + 1.64, y_plate_top)
-    via(x_tie, y_tie, "Metal1", "TopMetal1")
-
-# Draw signal tracks and drain
-x_track = {"gate": X_GATE - 0.15, "gate_b": x_gate_b - 0.15, "vdd": X_VDD - 0.15}
-for net, y in Y_GATE_TRACKS.items():
-    hwire("Metal3", y, x_track[net], X_END, 0.3)
-hwire("Metal3", Y_ENABLE, X_ENABLE - 0.15, X_END, 0.3)
-for net, y in Y_CODE.items():
-    hwire("Metal3", y, X_COLUMN, X_END, 0.3)
-hwire("Metal3", RING / 2, X_TILES[0] + X_DRAIN - 0.5, X_TILES[2] + X_DRAIN + 0.5, 0.8)
-
-# Draw vring strap and substrate ring
-vwire("Metal2", X_STRAP, Y_RAIL_B2 - 0.2, Y_RAIL_SW + RAIL, 1.2)
-for y in (Y_RAIL_B2, Y_RAIL_S1):
-    via_row(X_STRAP - 0.4, X_STRAP + 0.4, y + RAIL / 2, "Metal1", "Metal2", pitch=0.4, half=WIRE)
-hwire("Metal3", Y_RAIL_SW + RAIL / 2, X_VDD - 0.2, X_STRAP + 0.5, 0.4)
-via_row(X_STRAP - 0.4, X_STRAP + 0.4, Y_RAIL_SW + RAIL / 2, "Metal2", "Metal3", pitch=0.4, half=WIRE)
-rail("ptap1", 0.0, X_RING + RING, 0.0, RING)
-rail("ptap1", 0.0, X_RING + RING, Y_TOP_RING, RING)
-for x in (0.0, X_RING):
-    pcell("ptap1", x, RING + 0.3, {"w": f"{RING:g}u", "l": f"{snap(Y_TOP_RING - RING - 0.6):g}u"})
-    rect("Metal1", x, RING, x + RING, Y_TOP_RING)
-    rect("pSD", x - 0.03, -0.03, x + RING + 0.03, Y_TOP_RING + RING + 0.03)
+# Draw the supply straps
+# Metal3 straps run up both sides. Each tap rail and each vss or vring track lands on its
+# own strap through a cut array, so vring and vss enter every tile from both ends.
+Y_STRAP_TOP = Y_TOP
+for x_strap, net in ((X_VSS_LEFT, "vss"), (X_VRING_LEFT, "vring"), (X_VRING_RIGHT, "vring"), (X_VSS_RIGHT, "vss")):
+    rect("Metal3", x_strap, 0.0, x_strap + STRAP, Y_STRAP_TOP, net)
+    for rail_net, x1, x2, y in RAILS:
+        if rail_net == net and x1 <= x_strap and x2 >= x_strap + STRAP:
+            via_array(x_strap + 0.2, x_strap + STRAP - 0.2, y + 0.2, y + RAIL - 0.2, "Metal2", "Metal3", net)
+    for band in (control, decoder, buffer, squarer, stage, bank):
+        for key, y in band.track.items():
+            if key.startswith(net):
+                hwire("Metal4", y, X_RAILS[0], X_RAILS[1], 0.2, net)
+                for x_cut in (x_strap + 0.6, x_strap + STRAP / 2, x_strap + STRAP - 0.6):
+                    via(x_cut, y, "Metal3", "Metal4", net, WIRE)
 
 # Label ports
-label("Metal3", "gate", X_GATE, Y_GATE_TRACKS["gate"])
-label("Metal3", "drain", X_TILES[1] + X_DRAIN, RING / 2)
-label("Metal2", "vring", X_STRAP, Y_RAIL_S1 + RAIL / 2)
-label("Metal2", "vdd", X_VDD, Y_GATE_TRACKS["vdd"] - 1.0)
-label("Metal1", "vss", X_RING + RING / 2, Y_TOP_RING / 2)
+label("Metal5", "gate", X_SPINE["gate"], control.track["gate"])
+for bit in range(3):
+    label("Metal4", f"ftrim{bit}", x_decoder - 0.3, decoder.track[f"ftrim{bit}"])
+label("Metal4", "drain", X_CORE_END - 0.5, buffer.track["drain"])
+label("Metal3", "vring", X_VRING_LEFT + STRAP / 2, stage.track["vring"])
+label("Metal5", "vdd", X_SPINE["vdd"], buffer.track["vdd"])
+label("Metal3", "vss", X_VSS_LEFT + STRAP / 2, stage.track["vss"])
+
+
+# Check nets on the upper metals
+# Two nets closer than the kit's spacing are a short or a DRC error; list them before writing.
+def short_report():
+    found = []
+    for metal in METALS[1:5]:
+        nets = {net: region.merged() for (layer, net), region in NET_SHAPES.items() if layer == metal}
+        for net, region in nets.items():
+            grown = region.sized(205)
+            for other, other_region in nets.items():
+                if other > net and not (grown & other_region).is_empty():
+                    box = (grown & other_region).bbox()
+                    found.append(f"{metal}: {net} and {other} near ({box.center().x / 1000:.2f}, {box.center().y / 1000:.2f})")
+    return found
+
+
+problems = short_report()
+for line in problems[:40]:
+    print(f"pulse_core: {line}")
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 box = top.dbbox()
-print(f"pulse_core: {box.width():.2f} x {box.height():.2f} um, tile {TILE:.2f} um, "
-      f"{SEGMENTS} rsil segments of {RSIL_L:g} um, amplifier in {PARTS} part(s), wrote {OUTPUT}")
+print(f"pulse_core: {box.width():.2f} x {box.height():.2f} um, tile {TILE:.2f} um, {len(problems)} spacing conflicts, wrote {OUTPUT}")
