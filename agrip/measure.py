@@ -525,3 +525,56 @@ def _condition_value(label, name, text):
     if not math.isfinite(value):
         raise ConditionError("analysis %s: %s value is %s" % (label, name, text))
     return value
+
+
+def phase_intervals(t, nodes, start, stop):
+    """Mean times (s) between the rising edges of the ring's nodes, in the order they fire.
+
+    nodes maps a name to its waveform. Each node is crossed at the middle of its own swing
+    between start and stop (s). Returns [(first, next, interval)], one entry per node,
+    starting with the node whose edge comes first, so the three intervals add up to one
+    ring period. A node that fires twice before another fires once is an error.
+    """
+    t = np.asarray(t, dtype=float)
+    start, stop = _window(t, start, stop)
+    inside = (t >= start) & (t <= stop)
+    edges = []
+    for name, v in nodes.items():
+        v = np.asarray(v, dtype=float)
+        level = (v[inside].max() + v[inside].min()) / 2
+        edges.extend((edge, name) for edge in rising_edges(t, v, level) if start <= edge <= stop)
+    edges.sort()
+    count = len(nodes)
+    if len(edges) < 2 * count:
+        raise WaveformError("%d rising edges of %d nodes between %.4g s and %.4g s, at least %d needed"
+                            % (len(edges), count, start, stop, 2 * count))
+
+    # Keep whole rounds in the firing order of the first round
+    order = [name for _, name in edges[:count]]
+    if len(set(order)) != count:
+        raise WaveformError("the nodes do not fire in turn: %s" % " ".join(order))
+    rounds = len(edges) // count
+    edges = edges[:rounds * count]
+    for index, (time, name) in enumerate(edges):
+        if name != order[index % count]:
+            raise WaveformError("edge at %.4g s is %s, %s expected" % (time, name, order[index % count]))
+
+    # Average each interval over the rounds
+    times = np.array([time for time, _ in edges])
+    gaps = np.diff(times)
+    return [(order[position], order[(position + 1) % count], float(gaps[position::count].mean()))
+            for position in range(count)]
+
+
+def harmonic_amplitude(t, v, frequency, start, stop, step=STEP):
+    """Amplitude (V) of the tone at frequency (Hz) in v over the window.
+
+    The window should hold a whole number of periods of the fundamental, so that the
+    harmonics of the fundamental fall on zeros of each other's leakage.
+    """
+    grid, values = resample(t, v, start, stop, step)
+    if len(grid) < 2:
+        raise WaveformError("window of %d samples" % len(grid))
+    values = values - values.mean()
+    phasor = np.exp(-2j * np.pi * frequency * (grid - grid[0]))
+    return float(2 * abs(np.trapezoid(values * phasor, grid)) / (grid[-1] - grid[0]))

@@ -102,7 +102,7 @@ CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 # Pitches and clearances of the floorplan
 FINGER_PITCH = 0.51    # kit's MOS finger pitch
 DEVICE_GAP = 1.0       # active to next active in a row, past the side gate contact
-RAIL = 2.0             # tap rail with Metal1 and Metal2 on it
+RAIL = 3.0             # tap rail with Metal1 and Metal2 on it
 N_GAP = 0.4            # ptap rail to NMOS active
 P_GAP = 0.55           # PMOS active to ntap rail
 BAR = 0.28             # active edge to gate bar
@@ -336,12 +336,12 @@ def rail(kind, x1, x2, y, net=None):
     """Tap rail with Metal1 and Metal2 joined by a row of Via1, under every row of devices."""
     net = net or RAIL_NETS[kind]
     tap = "ptap1" if kind == "nmos" else "ntap1"
-    pcell(tap, x1 + 0.3, y + 0.5, {"w": f"{snap(x2 - x1 - 0.6):g}u", "l": "1u"})
+    pcell(tap, x1 + 0.3, y + RAIL / 2 - 0.5, {"w": f"{snap(x2 - x1 - 0.6):g}u", "l": "1u"})
     rect("Metal1", x1, y, x2, y + RAIL)
     rect("Metal2", x1, y, x2, y + RAIL, net)
     via_array(x1 + 0.2, x2 - 0.2, y + 0.2, y + RAIL - 0.2, "Metal1", "Metal2", net)
     if kind == "pmos":
-        rect("NWell", x1, y + 0.26, x2, y + 1.74)
+        rect("NWell", x1, y + RAIL / 2 - 0.74, x2, y + RAIL / 2 + 0.74)
     RAILS.append((net, x1, x2, y))
 
 

@@ -743,3 +743,69 @@ def test_largest_terminal_voltage_takes_the_worst_device(order):
 def test_largest_terminal_voltage_of_nothing_raises():
     with pytest.raises(WaveformError):
         measure.largest_terminal_voltage({}, {})
+
+
+def ring_nodes(t, period, delays, names=("n1", "n2", "n3")):
+    """Square-ish ring nodes with rising edges at the given delays (s) into each period."""
+    return {name: np.tanh(8 * np.sin(2 * np.pi * (t - delay) / period)) for name, delay in zip(names, delays)}
+
+
+def test_phase_intervals_of_balanced_ring():
+    period = 372e-12
+    t = ngspice_times(4e-9)
+    nodes = ring_nodes(t, period, (0.0, 2 * period / 3, period / 3))
+    intervals = measure.phase_intervals(t, nodes, 0.5e-9, 3.5e-9)
+    assert {(first, following) for first, following, _ in intervals} == {("n1", "n3"), ("n3", "n2"), ("n2", "n1")}
+    for _, _, interval in intervals:
+        assert interval == pytest.approx(period / 3, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("late", ["n2", "n3"])
+def test_phase_intervals_of_unbalanced_ring(late):
+    period = 372e-12
+    shift = 10e-12
+    delays = {"n1": 0.0, "n3": period / 3, "n2": 2 * period / 3}
+    delays[late] += shift
+    t = ngspice_times(4e-9)
+    nodes = ring_nodes(t, period, [delays[name] for name in ("n1", "n2", "n3")])
+    intervals = {(first, following): interval for first, following, interval in measure.phase_intervals(t, nodes, 0.5e-9, 3.5e-9)}
+    before = ("n1", "n3") if late == "n3" else ("n3", "n2")
+    after = ("n3", "n2") if late == "n3" else ("n2", "n1")
+    assert intervals[before] == pytest.approx(period / 3 + shift, abs=0.1e-12)
+    assert intervals[after] == pytest.approx(period / 3 - shift, abs=0.1e-12)
+    assert sum(intervals.values()) == pytest.approx(period, abs=0.1e-12)
+
+
+def test_phase_intervals_reject_stopped_node():
+    period = 372e-12
+    t = ngspice_times(4e-9)
+    nodes = ring_nodes(t, period, (0.0, 2 * period / 3, period / 3))
+    nodes["n2"] = np.zeros_like(t)
+    with pytest.raises(WaveformError):
+        measure.phase_intervals(t, nodes, 0.5e-9, 3.5e-9)
+
+
+def test_phase_intervals_reject_node_out_of_turn():
+    period = 372e-12
+    t = ngspice_times(4e-9)
+    nodes = ring_nodes(t, period, (0.0, 2 * period / 3, period / 3))
+    nodes["n2"] = np.tanh(8 * np.sin(2 * np.pi * t / (period / 2)))
+    with pytest.raises(WaveformError):
+        measure.phase_intervals(t, nodes, 0.5e-9, 3.5e-9)
+
+
+@pytest.mark.parametrize("first, third", [(0.01, 0.3), (0.3, 0.01)])
+def test_harmonic_amplitude_of_two_tones(first, third):
+    frequency = 2.7e9
+    t = ngspice_times(3e-9)
+    v = 0.6 + first * np.sin(2 * np.pi * frequency * t) + third * np.cos(2 * np.pi * 3 * frequency * t + 0.4)
+    start = 0.2e-9
+    stop = start + 7 / frequency
+    assert measure.harmonic_amplitude(t, v, frequency, start, stop) == pytest.approx(first, rel=0.01, abs=1e-4)
+    assert measure.harmonic_amplitude(t, v, 3 * frequency, start, stop) == pytest.approx(third, rel=0.01, abs=1e-4)
+
+
+def test_harmonic_amplitude_outside_record_raises():
+    t = ngspice_times(1e-9)
+    with pytest.raises(WaveformError):
+        measure.harmonic_amplitude(t, np.sin(t), 1e9, 0.5e-9, 2e-9)
