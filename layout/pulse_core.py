@@ -130,6 +130,10 @@ def span(ng):
     return snap(0.3 + FINGER_PITCH * ng)
 
 
+def finger(*keys):
+    return max(snap(um(SIZES[key][0]) / SIZES[key][1]) for key in keys)
+
+
 # Draw shapes
 # Shapes on Metal2 to Metal5 carry their net, so that a short shows up before LVS does.
 NET_SHAPES = {}
@@ -368,10 +372,6 @@ def nwell(x1, y1, x2, y2):
     rect("NWell", x1, y1, x2, y2)
 
 
-def row_width(keys):
-    return sum(span(SIZES[key][1]) + DEVICE_GAP for key in keys)
-
-
 # Plan the columns
 X_VSS_LEFT = 0.0
 X_VRING_LEFT = STRAP + STRAP_GAP
@@ -389,8 +389,6 @@ X_END = snap(X_VSS_RIGHT + STRAP)
 X_RAILS = (0.0, X_END)
 
 # Plan the bands from the bottom
-NMOS_LOGIC_HEIGHT = max(snap(um(SIZES[key][0]) / SIZES[key][1]) for key in ("xgbn", "xd1n", "xd2n", "xnan", "xnbn", "xen"))
-PMOS_LOGIC_HEIGHT = max(snap(um(SIZES[key][0]) / SIZES[key][1]) for key in ("xgbp", "xd1p", "xd2p", "xnap", "xnbp", "xep"))
 CONTROL_TRACKS = ["vss", "gate", "gate_b", "delay1", "delayed", "enable_b", "stack", "pull", "enable", "vdd"]
 DECODER_TRACKS = (["vss", "ftrim0", "ftrim1", "ftrim2"] + [f"a{index}" for index in ELEMENTS]
                   + ["a1s1", "a1s2", "a2s1", "a3s1", "a3s2", "a5s1", "a5s2", "a6s1", "a7s1", "a7s2"]
@@ -403,21 +401,26 @@ BANK_TRACKS = ["vss"] + [f"on{element}" for element in ELEMENTS] + ["vring"] + [
 HOLD = um(SIZES["buffer_path.xhold"][0])
 
 print("pulse_core: control and decoder bands")
-control = Band(0.0, ("nmos", NMOS_LOGIC_HEIGHT), ("pmos", PMOS_LOGIC_HEIGHT), CONTROL_TRACKS, *X_RAILS, upper_rail=False)
-decoder = Band(control.top + 1.0, ("nmos", 0.5), ("pmos", 0.5), DECODER_TRACKS, *X_RAILS)
+control = Band(0.0, ("nmos", finger("xgbn", "xd1n", "xd2n", "xnan", "xnbn", "xen")),
+               ("pmos", finger("xgbp", "xd1p", "xd2p", "xnap", "xnbp", "xep")), CONTROL_TRACKS, *X_RAILS, upper_rail=False)
+decoder = Band(control.top + 1.0, ("nmos", finger("ring_decoder.x")), ("pmos", finger("ring_decoder.x")), DECODER_TRACKS, *X_RAILS)
 Y_HOLD = snap(decoder.top + 1.5)
-buffer = Band(snap(Y_HOLD + HOLD + 2.0), ("nmos", 2.0), ("nmos", 2.0), BUFFER_TRACKS, *X_RAILS)
-squarer = Band(buffer.y_upper_rail, ("nmos", 2.0), ("pmos", 3.0), SQUARER_TRACKS, *X_RAILS, lower_rail=False)
-stage = Band(squarer.y_upper_rail, ("pmos", 3.0), ("nmos", 2.0), STAGE_TRACKS, *X_RAILS, lower_rail=False)
+buffer = Band(snap(Y_HOLD + HOLD + 2.0), ("nmos", finger("buffer_path.xswitch", "buffer_path.xamp")),
+              ("nmos", finger("buffer_path.xcascode")), BUFFER_TRACKS, *X_RAILS)
+squarer = Band(buffer.y_upper_rail, ("nmos", finger("buffer_path.xs1n", "buffer_path.xs2n")),
+               ("pmos", finger("buffer_path.xs1p", "buffer_path.xs2p")), SQUARER_TRACKS, *X_RAILS, lower_rail=False)
+stage = Band(squarer.y_upper_rail, ("pmos", finger("xp#", "xtp#", "xh#p")),
+             ("nmos", finger("xn#", "xtn#", "xh#n", "xfooter#")), STAGE_TRACKS, *X_RAILS, lower_rail=False)
 SEGMENTS = 24
 RSIL_SEGMENT = snap(um(SIZES["xr#"][1]) / SEGMENTS)
 Y_RSIL = snap(stage.top + 1.2)
-bank = Band(snap(Y_RSIL + RSIL_SEGMENT + 1.5), ("nmos", 2.6), ("pmos", 0.3), BANK_TRACKS, *X_RAILS)
+bank = Band(snap(Y_RSIL + RSIL_SEGMENT + 1.5), ("nmos", finger(*[f"ring_bank.xs{element}" for element in ELEMENTS])),
+            ("pmos", 0.3), BANK_TRACKS, *X_RAILS)
 Y_JOGS = snap(bank.top + 0.8)
 Y_CAPS = snap(Y_JOGS + TRACK * 8 + 0.6)
 
 # Wells of the PMOS rows
-nwell(X_RAILS[0], squarer.y_upper - 0.31, X_RAILS[1], stage.y_lower + 3.0 + 0.31)
+nwell(X_RAILS[0], squarer.y_upper - 0.31, X_RAILS[1], stage.y_lower + stage.lower_height + 0.31)
 nwell(X_RAILS[0], bank.y_upper - 0.6, X_RAILS[1], bank.y_upper_rail + RAIL)
 nwell(X_RAILS[0], decoder.y_upper - 0.31, X_RAILS[1], decoder.y_upper_rail + RAIL)
 
@@ -669,8 +672,6 @@ for net in CONTROL_TRACKS:
     if net not in ("vss", "vdd", "gate", "gate_b", "enable"):
         track(net, control, snap(X_TILE0 - 0.3), x_control_end)
 
-# Tie the control band's vdd rail to the vdd spine
-# The rail is cut where the driver's vring well begins.
 print("pulse_core: decoder band")
 
 # Place the decoder
@@ -717,11 +718,20 @@ for key in NODE_TRACKS:
         track(key, stage, X_TILES[0] + 0.3, X_CORE_END - 0.3)
 
 # Draw the supply straps
-# Metal3 straps run up both sides. Each tap rail and each vss or vring track lands on its
-# own strap through a cut array, so vring and vss enter every tile from both ends.
-Y_STRAP_TOP = Y_TOP
+# Metal3 straps run up both sides, and every tap rail and every vss or vring track lands on
+# its own strap through a cut array, so vring and vss enter each tile from both ends. The
+# extraction holds no resistance, so the drop is sized here from the kit's typical figures
+# for the burst's 3.9 mA, taken whole on each rail that feeds the ring:
+#   rail: Metal1 (0.110 ohm/sq) under Metal2 (0.088 ohm/sq), both 3 um wide, 16.3 mohm/um;
+#     117 um between the vring straps and 127 um between the vss straps, loaded evenly and fed
+#     from both ends, drops I r L / 8 = 0.93 mV (vring) and 1.01 mV (vss) at the middle tile
+#   cuts: 35 Via2 of 9 ohm where a rail meets a strap, 0.26 ohm, carry half the current each,
+#     0.50 mV
+#   strap: the ports are labelled on each strap at the height of the ring's rails, so no strap
+#     length is in the path
+# That is 1.43 mV on vring and 1.51 mV on vss from either strap to the middle of the ring.
 for x_strap, net in ((X_VSS_LEFT, "vss"), (X_VRING_LEFT, "vring"), (X_VRING_RIGHT, "vring"), (X_VSS_RIGHT, "vss")):
-    rect("Metal3", x_strap, 0.0, x_strap + STRAP, Y_STRAP_TOP, net)
+    rect("Metal3", x_strap, 0.0, x_strap + STRAP, Y_TOP, net)
     for rail_net, x1, x2, y in RAILS:
         if rail_net == net and x1 <= x_strap and x2 >= x_strap + STRAP:
             via_array(x_strap + 0.2, x_strap + STRAP - 0.2, y + 0.2, y + RAIL - 0.2, "Metal2", "Metal3", net)
@@ -737,9 +747,11 @@ label("Metal5", "gate", X_SPINE["gate"], control.track["gate"])
 for bit in range(3):
     label("Metal4", f"ftrim{bit}", x_decoder - 0.3, decoder.track[f"ftrim{bit}"])
 label("Metal4", "drain", X_CORE_END - 0.5, buffer.track["drain"])
-label("Metal3", "vring", X_VRING_LEFT + STRAP / 2, stage.track["vring"])
+for x_strap in (X_VRING_LEFT, X_VRING_RIGHT):
+    label("Metal3", "vring", x_strap + STRAP / 2, squarer.y_upper_rail + RAIL / 2)
 label("Metal5", "vdd", X_SPINE["vdd"], buffer.track["vdd"])
-label("Metal3", "vss", X_VSS_LEFT + STRAP / 2, stage.track["vss"])
+for x_strap in (X_VSS_LEFT, X_VSS_RIGHT):
+    label("Metal3", "vss", x_strap + STRAP / 2, stage.y_upper_rail + RAIL / 2)
 
 
 # Check nets on the upper metals
