@@ -6,7 +6,7 @@ import pya
 
 GDS = "build/layout/pulse_core.gds"
 PNG = "doc/pulse_core_layout.png"
-WIDTH = 400
+WIDTH = 800
 HIDDEN = ("TEXT", "HeatTrans", "HeatRes")
 
 # Load the layout with the kit's colours
