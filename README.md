@@ -139,9 +139,31 @@ near 9.3 GHz beside the 7.3 GHz peak.
 
 ![pulse_core layout](doc/pulse_core_layout.png)
 
-The drawn core (`make layout_png`): three identical tiles, each with a ring stage, its
-footer, feedback resistor, trim bank and buffer path, over the switch driver and the trim
-code buffers.
+The drawn core (`make layout_png`) is three identical tiles side by side, placed the same
+way round. From the top, each tile holds its seven bank plates and node plate under one
+top-plate sheet, the bank's switches and keepers, the feedback resistor in 24 straight
+segments, the ring stage with its footer, transmission gate and holders, the two squarers,
+the cascode, amplifier and switch, and the 80 fF source plate. The frequency decoder and the
+switch timing and driver run under the tiles. Devices connect by Metal3 risers to Metal4
+tracks between each pair of rows, and Metal5 carries nets from one band to another. The three
+ring nodes run on Metal4 tracks of the same length, each between two vss tracks, and every
+riser that lands on a node track crosses all three, so n1, n2 and n3 see the same wire. vring
+and vss reach every row from Metal3 straps on both sides, and the rails are sized for less
+than 2 mV of drop under the burst's 3.9 mA (the calculation is beside the straps in the
+script).
+
+The phases bench runs the extracted core alone at typ on a fixed 1.00 V vring at frequency
+code 3, with a 4 ns gate, and reads the settled burst. Its figures, from
+`signoff sim signoff/pulse_core.toml phases --corner typ` on 2026-12-23:
+
+| Node | Capacitance to vss | Total capacitance | Interval to the next node's rising edge |
+|---|---|---|---|
+| n1 | 45.55 fF | 85.03 fF | 150.5 ps (to n3) |
+| n2 | 45.44 fF | 85.38 fF | 150.5 ps (to n1) |
+| n3 | 46.52 fF | 85.04 fF | 150.6 ps (to n2) |
+
+The intervals lie within 0.09% of each other (2.214 GHz ring), and the drain's component at
+the ring frequency is 0.33 mV, 63.7 dB under its third harmonic (498 mV).
 
 ## Ports
 
