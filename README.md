@@ -163,7 +163,9 @@ code 3, with a 4 ns gate, and reads the settled burst. Its figures, from
 | n3 | 46.52 fF | 85.04 fF | 150.6 ps (to n2) |
 
 The intervals lie within 0.09% of each other (2.214 GHz ring), and the drain's component at
-the ring frequency is 0.33 mV, 63.7 dB under its third harmonic (498 mV).
+the ring frequency is 0.33 mV, 63.7 dB under its third harmonic (498 mV). The same deck on
+the schematic core gave 2.883 GHz (115.5, 115.9 and 115.5 ps), so the drawn wiring, about
+85 fF on each node, slows the ring by 23% at this code.
 
 ## Ports
 
