@@ -513,7 +513,7 @@ def tile(index):
     for device in (s1n, s1p, s2n, s2p):
         connect(device, "d", squarer, 3 if device.ng > 3 else 1)
         connect(device, "g", squarer, 1, "node" if device.nets["g"] == node else None)
-    track("node", squarer, at(0.3), at(TILE - 0.3), node)
+    track("node", squarer, at(0.6), snap(max(s1n.x_gate, s1p.x_gate) + 0.3), node)
     for name in ("square1", "square2"):
         track(name, squarer, at(0.3), at(TILE - 0.3))
 
@@ -573,6 +573,7 @@ def tile(index):
     # Each bottom plate drops to a jog of its own, which runs over to its keeper's drain.
     # The second row starts 1 um further in, so its drops pass the first row's.
     caps = {}
+    x_sheet_end = 0.0
     y = Y_CAPS
     for row, x_start in (([1, 2, 3, 4], 2.0), ([5, 6, 7, "node"], 3.0)):
         x = at(x_start)
@@ -582,6 +583,7 @@ def tile(index):
             side = um(SIZES[key][0])
             pcell("cmim", x + 0.6, y + 0.6, {"w": SIZES[key][0], "l": SIZES[key][1]})
             caps[element] = (x, y)
+            x_sheet_end = max(x_sheet_end, x + 1.2 + side)
             x = snap(x + side + 1.2 + CAP_GAP)
             height = max(height, side + 1.2)
         y = snap(y + height + CAP_GAP)
@@ -602,12 +604,12 @@ def tile(index):
         vwire("Metal3", x_end, y_low - 0.1, jog + 0.1, RISER, net)
         if element == "node":
             via(x_end, bank.track["vss"], "Metal3", "Metal4", net, WIRE)
-    rect("TopMetal1", at(0.3), Y_CAPS + 0.6, at(TILE - 1.9), y_caps_top - CAP_GAP - 0.6)
+    rect("TopMetal1", at(0.3), Y_CAPS + 0.6, x_sheet_end, y_caps_top - CAP_GAP - 0.6)
 
     # Run the node spine
     # Metal5 joins the sheet over the bank to the stage's node track and the squarers' input.
     x_spine = at(1.0)
-    vwire("Metal5", x_spine, squarer.track["node"] - 0.3, Y_CAPS + 1.5, 0.6, node)
+    vwire("Metal5", x_spine, squarer.track["node"] - 0.3, Y_CAPS + 1.5, 0.4, node)
     via(x_spine, Y_CAPS + 1.2, "Metal5", "TopMetal1", node)
     via(x_spine, stage.track[node], "Metal4", "Metal5", node)
     via(x_spine, squarer.track["node"], "Metal4", "Metal5", node)
