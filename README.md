@@ -158,14 +158,14 @@ code 3, with a 4 ns gate, and reads the settled burst. Its figures, from
 
 | Node | Capacitance to vss | Total capacitance | Interval to the next node's rising edge |
 |---|---|---|---|
-| n1 | 45.55 fF | 85.03 fF | 150.5 ps (to n3) |
-| n2 | 45.44 fF | 85.38 fF | 150.5 ps (to n1) |
-| n3 | 46.52 fF | 85.04 fF | 150.6 ps (to n2) |
+| n1 | 40.71 fF | 74.74 fF | 145.6 ps (to n3) |
+| n2 | 40.97 fF | 74.72 fF | 145.7 ps (to n1) |
+| n3 | 41.77 fF | 74.69 fF | 146.0 ps (to n2) |
 
-The intervals lie within 0.09% of each other (2.214 GHz ring), and the drain's component at
-the ring frequency is 0.33 mV, 63.7 dB under its third harmonic (498 mV). The same deck on
+The intervals lie within 0.24% of each other (2.287 GHz ring), and the drain's component at
+the ring frequency is 0.18 mV, 69.1 dB under its third harmonic (516 mV). The same deck on
 the schematic core gave 2.883 GHz (115.5, 115.9 and 115.5 ps), so the drawn wiring, about
-85 fF on each node, slows the ring by 23% at this code.
+75 fF on each node, slows the ring by 21% at this code.
 
 ## Ports
 
