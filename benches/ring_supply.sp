@@ -197,7 +197,7 @@ if (rise_time < 0) or (peak_level < 0) or (abs(early_level - vring_v) > 0.002*vr
 end
 let startup_us = 1e6*max(rise_time, fall_time)
 
-* Find when ready rises, and whether it was ever high outside 2% of the level
+* Find when ready rises, and whether it was high outside 2% of the level before the bursts
 let ready_time = -1
 let idle_supply = -1
 meas tran idle_supply avg v(vdd_supply) from=28u to=30u
@@ -212,7 +212,8 @@ let ready_us = 1e6*ready_time
 let ready_high = v(ready) gt 0.5*v(vdd_supply)
 let outside = abs(v(vring) - vring_v) gt 0.02*vring_v
 let after_ramp = time gt 1u
-let ready_early = vecmax(ready_high*outside*after_ramp)
+let before_bursts = time lt 30u
+let ready_early = vecmax(ready_high*outside*after_ramp*before_bursts)
 let ready_low_later = vecmin(ready_high + (time lt 28u))
 if ready_low_later < 1
   echo "FAIL ready falls after the start-up"

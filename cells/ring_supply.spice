@@ -39,25 +39,39 @@ xcref vref vss cap_cmim w=30u l=30u   ; 1.35 pF, filters vref and its coupling f
 * Each code bit opens a PMOS that otherwise shorts its segment at the top of the divider,
 * so a higher code adds resistance above the feedback tap and raises vring. The switches
 * sit near vring with their gates at vss or vdd, and carry the divider's few microamps.
-xrcode4 sense code4 vss rsil w=0.5u l=264u b=9   ; 36.2 kohm, four code steps
-xrcode2 code4 code2 vss rsil w=0.5u l=132u b=9   ; 18.1 kohm
-xrcode1 code2 code1 vss rsil w=0.5u l=66u b=9   ; 9.1 kohm, a 3% step, since vref also rises with vring
+xrcode4 sense code4 vss rsil w=0.5u l=316.8u b=9   ; 43.4 kohm, four code steps
+xrcode2 code4 code2 vss rsil w=0.5u l=158.4u b=9   ; 21.7 kohm
+xrcode1 code2 code1 vss rsil w=0.5u l=79.2u b=9   ; 10.9 kohm, a 3% step, since vref also rises with vring
 xswitch4 sense rtrim2 code4 sense sg13_lv_pmos w=8u l=0.13u ng=2   ; about 0.5 kohm on, under 0.2% of the divider
 xswitch2 code4 rtrim1 code2 sense sg13_lv_pmos w=8u l=0.13u ng=2
 xswitch1 code2 rtrim0 code1 sense sg13_lv_pmos w=8u l=0.13u ng=2
-xrtop code1 window_high vss rsil w=0.5u l=1000u b=9   ; 137 kohm, code 0 sits 1.5% under the revision 2 level
-xrwindow_high window_high feedback vss rsil w=0.5u l=67.5u b=3   ; 3.7 kohm, 2% of the bottom leg
-xrwindow_low feedback window_low vss rsil w=0.5u l=67.5u b=3
-xrbot window_low vss vss rsil w=0.5u l=1323u b=9   ; 185 kohm with xrwindow_low, 2.7 uA minimum load on the pass device
+xrtop code1 window_high vss rsil w=0.5u l=1200u b=9   ; 164 kohm, code 0 sits 1.5% under the revision 2 level
+xrwindow_high window_high feedback vss rsil w=0.5u l=81u b=3   ; 4.4 kohm, 2% of the bottom leg
+xrwindow_low feedback window_low vss rsil w=0.5u l=81u b=3
+xrbot window_low vss vss rsil w=0.5u l=1587.6u b=9   ; 222 kohm with xrwindow_low, 2.3 uA, sized to keep fast_hot within its quiescent share
 xctop sense feedback cap_cmim w=26u l=26u   ; 1.0 pF
 xcbot feedback vss cap_cmim w=20u l=20u   ; 0.6 pF, the input gate adds 0.4 pF
 
 * Error amplifier
-xmt tail bias_n vss vss sg13_lv_nmos w=8u l=4u ng=4   ; 5.6 uA, lowers the drive node resistance for phase margin under load
-xmi1 mirror feedback tail vss sg13_lv_nmos w=8u l=4u ng=2   ; long for gain against DIBL
-xmi2 drive vref tail vss sg13_lv_nmos w=8u l=4u ng=2
-xml1 mirror mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1   ; Vsg near that of the pass device, small systematic offset
-xml2 drive mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+* The input pair is cascoded from sense, because in weak inversion even 4 um NMOS show
+* strong DIBL. The short loads then set the gain, and with it the crossover under the
+* train's load, where the phase margin is thinnest.
+xmt tail bias_n vss vss sg13_lv_nmos w=8u l=4u ng=4
+xmi1 mirror_cascode feedback tail vss sg13_lv_nmos w=8u l=4u ng=2
+xmi2 gain_cascode vref tail vss sg13_lv_nmos w=8u l=4u ng=2
+xmc1 mirror sense mirror_cascode vss sg13_lv_nmos w=1u l=0.5u ng=1   ; narrow, little capacitance on gain
+xmc2 gain sense gain_cascode vss sg13_lv_nmos w=1u l=0.5u ng=1
+xml1 mirror mirror vdd vdd sg13_lv_pmos w=1u l=0.35u ng=1   ; short, sets the loop gain
+xml2 gain mirror vdd vdd sg13_lv_pmos w=1u l=0.35u ng=1
+
+* Gate driver
+* The pass gate hangs on a diode that carries a 36th of the pass current, so its pole
+* follows the load and the amplifier sees only xmbp. The chain's leakage at ff, 125 C
+* is multiplied by 36 in the pass device, hence the long NMOS and the 0.5 um xmbp.
+xmbp follow gain vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xmbn follow follow vss vss sg13_lv_nmos w=1u l=2u ng=1
+xmbm drive follow vss vss sg13_lv_nmos w=1u l=2u ng=1
+xmbd drive drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; half a pass finger
 
 * Loop start
 * detect holds the pass device on until sense is up and the reference carries current,
@@ -134,6 +148,7 @@ xwire_feedback feedback vss cparasitic c=5f
 xwire_wait wait vss cparasitic c=2f
 xwire_ready ready vss cparasitic c=5f
 xwire_drive drive vss cparasitic c=8f
+xwire_gain gain vss cparasitic c=2f
 xwire_sink sink_gate vss cparasitic c=2f
 xwire_bias bias_n vss cparasitic c=5f
 xwire_vring vring vss cparasitic c=100f   ; strap across the decap to the core
