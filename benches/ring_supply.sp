@@ -76,6 +76,12 @@ lbreak vring_loop sense_loop 1e6
 cinject sense_loop inject 1
 vinject inject 0 dc 0 ac 1
 
+* Guess the running reference for the operating points
+* At ss and -40 C under the train's load every stepping method otherwise ends with the
+* reference off and the broken loop's rail below vss. The transients start from uic, so
+* these guesses touch only the operating points.
+.nodeset v(vring_loop)=1 v(sense_loop)=1 v(xloop.bias_n)=0.35 v(xloop.vref)=0.55
+
 .control
 set failed = no
 save v(vring) v(ready)
