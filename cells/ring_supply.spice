@@ -61,8 +61,8 @@ xmi1 mirror_cascode feedback tail vss sg13_lv_nmos w=8u l=4u ng=2
 xmi2 gain_cascode vref tail vss sg13_lv_nmos w=8u l=4u ng=2
 xmc1 mirror sense mirror_cascode vss sg13_lv_nmos w=1u l=0.5u ng=1   ; narrow, little capacitance on gain
 xmc2 gain sense gain_cascode vss sg13_lv_nmos w=1u l=0.5u ng=1
-xml1 mirror mirror vdd vdd sg13_lv_pmos w=1u l=0.22u ng=1   ; short, sets the loop gain and the margin on ss at 1.2 V
-xml2 gain mirror vdd vdd sg13_lv_pmos w=1u l=0.22u ng=1
+xml1 mirror mirror vdd vdd sg13_lv_pmos w=1u l=0.35u ng=1   ; short, sets the loop gain
+xml2 gain mirror vdd vdd sg13_lv_pmos w=1u l=0.35u ng=1
 
 * Gate driver
 * The pass gate hangs on a diode that carries a 36th of the pass current, so its pole
