@@ -5,27 +5,27 @@
 * Stages
 * Every stage has its own footer. A shared footer node would join n1 and n2 through two
 * stage NMOS at idle and spoil the held pattern.
-xp1 n2 n1 vring vring sg13_lv_pmos w=39u l=0.13u ng=13   ; 1.5 times the NMOS, trip point near half of vring
-xn1 n2 n1 source1 vss sg13_lv_nmos w=26u l=0.13u ng=13   ; 1.3 times revision 2, puts ss code 0 above 8.1 GHz with the decoded bank
-xfooter1 source1 gate vss vss sg13_lv_nmos w=52u l=0.13u ng=26   ; twice the stage NMOS
+xp1 n2 n1 vring vring sg13_lv_pmos w=58.5u l=0.13u ng=13   ; 1.5 times the NMOS, trip point near half of vring
+xn1 n2 n1 source1 vss sg13_lv_nmos w=39u l=0.13u ng=13   ; drives the drawn node wiring, 26 um gave ss code 0 at 6.45 GHz extracted
+xfooter1 source1 gate vss vss sg13_lv_nmos w=78u l=0.13u ng=26   ; twice the stage NMOS
 xr1 n2 feedback1 vss rsil w=0.5u l=180u   ; 2.5 kohm at typ, shorter than revision 2 for speed and bank span
 xtn1 feedback1 gate n1 vss sg13_lv_nmos w=2u l=0.13u ng=1   ; well under 1 kohm next to the rsil
 xtp1 feedback1 gate_b n1 vring sg13_lv_pmos w=2u l=0.13u ng=1
 xh1p n1 gate vring vring sg13_lv_pmos w=1u l=0.13u ng=1   ; holds n1 high, restores it within 5 ns after a burst
 xh1n n1 vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-xp2 n3 n2 vring vring sg13_lv_pmos w=39u l=0.13u ng=13
-xn2 n3 n2 source2 vss sg13_lv_nmos w=26u l=0.13u ng=13
-xfooter2 source2 gate vss vss sg13_lv_nmos w=52u l=0.13u ng=26
+xp2 n3 n2 vring vring sg13_lv_pmos w=58.5u l=0.13u ng=13
+xn2 n3 n2 source2 vss sg13_lv_nmos w=39u l=0.13u ng=13
+xfooter2 source2 gate vss vss sg13_lv_nmos w=78u l=0.13u ng=26
 xr2 n3 feedback2 vss rsil w=0.5u l=180u
 xtn2 feedback2 gate n2 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xtp2 feedback2 gate_b n2 vring sg13_lv_pmos w=2u l=0.13u ng=1
 xh2p n2 vdd vring vring sg13_lv_pmos w=1u l=0.13u ng=1
 xh2n n2 gate_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; holds n2 low
 
-xp3 n1 n3 vring vring sg13_lv_pmos w=39u l=0.13u ng=13
-xn3 n1 n3 source3 vss sg13_lv_nmos w=26u l=0.13u ng=13
-xfooter3 source3 gate vss vss sg13_lv_nmos w=52u l=0.13u ng=26
+xp3 n1 n3 vring vring sg13_lv_pmos w=58.5u l=0.13u ng=13
+xn3 n1 n3 source3 vss sg13_lv_nmos w=39u l=0.13u ng=13
+xfooter3 source3 gate vss vss sg13_lv_nmos w=78u l=0.13u ng=26
 xr3 n1 feedback3 vss rsil w=0.5u l=180u
 xtn3 feedback3 gate n3 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xtp3 feedback3 gate_b n3 vring sg13_lv_pmos w=2u l=0.13u ng=1

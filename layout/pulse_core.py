@@ -7,9 +7,9 @@ import pya
 # Copy sizes from the schematic
 # MOS are (w, ng), rsil and cap_cmim (w, l); # stands for the stage, bit or element number.
 SIZES = {
-    "xp#": ("39u", 13),
-    "xn#": ("26u", 13),
-    "xfooter#": ("52u", 26),
+    "xp#": ("58.5u", 13),
+    "xn#": ("39u", 13),
+    "xfooter#": ("78u", 26),
     "xr#": ("0.5u", "180u"),
     "xtn#": ("2u", 1),
     "xtp#": ("2u", 1),

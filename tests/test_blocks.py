@@ -7,8 +7,8 @@ from agrip.session import SimulationError
 
 
 def test_block_decks_take_the_ring_stage_sizes_from_the_cell():
-    assert blocks.ring_parameters("xp1", "sg13_lv_pmos") == "w=39u l=0.13u ng=13"
-    assert blocks.ring_parameters("xfooter1", "sg13_lv_nmos") == "w=52u l=0.13u ng=26"
+    assert blocks.ring_parameters("xp1", "sg13_lv_pmos") == "w=58.5u l=0.13u ng=13"
+    assert blocks.ring_parameters("xfooter1", "sg13_lv_nmos") == "w=78u l=0.13u ng=26"
     assert blocks.ring_parameters("xr1", "rsil") == "w=0.5u l=180u"
     assert blocks.ring_parameters("xc1", "cap_cmim") == "w=4.2u l=4.2u"
 
