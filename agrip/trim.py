@@ -176,14 +176,29 @@ class TrimBench:
         self.runs += 1
         data = self.folder / f"run{self.runs}.txt"
         saved = list(dict.fromkeys(list(vectors) + ["v(vdd)", "v(xdut.vring)"]))
-        reply = self.session.send("\n".join([
+        commands = "\n".join([
             f"save {' '.join(saved)}",
             f"tran 1p {stop:g} 0 {max_step:g}",
             f"meas tran supply avg v(vdd) from=0 to={stop:g}",
             f"meas tran rail min v(xdut.vring) from=0 to={stop:g}",
             "set wr_vecnames",
             f"wrdata {data} {' '.join(saved)}",
-        ]))
+        ])
+
+        # Retry a failed operating point at the trim conditions with the vring tie
+        # The extracted core at ss, 27 C failed every stepping method once, where the tie converged.
+        try:
+            reply = self.session.send(commands)
+        except SimulationError as error:
+            if (vdd, temp) != (TRIM_VDD, TRIM_TEMP):
+                raise
+            self.expected.append((f"{label}_untied", temp, None))
+            self.session.note(measure.conditions_line(f"{label}_untied", temp, None))
+            self.session.note(f"{label}: the transient found no operating point ({error}), settled with the tie and retried")
+            self.session.send("reset")
+            conditions()
+            self.settle(label, vdd, temp, conditions)
+            reply = self.session.send(commands)
         measured = value(reply, "supply")
         rail = value(reply, "rail")
         if rail < RAIL_FLOOR:

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
 by hand. A second review of the plan added one case (S1). The first cut missed the slow
 corners, and the plan was revised (revision 2: a ring near 2.8 GHz on its own regulated
 rail, three phases combined at three times its frequency). That revision was reviewed in
-the same way and added R13 to R20. The table keeps each finding with its failing case, its
+the same way and added R13 to R20. Revision 2 was then measured at a review, which found
+R21 to R25, and the plan of revision 3 was read by one reviewer, who found R26 to R30. The table keeps each finding with its failing case, its
 severity, the fix taken and the test or run that covers it. Coverage says plainly where a
 run is still missing or a row is still unmet, and those rows stand in the list of open
 items with their figures.
@@ -195,6 +196,88 @@ items with their figures.
        moves are open.
      - ``make ring_vring`` (at 0.95 V code 0 moves up to +6.2%, at 1.00 V at most +3.1%),
        the ring_supply bench, and ``make crossings``.
+
+   * - R21
+     - The rail follows the process: 0.985 V (ss), 0.907 V (tt) and 0.840 V (ff) at 1.2 V
+       and 27 C, so vpp at the fast corners was 0.183 to 0.184 V.
+     - fatal for vpp
+     - ring_supply has a 3-bit level code rtrim on the feedback divider, about 3% a step,
+       chosen first by the trim search from an idle transient.
+     - The ring_supply bench prints the level at each code, and the pulse bench prints the
+       rail code and its error at every corner and over eight typ mismatch samples (rows
+       rail_trim and rail_trim_mismatch). sf and fs were run only in the ring_supply bench
+       (the levels are in the design failures).
+   * - R22
+     - The burst was mostly built after the gate fell, by the switches' kick in L1.
+     - serious
+     - The switch driver's pull-down goes through an rsil, so the switches open over about
+       one ring period, and the filter was retuned 2.5% lower for the cascoded drain.
+     - The pulse bench prints vpp while the gate is high and its share of the burst (row
+       gate_fill, at least 0.8) and the second spectral lobe (row second_lobe, at least
+       10 dB) for both bursts at every corner.
+   * - R23
+     - The drain overstresses the thin-oxide devices.
+     - serious (reliability)
+     - A thin-oxide cascode with its gate at vdd on each amplifier. It holds the amplifier
+       and switch, but its own drain swings to 1.78 V (typ) and 2.05 V (fast_cold) against
+       the substrate, so the rating across any two terminals is not met. A thick-oxide
+       cascode carries too little current at 1.08 V (design failures, Output device stress).
+     - The pulse bench prints the largest voltage across any two terminals of the cascode,
+       amplifier and switch devices (row output_stress, at most 1.65 V). Not met, listed in
+       the open items.
+   * - R24
+     - The rail sags in a 20 MHz train.
+     - serious
+     - The pass gate is driven through a diode-loaded chain and the error amplifier is
+       cascoded, which raised the idle crossover from 0.71 to about 1.1 MHz. The 0.4% is not
+       reached at slow_hot, where 80 mV of headroom keeps the pass device out of saturation
+       (design failures, Rail in a train).
+     - The ring_supply bench prints the deepest burst-start level (row ring_supply_train)
+       and both phase margins at every corner. Not met at slow_hot and fast_hot, listed.
+       ``make train`` was not run on this revision.
+   * - R25
+     - A trigger soon after power-up gave a burst out of specification, and the drawn
+       phases were unbalanced.
+     - serious
+     - ready holds glitch_gen's gate low until the rail has settled (see R28). The core was
+       redrawn as three identical tiles with node tracks of the same length and neighbours,
+       and vring and vss straps from both sides sized for under 2 mV.
+     - The power-up bench at every corner (rows powerup_bursts and powerup_last_edge), and
+       the phases bench on the extracted core at typ (rows phase_spread and
+       drain_fundamental).
+   * - R26
+     - Two width bits cannot hold the gate on a flat rail.
+     - serious for vpp
+     - A third width bit, wtrim2, with binary plates on the three chain stages.
+     - The glitch bench runs all eight codes, and the pulse bench prints the chosen width
+       code at every corner and sample. ss picks code 0 with no code to spare on the short
+       side, because the eight codes span 1.9 and the processes 1.8.
+   * - R27
+     - A binary bank breaks the trim-step budget on a flat rail.
+     - serious
+     - The 3-bit frequency code is decoded to seven elements of growing size on NMOS
+       switches, switched in code order, for about equal frequency ratios.
+     - The pulse bench's search prints each code's frequency. ``make crossings`` and
+       ``make ring_vring`` were not rerun on this revision, so the held-code spread per
+       process is not measured.
+   * - R28
+     - ready can rise while vring sits at vdd.
+     - serious
+     - A window of 2% on each side of the feedback tap, read against vref, a timer of
+       about 3 us that restarts whenever vring leaves the window, the start-up override is
+       on or the sink is on.
+     - The ring_supply bench (row ring_supply_ready_early, ready high before the first
+       burst while vring is more than 2% off) and the power-up bench at every corner.
+   * - R29
+     - The dither code changes with an edge inside the delay line.
+     - serious for the dither mode
+     - Not built in this revision; the dither mode comes with the trigger input.
+     - None yet, listed in the open items.
+   * - R30
+     - A thick-oxide pass device with its gate at vdd passes no high level.
+     - fatal for the 3.3 V trigger
+     - Not built in this revision.
+     - None yet, listed in the open items.
 
 Choices from the ring characterisation
 --------------------------------------

@@ -810,3 +810,124 @@ at 0.209 V and up, and caught all four faults. The open vpp row moved from 0.151
 at fast_cold and from 0.169 V to 0.183 V at fast_hot. At the crossings the wider passband
 costs ff with wcs passives at 125 C its rejection (9.13 dB, see Block benches at the
 crossings), a point outside the sign-off corners that stays open.
+
+Search stopped at ss with ready low
+-----------------------------------
+
+The first pulse run of revision 3 at slow_hot (schematic core, 2026-12-23) stopped in the
+frequency search: at code 1 the gate never rose. ngspice's operating point at ss needed
+source stepping after the bank's off plates made the matrix singular, and it ended with
+ready's timer node at 0.55 V and every pull-up off, so ready started low and glitch_gen
+held the gate. The timer has no history in an operating point. The trim deck now ties the
+timer node to vss through 1 Mohm in the operating point only, which any active pull-up
+overrides, and a search run whose gate never rises now stops with that reason.
+
+Output device stress
+--------------------
+
+The drain swings above vdd on every cycle of the burst, so the thin-oxide cascode's drain
+sits up to 0.78 V (typ) and 0.73 V (fast_cold) over vdd against the substrate. The pulse
+bench on the schematic core gave a largest voltage across two terminals of 1.78 V at typ,
+2.05 V at fast_cold and 1.94 V at fast_hot, each from the cascode's drain to its bulk,
+against 1.65 V. The amplifier and switch stay within 1.35 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Thin-oxide NMOS cascode, 48 um, gate at vdd
+     - Amplifier and switch held; the cascode's own drain-to-bulk voltage is over the rating
+       at typ and at the fast corners
+   * - 2
+     - Thick-oxide cascode of the same width, gate at vdd
+     - 0.065 Vpp at slow_hot (a pulse run of the schematic core on a fixed rail)
+   * - 3
+     - Thick-oxide cascode widened, characterised alone: the stack of cascode, 40 um
+       amplifier at 1.0 V and switch at ss, 125 C, with the drain at 1.08 V (a scratch
+       operating-point deck)
+     - 0.81 mA at 48 um, 1.28 mA at 96 um, 1.80 mA at 192 um, 2.31 mA at 384 um and 2.70 mA
+       at 768 um, against 3.09 mA through the thin-oxide cascode
+
+A thick-oxide cascode needs more than 16 times the width for 87% of the current, and its
+drain capacitance would then be most of the drain resonator's. Held at 1.65 V, the drain
+can swing only 0.33 V over a 1.32 V supply, which with this filter's ratio of drain to
+output swing (about 3.1) gives about 0.21 Vpp at the output. The row stays open; a filter
+with a lower drain impedance and a drive that does not grow with the process would be the
+next step.
+
+Mask at the fast corners
+------------------------
+
+With vring at 1.00 V on every process the fast corners' bursts are now the largest: the
+schematic core gave vpp of 0.244 V at slow_hot, 0.375 V at typ and 0.483 V at fast_cold,
+a spread of 1.98. The model's train line in 3.1 to 10.6 GHz is -40.8 dBm/MHz at typ and
+-38.6 dBm/MHz at fast_cold (model bench on the schematic core, 2026-12-23), against
+-41.3 dBm/MHz. Narrower amplifiers lower every corner alike; for 1 dB of margin at
+fast_cold vpp must fall to about 0.7 of today's there, which would take slow_hot to about
+0.17 V. A switch level set by a replica NMOS fed with 8 to 16 uA from vring, so that the
+switches limit the current at the fast process, was tried in a scratch copy at fast_cold
+and slow_hot: with a 0.15 um replica and the driver's PMOS sourcing from that level the
+switches hardly opened (0.016 and 0.006 Vpp), and it was not carried further. The mask
+row stays open.
+
+Rail in a train
+---------------
+
+In a 12-burst 20 MHz train the lowest burst-start level of ring_supply was 1.33% under idle
+at typ and 1.98% at slow_hot with the first cut of the level code, against 0.4%. At idle
+the loop's crossover was 0.71 MHz, and the loop must put back most of one burst's 4.4 pC
+within 50 ns. The attempts were run on the ring_supply bench and on a scratch copy of its
+train driven by the core's recorded burst current, which agreed with the bench within
+0.02%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Train typ / slow_hot (%)
+   * - 1
+     - Pass gate driven through a diode-loaded current chain
+     - 1.05 / not run
+   * - 2
+     - Chain and a cascoded error amplifier
+     - 0.51 / not run, margin under load 28 degrees
+   * - 3
+     - Amplifier current raised with the load
+     - The loop locked up, vring 6 to 7% high
+   * - 4
+     - Cascode with a smaller load on the amplifier output
+     - 0.06 / 0.85, margin under load 27.8 degrees, fast_hot level 3% high
+   * - 5
+     - Chain with a fixed extra current
+     - 0.57 / 1.18, fast_hot quiescent 5 uA higher
+   * - 6
+     - Pass device three times wider
+     - 0.60 / 1.33
+   * - 7
+     - Chain NMOS 2 um long, amplifier loads 0.35 um, divider 1.2 times longer (taken)
+     - 0.59 / 1.34, margins 59.9 and 49.7 degrees at typ
+
+At slow_hot the pass device has 80 mV of headroom, so under the train's 80 uA it leaves
+saturation and the loop gain there is only about 25 dB; vring sits about 1.2% low for as
+long as the train lasts. More amplifier gain moves the crossover under load to 8 to
+12 MHz at typ, fast_cold and ss, near the amplifier's own pole, where the margin fell to 25
+to 38 degrees, and fast_hot already uses 19.8 uA of the 20 uA quiescent row. The row stays
+open. With vring at 1.00 V on ff the burst also takes more charge than before, and the
+droop in one burst is 1.23% at fast_cold and 1.33% at fast_hot against 1%; about 35% more
+decoupling would hold it.
+
+Drawn ring slower than the schematic
+------------------------------------
+
+The first drawing of the revision 3 core ran its ring at 2.287 GHz at code 3 in the phases
+bench at typ, against 2.883 GHz on the schematic, because the drawn wiring adds about
+75 fF to each node. In the pulse bench slow_hot then searched code 0 at 6.45 GHz (three
+times the ring), and the burst gave 0.168 V, 6.8 GHz and 7.5 dB of rejection. Scratch runs
+of the schematic core at slow_hot compared the stage sizes: the 180 um feedback rsil at
+360 um slowed code 3 from 6.30 to 6.02 GHz, and stages 1.5 times wider raised code 3 to
+7.75 GHz and code 2 from 7.09 to 8.49 GHz (120 um of rsil on top added 1.6%). The stages
+were widened by half, and the node wiring was redrawn to cut its capacitance.
