@@ -108,6 +108,9 @@ P_GAP = 0.55           # PMOS active to ntap rail
 BAR = 0.28             # active edge to gate bar
 CHANNEL_EDGE = 0.9     # active edge to the first or last track
 TRACK = 0.6            # Metal4 track pitch
+NODE_PITCH = 2.0       # Metal5 ring node track pitch, with no shield between
+NODE_WIDTH = 0.2       # Metal5 ring node track width
+NODE_SPINE = 1.64      # TopMetal1 node spine width, the kit's least
 SPINE = 1.0            # Metal5 spine pitch
 WIRE = 0.145           # half width of a via pad on a wire
 RISER = 0.2            # Metal3 riser width
@@ -301,16 +304,20 @@ class Keeper:
 # with their bars below. Each row sits on its own tap rail, on the far side from the channel.
 
 class Band:
-    def __init__(self, y0, lower, upper, tracks, x1, x2, lower_rail=True, upper_rail=True):
+    def __init__(self, y0, lower, upper, tracks, x1, x2, lower_rail=True, upper_rail=True, spacing=None):
         self.lower_kind, lower_height = lower
         self.upper_kind, upper_height = upper
         self.y_lower_rail = snap(y0)
         gap_below = N_GAP if self.lower_kind == "nmos" else P_GAP
         gap_above = N_GAP if self.upper_kind == "nmos" else P_GAP
         self.y_lower = snap(y0 + RAIL + gap_below)
-        first = snap(self.y_lower + lower_height + CHANNEL_EDGE)
-        self.track = {net: snap(first + TRACK * index) for index, net in enumerate(tracks)}
-        self.y_upper = snap(first + TRACK * (len(tracks) - 1) + CHANNEL_EDGE)
+        spacing = spacing or {}
+        y = snap(self.y_lower + lower_height + CHANNEL_EDGE)
+        self.track = {}
+        for index, net in enumerate(tracks):
+            y = snap(y + (spacing.get(net, TRACK) if index else 0.0))
+            self.track[net] = y
+        self.y_upper = snap(y + CHANNEL_EDGE)
         self.upper_top = snap(self.y_upper + upper_height)
         self.y_upper_rail = snap(self.upper_top + gap_above)
         self.top = snap(self.y_upper_rail + RAIL)
@@ -349,13 +356,17 @@ def rail(kind, x1, x2, y, net=None):
     RAILS.append((net, x1, x2, y))
 
 
-def riser(net, x, y_from, y_to, y_end=None):
-    """Metal3 from a strap or pad to a Metal4 track, run on to y_end where a wire must match others."""
+def riser(net, x, y_from, y_to, y_end=None, upper="Metal4"):
+    """Metal3 from a strap or pad to a Metal4 or Metal5 track, run on to y_end where a wire must match others."""
     y_end = y_to if y_end is None else y_end
     via(x, y_from, "Metal2", "Metal3", net, WIRE)
     low, high = min(y_from, y_to, y_end), max(y_from, y_to, y_end)
     vwire("Metal3", x, low - 0.1, high + 0.1, RISER, net)
     via(x, y_to, "Metal3", "Metal4", net, WIRE)
+    if upper == "Metal5":
+        # Widen the lone Metal4 pad of the stack to the kit's least area
+        square("Metal4", x, y_to, 0.195, net)
+        via(x, y_to, "Metal4", "Metal5", net, WIRE)
 
 
 def connect(device, name, band, count=1, key=None, y_end=None):
@@ -364,8 +375,8 @@ def connect(device, name, band, count=1, key=None, y_end=None):
         riser(net, x, y, band.track[key or net], y_end)
 
 
-def track(key, band, x1, x2, net=None, width=0.2):
-    hwire("Metal4", band.track[key], x1, x2, width, net or key)
+def track(key, band, x1, x2, net=None, width=0.2, layer="Metal4"):
+    hwire(layer, band.track[key], x1, x2, width, net or key)
 
 
 def nwell(x1, y1, x2, y2):
@@ -395,8 +406,9 @@ DECODER_TRACKS = (["vss", "ftrim0", "ftrim1", "ftrim2"] + [f"a{index}" for index
                   + [f"on{element}" for element in ELEMENTS] + ["vring"])
 BUFFER_TRACKS = ["vss", "enable", "source", "square2", "mid", "drain", "vdd"]
 SQUARER_TRACKS = ["vss", "node", "square1", "square2", "vring"]
-NODE_TRACKS = ["vss", "n1", "vss1", "n2", "vss2", "n3", "vss3"]
-STAGE_TRACKS = NODE_TRACKS + ["source", "feedback", "gate_b", "gate", "vdd", "vring"]
+NODE_TRACKS = ["n1", "n2", "n3"]
+STAGE_TRACKS = ["vss"] + NODE_TRACKS + ["source", "feedback", "gate_b", "gate", "vdd", "vring"]
+STAGE_SPACING = {"n1": NODE_PITCH, "n2": NODE_PITCH, "n3": NODE_PITCH, "source": NODE_PITCH}
 BANK_TRACKS = ["vss"] + [f"on{element}" for element in ELEMENTS] + ["vring"] + [f"plate{element}" for element in ELEMENTS]
 HOLD = um(SIZES["buffer_path.xhold"][0])
 
@@ -410,7 +422,8 @@ buffer = Band(snap(Y_HOLD + HOLD + 2.0), ("nmos", finger("buffer_path.xswitch", 
 squarer = Band(buffer.y_upper_rail, ("nmos", finger("buffer_path.xs1n", "buffer_path.xs2n")),
                ("pmos", finger("buffer_path.xs1p", "buffer_path.xs2p")), SQUARER_TRACKS, *X_RAILS, lower_rail=False)
 stage = Band(squarer.y_upper_rail, ("pmos", finger("xp#", "xtp#", "xh#p")),
-             ("nmos", finger("xn#", "xtn#", "xh#n", "xfooter#")), STAGE_TRACKS, *X_RAILS, lower_rail=False)
+             ("nmos", finger("xn#", "xtn#", "xh#n", "xfooter#")), STAGE_TRACKS, *X_RAILS, lower_rail=False,
+             spacing=STAGE_SPACING)
 SEGMENTS = 24
 RSIL_SEGMENT = snap(um(SIZES["xr#"][1]) / SEGMENTS)
 Y_RSIL = snap(stage.top + 1.2)
@@ -427,11 +440,13 @@ nwell(X_RAILS[0], decoder.y_upper - 0.31, X_RAILS[1], decoder.y_upper_rail + RAI
 
 # Draw one tile
 # The three tiles are the same drawing. Only the track that a node riser lands on and the
-# gate nets of the holders and keepers change, and every such riser runs over all of its
-# candidate tracks, so the wires of n1, n2 and n3 are alike.
+# gate nets of the holders and keepers change. A node riser stops at its own Metal5 track,
+# and every node has three risers of its own and four of the following node from each row,
+# so the risers of n1, n2 and n3 add up to the same length whichever track they land on.
 HOLDER_OFFSET = 1.2    # NMOS holder right of the PMOS one, so their gate risers pass
 KEEPER_OFFSET = 1.0    # keeper right of its switch, so their risers pass
 LANE = 1.1             # riser lane right of a gate contact
+DRAIN_RISERS = 2       # node risers from each inverter drain strap
 
 
 def tile(index):
@@ -439,7 +454,7 @@ def tile(index):
     number = index + 1
     node, following = f"n{number}", f"n{number % 3 + 1}"
     source, feedback = f"source{number}", f"feedback{number}"
-    node_low, node_high = stage.track["vss"], stage.track["vss3"]
+    node_low = stage.track[NODE_TRACKS[0]]
 
     def at(x):
         return snap(x0 + x)
@@ -465,23 +480,23 @@ def tile(index):
     assert x_following_lane < at(TILE - 0.6), "stage row does not fit the tile"
 
     # Join the stage to its channel
-    for device, y_end in ((xp, node_high), (xn, node_low)):
-        for x_pin, y_pin in device.pins("d", 4):
-            riser(following, x_pin, y_pin, stage.track[following], y_end)
-        riser(node, device.x_gate, device.y_bar, stage.track[node], y_end)
+    # Each inverter drain takes only two risers, since its Metal2 strap already spans the fingers.
+    for device in (xp, xn):
+        for x_pin, y_pin in device.pins("d", DRAIN_RISERS):
+            riser(following, x_pin, y_pin, stage.track[following], upper="Metal5")
+        riser(node, device.x_gate, device.y_bar, stage.track[node], upper="Metal5")
     connect(xn, "s", stage, 4, "source")
     for footer in footers:
         connect(footer, "d", stage, 4, "source")
         connect(footer, "g", stage)
-    for device, y_end in ((xtp, node_high), (xtn, node_low)):
+    for device in (xtp, xtn):
         connect(device, "d", stage, 1, "feedback")
         connect(device, "g", stage)
         x_pin, y_pin = device.pins("s")[0]
-        riser(node, x_pin, y_pin, stage.track[node], y_end)
-    x_pin, y_pin = xhp.pins("d")[0]
-    riser(node, x_pin, y_pin, stage.track[node], node_high)
-    x_pin, y_pin = xhn.pins("d")[0]
-    riser(node, x_pin, y_pin, stage.track[node], node_low)
+        riser(node, x_pin, y_pin, stage.track[node], upper="Metal5")
+    for device in (xhp, xhn):
+        x_pin, y_pin = device.pins("d")[0]
+        riser(node, x_pin, y_pin, stage.track[node], upper="Metal5")
     riser(holder_high, xhp.x_gate, xhp.y_bar, stage.track[holder_high], stage.track["vdd"])
     riser(holder_low, xhn.x_gate, xhn.y_bar, stage.track[holder_low], stage.track["vss"])
     track("source", stage, at(0.3), at(TILE - 0.3), source)
@@ -498,11 +513,11 @@ def tile(index):
         y = Y_RSIL + RSIL_SEGMENT + 0.2 if segment % 2 == 0 else Y_RSIL - 0.2
         hwire("Metal1", y, heads[segment] - 0.23, heads[segment + 1] + 0.23, 0.26)
     y_head = snap(Y_RSIL - 0.2)
-    for x_head, x_lane, net, y_to, y_end in ((heads[0], x_feedback_lane, feedback, stage.track["feedback"], None),
-                                             (heads[-1], x_following_lane, following, stage.track[following], node_low)):
+    for x_head, x_lane, net, y_to, y_end, upper in ((heads[0], x_feedback_lane, feedback, stage.track["feedback"], None, "Metal4"),
+                                                    (heads[-1], x_following_lane, following, stage.track[following], node_low, "Metal5")):
         square("Via1", x_head, y_head, 0.095)
         hwire("Metal2", y_head, min(x_head, x_lane) - WIRE, max(x_head, x_lane) + WIRE, 0.29, net)
-        riser(net, x_lane, y_head, y_to, y_end)
+        riser(net, x_lane, y_head, y_to, y_end, upper)
 
     # Place squarers
     s1n = squarer.lower_device("buffer_path.xs1n", at(0.6), ("square1", node, "vss"), "vss")
@@ -607,12 +622,12 @@ def tile(index):
     rect("TopMetal1", at(0.3), Y_CAPS + 0.6, x_sheet_end, y_caps_top - CAP_GAP - 0.6)
 
     # Run the node spine
-    # Metal5 joins the sheet over the bank to the stage's node track and the squarers' input.
+    # TopMetal1 joins the sheet over the bank to the node's own Metal5 track and the squarers'
+    # input. It crosses the other two node tracks, which a Metal5 spine could not.
     x_spine = at(1.0)
-    vwire("Metal5", x_spine, squarer.track["node"] - 0.3, Y_CAPS + 1.5, 0.4, node)
-    via(x_spine, Y_CAPS + 1.2, "Metal5", "TopMetal1", node)
-    via(x_spine, stage.track[node], "Metal4", "Metal5", node)
-    via(x_spine, squarer.track["node"], "Metal4", "Metal5", node)
+    vwire("TopMetal1", x_spine, squarer.track["node"] - NODE_SPINE / 2, Y_CAPS + 0.6 + NODE_SPINE, NODE_SPINE)
+    via(x_spine, stage.track[node], "Metal5", "TopMetal1", node)
+    via(x_spine, squarer.track["node"], "Metal4", "TopMetal1", node)
     return snap(y_caps_top)
 
 
@@ -713,11 +728,10 @@ for net, x_spine in X_SPINE.items():
 # Tie the vdd rail of the control band to its spine
 via(X_SPINE["vdd"], control.y_upper_rail + RAIL / 2, "Metal2", "Metal5", "vdd")
 
-# Run node tracks and their shields
-# Every node track has the same length and a vss track on each side.
+# Run the node tracks
+# Every node track has the same length, on Metal5 at a wide pitch and with no shields.
 for key in NODE_TRACKS:
-    if key.startswith("n"):
-        track(key, stage, X_TILES[0] + 0.3, X_CORE_END - 0.3)
+    track(key, stage, X_TILES[0] + 0.3, X_CORE_END - 0.3, width=NODE_WIDTH, layer="Metal5")
 
 # Draw the supply straps
 # Metal3 straps run up both sides, and every tap rail and every vss or vring track lands on
