@@ -110,7 +110,7 @@ CHANNEL_EDGE = 0.9     # active edge to the first or last track
 TRACK = 0.6            # Metal4 track pitch
 NODE_PITCH = 2.0       # Metal5 ring node track pitch, with no shield between
 NODE_WIDTH = 0.2       # Metal5 ring node track width
-NODE_SPINE = 1.64      # TopMetal1 node spine width, the kit's least
+NODE_SPINE = 1.64      # TopMetal1 bridge width, the kit's least
 SPINE = 1.0            # Metal5 spine pitch
 WIRE = 0.145           # half width of a via pad on a wire
 RISER = 0.2            # Metal3 riser width
@@ -446,7 +446,8 @@ nwell(X_RAILS[0], decoder.y_upper - 0.31, X_RAILS[1], decoder.y_upper_rail + RAI
 HOLDER_OFFSET = 1.2    # NMOS holder right of the PMOS one, so their gate risers pass
 KEEPER_OFFSET = 1.0    # keeper right of its switch, so their risers pass
 LANE = 1.1             # riser lane right of a gate contact
-DRAIN_RISERS = 2       # node risers from each inverter drain strap
+DRAIN_COLUMNS = (3, 9) # inverter drain columns that carry node risers
+TG_JOG = 0.5           # transmission gate's node riser left of its source column
 
 
 def tile(index):
@@ -480,20 +481,25 @@ def tile(index):
     assert x_following_lane < at(TILE - 0.6), "stage row does not fit the tile"
 
     # Join the stage to its channel
-    # Each inverter drain takes only two risers, since its Metal2 strap already spans the fingers.
+    # Each inverter drain takes only two risers, since its Metal2 strap already spans the
+    # fingers. Their columns keep a free column between them and the source risers on
+    # columns 0, 6 and 12, which would otherwise run beside them at the finger pitch.
     for device in (xp, xn):
-        for x_pin, y_pin in device.pins("d", DRAIN_RISERS):
-            riser(following, x_pin, y_pin, stage.track[following], upper="Metal5")
+        for column in DRAIN_COLUMNS:
+            riser(following, device.cols[column], device.height["d"], stage.track[following], upper="Metal5")
         riser(node, device.x_gate, device.y_bar, stage.track[node], upper="Metal5")
-    connect(xn, "s", stage, 4, "source")
+    connect(xn, "s", stage, 3, "source")
     for footer in footers:
         connect(footer, "d", stage, 4, "source")
         connect(footer, "g", stage)
+    # Jog the node riser of the transmission gate away from its feedback riser
     for device in (xtp, xtn):
         connect(device, "d", stage, 1, "feedback")
         connect(device, "g", stage)
         x_pin, y_pin = device.pins("s")[0]
-        riser(node, x_pin, y_pin, stage.track[node], upper="Metal5")
+        x_jog = snap(x_pin - TG_JOG)
+        hwire("Metal2", y_pin, x_jog - WIRE, x_pin + WIRE, 0.29, node)
+        riser(node, x_jog, y_pin, stage.track[node], upper="Metal5")
     for device in (xhp, xhn):
         x_pin, y_pin = device.pins("d")[0]
         riser(node, x_pin, y_pin, stage.track[node], upper="Metal5")
@@ -622,12 +628,17 @@ def tile(index):
     rect("TopMetal1", at(0.3), Y_CAPS + 0.6, x_sheet_end, y_caps_top - CAP_GAP - 0.6)
 
     # Run the node spine
-    # TopMetal1 joins the sheet over the bank to the node's own Metal5 track and the squarers'
-    # input. It crosses the other two node tracks, which a Metal5 spine could not.
+    # Narrow Metal5 joins the sheet over the bank to the squarers' input, and a TopMetal1 bridge
+    # carries it over the three node tracks, landing on its own track on the way.
     x_spine = at(1.0)
-    vwire("TopMetal1", x_spine, squarer.track["node"] - NODE_SPINE / 2, Y_CAPS + 0.6 + NODE_SPINE, NODE_SPINE)
-    via(x_spine, stage.track[node], "Metal5", "TopMetal1", node)
-    via(x_spine, squarer.track["node"], "Metal4", "TopMetal1", node)
+    y_bridge_low = snap(stage.track[NODE_TRACKS[0]] - NODE_PITCH / 2)
+    y_bridge_high = snap(stage.track[NODE_TRACKS[-1]] + NODE_PITCH / 2)
+    vwire("Metal5", x_spine, squarer.track["node"] - 0.1, y_bridge_low, NODE_WIDTH, node)
+    vwire("Metal5", x_spine, y_bridge_high, Y_CAPS + 1.3, NODE_WIDTH, node)
+    vwire("TopMetal1", x_spine, y_bridge_low - NODE_SPINE / 2, y_bridge_high + NODE_SPINE / 2, NODE_SPINE)
+    for y in (y_bridge_low, stage.track[node], y_bridge_high, Y_CAPS + 1.2):
+        via(x_spine, y, "Metal5", "TopMetal1", node)
+    via(x_spine, squarer.track["node"], "Metal4", "Metal5", node)
     return snap(y_caps_top)
 
 
