@@ -440,9 +440,10 @@ nwell(X_RAILS[0], decoder.y_upper - 0.31, X_RAILS[1], decoder.y_upper_rail + RAI
 
 # Draw one tile
 # The three tiles are the same drawing. Only the track that a node riser lands on and the
-# gate nets of the holders and keepers change. A node riser stops at its own Metal5 track,
-# and every node has three risers of its own and four of the following node from each row,
-# so the risers of n1, n2 and n3 add up to the same length whichever track they land on.
+# gate nets of the holders and keepers change. A node riser stops at its own Metal5 track.
+# Every node has three risers of its own and two of the preceding stage's drains from each
+# row, and the feedback resistor's riser runs on to the lowest node track, so the risers of
+# n1, n2 and n3 add up to the same length whichever track they land on.
 HOLDER_OFFSET = 1.2    # NMOS holder right of the PMOS one, so their gate risers pass
 KEEPER_OFFSET = 1.0    # keeper right of its switch, so their risers pass
 LANE = 1.1             # riser lane right of a gate contact

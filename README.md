@@ -146,26 +146,30 @@ segments, the ring stage with its footer, transmission gate and holders, the two
 the cascode, amplifier and switch, and the 80 fF source plate. The frequency decoder and the
 switch timing and driver run under the tiles. Devices connect by Metal3 risers to Metal4
 tracks between each pair of rows, and Metal5 carries nets from one band to another. The three
-ring nodes run on Metal4 tracks of the same length, each between two vss tracks, and every
-riser that lands on a node track crosses all three, so n1, n2 and n3 see the same wire. vring
-and vss reach every row from Metal3 straps on both sides, and the rails are sized for less
-than 2 mV of drop under the burst's 3.9 mA (the calculation is beside the straps in the
-script).
+ring nodes run on Metal5 tracks of the same length, 0.2 um wide at a 2 um pitch with no
+shields. Each node riser stops on its own track, and every node has as many risers from
+the row below as from the row above, so n1, n2 and n3 see the same wire whichever track they
+take. Each tile's node reaches its bank plates and squarers through a narrow Metal5 spine,
+which crosses the other two node tracks on a TopMetal1 bridge. vring and vss reach every row
+from Metal3 straps on both sides, and the rails are sized for less than 2 mV of drop under
+the burst's 3.9 mA (the calculation is beside the straps in the script).
 
 The phases bench runs the extracted core alone at typ on a fixed 1.00 V vring at frequency
 code 3, with a 4 ns gate, and reads the settled burst. Its figures, from
-`signoff sim signoff/pulse_core.toml phases --corner typ` on 2026-12-23:
+`signoff sim signoff/pulse_core.toml phases --corner typ -j 1` on 2026-12-23:
 
 | Node | Capacitance to vss | Total capacitance | Interval to the next node's rising edge |
 |---|---|---|---|
-| n1 | 40.71 fF | 74.74 fF | 145.6 ps (to n3) |
-| n2 | 40.97 fF | 74.72 fF | 145.7 ps (to n1) |
-| n3 | 41.77 fF | 74.69 fF | 146.0 ps (to n2) |
+| n1 | 16.12 fF | 49.39 fF | 136.5 ps (to n3) |
+| n2 | 16.13 fF | 50.22 fF | 136.0 ps (to n1) |
+| n3 | 17.98 fF | 49.49 fF | 135.8 ps (to n2) |
 
-The intervals lie within 0.24% of each other (2.287 GHz ring), and the drain's component at
-the ring frequency is 0.18 mV, 69.1 dB under its third harmonic (516 mV). The same deck on
+The intervals lie within 0.53% of each other (2.449 GHz ring), and the drain's component at
+the ring frequency is 0.04 mV, 82.5 dB under its third harmonic (520 mV). The same deck on
 the schematic core gave 2.883 GHz (115.5, 115.9 and 115.5 ps), so the drawn wiring, about
-75 fF on each node, slows the ring by 21% at this code.
+50 fF on each node, slows the ring by 15% at this code. Beside vss, the largest parts of
+each node's extracted capacitance go to vring (8.2 to 9.6 fF), to the other two nodes (6.0
+to 8.9 fF together) and to the source of the stage that drives it (4.5 to 4.6 fF).
 
 ## Ports
 
