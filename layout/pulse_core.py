@@ -110,7 +110,7 @@ CHANNEL_EDGE = 0.9     # active edge to the first or last track
 TRACK = 0.6            # Metal4 track pitch
 NODE_PITCH = 2.0       # Metal5 ring node track pitch, with no shield between
 NODE_WIDTH = 0.2       # Metal5 ring node track width
-NODE_SPINE = 1.64      # TopMetal1 bridge width, the kit's least
+BRIDGE = 1.64          # TopMetal1 bridge width, the kit's least
 SPINE = 1.0            # Metal5 spine pitch
 WIRE = 0.145           # half width of a via pad on a wire
 RISER = 0.2            # Metal3 riser width
@@ -408,7 +408,7 @@ BUFFER_TRACKS = ["vss", "enable", "source", "square2", "mid", "drain", "vdd"]
 SQUARER_TRACKS = ["vss", "node", "square1", "square2", "vring"]
 NODE_TRACKS = ["n1", "n2", "n3"]
 STAGE_TRACKS = NODE_TRACKS + ["source", "feedback", "gate_b", "gate", "vdd", "vring", "vss"]
-STAGE_SPACING = {"n1": NODE_PITCH, "n2": NODE_PITCH, "n3": NODE_PITCH, "source": NODE_PITCH}
+STAGE_SPACING = {"n2": NODE_PITCH, "n3": NODE_PITCH, "source": NODE_PITCH}
 BANK_TRACKS = ["vss"] + [f"on{element}" for element in ELEMENTS] + ["vring"] + [f"plate{element}" for element in ELEMENTS]
 HOLD = um(SIZES["buffer_path.xhold"][0])
 
@@ -636,7 +636,7 @@ def tile(index):
     y_bridge_high = snap(stage.track[NODE_TRACKS[-1]] + NODE_PITCH / 2)
     vwire("Metal5", x_spine, squarer.track["node"] - 0.1, y_bridge_low, NODE_WIDTH, node)
     vwire("Metal5", x_spine, y_bridge_high, Y_CAPS + 1.3, NODE_WIDTH, node)
-    vwire("TopMetal1", x_spine, y_bridge_low - NODE_SPINE / 2, y_bridge_high + NODE_SPINE / 2, NODE_SPINE)
+    vwire("TopMetal1", x_spine, y_bridge_low - BRIDGE / 2, y_bridge_high + BRIDGE / 2, BRIDGE)
     for y in (y_bridge_low, stage.track[node], y_bridge_high, Y_CAPS + 1.2):
         via(x_spine, y, "Metal5", "TopMetal1", node)
     via(x_spine, squarer.track["node"], "Metal4", "Metal5", node)
