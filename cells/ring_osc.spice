@@ -64,8 +64,11 @@ xcn3 n3 vss cap_cmim w=1.2u l=1.2u
 
 * Elements
 * Code k switches in elements 1 to k. The plates grow so that every code step lowers the
-* frequency by the same ratio, 10.5% at tt, 27 C on a 1.00 V rail. Each switch scales with
-* its plate, so every element sees the same switch resistance against its reactance.
+* frequency by about the same ratio. With the first, narrower stages that was 10.5% at tt on
+* the schematic; the wider stages and the drawn wiring bring it to 6.8 to 7.3% at tt and 5.5
+* to 6.3% at ff (pulse bench searches on the extracted core at 1.2 V and 27 C). Each switch
+* scales with its plate, so every element sees the same switch resistance against its
+* reactance.
 xc1 node plate1 cap_cmim w=4.2u l=4.2u
 xs1 plate1 on1 vss vss sg13_lv_nmos w=3.06u l=0.13u ng=2   ; code 7 drift on ss -3.2% to +4.9%, twice this width gave -2.9% to +4.4% and a slower code 0
 xk1 plate1 keep1 vring vring sg13_lv_pmos w=0.15u l=2u ng=1   ; weak, the off plate drifts under 0.1 V in a burst

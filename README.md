@@ -5,18 +5,23 @@ for the radar sensor of an automotive chip. Each rising edge of the trigger beco
 burst of about a nanosecond on a 50 ohm pad. A glitch generator turns the edge into a gate
 pulse, which closes the footers of a three-stage ring oscillator with an rsil feedback
 resistor across each stage. The ring runs near 2.7 GHz from its own regulated rail, vring,
-and starts from a held pattern, so every node makes its first full transition within three
-stage delays. Each of the ring's three phases is squared by two inverters and drives one
-of three common-source devices on a shared drain. The first and second harmonics of the
+which a 3-bit code sets to 1.00 V on every process, and starts from a held pattern, so every
+node makes its first full transition within three stage delays. Each of the ring's three
+phases is squared by two inverters and drives one of three cascoded common-source devices
+on a shared drain. The first and second harmonics of the
 ring cancel there, and the drain current carries three times the ring frequency into a
 coupled-resonator LC bandpass filter. One supply of 1.08 to 1.32 V feeds every block from
--40 to 125 C.
+-40 to 125 C, and the gate is held low after power-up until ring_supply reports its rail
+ready.
 
 ```
-trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffer: 3 x square + CS]-- drain --[shaping_filter]-- rfout
-         |       ^ vring      |                  ^ vring                 ^ switches, gate AND delayed gate        |
-     wtrim1:0                 |             [ring_supply]           ftrim2:0 on ring_osc                  50 ohm || 100 fF
-                              |<------------------------ pulse_core (drawn) ---------------------------->|
+        rtrim2:0 --[ring_supply]-- vring --> glitch_gen's chain, ring_osc, the squarers and the switch driver
+                         |
+             +-- ready --+
+             v
+trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffer: 3 x square + cascoded CS]-- drain --[shaping_filter]-- rfout
+       wtrim2:0              |        ftrim2:0, decoded               switches: gate AND delayed gate        |   50 ohm || 100 fF
+                             |<------------------------------ pulse_core (drawn) --------------------------->|
 ```
 
 ## Results
@@ -176,26 +181,31 @@ to 8.9 fF together) and to the source of the stage that drives it (4.5 to 4.6 fF
 | Port | Direction | Function |
 |---|---|---|
 | trig | input | trigger, through 50 ohm with 50 ps edges; a burst follows each rising edge |
-| wtrim0, wtrim1 | input | gate width code, 0.63, 0.85, 0.97 and 1.21 ns at typ on a 1.00 V rail (glitch bench), 0.86 and 1.18 ns for codes 0 and 1 on ring_supply's rail |
-| ftrim0 to ftrim2 | input | ring frequency code, 0 is the fastest |
+| wtrim0 to wtrim2 | input | gate width code, 0 is the shortest; eight codes about 9% apart |
+| ftrim0 to ftrim2 | input | ring frequency code, decoded to seven bank elements switched in code order; 0 is the fastest |
+| rtrim0 to rtrim2 | input | vring level code on ring_supply's feedback divider, about 3% a step; 0 is the lowest |
 | rfout | output | burst into 50 ohm and 100 fF of pad, sits at 0 V |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The codes are chosen once for each process at 1.2 V and 27 C and then held. The width code
-is the one whose gate pulse is nearest 0.85 ns; the frequency code is then the one whose
-ring, read as three times its frequency from the ring nodes' edges while the gate is high,
-is nearest 8.1 GHz, the geometric middle of the band.
+The codes are chosen once for each process at 1.2 V and 27 C and then held, in this order.
+The rail code is the one whose idle vring, read from a 100 ns transient with the trigger
+held low, is nearest 1.00 V. The width code is then the one whose gate pulse is nearest
+0.87 ns, and the frequency code the one whose ring, read as three times its frequency from
+the ring nodes' edges while the gate is high, is nearest 8.1 GHz, the geometric middle of
+the band. ring_supply's ready output is internal: it holds glitch_gen's gate low until vring
+has stayed within 2% of its level for about 3 us, so a trigger soon after power-up gives no
+burst.
 
 ## Cells
 
 | File | Contents |
 |---|---|
 | `cells/agrip.spice` | top cell: glitch_gen, ring_supply, pulse_core and shaping_filter |
-| `cells/glitch_gen.spice` | input buffer, delay chain on vring with width trim, level shifter, NAND, tapered gate driver |
-| `cells/ring_supply.spice` | reference of MOS and rsil, error amplifier, PMOS pass device and 454 pF of decoupling, always on |
+| `cells/glitch_gen.spice` | input buffer, delay chain on vring with a 3-bit width trim, level shifter, NAND with ready, tapered gate driver |
+| `cells/ring_supply.spice` | reference of MOS and rsil, 3-bit level code on the divider, cascoded error amplifier, buffered PMOS pass device, sink, 454 pF of decoupling and ready, always on |
 | `cells/pulse_core.spice` | ring_osc and out_buffer, the drawn core |
-| `cells/ring_osc.spice` | three stages with rsil feedback, footers, held idle pattern and switched cap_cmim trim |
-| `cells/out_buffer.spice` | three squaring paths and common-source NMOS on one drain, switches and their delay |
+| `cells/ring_osc.spice` | three identical stages with rsil feedback, footers, held idle pattern, a decoder and seven switched cap_cmim elements per node |
+| `cells/out_buffer.spice` | three squaring paths, each a cascoded common-source NMOS on one drain, switches that close after a delay and open through a resistor |
 | `cells/shaping_filter.spice` | two coupled resonators, kept outside the drawn core |
 | `layout/pulse_core.py` | the KLayout script that draws pulse_core from the kit's PCells |
 | `agrip/model.py` | the model of errors and noise, one relation a function |
@@ -230,6 +240,7 @@ matplotlib from PyPI. Each of these packages is served, so no substitute is used
 | `make recorded` | runs the pulse bench with held codes into `results/held_codes.md` |
 | `make spectra` | runs the pulse at every frequency code at the three trim points into `results/trim_spectra.md` and `doc/trim_spectra.png` |
 | `make crossings_blocks` | runs each block's bench at the supply and passive crossings into `results/crossings_blocks.md` |
+| `make train` | runs 20 bursts of a 20 MHz train at the five corners and sf, fs into `results/train.md` (outside CI) |
 | `make datasheet_plots` | draws `doc/frequency_temperature.png` from `make crossings` and `doc/train_mask.png` from the last `make check` |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
