@@ -19,6 +19,7 @@ RAIL_CODES = range(8)
 RAIL_START = 3
 WIDTH_CODES = range(8)
 FREQUENCY_CODES = range(8)
+WIDTH_START = 3
 # The width search runs at this frequency code, where the frequency walk then starts, since
 # the gate does not depend on the ring's code.
 FREQUENCY_START = 3
@@ -265,7 +266,7 @@ def search(bench, frequency_code=None, report=print):
     bench.rail_code = rail_code
     bench.rail_level = levels[rail_code]
 
-    # Search the width code from code 0, keeping the ring's frequency of each run
+    # Walk the width code from the middle of its range, keeping the ring's frequency of each run
     ring = {}
 
     def width(code):
@@ -276,7 +277,7 @@ def search(bench, frequency_code=None, report=print):
         ring[code] = ring_times_three(bench, t, traces)
         return value
 
-    width_code, _ = walk(width, WIDTH_CODES, 0, WIDTH_TARGET, rising=True)
+    width_code, _ = walk(width, WIDTH_CODES, WIDTH_START, WIDTH_TARGET, rising=True)
     if frequency_code is not None:
         return rail_code, width_code, frequency_code
 

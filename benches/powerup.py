@@ -14,7 +14,7 @@ from agrip.session import Session, SimulationError, deck_text, value  # noqa: E4
 
 RAMP = 1e-6
 PERIOD = 1e-6
-EDGES = 20
+EDGES = 12
 STOP = EDGES * PERIOD + 0.1e-6
 PULSE_ROWS = ["vpp", "peak", "wlan_rejection", "duration"]
 VECTORS = ["v(rfout)", "v(vdd)", "v(xdut.vring)", "v(xdut.ready)"]

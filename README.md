@@ -190,7 +190,7 @@ to 8.9 fF together) and to the source of the stage that drives it (4.5 to 4.6 fF
 The codes are chosen once for each process at 1.2 V and 27 C and then held, in this order.
 The rail code is the one whose idle vring, read from a 100 ns transient with the trigger
 held low, is nearest 1.00 V. The width code is then the one whose gate pulse is nearest
-0.87 ns, and the frequency code the one whose ring, read as three times its frequency from
+0.85 ns, and the frequency code the one whose ring, read as three times its frequency from
 the ring nodes' edges while the gate is high, is nearest 8.1 GHz, the geometric middle of
 the band. ring_supply's ready output is internal: it holds glitch_gen's gate low until vring
 has stayed within 2% of its level for about 3 us, so a trigger soon after power-up gives no
