@@ -39,6 +39,7 @@ AID_TOLERANCE = 0.1e-3
 AID_STEPS = 10
 AID_RETRIES = 3
 AID_NUDGE = 0.05e-3
+APPROACH = (0, 0.25, 0.5, 0.75)
 
 CIRCUIT = """
 * Supply and trim pins
@@ -75,6 +76,11 @@ baid xdut.vring 0 i = time > 0 ? 0 : v(aid_on) * (v(xdut.vring) - v(aid_level)) 
 * node part-charged from vdd with every pull-up off, so ready started low. The tie pulls
 * it with 1 Mohm in the operating point only, which any active pull-up overrides.
 bwait xdut.xsupply.xloop.wait 0 i = time > 0 ? 0 : v(xdut.xsupply.xloop.wait) / 1e6
+
+* Guess the running reference for the operating points
+* At ss and -40 C every stepping method failed on the extracted core, as it did for the
+* ring_supply bench's broken loop without the same guesses.
+.nodeset v(xdut.vring)=1 v(xdut.xsupply.xloop.bias_n)=0.35 v(xdut.xsupply.xloop.vref)=0.55
 
 * KLU solves the extracted core about 2.5 times faster than Sparse, with the same waveforms.
 .option method=gear reltol=1e-4 trtol=1 klu
@@ -142,11 +148,17 @@ class TrimBench:
                 retries += 1
                 if retries > AID_RETRIES:
                     raise SimulationError(f"{label}: {retries} operating points failed with the tie, the last: {error}")
+                self.session.send("reset")
+                conditions()
+                if retries == 1:
+                    self.session.note(f"{label}: no operating point with the tie at {level:.9g} V ({error}), "
+                                      f"approached from the trim conditions")
+                    self.approach(label, vdd, temp, level)
+                    conditions()
+                    continue
                 self.session.note(f"{label}: no operating point with the tie at {level:.9g} V ({error}), "
                                   f"reset and retried {1e3 * AID_NUDGE:g} mV lower")
                 level -= AID_NUDGE
-                self.session.send("reset")
-                conditions()
                 continue
             self.expected.append((name, temp, vdd))
             self.session.note(measure.conditions_line(name, temp, value(reply, "v(vdd)")))
@@ -159,6 +171,29 @@ class TrimBench:
                 return found
             level = found
         raise SimulationError(f"{label}: vring still moved {1e3 * moved:.3f} mV after {AID_STEPS} steps of the tie")
+
+    def approach(self, label, vdd, temp, level):
+        """Operating points from the trim conditions towards the corner, each starting from the last.
+
+        At ss, -40 C and 1.08 V every stepping method failed from scratch on the extracted core,
+        while the trim conditions converged. A step that fails is kept in the log and ends the
+        approach, and the caller's next operating point starts from the last one found.
+        """
+        self.session.send(f"alter vaid_on dc = 1\nalter vaid_level dc = {level:.9g}")
+        for index, fraction in enumerate(APPROACH, 1):
+            step_temp = TRIM_TEMP + fraction * (temp - TRIM_TEMP)
+            step_vdd = TRIM_VDD + fraction * (vdd - TRIM_VDD)
+            name = f"{label}_approach{index}"
+            self.session.send(f"option temp={step_temp:g}\nalter vdd dc = {step_vdd:g}")
+            try:
+                reply = self.session.send("op\nprint v(vdd)")
+            except SimulationError as error:
+                self.expected.append((name, step_temp, None))
+                self.session.note(measure.conditions_line(name, step_temp, None))
+                self.session.note(f"{label}: the approach stopped at {step_temp:g} C and {step_vdd:g} V ({error})")
+                return
+            self.expected.append((name, step_temp, step_vdd))
+            self.session.note(measure.conditions_line(name, step_temp, value(reply, "v(vdd)")))
 
     def run(self, label, vdd, temp, width_code, frequency_code, stop, vectors, edges=2, max_step=MAX_STEP,
             first_edge=FIRST_EDGE):

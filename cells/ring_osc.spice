@@ -65,8 +65,9 @@ xcn3 n3 vss cap_cmim w=1.2u l=1.2u
 * Elements
 * Code k switches in elements 1 to k. The plates grow so that every code step lowers the
 * frequency by about the same ratio. With the first, narrower stages that was 10.5% at tt on
-* the schematic; the wider stages and the drawn wiring bring it to 6.8 to 7.3% at tt and 5.5
-* to 6.3% at ff (pulse bench searches on the extracted core at 1.2 V and 27 C). Each switch
+* the schematic; the wider stages and the drawn wiring bring it to 7.6 to 7.8% at ss, 6.4 to
+* 7.8% at tt and 6.1 to 6.8% at ff (pulse bench searches on the extracted core at 1.2 V and
+* 27 C). Each switch
 * scales with its plate, so every element sees the same switch resistance against its
 * reactance.
 xc1 node plate1 cap_cmim w=4.2u l=4.2u

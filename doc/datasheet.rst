@@ -19,10 +19,13 @@ loads. The mismatch figures come from eight samples at typ with fixed seeds.
 
 ::
 
-   trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffer: 3 x square + CS]-- drain --[shaping_filter]-- rfout
-            |       ^ vring      |                  ^ vring                 ^ switches, gate AND delayed gate        |
-        wtrim1:0                 |             [ring_supply]           ftrim2:0 on ring_osc                  50 ohm || 100 fF
-                                 |<------------------------ pulse_core (drawn) ---------------------------->|
+           rtrim2:0 --[ring_supply]-- vring --> glitch_gen's chain, ring_osc, the squarers and the switch driver
+                            |
+                +-- ready --+
+                v
+   trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffer: 3 x square + cascoded CS]-- drain --[shaping_filter]-- rfout
+          wtrim2:0              |        ftrim2:0, decoded               switches: gate AND delayed gate        |   50 ohm || 100 fF
+                                |<------------------------------ pulse_core (drawn) --------------------------->|
 
 Pins
 ----
@@ -30,14 +33,21 @@ Pins
 ==============  =========  =================================================================
 Pin             Direction  Function
 ==============  =========  =================================================================
-trig            input      Trigger. A burst follows each rising edge.
-wtrim0, wtrim1  input      Gate width code, wtrim0 is the low bit. Code 0 is the shortest.
+trig            input      Trigger. A burst follows each rising edge once ready is high.
+wtrim0 to 2     input      Gate width code, wtrim0 is the low bit. Code 0 is the shortest.
 ftrim0 to 2     input      Ring frequency code, ftrim0 is the low bit. Code 0 is the fastest.
+                           The code is decoded to seven bank elements switched in code order.
+rtrim0 to 2     input      vring level code, rtrim0 is the low bit. Code 0 is the lowest,
+                           and each code raises vring by about 3%.
 rfout           output     Burst into the pad. The output inductor holds rfout at 0 V DC
                            through about 1.5 ohm to vss, so you must not bias it.
 vdd             supply     1.08 to 1.32 V for every block.
 vss             ground     Common ground.
 ==============  =========  =================================================================
+
+ready is internal. ring_supply raises it once vring has stayed within 2% of its level, from
+above and below, for about 3 us, and never while its start-up override or its sink is on.
+Until then glitch_gen holds the gate low, so a trigger soon after power-up gives no burst.
 
 Operating conditions
 --------------------
@@ -73,29 +83,31 @@ fast_hot   ff       1.32     125              best case
 Trim
 ----
 
-You choose the two codes once for each process at 1.2 V and 27 C and then hold them over
-supply and temperature. First, with frequency code 0, take the width code whose gate pulse is
-nearest 0.85 ns. Then, with that width code, take the frequency code whose ring frequency times
-three is nearest 8.1 GHz, the geometric middle of the band. Where two codes are equally near,
-the lower one is taken. Both figures are read on the second of two bursts 50 ns apart, because
-the first burst after a DC operating point starts from a state that a pulse train never
-reaches. The ring frequency is read from the rising edges of the three ring nodes while the
-gate is high, and not from the output's spectral peak, which stays near the filter's centre
-when the ring is too slow for the gate. Because the gate and the ring nodes are internal nets,
-the codes come from the testbench, and this datasheet gives no procedure on silicon. The table
-gives the codes chosen in the sign-off run.
+You choose the three codes once for each process at 1.2 V and 27 C and then hold them over
+supply and temperature, in this order. First take the rail code whose idle vring, read over
+the second half of a 100 ns run with the trigger held low, is nearest 1.00 V. Then, with
+frequency code 3, take the width code whose gate pulse is nearest 0.85 ns. Then, with that
+width code, take the frequency code whose ring frequency times three is nearest 8.1 GHz, the
+geometric middle of the band. Each search walks from code 3 while the distance falls, and
+where two codes are equally near the lower one is taken. The width and the ring are read on
+the second of two bursts 50 ns apart, because the first burst after a DC operating point
+starts from a state that a pulse train never reaches. The ring frequency is read from the
+rising edges of the three ring nodes while the gate is high, and not from the output's
+spectral peak, which stays near the filter's centre when the ring is too slow for the gate.
+Because vring, the gate and the ring nodes are internal nets, the codes come from the
+testbench, and this datasheet gives no procedure on silicon. The table gives the codes
+chosen in the sign-off run.
 
-=======  ==========  =========  ==============  ======================
-Process  Width code  Gate (ns)  Frequency code  Ring times three (GHz)
-=======  ==========  =========  ==============  ======================
-ss       0           0.928      0               7.53
-tt       0           0.860      0               7.88
-ff       0           0.760      1               8.00 (8.70 at code 0)
-=======  ==========  =========  ==============  ======================
+=======  =========  ===========  ==========  =========  ==============  ======================
+Process  Rail code  vring (V)    Width code  Gate (ns)  Frequency code  Ring times three (GHz)
+=======  =========  ===========  ==========  =========  ==============  ======================
+ss       1          1.003        0           0.865      1               7.82 (8.43 at code 0)
+tt       4          1.013        3           0.883      5               8.01
+ff       6          0.993        6           0.863      7               9.02
+=======  =========  ===========  ==========  =========  ==============  ======================
 
-Every process sits at frequency code 0 or 1, because vring follows the process (see
-ring_supply). The eight mismatch samples at typ all held codes 0 and 0, with the ring at 7.37
-to 8.26 GHz times three.
+The codes come from the pulse bench's searches on the extracted core (slow_hot, typ and
+fast_cold of ``make check`` and single-corner runs on 2026-12-23).
 
 Electrical characteristics
 --------------------------
@@ -148,6 +160,11 @@ and 0.25 ns at typ.
 
 Curves
 ------
+
+The plots of this section and their paragraphs come from the runs of revision 2 (commit
+c7510cf, before the rail code, the cascode, the decoded bank and the redrawn core), and they
+were not redrawn for revision 3. ``make pulse``, ``make crossings``, ``make spectra`` and
+``make datasheet_plots`` redraw them from the present design.
 
 .. figure:: pulse_typ.png
 
@@ -212,6 +229,12 @@ on ss and tt and 8.8 dB on ff, so the upper half of the bank is of no use on thi
 
 Model
 -----
+
+The model's method is unchanged in revision 3, except that the frequency bank is seven
+elements switched in code order, each with its own measured capacitance. Its figures in this
+section come from revision 2 (commit c7510cf). In revision 3 the model bench runs in ``make
+check`` at the five corners, and its mask and agreement rows are in Electrical
+characteristics.
 
 The model (``agrip/model.py``) predicts the output of a trimmed burst and the spectrum of a
 long train from block simulations at the corner, and the model bench (``benches/model.py``)
@@ -320,82 +343,75 @@ ring_supply
 ~~~~~~~~~~~
 
 ring_supply makes vring from vdd and is always on. Its reference adds the PTAT drop across an
-rsil resistor to the voltage of an NMOS diode in weak inversion, and runs from vring itself. An
-error amplifier drives a 36 um PMOS pass device. 454 pF of decoupling (four 100 pF PMOS with a
-54 pF MIM plate placed over them) carries each burst, which the loop cannot follow. A start-up
-path holds the pass device on until the reference carries current. Because the pass device can
-only source, a sink pulls vring down when the pass device carries under about 1.6 uA, as it does
-when vring has risen to vdd at power-up; in regulation the sink is off. The ring_supply bench
-ramps vdd in 1 us, fires one burst and then eight at 20 MHz at frequency code 7, steps vdd from
-1.08 V to 1.32 V and holds each level 12 us before it reads the line regulation, and breaks the
-loop at its sense node for the loop gain.
+rsil resistor to the voltage of an NMOS diode in weak inversion, and runs from vring itself.
+The feedback divider carries the level code rtrim: each bit shorts or opens a segment above
+the feedback tap, so eight levels lie about 3% apart. A cascoded error amplifier drives a
+36 um PMOS pass device through a small diode-loaded chain. 454 pF of decoupling (four 100 pF
+PMOS with a 54 pF MIM plate placed over them) carries each burst, which the loop cannot
+follow. A start-up path holds the pass device on until the reference carries current, and a
+sink pulls vring down when the pass device carries under about 1.6 uA, as it does when vring
+has risen to vdd at power-up. ready rises once vring has stayed within 2% of its level, from
+above and from below, for about 3 us, and never while the start-up path or the sink is on.
+The ring_supply bench steps the level code from 0 to 7 and chooses the code nearest 1.00 V,
+then at that code ramps vdd in 1 us, fires one burst and twelve at 20 MHz at frequency code
+7, steps vdd from 1.08 V to 1.32 V, and breaks the loop at idle and at the train's mean load
+of 80 uA.
 
-=========  =========  ========  =========  =========  ========  ===========  ==========  =========  =========
-Corner     vring (V)  Line (%)  Droop (%)  Idle (uA)  PM (deg)  Unity (MHz)  Start (us)  Back (ns)  Train (%)
-=========  =========  ========  =========  =========  ========  ===========  ==========  =========  =========
-typ        0.907      0.007     0.75       10.7       56.8      0.77         4.97        182        -0.30
-slow_hot   0.985      0.013     0.75       8.93       65.8      0.43         7.63        347        -1.05
-slow_cold  0.986      0.092     0.50       9.01       53.9      0.88         4.45        148        -0.18
-fast_cold  0.842      0.003     0.72       13.7       47.3      1.25         3.88        113        -0.12
-fast_hot   0.848      0.058     0.78       16.3       67.3      0.46         4.80        291        -0.60
-=========  =========  ========  =========  =========  ========  ===========  ==========  =========  =========
+=========  ====  =========  ========  =========  =========  ===========  ==========  ==========  =========
+Corner     Code  vring (V)  Line (%)  Droop (%)  Idle (uA)  PM (deg)     Start (us)  Ready (us)  Train (%)
+=========  ====  =========  ========  =========  =========  ===========  ==========  ==========  =========
+typ        4     1.013      0.070     1.49       11.5       59.0 / 49.7  4.79        8.94        0.74
+slow_hot   1     1.003      0.054     1.18       9.21       64.7 / 77.4  7.49        10.06       1.61
+slow_cold  1     1.007      0.007     1.12       9.22       54.7 / 65.6  3.95        10.64       0.71
+fast_cold  6     0.997      0.010     1.56       15.2       54.9 / 56.8  3.63        7.18        0.23
+fast_hot   6     1.001      0.148     1.62       20.2       66.7 / 79.4  6.16        8.26        1.86
+=========  ====  =========  ========  =========  =========  ===========  ==========  ==========  =========
 
-Idle is the current from vdd with the idle draw of the core included, and PM is the phase
-margin at the unity-gain frequency (Unity). Back is the time after a burst until vring is
-within 0.2% of its idle level again, and Train is vring after eight bursts at 20 MHz against
-its idle level. Note that vring follows the process (0.985 V on ss, 0.907 V on tt and 0.842 to
-0.848 V on ff), because a reference of MOS devices and rsil alone cannot hold its level across
-process without trim. In the model bench its output resistance at 1 kHz is 177 ohm (fast_cold)
-to 696 ohm (fast_hot), so a 20 MHz train's mean current of about 60 uA holds vring some
-20 mV under its idle level at typ.
-
-At the crossings (``make crossings_blocks`` on 2026-12-23, with the sink) every ring_supply
-row is met: start-up 3.6 to 8.5 us, line regulation at most 0.174% (ff with wcs passives,
-125 C) and phase margin at least 47.2 degrees. Without the sink an earlier run of the same day
-took 20.1 to 25.1 us to start at 1.32 V on ss and on ff with wcs passives, because vring rose
-to vdd and then fell only as fast as its idle load discharged the decoupling.
+Code is the level code at the corner's own supply and temperature. Idle is the current from
+vdd with the idle draw of the core included, PM is the phase margin at idle and under 80 uA,
+Ready is the time from the start of the ramp until ready rises, and Train is the deepest
+burst-start level of the 20 MHz train under idle. ready was never high before the first burst
+while vring was more than 2% off. The figures come from the ring_supply bench of ``make check``
+on 2026-12-23 with the extracted core. The train, droop and fast_hot quiescent rows are not
+met (see Open items). At 1.2 V and 27 C the eight levels span 0.972 to 1.194 V on ss, 0.894 to
+1.103 V on tt, 0.826 to 1.021 V on ff, 0.947 to 1.165 V on sf and 0.843 to 1.043 V on fs
+(schematic runs of the same bench), so every process has a code within 1.6% of 1.00 V and a
+code to spare on each side.
 
 ring_osc
 ~~~~~~~~
 
-ring_osc is in pulse_core. Its three stages (20 um NMOS, 30 um PMOS) run on vring, each with
-its own 40 um footer, and a 280 um rsil (3.9 kohm at typ) across each stage that a transmission
-gate opens at idle. While the gate is low, n1 and n3 are held at vring and n2 at vss, so every
-node makes its first full transition within three stage delays of the gate. Each node carries a
-trim bank of seven 25.2 fF units in binary groups. The banks on n1 and n3 switch their plates
-to vring and the bank on n2 to vss, so that an off plate idles at the rail that its node leaves
-first.
+ring_osc is in pulse_core. Its three stages (39 um NMOS, 58.5 um PMOS) run on vring, each with
+its own 78 um footer and a 180 um rsil (2.4 kohm at typ) across it that a transmission gate
+opens at idle. The stages have the same devices and loads, and the held pattern differs only
+in the holders' gate nets. While the gate is low, n1 and n3 are held at vring and n2 at vss,
+so every node makes its first full transition within three stage delays of the gate. A
+decoder on vring turns ftrim into a thermometer code that switches in one to seven cap_cmim
+elements of growing size on each node, through NMOS switches sized with their plates. Off
+plates on n1 and n3 are held at vring by weak keepers, and those on n2 at vss by their off
+switches, so an off plate idles at the rail that its node leaves first.
 
-The startup bench holds the searched frequency code and the widest gate (width code 3), and
-times each node to 80% of its settled swing on the second burst.
-
-=========  ====  =======  =======  =======  =================
-Corner     Code  n1 (ps)  n2 (ps)  n3 (ps)  Settled swing (V)
-=========  ====  =======  =======  =======  =================
-typ        0     57.8     129.8    196.5    0.80 to 0.81
-slow_hot   0     73.4     143.3    210.4    0.90 to 0.91
-slow_cold  0     73.0     147.5    224.0    0.87
-fast_cold  1     47.5     125.6    188.3    0.67
-fast_hot   1     47.9     111.1    169.6    0.72 to 0.73
-=========  ====  =======  =======  =======  =================
-
-On an ideal rail (``make ring_vring`` on 2026-12-22, schematic) code 0 runs at 2.82 GHz (ss),
-3.62 GHz (tt) and 4.60 GHz (ff) at 1.00 V and 27 C, and it moves -2.2% to +3.1% against 27 C
-over -40 to 125 C. The frequency moves 2.1 (ff) to 2.8 (ss) times as fast as vring at code 0,
-and the bank spans 2.02 (ss) to 1.69 (ff) from code 0 to code 7. Each phase has a duty of
-0.494 to 0.518. With code 0 held at fast_cold, the off plate of the largest unit on n1 swings
-from 0.071 V to 0.886 V (``make recorded`` on 2026-12-23).
+In the pulse bench searches of ``make check`` on 2026-12-23 (extracted core, 1.2 V and 27 C)
+three times the ring runs at 9.16, 8.61, 8.01 and 7.43 GHz at codes 3 to 6 on tt, 8.43 GHz
+at code 0 on ss and 9.02 GHz at code 7 on ff. A step is therefore 7.6 to 7.8% on ss, 6.4 to
+7.8% on tt and 6.1 to 6.8% on ff, and neither ss at its fastest code nor ff at its slowest
+reaches 8.1 GHz. The startup bench gives 193.9 ps at typ and
+210.9 ps at slow_hot for the third node's first transition.
 
 out_buffer
 ~~~~~~~~~~
 
 out_buffer is in pulse_core. Each ring phase is squared by two inverters on vring and drives
-a 48 um common-source NMOS on the shared drain, in series with a 48 um NMOS switch. The
+a 40 um common-source NMOS, which reaches the shared drain through a 48 um thin-oxide cascode
+with its gate at vdd and sits on a 40 um NMOS switch with an 80 fF plate on its source. The
 currents of the three paths cancel at the ring frequency and its second harmonic and add at
 the third. The switches close on the gate ANDed with a copy delayed by two inverters, once
-every phase has made its first transition, and open with the gate. Their driver runs on vring,
-so every switch sees the same gate level at every supply. No bench prints the switch delay on
-its own, but the fast_cold plot shows it on the drain.
+every phase has made its first transition, and open when the gate falls, through a 0.96 kohm
+rsil in the driver's pull-down, so that the drain current's DC part does not stop at once in
+L1. The pulse bench prints the largest voltage across any two terminals of the cascode,
+amplifier and switch devices. It is the cascode's drain against the substrate, because the
+drain swings over vdd on every cycle, and it exceeds the thin-oxide rating of 1.65 V at typ
+and at the fast corners (see Open items).
 
 shaping_filter
 ~~~~~~~~~~~~~~
@@ -405,55 +421,50 @@ shaping_filter is a coupled-resonator bandpass filter outside the drawn core.
 =======  ========  =======================================================
 Element  Value     Place
 =======  ========  =======================================================
-L1       1.401 nH  vdd to drain, with 4.69 ohm in series (Q 15 at 8 GHz)
+L1       1.471 nH  vdd to drain, with 4.93 ohm in series (Q 15 at 8 GHz)
 Cc       0.17 pF   drain to rfout, cap_cmim
-L2       0.434 nH  rfout to vss, with 1.46 ohm in series (Q 15 at 8 GHz)
-C2       0.80 pF   rfout to vss, cap_cmim, in parallel with the 100 fF pad
+L2       0.41 nH   rfout to vss, with 1.37 ohm in series (Q 15 at 8 GHz)
+C2       0.90 pF   rfout to vss, cap_cmim, in parallel with the 100 fF pad
 =======  ========  =======================================================
 
-The three amplifier drains and their wire are the drain resonator's capacitance. The
-inductors are ideal with a series resistance, because the kit has no inductor model for
-ngspice, so a drawn inductor must be checked for its own value, Q and self-resonance. Any
-branch that you add across Cc must carry its own series cap_cmim, since an inductor there
-closes a DC path from vdd through L1 and L2 to vss, and its series resonance must stay outside
-0.96 to 1.61 GHz. Cc was raised from the first cut's 0.13 pF to 0.17 pF, which raised vpp at
-every corner and lowered the rejection at 5.9 GHz (see the design failures). The filter draws at most 3.5e-9 uA from vdd (filter_dc bench). No recorded
-run gives the filter's passband on its own, and its figures are those of the pulse bench.
+The three cascode drains and their wire are the drain resonator's capacitance. The inductors
+are ideal with a series resistance, because the kit has no inductor model for ngspice, so a
+drawn inductor must be checked for its own value, Q and self-resonance. Any branch that you
+add across Cc must carry its own series cap_cmim, since an inductor there closes a DC path
+from vdd through L1 and L2 to vss, and its series resonance must stay outside 0.96 to
+1.61 GHz. The extracted drain carries about 57 fF of wiring. A scratch run at slow_hot with
+L1 lowered to 1.25 nH for it gave the same vpp (0.187 V against 0.181 to 0.194 V), so the
+filter was kept.
 
 Layout of pulse_core
 ~~~~~~~~~~~~~~~~~~~~
 
 .. figure:: pulse_core_layout.png
 
-   pulse_core as drawn by ``layout/pulse_core.py``, pictured by ``make layout_png`` and
-   committed on 2026-12-22 with the layout script that the sign-off run checked.
+   pulse_core as drawn by ``layout/pulse_core.py`` and pictured by ``make layout_png``.
 
-pulse_core has three identical tiles, each with a ring stage, its footer, feedback resistor,
-trim bank and buffer path, over the switch driver and the trim code buffers. Its area is
-3889.6 um2, from the LVS check of ``signoff run signoff/pulse_core.toml`` on 2026-12-23, in
-which 105 devices and 8 ports matched. DRC found no violation, but density and antenna rules
-were not run. The extraction holds 531.8 fF of wiring capacitance and no wire resistance.
-glitch_gen, ring_supply and shaping_filter are not drawn.
+pulse_core has three identical tiles side by side, each with its bank plates, the bank's
+switches and keepers, the feedback resistor, the ring stage, the squarers and the buffer path,
+over the frequency decoder and the switch timing and driver. The ring nodes run on unshielded
+Metal5 tracks of the same length, and vring and vss reach every row from straps on both
+sides, sized for under 2 mV of drop. In ``make check`` on 2026-12-23 the drawn core passed
+DRC and LVS (density and antenna rules were not run), its area was 21558 um2 and the
+extraction held 1744 fF of wiring capacitance and no wire resistance. The phases bench
+(extracted core alone on a fixed 1.00 V vring at frequency code 3, typ) measured 54.2 to
+55.1 fF of wiring on each ring node, intervals of 109.0, 108.5 and 108.6 ps (0.46% apart),
+and the drain's component at the ring frequency 60.9 dB under its third harmonic. glitch_gen,
+ring_supply and shaping_filter are not drawn.
 
 Power-up
 --------
 
-When vdd comes up, ring_supply starts by itself. In the ring_supply bench, with a 1 us ramp,
-vring settles to within 1% of its idle level 3.9 us (fast_cold) to 7.6 us (slow_hot) after
-the ramp starts, and 5.0 us after it at typ. On its way vring first rises to vdd at typ,
-slow_cold and fast_cold, and to 0.989 V at fast_hot, and the sink brings it down to its level
-once the reference takes over. At slow_hot it rises without overshoot. At the crossings it
-settles within 3.6 to 8.5 us (see ring_supply). No run has placed a trigger edge on a rail
-that was still settling, so you should hold the trigger low for at least 30 us after the start
-of the vdd ramp, as the ring_supply and idle benches do. Slower ramps were not run.
-
-The idle bench ramps vdd in the same way and reads 9.02 uA at slow_hot and 19.2 uA at
-fast_hot, 28 to 30 us after the ramp starts, with vring at 0.985 V and 0.848 V. While the gate
-is low the ring holds n1 and n3 at vring and n2 at vss. No bench prints these idle levels, but
-the startup bench times each node's first transition from them. The glitch bench finds the gate
-at most 25.9 uV above vss (fast_hot) at the operating point and at idle, with the trigger low
-or high, over the four width codes. That bench runs on an ideal vring from its operating point,
-and no run records the gate or rfout during the vdd ramp.
+When vdd comes up, ring_supply starts by itself, and glitch_gen holds the gate low until
+ready rises (7.2 to 10.6 us after the start of a 1 us ramp in the ring_supply bench). The
+power-up bench ramps vdd in 1 us with the searched codes on the trim pins and applies a
+trigger edge every microsecond from 1 us to 12 us. At typ on the schematic core
+(2026-12-23) the edges up to 9 us gave no burst, with vring between 1.02 and 1.20 V, and
+every edge from 10 us gave one burst that met the pulse rows. The rows powerup_bursts and
+powerup_last_edge judge every corner.
 
 Triggers outside the conditions
 -------------------------------
