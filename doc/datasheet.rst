@@ -10,12 +10,11 @@ times the ring frequency into a coupled-resonator bandpass filter. The ring, its
 the glitch generator's delay chain run from vring, a rail that the block regulates from its
 single supply of 1.08 to 1.32 V.
 
-Unless a figure names another run, it comes from ``signoff run signoff/agrip.toml`` in
-``.ci/run`` on a clean clone of commit c7510cf on 2026-12-23, whose circuits and benches are
-those of this revision (ring_supply with its sink and the filter with a 0.17 pF coupling
-capacitor), and ``make check`` before it gave the same values. In that run pulse_core was extracted from its layout (wiring capacitance only), and
-glitch_gen, ring_supply and shaping_filter were simulated as schematics with estimated wire
-loads. The mismatch figures come from eight samples at typ with fixed seeds.
+Unless a figure names another run, it comes from the benches of ``make check`` and single-corner
+runs of the same benches on 2026-12-23 with the circuits of revision 3, and ``.ci/run`` on a
+clean clone repeats them. In those runs pulse_core was extracted from its layout (wiring
+capacitance only), and glitch_gen, ring_supply and shaping_filter were simulated as schematics
+with estimated wire loads. The mismatch figures come from eight samples at typ with fixed seeds.
 
 ::
 
@@ -469,66 +468,41 @@ powerup_last_edge judge every corner.
 Triggers outside the conditions
 -------------------------------
 
-The idle bench raises the trigger once at 30 us and holds it high for 10 us. The supply current
-from 38 to 40 us is 9.02 uA at slow_hot and 19.2 uA at fast_hot, the same as with the trigger
-low. That bench records neither rfout nor the gate, and no run held the trigger high for
-longer. The glitch bench finds the gate low while the trigger is high, and the pulse bench
-counts exactly one burst per rising edge at every corner, mismatch sample and crossing, with no
-burst on the falling edge.
-
-Rising edges closer than 50 ns were not run. At 50 ns, the shortest spacing that ran, vring has
-not recovered from one burst before the next (113 to 347 ns to return within 0.2%) and sits
-0.12% to 1.05% low after eight bursts. In the sign-off run the second burst peaks 70 to 160 MHz
-below the first at every corner, and the last pulse of a
-20 MHz train takes 1.12 (fast_hot) to 1.27 (typ) times the energy of the second of two bursts.
-
-A trigger edge during the vdd ramp or before vring has settled, slow trigger edges, trigger
-pulses shorter than 10 ns and trigger levels other than 0 V and vdd were not run. Every bench
-drives the trigger from a 50 ohm source with 50 ps edges.
+Every bench drives the trigger from a 50 ohm source with 50 ps edges, high for 10 ns. The
+gate cannot outlast the trigger's high time, so a shorter trigger shortens the burst, and the
+shortest trigger high time that still gives a burst within the rows was not measured in this
+revision. Rising edges closer than 50 ns were not run. In the ring_supply bench's 20 MHz train
+the deepest burst-start level of vring lies 0.23% (fast_cold) to 1.86% (fast_hot) under idle,
+and ``make train``, which judges each burst of a 20-burst train against the second, was not
+run on this revision. Triggers during the vdd ramp give no burst until ready rises (see
+Power-up). Slow trigger edges and trigger levels other than 0 V and vdd were not run.
 
 Open items
 ----------
 
-These items are open in the list that the sign-off prints, ``signoff/pending``. The row of the
-specification comes first, then the targets of the design plan and the crossing points.
+The open items are listed in ``signoff/pending``, which the sign-off prints, each with its
+figure and reason. In short:
 
-=====================  =====================================================================
-Item                   Figure and reason
-=====================  =====================================================================
-vpp                    0.184 V at fast_cold and 0.183 V at fast_hot against 0.2 V. vring
-                       sits near 0.84 V on ff, which shortens the gate and lowers the
-                       amplifiers' drive, and the held code leaves ff's peak at 7.3 GHz
-                       cold and 8.8 to 8.9 GHz hot, away from the filter's centre. Holding
-                       code 0 instead of the searched code 1 at fast_cold gave 0.194 V
-                       (``make recorded`` on 2026-12-23).
-vpp_stretch            0.183 V at fast_hot against the stretch goal of 0.3 V. Not gating.
-vpp spread             The largest vpp over the smallest is 1.64 (0.301 V at slow_cold over
-                       0.183 V at fast_hot) against the plan's 1.5, from vring's process
-                       spread.
-ring_supply level      0.985 V at slow_hot, 0.907 V at typ and 0.842 V at fast_cold against
-                       the plan's level held to about 1.5%.
-ring_supply recovery   113 ns (fast_cold) to 347 ns (slow_hot) back within 0.2% after a burst,
-                       against the plan's 50 ns.
-Train energy           The 20 MHz train takes 1.27 times the two-burst energy at typ and 1.25
-                       at slow_cold, against the plan's 1.2.
-Envelope target        1.02 ns at typ, 1.06 ns at fast_cold and up to 1.06 ns over the mismatch
-                       samples, against the plan's 1.05 ns. The 1.2 ns row is met.
-Jitter target          2.04 ps at fast_cold, against the plan's 2 ps, nearly all from
-                       ring_supply's noise. The 3 ps stretch row is met.
-Peak target            7.05 GHz at slow_cold against the plan's 7.1 to 9.2 GHz (7.18 GHz with
-                       the 0.13 pF coupling capacitor). The 6.5 GHz row is met.
-Budget terms           Terms of the plan's held-code budget that exceed their shares, while
-                       the spread within a process at the crossings (at most 1.236) stays
-                       inside the budget's 1.34: temperature -9.9% to +13.7% on ff against
-                       +-5%; supply up to 5.6% from 1.08 to 1.32 V on ss against +-1%; trim
-                       step up to +-7% on ss against +-5.5%; the model's 20 MHz train peak
-                       1.4% to 7.0% below the two-burst peak against +-1%; and mismatch,
-                       -5.6% to +5.0% over the typ samples, against +-2%.
-ff crossings           vpp of 0.184 V (1.08 V, 125 C), 0.184 V (1.32 V, -40 C) and 0.183 V
-                       (1.32 V, 125 C), with the same cause as the vpp row.
-ff with wcs passives   vpp 0.128 to 0.164 V at both temperatures, at -40 C a duration of
-                       1.30 ns and rejection of 8.87 dB, because code 0 leaves the ring at
-                       7.67 GHz times three, short of the 8.1 GHz target, and at 125 C
-                       rejection of 9.13 dB, which the 0.17 pF coupling capacitor costs
-                       there (``make crossings_blocks`` on 2026-12-23).
-=====================  =====================================================================
+=============================  ===============================================================
+Item                           Figure and reason
+=============================  ===============================================================
+vpp                            0.181 V at slow_hot against 0.2 V: on the drawn core ss
+                               reaches 8.43 GHz only at code 0 and the burst is still growing
+                               when the gate falls.
+energy                         20.34 pJ at typ against 20 pJ, from the wider ring stages.
+Output device stress           1.67 V (typ) to 1.88 V (fast_cold) from the cascode's drain to
+                               the substrate against 1.65 V.
+Gate fill, second lobe         0.60 of the burst within the gate at slow_hot; second lobe
+                               6.4 dB under the peak at fast_hot.
+ring_supply                    train 0.23% to 1.86% against 0.4%, droop 1.12% to 1.62%
+                               against 1%, quiescent 20.23 uA at fast_hot against 20 uA.
+Power-up                       bursts after ready at slow_hot miss vpp.
+slow_cold                      the whole circuit's operating point at ss, -40 C and 1.08 V
+                               does not converge on the drawn core, so the pulse, model and
+                               startup rows are not measured there.
+Dither mode                    the trigger input, the PN dither and its logic are not built.
+Runs not made                  ``make train``, ``make crossings``, ``make crossings_blocks``,
+                               ``make spectra``, ``make recorded`` and ``make ring_vring``
+                               were not run on this revision, and the files in results/ come
+                               from revision 2.
+=============================  ===============================================================

@@ -180,11 +180,12 @@ items with their figures.
      - The switch driver runs on vring, so every switch sees the same gate level. A spread
        of at most 1.5 is not reached; three attempts are in the design failures (Amplitude
        spread between corners).
-     - The README gives the ratio of the largest to the smallest vpp over the corners (2.5
-       on an ideal rail with the first cut's filter, 1.64 on ring_supply's rail with the
-       0.17 pF coupling capacitor in ``make check`` on 2026-12-23). fcc_uwb at fast_cold is
-       -51.4 dBm/MHz in the same run, 10.1 dB under the mask, because the fast corners'
-       bursts are the smaller.
+     - The README gives the ratio of the largest to the smallest vpp over the corners: 1.64
+       in revision 2, and 2.1 in revision 3 (0.388 V at fast_cold over 0.181 V at slow_hot),
+       where vring sits at 1.00 V on every process. fcc_uwb at fast_cold is then
+       -42.4 dBm/MHz in the model bench (2026-12-23), 1.1 dB under the mask, and the
+       schematic core's larger bursts put it at -38.6 dBm/MHz there (design failures, Mask at
+       the fast corners).
    * - R20
      - The temperature term does not hold at a fixed vring below 1.0 V.
      - fatal for peak at 0.9 to 0.95 V

@@ -930,4 +930,21 @@ times the ring), and the burst gave 0.168 V, 6.8 GHz and 7.5 dB of rejection. Sc
 of the schematic core at slow_hot compared the stage sizes: the 180 um feedback rsil at
 360 um slowed code 3 from 6.30 to 6.02 GHz, and stages 1.5 times wider raised code 3 to
 7.75 GHz and code 2 from 7.09 to 8.49 GHz (120 um of rsil on top added 1.6%). The stages
-were widened by half, and the node wiring was redrawn to cut its capacitance.
+were widened by half, and the node wiring was redrawn without shields on Metal5, which cut
+it from about 75 fF to about 50 fF per node and raised the drawn ring from 2.287 to
+2.449 GHz at code 3 with the narrower stages (phases bench at typ).
+
+Operating point at slow_cold on the drawn core
+----------------------------------------------
+
+With the drawn core of revision 3 the whole circuit's operating point at ss, -40 C and 1.08 V
+failed every stepping method and ngspice's transient operating point, in the pulse, model and
+startup benches (``make check`` and single-corner runs on 2026-12-23), while the same benches
+on the schematic core converged there and the trim conditions converged on the drawn core. Three
+attempts were made in the trim deck: the vring tie with its retries, an approach from the trim
+conditions in four steps of temperature and supply (it converged down to -6.5 C and 1.14 V and
+failed at -23.25 C and 1.11 V), and guesses for ring_supply's running reference as the
+ring_supply bench uses them. None gave an operating point at the corner, so the rows of those
+benches stand as not measured at slow_cold. The cause was not found. A transient that starts
+from the trim conditions' solution and ramps to the corner, or a search for the floating node
+in the extraction, would be the next steps.

@@ -26,80 +26,49 @@ trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffe
 
 ## Results
 
-The figures below come from `signoff run signoff/agrip.toml` and `signoff run
-signoff/pulse_core.toml` in `.ci/run` on a clean clone of commit c7510cf on 2026-12-23,
-whose circuits, benches and configurations are those of this revision (ring_supply with its
-sink, the filter with a 0.17 pF coupling capacitor), and `make check` before it gave the same
-values, with pulse_core
-extracted from its layout and the other blocks as schematics with wire loads. The
-codes are searched at each corner's process, 1.2 V and 27 C, then held. Each pulse figure
-counts both bursts of the bench. The two train rows are figures of the model, built from
-block simulations at each corner, and the model's agreement is its peak against a trimmed
-transistor run of the whole circuit at the same corner. Rows that are not met are listed
-with their reasons in `signoff/pending`. `doc/datasheet.rst` gives the same figures with
-minimum, typical and maximum, and each block's own figures.
+The figures below come from `make check` and from single-corner runs of the same benches
+(`signoff sim signoff/agrip.toml BENCH --corner CORNER`) on 2026-12-23, on the circuits of
+this revision, with pulse_core extracted from its layout and the other blocks as schematics
+with wire loads, and `.ci/run` on a clean clone repeats them. The codes are searched at each
+corner's process, 1.2 V and 27 C, then held. Each pulse figure counts both bursts of the
+bench. The rows that are not met, and the rows that could not be measured at slow_cold, are
+listed with their reasons in `signoff/pending`, and `doc/datasheet.rst` gives each block's
+figures.
 
-| Row | Limit | typ | Worst corner | Status |
+| Row | Limit | typ | Other corners | Status |
 |---|---|---|---|---|
-| Bursts per rising edge | 1 | 1 | 1 at every corner | met |
-| Peak-to-peak output | at least 0.2 V | 0.259 to 0.263 V | 0.184 V at fast_cold, 0.183 V at fast_hot | open |
-| Spectral peak | 6.5 to 10 GHz | 8.03 to 8.19 GHz | 7.05 GHz at slow_cold to 8.93 GHz at fast_hot | met |
-| Rejection in 4.9 to 5.9 GHz | at least 10 dB | 16.2 dB least | 13.3 dB at slow_hot | met |
-| Envelope above 10% | at most 1.2 ns | 1.01 to 1.02 ns | 1.06 ns at fast_cold | met |
-| Supply energy per pulse | at most 20 pJ | 8.73 pJ (11.1 pJ in a 20 MHz train) | typ only | met |
-| Idle supply current | at most 50 uA | | 19.2 uA at fast_hot | met |
-| Ring start-up | at most 300 ps | 196 ps | 224 ps at slow_cold | met |
-| Peak-to-peak, 8 mismatch samples | at least 0.2 V | 0.209 V least (sample 6) | | met |
-| Spectral peak, 8 mismatch samples | 6.5 to 10 GHz | 7.58 to 8.61 GHz | | met |
-| Start-up, 8 mismatch samples | at most 300 ps | 208 ps most | | met |
-| Gate level at idle | at most 0.1 V | | 26 uV at fast_hot | met |
-| DC current through the filter | at most 1 uA | | 6.6e-9 uA at fast_hot | met |
-| vring line regulation | at most 0.25% | 0.007% | 0.092% at slow_cold | met |
-| vring droop in one burst | at most 1% | 0.75% | 0.78% at fast_hot | met |
-| ring_supply quiescent current | at most 20 uA | | 16.3 uA at fast_hot | met |
-| ring_supply phase margin | at least 45 degrees | 56.8 | 47.3 at fast_cold | met |
-| ring_supply start-up | at most 20 us | 4.97 us | 7.63 us at slow_hot | met |
-| Core start-up (pulse_core alone, extracted) | at most 300 ps | 196 ps | 224 ps at slow_cold | met |
-| 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | -46.2 dBm/MHz | -45.4 at slow_cold | met |
-| 20 MHz train, 0.96 to 1.61 GHz (model) | at most -75.3 dBm/MHz | -103.9 dBm/MHz | -99.1 at slow_cold | met |
-| Model peak against transistors | at most 5% | 0.62% | 0.62% at typ | met |
-| RMS jitter, estimate from .noise (stretch) | at most 3 ps | 1.55 ps | 2.04 ps at fast_cold | met |
+| Bursts per rising edge | 1 | 1 | 1 at slow_hot, fast_cold and fast_hot | met where measured |
+| Peak-to-peak output | at least 0.2 V | 0.337 to 0.342 V | 0.181 V at slow_hot to 0.388 V at fast_cold | open |
+| Spectral peak | 6.5 to 10 GHz | 7.97 to 8.05 GHz | 7.73 GHz at slow_hot to 9.27 GHz at fast_hot | met where measured |
+| Rejection in 4.9 to 5.9 GHz | at least 10 dB | 20.4 dB least | 12.7 dB at slow_hot | met where measured |
+| Envelope above 10% | at most 1.2 ns | 0.94 to 0.96 ns | 1.105 ns at fast_cold | met where measured |
+| Supply energy per pulse | at most 20 pJ | 20.34 pJ | typ only | open |
+| vring after the rail trim (project) | within 1.6% of 1.00 V | 1.27% | 0.68% at the fast corners, 0.31% at slow_hot | met where measured |
+| Largest voltage across a thin-oxide output device (project) | at most 1.65 V | 1.67 V | 1.88 V at fast_cold, 1.34 V at slow_hot | open |
+| vpp within the gate (project) | at least 0.8 of the burst | 0.91 | 0.60 at slow_hot | open |
+| Second spectral lobe (project) | at least 10 dB under the peak | 20.4 dB | 6.4 dB at fast_hot, 8.3 dB at fast_cold | open |
+| 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | -45.4 dBm/MHz | -42.4 at fast_cold, -52.8 at slow_hot | met where measured |
+| ring_supply train level (project) | at most 0.4% | 0.74% | 0.23% at fast_cold to 1.86% at fast_hot | open |
+| ring_supply droop in one burst (project) | at most 1% | 1.49% | 1.12% at slow_cold to 1.62% at fast_hot | open |
+| ring_supply phase margin, idle and 80 uA | at least 45 degrees | 59.0 and 49.7 | 54.7 (slow_cold, idle) least | met |
+| ring_supply quiescent current | at most 20 uA | | 20.23 uA at fast_hot | open |
+| ring_supply start-up | at most 20 us | 4.79 us | 7.49 us at slow_hot | met |
+| ready before vring has settled (project) | never | never | never | met |
+| Phase intervals of the drawn ring (project) | within 2% | 0.46% | typ only | met |
+| Drain fundamental under its third harmonic (project) | at least 20 dB | 60.9 dB | typ only | met |
 
-The largest vpp over the smallest over the corners is 1.64 (0.301 V in slow_cold's first
-burst over 0.183 V in fast_hot's second), against the plan's 1.5. A coupling capacitor of
-0.17 pF in place of the first cut's 0.13 pF raised vpp at every corner (fast_cold from
-0.151 V to 0.184 V) and cost rejection (13.3 dB at slow_hot), and it was taken when the typ
-mismatch samples, drawn anew, came to 0.1996 V at the old filter (see the design
-failures). On an ideal 1.00 V rail
-the same extracted core met every row at the five corners, with vpp from 0.208 V (slow_hot)
-to 0.513 V (fast_cold), a ratio of 2.5, with the first cut's filter (scratch configuration,
-described in the design failures). The open row comes from ring_supply's rail, whose level
-follows the process (0.985 V at slow_hot, 0.907 V at typ and 0.848 V at fast_hot in the
-ring_supply bench):
-the fast process gets less gate drive and a shorter gate, and every process sits at
-frequency code 0 or 1, so ff's coarse step leaves its peak away from the filter's centre.
-The core's area is 3889.6 um2, from signoff's lvs figure.
+The ring_supply rows come from its own bench, the phases rows from `signoff/pulse_core.toml`,
+and the model row from the model bench. At slow_cold the whole circuit's operating point does
+not converge on the drawn core (see the design failures), so the pulse, model and startup
+benches give no figures there. The largest vpp over the smallest is 2.1 (0.388 V at
+fast_cold over 0.181 V at slow_hot) against the plan's 1.5. The core's area is 21558 um2,
+from signoff's lvs figure.
 
-`make crossings` on 2026-12-23 (pulse_core extracted, codes searched at 1.2 V and 27 C and
-held, then run at 1.08 and 1.32 V and -40 and 125 C) found one burst at all twelve points,
-with the held code's peak spread over both bursts 1.148 on ss, 1.164 on tt and 1.236 on ff
-against the plan's budget of 1.34. Three ff points miss vpp (0.183 to 0.184 V), and every
-other row is met at every point (`results/crossings.md`).
-
-`make crossings_blocks` on 2026-12-23 ran each block's own bench (glitch, ring_supply,
-filter_dc, idle and startup) at eight further points: ss at 1.32 V, ff at 1.08 V, and each
-process with the opposite resistor and capacitor corners, with the pulse bench at the last
-four (`results/crossings_blocks.md`). Every ring_supply, glitch, filter_dc, idle and startup
-row is met at every point. An earlier run of the same day found ring_supply's start-up at
-1.32 V at 20.1 to 25.1 us against the project's 20 us, because vring rose to vdd and the
-pass device can only source; ring_supply now has a sink for that, and the start-up takes
-3.6 to 8.5 us at the eight points (see the design failures). The bench also reads the line
-regulation 12 us after each supply ramp instead of 3 us, while the rail was still settling
-(0.643% on ff with wcs passives at 125 C, 0.174% once settled). With ff transistors and wcs
-passives the pulse misses vpp (0.128 to 0.164 V), at -40 C also duration (1.30 ns) and
-rejection (8.87 dB), and at 125 C rejection (9.13 dB), which the 0.17 pF coupling capacitor
-costs there (13.5 dB with 0.13 pF). These two points are listed in `signoff/pending` and are
-not mended in this revision.
+The files in `results/` and the plots `doc/pulse_typ.png`, `doc/pulse_fast_cold.png`,
+`doc/frequency_temperature.png`, `doc/train_mask.png` and `doc/trim_spectra.png` come from
+the runs of revision 2 (commit c7510cf) and were not redrawn. `make crossings` (now with sf
+and fs at 1.2 V and 27 C), `make crossings_blocks`, `make spectra`, `make recorded`, `make
+ring_vring` and `make train` were not run on this revision.
 
 ### Model
 
@@ -107,40 +76,19 @@ not mended in this revision.
 equation beside it, and `benches/model.py` is its bench. At each corner the bench simulates
 the blocks on the extracted core (glitch_gen, pulse_core and the filter on a fixed vring at
 the trim point, at the corner's supply and at the corner, ring_supply alone, the filter's
-transfer impedance, one trim unit, one rsil and one ring stage for .noise), builds the burst
-from the drain current, the filter and the rail's droop and recovery, and builds the average
-spectrum of a long 20 MHz train with the jitter estimate. It then runs the trim search and
-one two-burst run of the whole circuit at the corner for the reference. In `make check` on
-2026-12-23 the model's peak was within 0.11% to 0.62% of the transistors at the five corners,
-it chose the same frequency code as the trim search everywhere, and its vpp lay 2.3% to 5.2%
-under the transistors'. Its error budget splits the held code's deviation
-from 8.1 GHz into process, extraction, trim step, supply, temperature, rail and filter terms
-that add up to the model's own deviation (the datasheet gives the table). In a long train the
-rail sits about 20 mV low at typ, because ring_supply's output resistance at low frequency is
-177 to 696 ohm, so the train's spectrum peaks below the two-burst figure.
-
-![20 MHz train against the mask](doc/train_mask.png)
+transfer impedance, each of the seven bank elements, one rsil and one ring stage for
+.noise), builds the burst from the drain current, the filter and the rail's droop and
+recovery, and builds the average spectrum of a long 20 MHz train with the jitter estimate.
+It then runs the trim search and one two-burst run of the whole circuit at the corner for
+the reference. The bank is modelled as seven elements switched in code order, so the stage
+delay at code k is the delay at code 0 plus the drive resistance times the first k elements'
+capacitance. In the model bench runs of 2026-12-23 the model's peak was within 1.0% (typ),
+4.0% (slow_hot) and 0.46% (fast_cold) of the transistors, and its train line in 3.1 to
+10.6 GHz was -45.4 dBm/MHz at typ, -52.8 at slow_hot and -42.4 at fast_cold.
 
 The planted fault `filter_zero_in_gps_band` adds a transmission-zero branch across the
 coupling capacitor whose series resonance lands at 1.5 GHz. It keeps the filter free of DC,
-and the model's 0.96 to 1.61 GHz line rises to -60.8 to -68.4 dBm/MHz against -75.3.
-
-`make spectra` ran the pulse at each of the eight frequency codes at the three trim points
-(`results/trim_spectra.md`, `doc/trim_spectra.png`). Codes 0 and 1 meet the peak and
-rejection rows at every process, and the trim picks one of them. Codes 3 to 6, where three
-times the ring lies below the filter's passband, miss rejection or the peak at two processes
-or more, and code 7 misses rejection on ff (6.0 dB).
-
-![Trimmed burst at typ](doc/pulse_typ.png)
-
-The plot is the second burst at typ and its energy spectral density, made by `make pulse`.
-`make pulse PULSE_CORNER=fast_cold` makes the same plot at fast_cold
-(`doc/pulse_fast_cold.png`), where the drain shows the buffer switches closing after the
-ring has started. Both plots were drawn by `benches/plot_pulse.py` from the pulse bench's
-`final.txt` of `make check` on 2026-12-23. The output keeps growing while the gate
-is high, and its largest swing comes just after the gate falls, when the drain steps as the
-switches open, so a shorter gate gives less vpp. At fast_cold the spectrum has a second lobe
-near 9.3 GHz beside the 7.3 GHz peak.
+and the model's 0.96 to 1.61 GHz line must then rise over the mask.
 
 ![pulse_core layout](doc/pulse_core_layout.png)
 
@@ -160,21 +108,19 @@ from Metal3 straps on both sides, and the rails are sized for less than 2 mV of 
 the burst's 3.9 mA (the calculation is beside the straps in the script).
 
 The phases bench runs the extracted core alone at typ on a fixed 1.00 V vring at frequency
-code 3, with a 4 ns gate, and reads the settled burst. Its figures, from
-`signoff sim signoff/pulse_core.toml phases --corner typ -j 1` on 2026-12-23:
+code 3, with a 4 ns gate, and reads the settled burst. Its figures, from `signoff run
+signoff/pulse_core.toml` in `make check` on 2026-12-23:
 
 | Node | Capacitance to vss | Total capacitance | Interval to the next node's rising edge |
 |---|---|---|---|
-| n1 | 16.12 fF | 49.39 fF | 136.5 ps (to n3) |
-| n2 | 16.13 fF | 50.22 fF | 136.0 ps (to n1) |
-| n3 | 17.98 fF | 49.49 fF | 135.8 ps (to n2) |
+| n1 | 16.23 fF | 54.18 fF | 109.0 ps (to n3) |
+| n2 | 16.29 fF | 55.09 fF | 108.6 ps (to n1) |
+| n3 | 18.15 fF | 54.37 fF | 108.5 ps (to n2) |
 
-The intervals lie within 0.53% of each other (2.449 GHz ring), and the drain's component at
-the ring frequency is 0.04 mV, 82.5 dB under its third harmonic (520 mV). The same deck on
-the schematic core gave 2.883 GHz (115.5, 115.9 and 115.5 ps), so the drawn wiring, about
-50 fF on each node, slows the ring by 15% at this code. Beside vss, the largest parts of
-each node's extracted capacitance go to vring (8.2 to 9.6 fF), to the other two nodes (6.0
-to 8.9 fF together) and to the source of the stage that drives it (4.5 to 4.6 fF).
+The intervals lie within 0.46% of each other (3.066 GHz ring), and the drain's component at
+the ring frequency is 60.9 dB under its third harmonic. With the first, narrower stages the
+same deck gave 2.449 GHz on the drawn core against 2.883 GHz on the schematic, because the
+drawn wiring adds about 50 fF to each node, which is why the stages were widened by half.
 
 ## Ports
 
