@@ -111,51 +111,42 @@ fast_cold of ``make check`` and single-corner runs on 2026-12-23).
 Electrical characteristics
 --------------------------
 
-The table has one line for each row of the specification that the sign-off judges. Minimum
-and maximum are taken over the corners (or the eight mismatch samples) and, for the pulse
-figures, over both bursts. Typical is the typ corner, with both bursts where the bench gives
-two. A row that holds at some corners only has no figure at the others. The core start-up row
-comes from ``signoff run signoff/pulse_core.toml`` in the same run, which runs the
-extracted core with the other blocks as schematics.
+The table has one line for each row that the runs of this revision measured. Minimum and
+maximum are taken over the corners that ran and, for the pulse figures, over both bursts.
+Typical is the typ corner. The slow_cold corner gave no figures for the pulse, model and
+startup rows (see Open items). The mismatch rows, the gate level at idle, the DC current
+through the filter, the power-up rows and the jitter estimate are judged by ``.ci/run`` and
+were not in the runs that this table was made from.
 
 ==========================================  =================  ===========  ================  =============  ======
 Row and unit                                Minimum            Typical      Maximum           Limit          Status
 ==========================================  =================  ===========  ================  =============  ======
-Bursts per rising edge at typ                                  1                              exactly 1      met
 Bursts per rising edge                      1                  1            1                 exactly 1      met
-Peak-to-peak output (V)                     0.183 fast_hot     0.259/0.263  0.301 slow_cold   at least 0.2   open
-Spectral peak (GHz)                         7.05 slow_cold     8.03/8.19    8.93 fast_hot     6.5 to 10      met
-Rejection in 4.9 to 5.9 GHz (dB)            13.3 slow_hot      16.2/17.3    17.8 fast_cold    at least 10    met
-Envelope above 10% of peak (ns)             0.846 fast_hot     1.01/1.02    1.06 fast_cold    at most 1.2    met
-Supply energy per pulse (pJ)                                   8.73                           at most 20     met
-Idle supply current (uA)                    9.02 slow_hot                   19.2 fast_hot     at most 50     met
-Ring start-up (ps)                          169.6 fast_hot     196.5        224.0 slow_cold   at most 300    met
-Core start-up, pulse_core (ps)              169.6 fast_hot     196.5        224.0 slow_cold   at most 300    met
-Peak-to-peak, mismatch (V)                  0.209 sample 6                  0.267 sample 8    at least 0.2   met
-Spectral peak, mismatch (GHz)               7.58 sample 4                   8.61 sample 6     6.5 to 10      met
-Ring start-up, mismatch (ps)                188.3 sample 5                  207.8 sample 4    at most 300    met
-DC current through the filter (uA)          4.2e-10 slow_cold  6.6e-10      6.6e-9 fast_hot   at most 1      met
-Gate level at idle (uV)                     1.7 slow_cold      3.7          25.9 fast_hot     at most 0.1 V  met
-vring line regulation (%)                   0.003 fast_cold    0.007        0.092 slow_cold   at most 0.25   met
-vring droop in one burst (%)                0.50 slow_cold     0.75         0.78 fast_hot     at most 1      met
-ring_supply quiescent current (uA)          8.93 slow_hot                   16.3 fast_hot     at most 20     met
-ring_supply phase margin (degrees)          47.3 fast_cold     56.8         67.3 fast_hot     at least 45    met
-ring_supply start-up (us)                   3.88 fast_cold     4.97         7.63 slow_hot     at most 20     met
-Train spectrum, 3.1 to 10.6 GHz (dBm/MHz)   -53.1 fast_hot     -46.2        -45.4 slow_cold   at most -41.3  met
-Train spectrum, 0.96 to 1.61 GHz (dBm/MHz)  -105.6 fast_cold   -103.9       -99.1 slow_cold   at most -75.3  met
-Model peak against transistors (%)          0.11 fast_hot      0.62         0.62 typ          at most 5      met
-RMS jitter, stretch (ps)                    1.02 fast_hot      1.55         2.04 fast_cold    at most 3      met
+Peak-to-peak output (V)                     0.181 slow_hot     0.337/0.342  0.388 fast_cold   at least 0.2   open
+Spectral peak (GHz)                         7.73 slow_hot      7.97/8.05    9.27 fast_hot     6.5 to 10      met
+Rejection in 4.9 to 5.9 GHz (dB)            12.7 slow_hot      20.4/21.4    21.1 fast_cold    at least 10    met
+Envelope above 10% of peak (ns)             0.637 slow_hot     0.94/0.96    1.105 fast_cold   at most 1.2    met
+Supply energy per pulse (pJ)                                   20.34                          at most 20     open
+Idle supply current (uA)                    24.3 fast_hot                   42.7 slow_hot     at most 50     met
+Ring start-up (ps)                                             193.9        210.9 slow_hot    at most 300    met
+vring line regulation (%)                   0.007 slow_cold    0.070        0.148 fast_hot    at most 0.25   met
+vring droop in one burst (%)                1.12 slow_cold     1.49         1.62 fast_hot     at most 1      open
+ring_supply quiescent current (uA)          9.21 slow_hot                   20.23 fast_hot    at most 20     open
+ring_supply phase margin (degrees)          49.7 typ           49.7         79.4 fast_hot     at least 45    met
+ring_supply start-up (us)                   3.63 fast_cold     4.79         7.49 slow_hot     at most 20     met
+Train spectrum, 3.1 to 10.6 GHz (dBm/MHz)   -52.8 slow_hot     -45.4        -42.4 fast_cold   at most -41.3  met
+Model peak against transistors (%)          0.46 fast_cold     1.00         4.01 slow_hot     at most 5      met
+Phase intervals of the drawn ring (%)                          0.46                           at most 2      met
 ==========================================  =================  ===========  ================  =============  ======
 
 The energy is the supply energy over the 50 ns period of the second burst, and its row holds
-at typ only. The bench also prints it at the other corners, 7.00 pJ (slow_hot) to 10.0 pJ
-(fast_cold), and 8.05 to 12.0 pJ for the last of three pulses at 20 MHz. Idle current and
-ring_supply's quiescent current are held at 125 C only. The two train rows and the model's
-agreement come from the model bench (see Model), and the train rows are figures of the model,
-not of a transistor run. The jitter is an estimate from .noise of one ring stage and of
-ring_supply (jitter bench), which leaves out glitch_gen's edges. In the startup bench the gate reaches half
-supply 0.18 ns (fast_cold) to 0.37 ns (slow_cold) after the trigger source starts its edge,
-and 0.25 ns at typ.
+at typ only; the bench prints 10.1 pJ at slow_hot, 21.0 pJ at fast_hot and 23.9 pJ at
+fast_cold. Idle current and ring_supply's quiescent current are held at 125 C only. The idle
+bench holds rail code 7, so at slow_hot, where code 7 asks for more than the 1.08 V supply
+gives, the pass device's drive chain carries the most and the idle current is 42.7 uA. The
+phase margin is the lower of the margins at idle and under the train's 80 uA. The train row
+and the model's agreement come from the model bench, and the train row is a figure of the
+model, not of a transistor run.
 
 Curves
 ------
