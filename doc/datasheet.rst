@@ -124,7 +124,7 @@ Row and unit                                Minimum            Typical      Maxi
 Bursts per rising edge                      1                  1            1                 exactly 1      met
 Peak-to-peak output (V)                     0.181 slow_hot     0.337/0.342  0.388 fast_cold   at least 0.2   open
 Spectral peak (GHz)                         7.73 slow_hot      7.97/8.05    9.27 fast_hot     6.5 to 10      met
-Rejection in 4.9 to 5.9 GHz (dB)            12.7 slow_hot      20.4/21.4    21.1 fast_cold    at least 10    met
+Rejection in 4.9 to 5.9 GHz (dB)            12.7 slow_hot      20.4/21.4    21.4 typ          at least 10    met
 Envelope above 10% of peak (ns)             0.637 slow_hot     0.94/0.96    1.105 fast_cold   at most 1.2    met
 Supply energy per pulse (pJ)                                   20.34                          at most 20     open
 Idle supply current (uA)                    24.3 fast_hot                   42.7 slow_hot     at most 50     met
@@ -142,8 +142,9 @@ Phase intervals of the drawn ring (%)                          0.46             
 The energy is the supply energy over the 50 ns period of the second burst, and its row holds
 at typ only; the bench prints 10.1 pJ at slow_hot, 21.0 pJ at fast_hot and 23.9 pJ at
 fast_cold. Idle current and ring_supply's quiescent current are held at 125 C only. The idle
-bench holds rail code 7, so at slow_hot, where code 7 asks for more than the 1.08 V supply
-gives, the pass device's drive chain carries the most and the idle current is 42.7 uA. The
+bench holds rail code 7, which at slow_hot asks for more than the 1.08 V supply gives, and
+the idle current there is 42.7 uA against 24.3 uA at fast_hot; the run does not separate its
+parts. The
 phase margin is the lower of the margins at idle and under the train's 80 uA. The train row
 and the model's agreement come from the model bench, and the train row is a figure of the
 model, not of a transistor run.
