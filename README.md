@@ -127,7 +127,7 @@ drawn wiring adds about 50 fF to each node, which is why the stages were widened
 | Port | Direction | Function |
 |---|---|---|
 | trig | input | trigger, through 50 ohm with 50 ps edges; a burst follows each rising edge |
-| wtrim0 to wtrim2 | input | gate width code, 0 is the shortest; eight codes about 9% apart |
+| wtrim0 to wtrim2 | input | gate width code, 0 is the shortest; eight codes 8 to 13% apart (pulse bench searches at 1.2 V and 27 C) |
 | ftrim0 to ftrim2 | input | ring frequency code, decoded to seven bank elements switched in code order; 0 is the fastest |
 | rtrim0 to rtrim2 | input | vring level code on ring_supply's feedback divider, about 3% a step; 0 is the lowest |
 | rfout | output | burst into 50 ohm and 100 fF of pad, sits at 0 V |
