@@ -207,7 +207,7 @@ items with their figures.
      - The ring_supply bench prints the level at each code, and the pulse bench prints the
        rail code and its error at every corner and over eight typ mismatch samples (rows
        rail_trim and rail_trim_mismatch). sf and fs were run only in the ring_supply bench
-       (the levels are in the design failures).
+       (the levels are in the datasheet, under ring_supply).
    * - R22
      - The burst was mostly built after the gate fell, by the switches' kick in L1.
      - serious
