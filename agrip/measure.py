@@ -31,6 +31,18 @@ class ConditionError(ValueError):
     """An analysis that ran at the wrong temperature or supply."""
 
 
+def wrdata_names(path):
+    """Vector names from the wr_vecnames header of an ngspice wrdata file whose names hold no spaces."""
+    path = Path(path)
+    try:
+        header = path.read_text().splitlines()[0].split()
+    except (OSError, UnicodeDecodeError, IndexError) as error:
+        raise WaveformError("%s: no header line (%s)" % (path, error)) from None
+    if not header or len(header) % 2 or header[0::2] != ["time"] * (len(header) // 2):
+        raise WaveformError("%s: the first line is no header of time and vector pairs" % path)
+    return header[1::2]
+
+
 def read_wrdata(path, names):
     """Read an ngspice wrdata file with columns t v1 t v2 ... and return (t, {name: v})."""
     path = Path(path)

@@ -14,7 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from agrip import measure  # noqa: E402
 
 SECOND_EDGE = 51e-9
-VECTORS = ["v(rfout)", "v(xdut.gate)", "v(xdut.drain)", "v(vdd)", "i(vdd)", "v(xdut.vring)"]
 
 
 def main():
@@ -22,7 +21,7 @@ def main():
         sys.exit("usage: plot_pulse.py WAVEFORM PNG")
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
     print(f"reading {source}", flush=True)
-    t, traces = measure.read_wrdata(source, VECTORS)
+    t, traces = measure.read_wrdata(source, measure.wrdata_names(source))
     start, stop = measure.burst_window(SECOND_EDGE)
 
     # Draw the second burst and its spectrum

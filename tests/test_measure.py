@@ -88,6 +88,14 @@ def test_read_wrdata_ngspice_file():
     assert np.all(vectors["source"][1:] < 0)
 
 
+def test_wrdata_names_from_the_header(tmp_path):
+    assert measure.wrdata_names(CASES / "wrdata_named.txt") == ["v(a)", "v(b)", "i(v1)"]
+    bare = tmp_path / "bare.txt"
+    bare.write_text(" 0.0e+00  1.0e-01\n")
+    with pytest.raises(measure.WaveformError):
+        measure.wrdata_names(bare)
+
+
 def test_read_wrdata_header_with_spaces(tmp_path):
     path = tmp_path / "expression.txt"
     path.write_text(" time                v(a) - v(b)         time                v(b)\n"
