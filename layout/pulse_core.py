@@ -56,25 +56,23 @@ SIZES = {
 }
 ELEMENTS = range(1, 8)
 
-# Decoder netlist as (name, drain, gate, source) for each kind
-DECODER_NMOS = [
-    ("xa4", "a1", "ftrim0", "vss"), ("xa5", "a1", "ftrim1", "vss"), ("xa6", "a1", "ftrim2", "vss"), ("xa8", "on1", "a1", "vss"),
-    ("xb3", "a2", "ftrim1", "vss"), ("xb4", "a2", "ftrim2", "vss"), ("xb6", "on2", "a2", "vss"),
-    ("xc4", "a3", "ftrim2", "vss"), ("xc5", "a3", "ftrim1", "a3s2"), ("xc6", "a3s2", "ftrim0", "vss"), ("xc8", "on3", "a3", "vss"),
-    ("xd2", "a4", "ftrim2", "vss"), ("xd4", "on4", "a4", "vss"),
-    ("xe4", "a5", "ftrim2", "a5s2"), ("xe5", "a5s2", "ftrim1", "vss"), ("xe6", "a5s2", "ftrim0", "vss"), ("xe8", "on5", "a5", "vss"),
-    ("xf3", "a6", "ftrim2", "a6s1"), ("xf4", "a6s1", "ftrim1", "vss"), ("xf6", "on6", "a6", "vss"),
-    ("xg4", "a7", "ftrim2", "a7s1"), ("xg5", "a7s1", "ftrim1", "a7s2"), ("xg6", "a7s2", "ftrim0", "vss"), ("xg8", "on7", "a7", "vss"),
-]
-DECODER_PMOS = [
-    ("xa1", "a1", "ftrim0", "a1s1"), ("xa2", "a1s1", "ftrim1", "a1s2"), ("xa3", "a1s2", "ftrim2", "vring"), ("xa7", "on1", "a1", "vring"),
-    ("xb1", "a2", "ftrim1", "a2s1"), ("xb2", "a2s1", "ftrim2", "vring"), ("xb5", "on2", "a2", "vring"),
-    ("xc1", "a3", "ftrim2", "a3s1"), ("xc2", "a3s1", "ftrim1", "vring"), ("xc3", "a3s1", "ftrim0", "vring"), ("xc7", "on3", "a3", "vring"),
-    ("xd1", "a4", "ftrim2", "vring"), ("xd3", "on4", "a4", "vring"),
-    ("xe1", "a5", "ftrim2", "vring"), ("xe2", "a5", "ftrim1", "a5s1"), ("xe3", "a5s1", "ftrim0", "vring"), ("xe7", "on5", "a5", "vring"),
-    ("xf1", "a6", "ftrim2", "vring"), ("xf2", "a6", "ftrim1", "vring"), ("xf5", "on6", "a6", "vring"),
-    ("xg1", "a7", "ftrim2", "vring"), ("xg2", "a7", "ftrim1", "vring"), ("xg3", "a7", "ftrim0", "vring"), ("xg7", "on7", "a7", "vring"),
-]
+# Read the decoder's netlist from the schematic
+# Each device is (name, drain, gate, source), in the order of the cell.
+def decoder_devices(model):
+    devices, inside = [], False
+    for line in open("cells/ring_osc.spice"):
+        words = line.split(";")[0].split()
+        if words[:2] == [".subckt", "ring_decoder"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return devices
+        elif inside and len(words) > 5 and words[5] == model:
+            devices.append(tuple(words[:4]))
+    raise SystemExit(f"pulse_core: no ring_decoder with {model} in cells/ring_osc.spice")
+
+
+DECODER_NMOS = decoder_devices("sg13_lv_nmos")
+DECODER_PMOS = decoder_devices("sg13_lv_pmos")
 
 OUTPUT = "build/layout/pulse_core.gds"
 GRID = 0.005
