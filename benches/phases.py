@@ -110,7 +110,8 @@ def main():
     deck.write_text(deck_text("Agrip phases bench", includes, body))
     data = folder / "phases.txt"
     print("transient of one burst", flush=True)
-    with Session(deck, folder / "session.log", cwd=folder) as session:
+    log = folder / "session.log"
+    with Session(deck, log, cwd=folder) as session:
         session.send("set num_threads=1")
         reply = session.send("\n".join([
             f"option temp={temp:g}",
@@ -120,8 +121,8 @@ def main():
             "set wr_vecnames",
             f"wrdata {data} {' '.join(VECTORS)}",
         ]))
-        if abs(value(reply, "supply") - vdd) > 1e-3:
-            raise SimulationError(f"vdd averaged {value(reply, 'supply'):.4f} V against {vdd:g} V")
+        session.note(measure.conditions_line("phases", temp, value(reply, "supply")))
+    measure.check_conditions(log.read_text(), [("phases", temp, vdd)])
     t, traces = measure.read_wrdata(data, VECTORS)
 
     # Find the settled window
