@@ -67,9 +67,8 @@ xcn3 n3 vss cap_cmim w=1.2u l=1.2u
 * frequency by about the same ratio. With the first, narrower stages that was 10.5% at tt on
 * the schematic; the wider stages and the drawn wiring bring it to 7.6 to 7.8% at ss, 6.4 to
 * 7.8% at tt and 6.1 to 6.8% at ff (pulse bench searches on the extracted core at 1.2 V and
-* 27 C). Each switch
-* scales with its plate, so every element sees the same switch resistance against its
-* reactance.
+* 27 C). Each switch scales with its plate, so every element sees the same switch
+* resistance against its reactance.
 xc1 node plate1 cap_cmim w=4.2u l=4.2u
 xs1 plate1 on1 vss vss sg13_lv_nmos w=3.06u l=0.13u ng=2   ; code 7 drift on ss -3.2% to +4.9%, twice this width gave -2.9% to +4.4% and a slower code 0
 xk1 plate1 keep1 vring vring sg13_lv_pmos w=0.15u l=2u ng=1   ; weak, the off plate drifts under 0.1 V in a burst

@@ -48,7 +48,7 @@ xswitch1 code2 rtrim0 code1 sense sg13_lv_pmos w=8u l=0.13u ng=2
 xrtop code1 window_high vss rsil w=0.5u l=1200u b=9   ; 164 kohm, code 0 sits 1.5% under the revision 2 level
 xrwindow_high window_high feedback vss rsil w=0.5u l=81u b=3   ; 4.4 kohm, 2% of the bottom leg
 xrwindow_low feedback window_low vss rsil w=0.5u l=81u b=3
-xrbot window_low vss vss rsil w=0.5u l=1587.6u b=9   ; 222 kohm with xrwindow_low, 2.3 uA, sized to keep fast_hot within its quiescent share
+xrbot window_low vss vss rsil w=0.5u l=1587.6u b=9   ; 222 kohm with xrwindow_low, 2.3 uA; 1.2 times the first cut's length saves about 0.4 uA at fast_hot
 xctop sense feedback cap_cmim w=26u l=26u   ; 1.0 pF
 xcbot feedback vss cap_cmim w=20u l=20u   ; 0.6 pF, the input gate adds 0.4 pF
 
