@@ -39,7 +39,6 @@ AID_TOLERANCE = 0.1e-3
 AID_STEPS = 10
 AID_RETRIES = 3
 AID_NUDGE = 0.05e-3
-APPROACH = (0, 0.25, 0.5, 0.75)
 
 CIRCUIT = """
 * Supply and trim pins
@@ -77,13 +76,11 @@ baid xdut.vring 0 i = time > 0 ? 0 : v(aid_on) * (v(xdut.vring) - v(aid_level)) 
 * it with 1 Mohm in the operating point only, which any active pull-up overrides.
 bwait xdut.xsupply.xloop.wait 0 i = time > 0 ? 0 : v(xdut.xsupply.xloop.wait) / 1e6
 
-* Guess the running reference for the operating points
-* At ss and -40 C every stepping method failed on the extracted core, as it did for the
-* ring_supply bench's broken loop without the same guesses.
-.nodeset v(xdut.vring)=1 v(xdut.xsupply.xloop.bias_n)=0.35 v(xdut.xsupply.xloop.vref)=0.55
-
 * KLU solves the extracted core about 2.5 times faster than Sparse, with the same waveforms.
-.option method=gear reltol=1e-4 trtol=1 klu
+* A buffer path's middle node and source sit between off devices while its amplifier is off,
+* so at -40 C only leakage holds them, and every operating point at ss, -40 C and 1.08 V
+* failed on the drawn core. rshunt puts 1 Tohm from every node to ground, 1 pA at 1 V.
+.option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12
 """
 
 
@@ -148,17 +145,11 @@ class TrimBench:
                 retries += 1
                 if retries > AID_RETRIES:
                     raise SimulationError(f"{label}: {retries} operating points failed with the tie, the last: {error}")
-                self.session.send("reset")
-                conditions()
-                if retries == 1:
-                    self.session.note(f"{label}: no operating point with the tie at {level:.9g} V ({error}), "
-                                      f"approached from the trim conditions")
-                    self.approach(label, vdd, temp, level)
-                    conditions()
-                    continue
                 self.session.note(f"{label}: no operating point with the tie at {level:.9g} V ({error}), "
                                   f"reset and retried {1e3 * AID_NUDGE:g} mV lower")
                 level -= AID_NUDGE
+                self.session.send("reset")
+                conditions()
                 continue
             self.expected.append((name, temp, vdd))
             self.session.note(measure.conditions_line(name, temp, value(reply, "v(vdd)")))
@@ -171,29 +162,6 @@ class TrimBench:
                 return found
             level = found
         raise SimulationError(f"{label}: vring still moved {1e3 * moved:.3f} mV after {AID_STEPS} steps of the tie")
-
-    def approach(self, label, vdd, temp, level):
-        """Operating points from the trim conditions towards the corner, each starting from the last.
-
-        At ss, -40 C and 1.08 V every stepping method failed from scratch on the extracted core,
-        while the trim conditions converged. A step that fails is kept in the log and ends the
-        approach, and the caller's next operating point starts from the last one found.
-        """
-        self.session.send(f"alter vaid_on dc = 1\nalter vaid_level dc = {level:.9g}")
-        for index, fraction in enumerate(APPROACH, 1):
-            step_temp = TRIM_TEMP + fraction * (temp - TRIM_TEMP)
-            step_vdd = TRIM_VDD + fraction * (vdd - TRIM_VDD)
-            name = f"{label}_approach{index}"
-            self.session.send(f"option temp={step_temp:g}\nalter vdd dc = {step_vdd:g}")
-            try:
-                reply = self.session.send("op\nprint v(vdd)")
-            except SimulationError as error:
-                self.expected.append((name, step_temp, None))
-                self.session.note(measure.conditions_line(name, step_temp, None))
-                self.session.note(f"{label}: the approach stopped at {step_temp:g} C and {step_vdd:g} V ({error})")
-                return
-            self.expected.append((name, step_temp, step_vdd))
-            self.session.note(measure.conditions_line(name, step_temp, value(reply, "v(vdd)")))
 
     def run(self, label, vdd, temp, width_code, frequency_code, stop, vectors, edges=2, max_step=MAX_STEP,
             first_edge=FIRST_EDGE):
@@ -212,29 +180,14 @@ class TrimBench:
         self.runs += 1
         data = self.folder / f"run{self.runs}.txt"
         saved = list(dict.fromkeys(list(vectors) + ["v(vdd)", "v(xdut.vring)"]))
-        commands = "\n".join([
+        reply = self.session.send("\n".join([
             f"save {' '.join(saved)}",
             f"tran 1p {stop:g} 0 {max_step:g}",
             f"meas tran supply avg v(vdd) from=0 to={stop:g}",
             f"meas tran rail min v(xdut.vring) from=0 to={stop:g}",
             "set wr_vecnames",
             f"wrdata {data} {' '.join(saved)}",
-        ])
-
-        # Retry a failed operating point at the trim conditions with the vring tie
-        # The extracted core at ss, 27 C failed every stepping method once, where the tie converged.
-        try:
-            reply = self.session.send(commands)
-        except SimulationError as error:
-            if (vdd, temp) != (TRIM_VDD, TRIM_TEMP):
-                raise
-            self.expected.append((f"{label}_untied", temp, None))
-            self.session.note(measure.conditions_line(f"{label}_untied", temp, None))
-            self.session.note(f"{label}: the transient found no operating point ({error}), settled with the tie and retried")
-            self.session.send("reset")
-            conditions()
-            self.settle(label, vdd, temp, conditions)
-            reply = self.session.send(commands)
+        ]))
         measured = value(reply, "supply")
         rail = value(reply, "rail")
         if rail < RAIL_FLOOR:

@@ -24,8 +24,6 @@ xloop vdd vss loop_stand_in
 .ends supply_stand_in
 .subckt loop_stand_in vdd vss
 rwait wait vss 1meg
-rbias bias_n vss 1meg
-rvref vref vss 1meg
 .ends loop_stand_in
 .temp 125
 .param vdd=1.08
@@ -95,8 +93,7 @@ def test_corner_run_refuses_a_tie_that_does_not_settle(bench):
 def test_corner_run_retries_a_failed_operating_point_at_its_own_conditions(bench):
     # The second operating point is run and then treated as failed. The retry resets the
     # circuit, which drops every alter, so it must set the corner again: the deck sits at
-    # 125 C and 1.08 V, and the conditions check stops a retry that runs there. The first
-    # retry approaches the corner from the trim conditions.
+    # 125 C and 1.08 V, and the conditions check stops a retry that runs there.
     settings, runner = bench
     send = runner.session.send
     points = []
@@ -114,10 +111,8 @@ def test_corner_run_retries_a_failed_operating_point_at_its_own_conditions(bench
     runner.run("final", 1.32, -40.0, 0, 0, 2e-9, settings.SEARCH_VECTORS)
     log = runner.log.read_text()
     assert "conditions: label=final_op2 temp=-40 vdd=none" in log
-    assert "approached from the trim conditions" in log
+    assert "reset and retried" in log
     assert ("final_op2", -40.0, None) in runner.expected
-    assert ("final_approach1", 27.0, 1.2) in runner.expected
-    assert ("final_approach4", -23.25, 1.29) in runner.expected
     assert len(points) >= 3 and runner.expected[-1] == ("final", -40.0, 1.32)
 
 
