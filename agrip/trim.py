@@ -77,10 +77,7 @@ baid xdut.vring 0 i = time > 0 ? 0 : v(aid_on) * (v(xdut.vring) - v(aid_level)) 
 bwait xdut.xsupply.xloop.wait 0 i = time > 0 ? 0 : v(xdut.xsupply.xloop.wait) / 1e6
 
 * KLU solves the extracted core about 2.5 times faster than Sparse, with the same waveforms.
-* A buffer path's middle node and source sit between off devices while its amplifier is off,
-* so at -40 C only leakage holds them, and every operating point at ss, -40 C and 1.08 V
-* failed on the drawn core. rshunt puts 1 Tohm from every node to ground, 1 pA at 1 V.
-.option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12
+.option method=gear reltol=1e-4 trtol=1 klu
 """
 
 
@@ -180,14 +177,29 @@ class TrimBench:
         self.runs += 1
         data = self.folder / f"run{self.runs}.txt"
         saved = list(dict.fromkeys(list(vectors) + ["v(vdd)", "v(xdut.vring)"]))
-        reply = self.session.send("\n".join([
+        commands = "\n".join([
             f"save {' '.join(saved)}",
             f"tran 1p {stop:g} 0 {max_step:g}",
             f"meas tran supply avg v(vdd) from=0 to={stop:g}",
             f"meas tran rail min v(xdut.vring) from=0 to={stop:g}",
             "set wr_vecnames",
             f"wrdata {data} {' '.join(saved)}",
-        ]))
+        ])
+
+        # Retry a failed operating point at the trim conditions with the vring tie
+        # The drawn core at ss, 27 C failed every stepping method at rail code 3, where the tie converged.
+        try:
+            reply = self.session.send(commands)
+        except SimulationError as error:
+            if (vdd, temp) != (TRIM_VDD, TRIM_TEMP):
+                raise
+            self.expected.append((f"{label}_untied", temp, None))
+            self.session.note(measure.conditions_line(f"{label}_untied", temp, None))
+            self.session.note(f"{label}: the transient found no operating point ({error}), settled with the tie and retried")
+            self.session.send("reset")
+            conditions()
+            self.settle(label, vdd, temp, conditions)
+            reply = self.session.send(commands)
         measured = value(reply, "supply")
         rail = value(reply, "rail")
         if rail < RAIL_FLOOR:

@@ -130,3 +130,27 @@ def test_corner_run_stops_after_too_many_failed_operating_points(bench):
     print("settling with every operating point failed", flush=True)
     with pytest.raises(SimulationError, match="operating points failed"):
         runner.run("final", 1.32, -40.0, 0, 0, 2e-9, settings.SEARCH_VECTORS)
+
+
+def test_trim_run_retries_a_failed_operating_point_with_the_tie(bench):
+    # The first transient at the trim conditions is treated as failed; the run settles with
+    # the vring tie at 27 C and 1.2 V and repeats the transient there.
+    settings, runner = bench
+    send = runner.session.send
+    transients = []
+
+    def failing_send(text):
+        reply = send(text)
+        if "tran 1p" in text:
+            transients.append(text)
+            if len(transients) == 1:
+                raise SimulationError("ngspice: stand-in failure of the transient's operating point")
+        return reply
+
+    runner.session.send = failing_send
+    print("running at the trim conditions with one failed transient", flush=True)
+    runner.run("rail3", 1.2, 27.0, 0, 0, 2e-9, settings.SEARCH_VECTORS)
+    log = runner.log.read_text()
+    assert "conditions: label=rail3_untied temp=27 vdd=none" in log
+    assert "settled with the tie and retried" in log
+    assert len(transients) == 2 and runner.expected[-1] == ("rail3", 27.0, 1.2)
