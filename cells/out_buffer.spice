@@ -10,18 +10,19 @@ xpath2 in2 enable drain vring vdd vss buffer_path
 xpath3 in3 enable drain vring vdd vss buffer_path
 
 * Switch delay
-* The switches close about half a ring period after the gate, once every phase has made
-* its first transition.
-xd1p delay1 gate vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; small load on the gate net
-xd1n delay1 gate vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2p delayed delay1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; drives 28 um of NAND gate
-xd2n delayed delay1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* The switches close once every phase has made its first transition. With the first sizes
+* enable rose 555 ps after the gate at slow_hot on the drawn core, against 184 ps for the
+* ring's third node, which left a third of the gate to build the burst.
+xd1p delay1 gate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; 1 um took 161 ps into the drawn wire at slow_hot
+xd1n delay1 gate vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xd2p delayed delay1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6   ; drives 44 um of NAND gate, rising soon after the ring's third node first moves
+xd2n delayed delay1 vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 
 * Gate AND delayed gate
 xnap enable_b gate vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6   ; fast enable_b rise when the gate falls
 xnbp enable_b delayed vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
-xnan enable_b gate stack vss sg13_lv_nmos w=16u l=0.13u ng=8   ; series pair, a fan-out of three into the driver
-xnbn stack delayed vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+xnan enable_b gate stack vss sg13_lv_nmos w=32u l=0.13u ng=16   ; series pair, 16 um took 121 ps into the driver at slow_hot
+xnbn stack delayed vss vss sg13_lv_nmos w=32u l=0.13u ng=16
 
 * Switch driver
 * The driver runs on vring, so the switches see the same gate level at every supply. Its
