@@ -938,13 +938,32 @@ Operating point at slow_cold on the drawn core
 ----------------------------------------------
 
 With the drawn core of revision 3 the whole circuit's operating point at ss, -40 C and 1.08 V
-failed every stepping method and ngspice's transient operating point, in the pulse, model and
-startup benches (``make check`` and single-corner runs on 2026-12-23), while the same benches
-on the schematic core converged there and the trim conditions converged on the drawn core. Three
-attempts were made in the trim deck: the vring tie with its retries, an approach from the trim
-conditions in four steps of temperature and supply (it converged down to -6.5 C and 1.14 V and
-failed at -23.25 C and 1.11 V), and guesses for ring_supply's running reference as the
-ring_supply bench uses them. None gave an operating point at the corner, so the rows of those
-benches stand as not measured at slow_cold. The cause was not found. A transient that starts
-from the trim conditions' solution and ramps to the corner, or a search for the floating node
-in the extraction, would be the next steps.
+failed every stepping method and ngspice's transient operating point, in the pulse, model,
+startup and jitter benches and in the glitch deck, whose gate drives the drawn core (``make
+check`` and ``.ci/run`` on 2026-12-23). The singular-matrix warnings named a buffer path's
+middle node, which sits between an off cascode and an off amplifier while that path's
+amplifier is off, and at -40 C only leakage sets the level of such nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - The vring tie with its retries, then an approach from the trim conditions in four
+       steps of temperature and supply
+     - Converged down to -6.5 C and 1.14 V, failed at -23.25 C and 1.11 V
+   * - 2
+     - Guesses for ring_supply's running reference, as its own bench uses them
+     - No operating point
+   * - 3
+     - ``rshunt`` in the simulation options, 1 Tohm from every node to ground
+     - The pulse bench ran at slow_cold (vpp 0.253 to 0.255 V), but in the glitch deck the
+       shunt outweighed the off plates' leakage and an off plate of glitch_gen swung to
+       -0.81 V; at 10 Tohm, 100 Tohm and 1 Pohm the glitch and pulse benches found no
+       operating point again
+
+None was kept. The rows of those benches stand as not measured at slow_cold. A circuit that
+gives the middle nodes a level of their own at idle, or a transient that starts from the trim
+conditions' solution and ramps to the corner, would be the next steps.
