@@ -967,3 +967,18 @@ amplifier is off, and at -40 C only leakage sets the level of such nodes.
 None was kept. The rows of those benches stand as not measured at slow_cold. A circuit that
 gives the middle nodes a level of their own at idle, or a transient that starts from the trim
 conditions' solution and ramps to the corner, would be the next steps.
+
+Burst built late at the slow corners
+------------------------------------
+
+On the drawn core at slow_hot the buffer switches closed 555 ps after the gate rose, while
+the ring's third node first moved at 184 ps, so a third of the 0.82 ns gate was left to build
+the burst: vpp was 0.181 V with 0.12 V reached while the gate was high (pulse bench, ``make
+check`` on 2026-12-23). The first delay inverter alone, 1 um wide, took 161 ps into its drawn
+wire, the second 181 ps and the NAND's 16 um stack 121 ps (a scratch run that saved those
+nodes). With the delay inverters at 4/2 um and 12/6 um and the NAND's stack at 32 um, enable
+rose 307 ps after the gate at slow_hot and 140 ps at fast_cold, and slow_hot gave 0.209 V
+with 0.98 of the burst within the gate (single-corner pulse runs on 2026-12-23). The burst
+then also lasts longer: 1.21 ns at fast_cold against the 1.2 ns row (1.105 ns before), and
+2.2 pJ more at typ. Keeping the second inverter at 4/2 um gave 0.193 to 0.200 V at slow_hot
+and 1.19 ns at fast_cold, so neither sizing meets both rows; the wider one was kept.
