@@ -10,9 +10,9 @@ times the ring frequency into a coupled-resonator bandpass filter. The ring, its
 the glitch generator's delay chain run from vring, a rail that the block regulates from its
 single supply of 1.08 to 1.32 V.
 
-Unless a figure names another run, it comes from the benches of ``make check`` and single-corner
-runs of the same benches on 2026-12-23 with the circuits of revision 3, and ``.ci/run`` on a
-clean clone repeats them. In those runs pulse_core was extracted from its layout (wiring
+Unless a figure names another run, it comes from single-corner runs of the sign-off benches
+(``signoff sim``) on 2026-12-23 with the circuits of revision 3, and ``.ci/run`` on a clean
+clone runs the same benches at every corner and sample. In those runs pulse_core was extracted from its layout (wiring
 capacitance only), and glitch_gen, ring_supply and shaping_filter were simulated as schematics
 with estimated wire loads. The mismatch figures come from eight samples at typ with fixed seeds.
 
@@ -113,34 +113,34 @@ Electrical characteristics
 
 The table has one line for each row that the runs of this revision measured. Minimum and
 maximum are taken over the corners that ran and, for the pulse figures, over both bursts.
-Typical is the typ corner. The slow_cold corner gave no figures for the pulse, model and
-startup rows (see Open items). The mismatch rows, the gate level at idle, the DC current
-through the filter, the power-up rows and the jitter estimate are judged by ``.ci/run`` and
-were not in the runs that this table was made from.
+Typical is the typ corner. The slow_cold corner gave no figures for the pulse, model, startup
+and glitch rows (see Open items). The mismatch rows, the DC current through the filter and the
+jitter estimate are judged by ``.ci/run`` and were not in the runs that this table was made
+from. The idle current comes from ``make check`` before the buffer switches were resized.
 
 ==========================================  =================  ===========  ================  =============  ======
 Row and unit                                Minimum            Typical      Maximum           Limit          Status
 ==========================================  =================  ===========  ================  =============  ======
 Bursts per rising edge                      1                  1            1                 exactly 1      met
-Peak-to-peak output (V)                     0.181 slow_hot     0.337/0.342  0.388 fast_cold   at least 0.2   open
-Spectral peak (GHz)                         7.73 slow_hot      7.97/8.05    9.27 fast_hot     6.5 to 10      met
-Rejection in 4.9 to 5.9 GHz (dB)            12.7 slow_hot      20.4/21.4    21.4 typ          at least 10    met
-Envelope above 10% of peak (ns)             0.637 slow_hot     0.94/0.96    1.105 fast_cold   at most 1.2    met
-Supply energy per pulse (pJ)                                   20.34                          at most 20     open
+Peak-to-peak output (V)                     0.209 slow_hot     0.338/0.342  0.353 fast_cold   at least 0.2   met
+Spectral peak (GHz)                         7.58 slow_hot      8.00/8.13    9.38 fast_hot     6.5 to 10      met
+Rejection in 4.9 to 5.9 GHz (dB)            16.0 slow_hot      22.5/24.8    24.8 typ          at least 10    met
+Envelope above 10% of peak (ns)             0.873 slow_hot     1.10/1.12    1.214 fast_cold   at most 1.2    open
+Supply energy per pulse (pJ)                                   21.77                          at most 20     open
 Idle supply current (uA)                    24.3 fast_hot                   42.7 slow_hot     at most 50     met
-Ring start-up (ps)                                             193.9        210.9 slow_hot    at most 300    met
+Ring start-up (ps)                                             194.2        211.2 slow_hot    at most 300    met
 vring line regulation (%)                   0.007 slow_cold    0.070        0.148 fast_hot    at most 0.25   met
 vring droop in one burst (%)                1.12 slow_cold     1.49         1.62 fast_hot     at most 1      open
 ring_supply quiescent current (uA)          9.21 slow_hot                   20.23 fast_hot    at most 20     open
 ring_supply phase margin (degrees)          49.7 typ           49.7         79.4 fast_hot     at least 45    met
 ring_supply start-up (us)                   3.63 fast_cold     4.79         7.49 slow_hot     at most 20     met
-Train spectrum, 3.1 to 10.6 GHz (dBm/MHz)   -52.8 slow_hot     -45.4        -42.4 fast_cold   at most -41.3  met
-Model peak against transistors (%)          0.46 fast_cold     1.00         4.01 slow_hot     at most 5      met
+Train spectrum, 3.1 to 10.6 GHz (dBm/MHz)   -48.8 slow_hot     -42.5        -41.6 fast_cold   at most -41.3  met
+Model peak against transistors (%)          0.0 fast_cold      0.25         1.72 slow_hot     at most 5      met
 Phase intervals of the drawn ring (%)                          0.46                           at most 2      met
 ==========================================  =================  ===========  ================  =============  ======
 
 The energy is the supply energy over the 50 ns period of the second burst, and its row holds
-at typ only; the bench prints 10.1 pJ at slow_hot, 21.0 pJ at fast_hot and 23.9 pJ at
+at typ only; the bench prints 11.5 pJ at slow_hot, 22.3 pJ at fast_hot and 25.2 pJ at
 fast_cold. Idle current and ring_supply's quiescent current are held at 125 C only. The idle
 bench holds rail code 7, which at slow_hot asks for more than the 1.08 V supply gives, and
 the idle current there is 42.7 uA against 24.3 uA at fast_hot; the run does not separate its
@@ -152,27 +152,28 @@ model, not of a transistor run.
 Curves
 ------
 
-The plots of this section and their paragraphs come from the runs of revision 2 (commit
+The first two plots come from the single-corner pulse runs of revision 3 on 2026-12-23. The
+other plots of this section and their paragraphs come from the runs of revision 2 (commit
 c7510cf, before the rail code, the cascode, the decoded bank and the redrawn core), and they
-were not redrawn for revision 3. ``make pulse``, ``make crossings``, ``make spectra`` and
-``make datasheet_plots`` redraw them from the present design.
+were not redrawn. ``make crossings``, ``make spectra`` and ``make datasheet_plots`` redraw
+them from the present design.
 
 .. figure:: pulse_typ.png
 
    Second burst at typ, with drain and gate, and its energy spectral density. Drawn by
    ``benches/plot_pulse.py``, the plot step of ``make pulse``, from the pulse bench's
-   waveform in ``make check`` on 2026-12-23.
+   waveform of a single-corner run at typ.
 
-The output keeps growing while the gate is high. Its largest swing comes just after the gate
-falls, when the drain steps as the buffer switches open, so a shorter gate gives less vpp.
+The burst grows while the gate is high, and its last cycles come as the switches open
+through their resistor after the gate falls.
 
 .. figure:: pulse_fast_cold.png
 
-   The same plot at fast_cold (``make pulse PULSE_CORNER=fast_cold``), drawn from the same
-   run.
+   The same plot at fast_cold (``make pulse PULSE_CORNER=fast_cold``), from the
+   single-corner run at fast_cold.
 
-At fast_cold the drain shows the buffer switches closing after the ring has started, and the
-spectrum has a second lobe near 9.3 GHz beside the peak at 7.3 GHz.
+At fast_cold the burst's flat top and the ring at 8.8 GHz above the filter's centre give a
+second lobe near 7.2 GHz, 8.8 dB under the peak.
 
 .. figure:: frequency_temperature.png
 
@@ -386,8 +387,8 @@ In the pulse bench searches of ``make check`` on 2026-12-23 (extracted core, 1.2
 three times the ring runs at 9.16, 8.61, 8.01 and 7.43 GHz at codes 3 to 6 on tt, 8.43 GHz
 at code 0 on ss and 9.02 GHz at code 7 on ff. A step is therefore 7.6 to 7.8% on ss, 6.4 to
 7.8% on tt and 6.1 to 6.8% on ff, and neither ss at its fastest code nor ff at its slowest
-reaches 8.1 GHz. The startup bench gives 193.9 ps at typ and
-210.9 ps at slow_hot for the third node's first transition.
+reaches 8.1 GHz. The startup bench gives 194.2 ps at typ and
+211.2 ps at slow_hot for the third node's first transition.
 
 out_buffer
 ~~~~~~~~~~
@@ -424,7 +425,8 @@ drawn inductor must be checked for its own value, Q and self-resonance. Any bran
 add across Cc must carry its own series cap_cmim, since an inductor there closes a DC path
 from vdd through L1 and L2 to vss, and its series resonance must stay outside 0.96 to
 1.61 GHz. The extracted drain carries about 57 fF of wiring. A scratch run at slow_hot with
-L1 lowered to 1.25 nH for it gave the same vpp (0.187 V against 0.181 to 0.194 V), so the
+L1 lowered to 1.25 nH for it gave the same vpp with the first switch delay (0.187 V against
+0.181 to 0.194 V), so the
 filter was kept.
 
 Layout of pulse_core
@@ -452,10 +454,11 @@ Power-up
 When vdd comes up, ring_supply starts by itself, and glitch_gen holds the gate low until
 ready rises (7.2 to 10.6 us after the start of a 1 us ramp in the ring_supply bench). The
 power-up bench ramps vdd in 1 us with the searched codes on the trim pins and applies a
-trigger edge every microsecond from 1 us to 12 us. At typ on the schematic core
-(2026-12-23) the edges up to 9 us gave no burst, with vring between 1.02 and 1.20 V, and
-every edge from 10 us gave one burst that met the pulse rows. The rows powerup_bursts and
-powerup_last_edge judge every corner.
+trigger edge every microsecond from 1 us to 12 us. In the single-corner runs of 2026-12-23 no
+edge gave a burst before ready rose, the first burst came at 8 us (fast_cold), 9 us (typ and
+fast_hot) and 11 us (slow_hot and slow_cold), and every corner fired one burst at 12 us. Every
+burst met the pulse rows but the five at fast_cold, whose envelope of 1.21 ns misses the
+1.2 ns row.
 
 Triggers outside the conditions
 -------------------------------
@@ -478,20 +481,21 @@ figure and reason. In short:
 =============================  ===============================================================
 Item                           Figure and reason
 =============================  ===============================================================
-vpp                            0.181 V at slow_hot against 0.2 V: on the drawn core ss
-                               reaches 8.43 GHz only at code 0 and the burst is still growing
-                               when the gate falls.
-energy                         20.34 pJ at typ against 20 pJ, from the wider ring stages.
-Output device stress           1.67 V (typ) to 1.88 V (fast_cold) from the cascode's drain to
+Envelope                       1.214 ns at fast_cold against 1.2 ns, since the buffer
+                               switches now close sooner; the first delay sizes gave
+                               1.105 ns there and 0.181 V at slow_hot.
+energy                         21.77 pJ at typ against 20 pJ, from the wider ring stages
+                               and the longer drive.
+Output device stress           1.67 V (typ) to 1.81 V (fast_cold) from the cascode's drain to
                                the substrate against 1.65 V.
-Gate fill, second lobe         0.60 of the burst within the gate at slow_hot; second lobe
-                               6.4 dB under the peak at fast_hot.
+Second lobe                    7.6 dB under the peak at fast_hot and 8.8 dB at fast_cold.
 ring_supply                    train 0.23% to 1.86% against 0.4%, droop 1.12% to 1.62%
                                against 1%, quiescent 20.23 uA at fast_hot against 20 uA.
-Power-up                       bursts after ready at slow_hot miss vpp.
+Power-up                       the five bursts after ready at fast_cold miss the envelope
+                               row.
 slow_cold                      the whole circuit's operating point at ss, -40 C and 1.08 V
-                               does not converge on the drawn core, so the pulse, model and
-                               startup rows are not measured there.
+                               does not converge on the drawn core, so the pulse, model,
+                               startup and glitch rows are not measured there.
 Dither mode                    the trigger input, the PN dither and its logic are not built.
 Runs not made                  ``make train``, ``make crossings``, ``make crossings_blocks``,
                                ``make spectra``, ``make recorded`` and ``make ring_vring``

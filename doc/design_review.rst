@@ -181,9 +181,9 @@ items with their figures.
        of at most 1.5 is not reached; three attempts are in the design failures (Amplitude
        spread between corners).
      - The README gives the ratio of the largest to the smallest vpp over the corners: 1.64
-       in revision 2, and 2.1 in revision 3 (0.388 V at fast_cold over 0.181 V at slow_hot),
+       in revision 2, and 1.69 in revision 3 (0.353 V at fast_cold over 0.209 V at slow_hot),
        where vring sits at 1.00 V on every process. fcc_uwb at fast_cold is then
-       -42.4 dBm/MHz in the model bench (2026-12-23), 1.1 dB under the mask, and the
+       -41.6 dBm/MHz in the model bench (2026-12-23), 0.3 dB under the mask, and the
        schematic core's larger bursts put it at -38.6 dBm/MHz there (design failures, Mask at
        the fast corners).
    * - R20

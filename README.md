@@ -26,10 +26,11 @@ trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffe
 
 ## Results
 
-The figures below come from `make check` and from single-corner runs of the same benches
-(`signoff sim signoff/agrip.toml BENCH --corner CORNER`) on 2026-12-23, on the circuits of
-this revision, with pulse_core extracted from its layout and the other blocks as schematics
-with wire loads, and `.ci/run` on a clean clone repeats them. The codes are searched at each
+The figures below come from single-corner runs of the sign-off benches (`signoff sim
+signoff/agrip.toml BENCH --corner CORNER`, and `signoff/pulse_core.toml` for the phases) on
+2026-12-23, on the circuits and benches of this revision, with pulse_core extracted from its
+layout and the other blocks as schematics with wire loads. `.ci/run` on a clean clone ran the
+same benches at every corner and sample (see CI below). The codes are searched at each
 corner's process, 1.2 V and 27 C, then held. Each pulse figure counts both bursts of the
 bench. The rows that are not met, and the rows that could not be measured at slow_cold, are
 listed with their reasons in `signoff/pending`, and `doc/datasheet.rst` gives each block's
@@ -38,16 +39,17 @@ figures.
 | Row | Limit | typ | Other corners | Status |
 |---|---|---|---|---|
 | Bursts per rising edge | 1 | 1 | 1 at slow_hot, fast_cold and fast_hot | met where measured |
-| Peak-to-peak output | at least 0.2 V | 0.337 to 0.342 V | 0.181 V at slow_hot to 0.388 V at fast_cold | open |
-| Spectral peak | 6.5 to 10 GHz | 7.97 to 8.05 GHz | 7.73 GHz at slow_hot to 9.27 GHz at fast_hot | met where measured |
-| Rejection in 4.9 to 5.9 GHz | at least 10 dB | 20.4 dB least | 12.7 dB at slow_hot | met where measured |
-| Envelope above 10% | at most 1.2 ns | 0.94 to 0.96 ns | 1.105 ns at fast_cold | met where measured |
-| Supply energy per pulse | at most 20 pJ | 20.34 pJ | typ only | open |
+| Peak-to-peak output | at least 0.2 V | 0.338 to 0.342 V | 0.209 V at slow_hot to 0.353 V at fast_cold | met where measured |
+| Spectral peak | 6.5 to 10 GHz | 8.00 to 8.13 GHz | 7.58 GHz at slow_hot to 9.38 GHz at fast_hot | met where measured |
+| Rejection in 4.9 to 5.9 GHz | at least 10 dB | 22.5 dB least | 16.0 dB at slow_hot | met where measured |
+| Envelope above 10% | at most 1.2 ns | 1.10 to 1.12 ns | 1.214 ns at fast_cold | open |
+| Supply energy per pulse | at most 20 pJ | 21.77 pJ | typ only | open |
 | vring after the rail trim (project) | within 1.6% of 1.00 V | 1.27% | 0.68% at the fast corners, 0.31% at slow_hot | met where measured |
-| Largest voltage across a thin-oxide output device (project) | at most 1.65 V | 1.67 V | 1.88 V at fast_cold, 1.34 V at slow_hot | open |
-| vpp within the gate (project) | at least 0.8 of the burst | 0.91 | 0.60 at slow_hot | open |
-| Second spectral lobe (project) | at least 10 dB under the peak | 20.4 dB | 6.4 dB at fast_hot, 8.3 dB at fast_cold | open |
-| 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | -45.4 dBm/MHz | -42.4 at fast_cold, -52.8 at slow_hot | met where measured |
+| Largest voltage across a thin-oxide output device (project) | at most 1.65 V | 1.67 V | 1.81 V at fast_cold, 1.35 V at slow_hot | open |
+| vpp within the gate (project) | at least 0.8 of the burst | 0.99 | 0.98 at slow_hot | met where measured |
+| Second spectral lobe (project) | at least 10 dB under the peak | 18.8 dB | 7.6 dB at fast_hot, 8.8 dB at fast_cold | open |
+| Bursts out of the rows after power-up (project) | none | none | 5 at fast_cold (envelope 1.21 ns) | open |
+| 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | -42.5 dBm/MHz | -41.6 at fast_cold, -48.8 at slow_hot | met where measured |
 | ring_supply train level (project) | at most 0.4% | 0.74% | 0.23% at fast_cold to 1.86% at fast_hot | open |
 | ring_supply droop in one burst (project) | at most 1% | 1.49% | 1.12% at slow_cold to 1.62% at fast_hot | open |
 | ring_supply phase margin, idle and 80 uA | at least 45 degrees | 59.0 and 49.7 | 54.7 (slow_cold, idle) least | met |
@@ -57,18 +59,25 @@ figures.
 | Phase intervals of the drawn ring (project) | within 2% | 0.46% | typ only | met |
 | Drain fundamental under its third harmonic (project) | at least 20 dB | 60.9 dB | typ only | met |
 
-The ring_supply rows come from its own bench, the phases rows from `signoff/pulse_core.toml`,
-and the model row from the model bench. At slow_cold the whole circuit's operating point does
-not converge on the drawn core (see the design failures), so the pulse, model and startup
-benches give no figures there. The largest vpp over the smallest is 2.1 (0.388 V at
-fast_cold over 0.181 V at slow_hot) against the plan's 1.5. The core's area is 21558 um2,
-from signoff's lvs figure.
+At slow_cold the whole circuit's operating point does not converge on the drawn core (see
+the design failures), so the pulse, model, startup and glitch benches give no figures there.
+The largest vpp over the smallest is 1.69 (0.353 V at fast_cold over 0.209 V at slow_hot)
+against the plan's 1.5. The core's area is 21558 um2, from signoff's lvs figure.
 
-The files in `results/` and the plots `doc/pulse_typ.png`, `doc/pulse_fast_cold.png`,
-`doc/frequency_temperature.png`, `doc/train_mask.png` and `doc/trim_spectra.png` come from
-the runs of revision 2 (commit c7510cf) and were not redrawn. `make crossings` (now with sf
-and fs at 1.2 V and 27 C), `make crossings_blocks`, `make spectra`, `make recorded`, `make
-ring_vring` and `make train` were not run on this revision.
+![Trimmed burst at typ](doc/pulse_typ.png)
+
+The plot is the second burst at typ and its energy spectral density, drawn by
+`benches/plot_pulse.py` (the plot step of `make pulse`) from the pulse bench's `final.txt` of
+the single-corner run at typ above; `doc/pulse_fast_cold.png` is the same at fast_cold. The
+burst grows while the gate is high and ends within about 0.4 ns of the gate's fall, as the
+switches open through their resistor. At fast_cold the spectrum has a second lobe near
+7.2 GHz, 8.8 dB under the 8.8 GHz peak.
+
+The files in `results/` and the plots `doc/frequency_temperature.png`, `doc/train_mask.png`
+and `doc/trim_spectra.png` come from the runs of revision 2 (commit c7510cf) and were not
+redrawn. `make crossings` (now with sf and fs at 1.2 V and 27 C), `make crossings_blocks`,
+`make spectra`, `make recorded`, `make ring_vring` and `make train` were not run on this
+revision.
 
 ### Model
 
@@ -82,9 +91,10 @@ recovery, and builds the average spectrum of a long 20 MHz train with the jitter
 It then runs the trim search and one two-burst run of the whole circuit at the corner for
 the reference. The bank is modelled as seven elements switched in code order, so the stage
 delay at code k is the delay at code 0 plus the drive resistance times the first k elements'
-capacitance. In the model bench runs of 2026-12-23 the model's peak was within 1.0% (typ),
-4.0% (slow_hot) and 0.46% (fast_cold) of the transistors, and its train line in 3.1 to
-10.6 GHz was -45.4 dBm/MHz at typ, -52.8 at slow_hot and -42.4 at fast_cold.
+capacitance. In the single-corner model bench runs of 2026-12-23 the model's peak was within
+0.25% (typ), 1.7% (slow_hot), 0.0% (fast_cold) and 0.22% (fast_hot) of the transistors, and
+its train line in 3.1 to 10.6 GHz was -42.5 dBm/MHz at typ, -48.8 at slow_hot, -41.6 at
+fast_cold (0.3 dB under the mask) and -47.2 at fast_hot.
 
 The planted fault `filter_zero_in_gps_band` adds a transmission-zero branch across the
 coupling capacitor whose series resonance lands at 1.5 GHz. It keeps the filter free of DC,
