@@ -1,9 +1,17 @@
 # Trim search on the whole circuit
 
+import fcntl
+import hashlib
+import json
 import math
+import os
+import re
+from pathlib import Path
 
 from . import measure
 from .session import SimulationError, value
+
+ROOT = Path(__file__).resolve().parent.parent
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
@@ -23,6 +31,20 @@ WIDTH_START = 3
 # The width search runs at this frequency code, where the frequency walk then starts, since
 # the gate does not depend on the ring's code.
 FREQUENCY_START = 3
+# Relative change of each searched figure for one code step, from the searches of the clean-clone
+# CI run of 2026-12-24 (commit b0f9b25) at typ, ss and ff. A walk starts at the code that the
+# step predicts from the first run, and then walks to the nearest code as before.
+# rail: 0.9816, 1.0127, 1.0422 V at typ; 0.9718 to 1.0673 V over codes 0 to 3 at ss; 0.9087 to
+#   1.0208 V over codes 3 to 7 at ff: 2.8 to 3.2% a code
+# width: 0.797, 0.884 ns at typ; 0.866 to 1.275 ns over codes 0 to 3 at ss; 0.665 to 0.928 ns
+#   over codes 3 to 7 at ff: 7.5 to 15% a code
+# ring times three: 9.157, 8.606, 8.005, 7.423 GHz at typ; 7.812, 7.264, 6.743 GHz at ss;
+#   11.571, 10.876 GHz at ff: 6.0 to 7.7% a code, falling
+RAIL_STEP = 0.03
+WIDTH_STEP = 0.11
+FREQUENCY_STEP = 0.065
+# Records of the searches, one for each die (see held_codes)
+RECORDS = ROOT / "build" / "trim_records"
 # The rail is read at idle over the second half of a transient with the trigger held low.
 RAIL_STOP = 100e-9
 RAIL_SETTLED = 1e-3
@@ -223,21 +245,32 @@ def nearest(values, target):
     return distances.index(min(distances))
 
 
-def walk(evaluate, codes, start, target, rising):
+def walk(evaluate, codes, start, target, rising, step=None):
     """Code whose value is nearest target, walking from start while the distance falls.
 
-    The value must move monotonically with the code, upwards when rising is true. Returns the
-    code and the values that were evaluated, by code.
+    The value must move monotonically with the code, upwards when rising is true. With step, the
+    relative change of the value for one code, the walk evaluates start and then starts again
+    from the code that the step predicts for target; the distance to target falls and then rises
+    along the codes, so the walk ends at the same code from any start. Returns the code and the
+    values that were evaluated, by code.
     """
     codes = list(codes)
-    values = {start: evaluate(start)}
-    step = 1 if (values[start] < target) == rising else -1
+    values = {}
+
+    def at(code):
+        if code not in values:
+            values[code] = evaluate(code)
+        return values[code]
+
     code = start
-    while code + step in codes:
-        values[code + step] = evaluate(code + step)
-        if abs(values[code + step] - target) >= abs(values[code] - target):
+    if step is not None and at(start) > 0 and target > 0:
+        moved = round(math.log(target / at(start)) / math.log(1 + step if rising else 1 - step))
+        code = min(max(start + moved, codes[0]), codes[-1])
+    direction = 1 if (at(code) < target) == rising else -1
+    while code + direction in codes:
+        if abs(at(code + direction) - target) >= abs(at(code) - target):
             break
-        code += step
+        code += direction
     chosen = sorted(values)
     return chosen[nearest([values[code] for code in chosen], target)], values
 
@@ -262,7 +295,8 @@ def search(bench, frequency_code=None, report=print):
     Returns the three codes and leaves the rail code set on the bench.
     """
     # Walk the rail code from the middle of its range, a higher code giving a higher vring
-    rail_code, levels = walk(lambda code: rail_level(bench, code, report), RAIL_CODES, RAIL_START, RAIL_TARGET, rising=True)
+    rail_code, levels = walk(lambda code: rail_level(bench, code, report), RAIL_CODES, RAIL_START, RAIL_TARGET,
+                             rising=True, step=RAIL_STEP)
     bench.rail_code = rail_code
     bench.rail_level = levels[rail_code]
 
@@ -277,7 +311,7 @@ def search(bench, frequency_code=None, report=print):
         ring[code] = ring_times_three(bench, t, traces)
         return value
 
-    width_code, _ = walk(width, WIDTH_CODES, WIDTH_START, WIDTH_TARGET, rising=True)
+    width_code, _ = walk(width, WIDTH_CODES, WIDTH_START, WIDTH_TARGET, rising=True, step=WIDTH_STEP)
     if frequency_code is not None:
         return rail_code, width_code, frequency_code
 
@@ -297,7 +331,8 @@ def search(bench, frequency_code=None, report=print):
         report(f"search frequency code {code}: ring times three {value / 1e9:.3f} GHz")
         return value
 
-    frequency_code, _ = walk(third_harmonic, FREQUENCY_CODES, FREQUENCY_START, FREQUENCY_TARGET, rising=False)
+    frequency_code, _ = walk(third_harmonic, FREQUENCY_CODES, FREQUENCY_START, FREQUENCY_TARGET, rising=False,
+                             step=FREQUENCY_STEP)
     return rail_code, width_code, frequency_code
 
 
@@ -310,3 +345,80 @@ def ring_times_three(bench, t, traces):
     opened = float(rising[0])
     closed = opened + bench.gate_width(t, traces, TRIM_VDD)
     return measure.ring_third_harmonic(t, [traces[node] for node in RING_NODES], opened, closed)
+
+
+# The header's lines that only set the corner's own conditions, and comment lines
+CORNER_LINE = re.compile(r"^\s*(\*|\.temp\b|\.param\s+vdd(io)?\s*=)", re.IGNORECASE)
+INCLUDE_LINE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE)
+
+
+def die_key(includes, frequency_code=None):
+    """Key of the die that a search trims: what its deck simulates, less the corner's conditions.
+
+    includes are the deck's included files, the signoff header first. Every search run sets its
+    temperature and supply itself and check_conditions stops a run at any other, so the header's
+    .temp and .param vdd lines are left out, and so are comment lines: the two corners of one
+    process, and the benches of one mismatch sample, which draw the same mismatch from the same
+    seed and netlist, share a key. Files that an included file includes in turn are read too,
+    but for the kit's. The search's own modules are part of the key, so a change to them starts
+    new records.
+    """
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    digest = hashlib.sha256()
+
+    def add(path, header):
+        path = Path(path)
+        text = path.read_text()
+        kept = [line for line in text.splitlines() if not (header and CORNER_LINE.match(line)) and not line.startswith("*")]
+        digest.update("\n".join(kept).encode() + b"\0")
+        for line in kept:
+            match = INCLUDE_LINE.match(line)
+            if match and not match.group(1).startswith(kit):
+                add(path.parent / match.group(1), False)
+
+    for number, path in enumerate(includes):
+        add(path, number == 0)
+    digest.update(CIRCUIT.encode() + b"\0" + repr(frequency_code).encode() + b"\0")
+    for module in ("trim.py", "measure.py", "session.py"):
+        digest.update((Path(__file__).parent / module).read_bytes())
+    return digest.hexdigest()
+
+
+def held_codes(bench, includes, frequency_code=None, report=print, records=RECORDS):
+    """Rail, width and frequency codes of the die, searched once and then held, as on a trimmed die.
+
+    The first bench of a die to get here searches its codes and writes a record of them; every
+    other bench of that die waits for the record and holds the same codes. The record keeps the
+    search's lines and says which run made it. A search that fails writes no record, so the next
+    bench searches again. Leaves the rail code and level set on the bench.
+    """
+    key = die_key(includes, frequency_code)
+    records.mkdir(parents=True, exist_ok=True)
+    path = records / f"{key}.json"
+    with open(records / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            record = json.loads(path.read_text())
+            report(f"codes held from the trim record {key[:16]}, searched by {record['searched_by']}")
+            for line in record["lines"]:
+                report(f"record: {line}")
+            bench.rail_code, bench.rail_level = record["rail_code"], record["rail_level"]
+            return tuple(record["codes"])
+        lines = []
+
+        def note(line):
+            lines.append(line)
+            report(line)
+
+        codes = search(bench, frequency_code, note)
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        sample = os.environ.get("SIGNOFF_SEED") or "none"
+        folder = Path(bench.folder).resolve()
+        shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+        record = {"codes": list(codes), "rail_code": bench.rail_code, "rail_level": bench.rail_level, "lines": lines,
+                  "searched_by": f"the run in {shown} at {corner}, sample {sample}"}
+        written = path.with_suffix(".part")
+        written.write_text(json.dumps(record, indent=1) + "\n")
+        written.replace(path)
+        report(f"codes searched and written to the trim record {key[:16]}")
+        return codes

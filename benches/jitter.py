@@ -18,11 +18,12 @@ RAIL_STEP = 0.02
 def search(folder, header, netlist):
     """Codes of the trim search on the whole circuit."""
     deck = folder / "search.sp"
-    deck.write_text(deck_text("Agrip jitter search", [header, netlist, ROOT / "cells" / "agrip.spice"], trim.CIRCUIT))
+    includes = [header, netlist, ROOT / "cells" / "agrip.spice"]
+    deck.write_text(deck_text("Agrip jitter search", includes, trim.CIRCUIT))
     log = folder / "search.log"
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
-        codes = trim.search(bench, None, lambda line: print(line, flush=True))
+        codes = trim.held_codes(bench, includes, None, lambda line: print(line, flush=True))
     measure.check_conditions(log.read_text(), bench.expected)
     return codes
 

@@ -26,11 +26,12 @@ PLOT_BAND = (0.02e9, 15e9)
 def reference(folder, header, netlist, corner_vdd, corner_temp):
     """Trim search and the two-burst run at the corner on the whole circuit; the second burst's figures."""
     deck = folder / "reference.sp"
-    deck.write_text(deck_text("Agrip model reference", [header, netlist, ROOT / "cells" / "agrip.spice"], trim.CIRCUIT))
+    includes = [header, netlist, ROOT / "cells" / "agrip.spice"]
+    deck.write_text(deck_text("Agrip model reference", includes, trim.CIRCUIT))
     log = folder / "reference.log"
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
-        rail_code, width_code, frequency_code = trim.search(bench, None, lambda line: print(line, flush=True))
+        rail_code, width_code, frequency_code = trim.held_codes(bench, includes, None, lambda line: print(line, flush=True))
         t, traces = bench.run("final", corner_vdd, corner_temp, width_code, frequency_code, FINAL_STOP,
                               trim.SEARCH_VECTORS)
     measure.check_conditions(log.read_text(), bench.expected)

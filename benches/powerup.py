@@ -82,7 +82,7 @@ def main():
     log = folder / "search.log"
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
-        codes = trim.search(bench, None, lambda line: print(line, flush=True))
+        codes = trim.held_codes(bench, cells, None, lambda line: print(line, flush=True))
     measure.check_conditions(log.read_text(), bench.expected)
     print(f"rail_code = {codes[0]}\nwidth_code = {codes[1]}\nfrequency_code = {codes[2]}", flush=True)
 

@@ -63,7 +63,8 @@ def main():
           f"held at {corner_vdd:g} V and {corner_temp:g} C", flush=True)
 
     deck = folder / "pulse.sp"
-    deck.write_text(deck_text("Agrip pulse bench", [header, netlist, ROOT / "cells" / "agrip.spice"], trim.CIRCUIT))
+    includes = [header, netlist, ROOT / "cells" / "agrip.spice"]
+    deck.write_text(deck_text("Agrip pulse bench", includes, trim.CIRCUIT))
     log = folder / "session.log"
     extracted = "xring_xbank1_plate4" in Path(netlist).read_text()
     plate_node = PLATE["extracted" if extracted else "schematic"]
@@ -72,7 +73,7 @@ def main():
     vectors = VECTORS + stress_vectors + [f"v({plate_node})"] * options.plate
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
-        rail_code, width_code, frequency_code = trim.search(bench, options.frequency_code,
+        rail_code, width_code, frequency_code = trim.held_codes(bench, includes, options.frequency_code,
                                                             lambda line: print(line, flush=True))
 
         # Measure two bursts at the corner with the codes held

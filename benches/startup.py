@@ -32,12 +32,13 @@ def main():
     print(f"startup bench at {os.environ.get('SIGNOFF_CORNER', '?')}, sample {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
 
     includes = [header, netlist] + [ROOT / "cells" / name for name in OTHER_CELLS] * options.core_only
+    includes.append(ROOT / "cells" / "agrip.spice")
     deck = folder / "startup.sp"
-    deck.write_text(deck_text("Agrip start-up bench", includes + [ROOT / "cells" / "agrip.spice"], trim.CIRCUIT))
+    deck.write_text(deck_text("Agrip start-up bench", includes, trim.CIRCUIT))
     log = folder / "session.log"
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
-        rail_code, _, frequency_code = trim.search(bench, None, lambda line: print(line, flush=True))
+        rail_code, _, frequency_code = trim.held_codes(bench, includes, None, lambda line: print(line, flush=True))
 
         # Start the held ring at the corner
         vectors = ["v(xdut.gate)"] + list(NODES.values())

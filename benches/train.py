@@ -26,11 +26,12 @@ def main():
           f"held at {corner_vdd:g} V and {corner_temp:g} C", flush=True)
 
     deck = folder / "train.sp"
-    deck.write_text(deck_text("Agrip train bench", [header, netlist, ROOT / "cells" / "agrip.spice"], trim.CIRCUIT))
+    includes = [header, netlist, ROOT / "cells" / "agrip.spice"]
+    deck.write_text(deck_text("Agrip train bench", includes, trim.CIRCUIT))
     log = folder / "session.log"
     with Session(deck, log, cwd=folder) as session:
         bench = trim.TrimBench(session, log, folder)
-        codes = trim.search(bench, None, lambda line: print(line, flush=True))
+        codes = trim.held_codes(bench, includes, None, lambda line: print(line, flush=True))
         print(f"running {EDGES} bursts at 20 MHz", flush=True)
         t, traces = bench.run("train", corner_vdd, corner_temp, codes[1], codes[2], STOP, VECTORS, edges=EDGES)
     measure.check_conditions(log.read_text(), bench.expected)
