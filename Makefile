@@ -54,14 +54,21 @@ ring_vring: setup
 	python3 benches/ring_vring_table.py --output results/ring_vring.md \
 		$(foreach corner,$(VRING_CORNERS),build/ring_vring/$(corner)/spec/ring_vring/$(corner)/points.csv)
 
-# Run the held codes at the crossings of supply and temperature on each process
+# Run the held codes at the crossings of supply and temperature on each process, and the
+# skewed processes at 1.2 V and 27 C
 CROSSING_CORNERS := slow_hot typ fast_hot
+SKEWED_CORNERS := sf fs
+OUTSIDE_CONFIG := signoff/recorded/outside.toml
 CROSSING_JOBS ?= 2
 crossings: setup layout
 	mkdir -p build/crossings results
 	pids=""; for corner in $(CROSSING_CORNERS); do \
 		signoff sim signoff/agrip.toml pulse --corner $$corner --samples 0 -j $(CROSSING_JOBS) \
 			--at vdd=1.08,1.32 --at temp=-40,125 --out build/crossings/$$corner > build/crossings/$$corner.txt & \
+		pids="$$pids $$!"; \
+	done; for corner in $(SKEWED_CORNERS); do \
+		signoff sim $(OUTSIDE_CONFIG) pulse --corner $$corner --samples 0 -j 1 \
+			--out build/crossings/$$corner > build/crossings/$$corner.txt & \
 		pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	python3 benches/crossings_table.py --output results/crossings.md build/crossings/*/spec/pulse/*/command.log; \
@@ -124,7 +131,6 @@ crossings_blocks: setup
 	python3 benches/crossings_blocks_table.py --output results/crossings_blocks.md build/crossings_blocks
 
 # Fire 20 bursts of a 20 MHz train at the five corners, outside CI
-OUTSIDE_CONFIG := signoff/recorded/outside.toml
 TRAIN_JOBS ?= 3
 train: setup layout
 	mkdir -p results build/train

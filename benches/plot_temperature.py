@@ -70,6 +70,12 @@ def main():
     # Read the logs and the peak row
     print(f"reading {len(options.logs)} pulse bench logs", flush=True)
     points = load(options.logs)
+    # The skewed processes run at the trim point alone, so they have no line against temperature
+    skewed = [point for point in points if point["process"] not in PROCESSES]
+    if skewed:
+        print(f"leaving out {len(skewed)} points of {', '.join(sorted({point['process'] for point in skewed}))}, "
+              "run at one temperature only", flush=True)
+    points = [point for point in points if point["process"] in PROCESSES]
     supplies, temperatures = check_grid(points)
     if len(supplies) > len(STYLES):
         fail(f"{len(supplies)} supplies, at most {len(STYLES)} can be told apart")

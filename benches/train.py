@@ -49,7 +49,8 @@ def main():
         if "peak_ghz" not in burst:
             raise measure.WaveformError(f"burst {number} of the train was not found")
         start, stop = measure.burst_window(edge)
-        burst["vring_before_v"] = measure.mean_over(t, rail, edge - BEFORE, edge - 0.1e-9)
+        # The first edge comes 1 ns after the start, so its window starts with the record
+        burst["vring_before_v"] = measure.mean_over(t, rail, max(edge - BEFORE, 0.1e-9), edge - 0.1e-9)
         burst["vring_low_v"] = float(rail[(t >= start) & (t <= stop)].min())
         burst["pulses_per_edge"] = count
         figures.append(burst)

@@ -87,15 +87,20 @@ supply and temperature, in this order. First take the rail code whose idle vring
 the second half of a 100 ns run with the trigger held low, is nearest 1.00 V. Then, with
 frequency code 3, take the width code whose gate pulse is nearest 0.85 ns. Then, with that
 width code, take the frequency code whose ring frequency times three is nearest 8.1 GHz, the
-geometric middle of the band. Each search walks from code 3 while the distance falls, and
-where two codes are equally near the lower one is taken. The width and the ring are read on
+geometric middle of the band. Each search measures code 3, moves to the code that the mean
+step per code predicts (3% of vring, 11% of the gate and 6.5% of the ring, read off the
+searches on the three processes) and walks from there while the distance falls; as the
+distance falls and then rises along the codes, this gives the code that a walk from code 3
+gives, in fewer runs. Where two codes are equally near the lower one is taken. The width and the ring are read on
 the second of two bursts 50 ns apart, because the first burst after a DC operating point
 starts from a state that a pulse train never reaches. The ring frequency is read from the
 rising edges of the three ring nodes while the gate is high, and not from the output's
 spectral peak, which stays near the filter's centre when the ring is too slow for the gate.
 Because vring, the gate and the ring nodes are internal nets, the codes come from the
-testbench, and this datasheet gives no procedure on silicon. The table gives the codes
-chosen in the sign-off run.
+testbench, and this datasheet gives no procedure on silicon. In the benches, as on a trimmed
+die, one search sets the codes of each process and mismatch sample, and every bench of that
+die holds them (the first bench writes a record of the search, and the others read it). The
+table gives the codes chosen in the sign-off run.
 
 =======  =========  ===========  ==========  =========  ==============  ======================
 Process  Rail code  vring (V)    Width code  Gate (ns)  Frequency code  Ring times three (GHz)

@@ -108,10 +108,12 @@ items with their figures.
    * - R12
      - The run-time estimate left out faults and layout checks.
      - minor
-     - The width search walks from code 0, and the frequency search starts at code 0 from
-       the width search's own run and walks while the distance falls. Runs leave the step
-       to the truncation error with trtol=1 and a 400 ps limit, and use KLU.
-     - CI's run time, printed by ``.ci/run`` and recorded in the README.
+     - Each code walk measures code 3 and starts again from the code that the step per
+       code predicts; the frequency walk takes code 3 from the width search's own run. The
+       benches of one die hold the codes of one search through its record. Runs leave the
+       step to the truncation error with trtol=1 and a 400 ps limit, and use KLU.
+     - CI's run time, printed by ``.ci/run`` and recorded in the README. The record's
+       key and the predicted walks have tests of their own (``tests/test_trim_record.py``).
    * - S1
      - An inductor across the coupling capacitor, as the plan's remedy for rejection,
        closes a DC path vdd, L1, inductor, L2, vss and draws tens of mA.

@@ -963,6 +963,16 @@ amplifier is off, and at -40 C only leakage sets the level of such nodes.
        shunt outweighed the off plates' leakage and an off plate of glitch_gen swung to
        -0.81 V; at 10 Tohm, 100 Tohm and 1 Pohm the glitch and pulse benches found no
        operating point again
+   * - 4
+     - The glitch deck of the clean-clone CI run of commit 38fef3b at slow_cold, split into
+       operating-point decks (scratch runs of 2026-12-24): the drawn core alone with its gate
+       at 0 V from a source, glitch_gen alone into 100 fF, both together with KLU, with
+       itl1 1000, gmin 1e-10 and 1e-11 S, abstol 1e-10, rshunt 10 Tohm, and with every rsil
+       segment of the extracted core replaced by a linear resistor of its value
+     - The core alone reached its operating point through ngspice's transient operating
+       point with either solver, and glitch_gen alone by gmin stepping. Together every
+       variant failed, with every node NaN and ngspice's last trouble at the trigger input.
+       With the planted fault that holds the gate high the same deck converged at slow_cold.
 
 None was kept. The rows of those benches stand as not measured at slow_cold. A circuit that
 gives the middle nodes a level of their own at idle, or a transient that starts from the trim
@@ -982,3 +992,29 @@ with 0.98 of the burst within the gate (single-corner pulse runs on 2026-12-23).
 then also lasts longer: 1.21 ns at fast_cold against the 1.2 ns row (1.105 ns before), and
 2.2 pJ more at typ. Keeping the second inverter at 4/2 um gave 0.193 to 0.200 V at slow_hot
 and 1.19 ns at fast_cold, so neither sizing meets both rows; the wider one was kept.
+
+CI past its time limit
+----------------------
+
+The project's CI stopped the clean-clone run of commit b0f9b25 at its 7200 s limit, inside
+``make check``. Every bench built on the trim search (pulse, startup, model, jitter,
+power-up and the core's startup) searched the three codes again at each corner and mismatch
+sample: 46 searches, where three processes and eight samples give 14 different dies (11 in
+the agrip configuration and 3 in pulse_core's). In the part of that run that was kept, the
+two corners of one process searched the same codes run for run (slow_hot and slow_cold,
+fast_cold and fast_hot). Each walk also stepped one code at a time from code 3, so ff took
+five rail runs, five width runs and four frequency runs.
+
+Each die's codes are now searched once and held by every bench of that die, as on a trimmed
+die: the first bench writes a record keyed by its deck's contents less the corner's
+temperature and supply, and the others wait for it. Each walk starts from the code that the
+step per code, read off the searches of that run, predicts from its first run. At fast_hot
+the search took eight runs instead of fourteen (single-corner pulse run of 2026-12-24, 7 min
+11 s on its own), and a startup run at fast_cold then held the record's codes and took 1 min
+53 s. The clean-clone run of commit 38fef3b then took 4530 s: 2915 s for the agrip rows,
+1585 s for its planted faults and 574 s for the core's rows, side by side with the agrip
+rows. A failing operating point at slow_cold still costs each bench that runs there several
+minutes, the glitch bench took 9 to 14 minutes a corner with the Sparse solver, and the
+filter fault's model runs at five corners on the quarter of the cores that the sign-off
+command gives each fault. KLU was then set for every deck (see the ``[spice]`` options).
+

@@ -65,3 +65,10 @@ def test_a_corner_without_process_stops(tmp_path):
     point = table.read(write(tmp_path, HEADER.replace("fast_hot", "other") + burst(1, 0.25) + burst(2, 0.25)),
                        table.PROCESSES | {"other": "ss"})
     assert point["process"] == "ss"
+
+
+def test_a_skewed_process_is_read_at_its_trim_point(tmp_path):
+    point = table.read(write(tmp_path, HEADER.replace("fast_hot", "sf").replace("1.32 V and -40 C", "1.2 V and 27 C")
+                             + burst(1, 0.25) + burst(2, 0.26)))
+    assert (point["process"], point["vdd"], point["temp"], point["vpp_v"]) == ("sf", 1.2, 27.0, 0.26)
+    assert "sf" not in table.CROSSED and set(table.SKEWED) == {"sf", "fs"}

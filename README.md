@@ -31,7 +31,8 @@ signoff/agrip.toml BENCH --corner CORNER`, and `signoff/pulse_core.toml` for the
 2026-12-23, on the circuits and benches of this revision, with pulse_core extracted from its
 layout and the other blocks as schematics with wire loads. `.ci/run` on a clean clone ran the
 same benches at every corner and sample (see CI below). The codes are searched at each
-corner's process, 1.2 V and 27 C, then held. Each pulse figure counts both bursts of the
+corner's process, 1.2 V and 27 C, then held: one search for each process and mismatch
+sample, whose record every bench of that die reads (`held_codes` in `agrip/trim.py`). Each pulse figure counts both bursts of the
 bench. The rows that are not met, and the rows that could not be measured at slow_cold, are
 listed with their reasons in `signoff/pending`, and `doc/datasheet.rst` gives each block's
 figures.
@@ -166,7 +167,7 @@ burst.
 | `layout/pulse_core.py` | the KLayout script that draws pulse_core from the kit's PCells |
 | `agrip/model.py` | the model of errors and noise, one relation a function |
 | `agrip/blocks.py` | the block simulations that the model and jitter benches share |
-| `agrip/trim.py`, `agrip/measure.py` | the trim search on the whole circuit and the waveform measures |
+| `agrip/trim.py`, `agrip/measure.py` | the trim search on the whole circuit, its records in `build/trim_records`, and the waveform measures |
 
 ## Set-up
 
@@ -192,11 +193,11 @@ matplotlib from PyPI. Each of these packages is served, so no substitute is used
 | `make layout_png` | draws pulse_core and pictures it in `doc/pulse_core_layout.png` |
 | `make pulse` | simulates one trimmed burst at typ and plots it to `doc/pulse_typ.png` |
 | `make ring_vring` | characterises the loaded ring against vring into `results/ring_vring.md` |
-| `make crossings` | runs the held codes at the crossings of supply and temperature into `results/crossings.md` |
+| `make crossings` | runs the held codes at the crossings of supply and temperature, and sf and fs at 1.2 V and 27 C, into `results/crossings.md` |
 | `make recorded` | runs the pulse bench with held codes into `results/held_codes.md` |
 | `make spectra` | runs the pulse at every frequency code at the three trim points into `results/trim_spectra.md` and `doc/trim_spectra.png` |
 | `make crossings_blocks` | runs each block's bench at the supply and passive crossings into `results/crossings_blocks.md` |
-| `make train` | runs 20 bursts of a 20 MHz train at the five corners and sf, fs into `results/train.md` (outside CI) |
+| `make train` | runs 20 bursts of a 20 MHz train at the five corners into `results/train.md` (outside CI) |
 | `make datasheet_plots` | draws `doc/frequency_temperature.png` from `make crossings` and `doc/train_mask.png` from the last `make check` |
 
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
