@@ -1,6 +1,9 @@
 * Glitch generator gate pulse
 
-.option method=gear reltol=1e-4
+* KLU gave the figures of Sparse to four digits at typ in about half the time, and at
+* slow_cold it stops a failing operating point in seconds (a signoff sim run at typ and a
+* scratch operating-point deck at slow_cold, 2026-12-24)
+.option method=gear reltol=1e-4 klu
 
 * Supplies
 * The ring rail is shared, and glitch_gen takes it through a 0 V source so that

@@ -161,7 +161,8 @@ The first two plots come from the single-corner pulse runs of revision 3 on 2026
 other plots of this section and their paragraphs come from the runs of revision 2 (commit
 c7510cf, before the rail code, the cascode, the decoded bank and the redrawn core), and they
 were not redrawn. ``make crossings``, ``make spectra`` and ``make datasheet_plots`` redraw
-them from the present design.
+them from the present design; ``make crossings`` ran on 2026-12-24 (``results/crossings.md``),
+but ss gave no burst at -40 C there, and the temperature plot needs every point.
 
 .. figure:: pulse_typ.png
 
@@ -190,6 +191,10 @@ With the codes held, the peak of the second burst rises with temperature on ever
 at both supplies. From -40 to 125 C it moves by 0.47 to 0.65 GHz on ss, 0.78 to
 1.10 GHz on tt and 1.50 to 1.54 GHz on ff. Over both bursts the highest peak of a process over
 its lowest is 1.148 on ss, 1.164 on tt and 1.236 on ff, inside the held-code budget of 1.34.
+In ``make crossings`` on the present design (2026-12-24) it was 1.088 on tt and on ff, and
+1.047 over the two ss points at 125 C. The skewed processes at 1.2 V and 27 C gave 8.06 to
+8.19 GHz and 0.272 V on sf (codes 2, 3, 5) and 7.84 to 7.98 GHz and 0.381 V on fs (codes 6,
+2, 5), with fs's rail 1.45% from 1.00 V.
 All twelve points gave one burst per edge and met the peak, rejection and duration rows. Three
 ff points missed vpp (0.184 V at 1.08 V and 125 C, 0.184 V at 1.32 V and -40 C, 0.183 V at
 1.32 V and 125 C).
@@ -502,8 +507,13 @@ slow_cold                      the whole circuit's operating point at ss, -40 C 
                                does not converge on the drawn core, so the pulse, model,
                                startup and glitch rows are not measured there.
 Dither mode                    the trigger input, the PN dither and its logic are not built.
-Runs not made                  ``make train``, ``make crossings``, ``make crossings_blocks``,
-                               ``make spectra``, ``make recorded`` and ``make ring_vring``
-                               were not run on this revision, and the files in results/ come
-                               from revision 2.
+20 MHz train                   over 20 bursts the peak moves by up to +4.09% from the second
+                               burst's at slow_hot, and vring dips by up to 3.41% at fast_hot
+                               (``make train`` on 2026-12-24, results/train.md).
+Crossings                      ff misses the envelope row at three of its four crossings,
+                               up to 1.31 ns at 1.08 V and -40 C, and ss at -40 C does not
+                               run (``make crossings`` on 2026-12-24).
+Runs not made                  ``make crossings_blocks``, ``make spectra``, ``make recorded``
+                               and ``make ring_vring`` were not run on this revision, and
+                               their files in results/ come from revision 2.
 =============================  ===============================================================

@@ -1016,5 +1016,19 @@ the search took eight runs instead of fourteen (single-corner pulse run of 2026-
 rows. A failing operating point at slow_cold still costs each bench that runs there several
 minutes, the glitch bench took 9 to 14 minutes a corner with the Sparse solver, and the
 filter fault's model runs at five corners on the quarter of the cores that the sign-off
-command gives each fault. KLU was then set for every deck (see the ``[spice]`` options).
+command gives each fault. KLU was then set for every deck, which the next entry takes back
+to the glitch deck alone.
+
+KLU for every deck
+------------------
+
+KLU in the sign-off options gave the glitch and ring_supply benches' figures of Sparse to four
+digits at typ, the glitch bench in about half the time (single-corner runs of 2026-12-24),
+and the clean-clone run of commit fdb96a4 took 3381 s. But in that run the ring_supply
+bench's broken-loop copy, whose operating point sets the loop gain's bias, settled at 0.110 V
+against 0.997 V at fast_cold, so the loop-gain rows and the rest of that deck gave no value
+there. The check that the bench prints for that point caught it. Its circuit has a second
+solution near the low rail, which Sparse's path misses and KLU's found; only typ had been
+compared. KLU stays in the glitch deck, where the drawn core is the matrix's bulk, and in the
+trim and block decks that chose it before; the sign-off options are Sparse again.
 

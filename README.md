@@ -74,11 +74,18 @@ burst grows while the gate is high and ends within about 0.4 ns of the gate's fa
 switches open through their resistor. At fast_cold the spectrum has a second lobe near
 7.2 GHz, 8.8 dB under the 8.8 GHz peak.
 
-The files in `results/` and the plots `doc/frequency_temperature.png`, `doc/train_mask.png`
-and `doc/trim_spectra.png` come from the runs of revision 2 (commit c7510cf) and were not
-redrawn. `make crossings` (now with sf and fs at 1.2 V and 27 C), `make crossings_blocks`,
-`make spectra`, `make recorded`, `make ring_vring` and `make train` were not run on this
-revision.
+`results/crossings.md` comes from `make crossings` on 2026-12-24, on this design: tt, sf and
+fs meet the specification's burst rows (count, vpp, peak, rejection and duration) at each of
+their points, ss meets them at 125 C and did not run at -40 C (the operating point, as at
+slow_cold), and ff misses the duration row at three of its four crossings, up to 1.31 ns at
+1.08 V and -40 C. `results/train.md` comes from `make train` on 2026-12-24: over 20 bursts
+at 20 MHz the peak moves by -2.24 to +4.09% from the second burst's at slow_hot, the widest,
+more than the 1% that the plan gives a train, vring dips by up to 3.41% within a burst
+(fast_hot), and slow_cold did not run. The other files in `results/` and the plots
+`doc/frequency_temperature.png`, `doc/train_mask.png` and `doc/trim_spectra.png` come from
+the runs of revision 2 (commit c7510cf) and were not redrawn: the temperature plot needs
+every ss point, and `make crossings_blocks`, `make spectra`, `make recorded` and `make
+ring_vring` were not run on this revision.
 
 ### Model
 
