@@ -213,8 +213,12 @@ which `make check` prints first. While you design, run one bench at one corner, 
 `signoff sim signoff/agrip.toml pulse --corner typ --samples 0`.
 
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its own run
-time as its last line. On 2026-12-23 `.ci/run` on a clean clone of commit c7510cf with an
-empty HOME took 1404 s (23 minutes) on 8 cores: 868 s for the agrip specification and 518 s
-for the planted faults. Most of the faults' time is the model bench again at five corners with
-the filter fault, two corners at a time, because the sign-off command gives each of the four
-faults a quarter of the cores.
+time as its last line. On 2026-12-24 `.ci/run` on a clean clone of commit 557fc70 with an
+empty HOME took 4126 s (69 minutes) on 8 cores, against the plan's 30 minutes, and both configurations
+ended with SIGNOFF OPEN: 2681 s for the agrip rows, 1419 s for its planted faults
+and 586 s for the core's rows, which run beside the agrip rows. The benches of one die
+hold the codes of one trim search (see Results). The filter fault's model bench runs at five
+corners on the quarter of the cores that the sign-off command gives each of the four faults.
+That fault and the glitch fault stand in `signoff/pending`, since their rows are not measured
+at slow_cold without the fault either. The earlier run of commit b0f9b25, in which every
+bench searched its own codes, did not finish within CI's 7200 s.
