@@ -10,10 +10,12 @@ xn1 n2 n1 source1 vss sg13_lv_nmos w=39u l=0.13u ng=13   ; drives the drawn node
 xfooter1 source1 gate vss vss sg13_lv_nmos w=78u l=0.13u ng=26   ; twice the stage NMOS
 xr1 n2 feedback1 vss rsil w=0.5u l=180u   ; 2.5 kohm at typ, shorter than revision 2 for speed and bank span
 xtn1 feedback1 gate n1 vss sg13_lv_nmos w=2u l=0.13u ng=1   ; well under 1 kohm next to the rsil
-xtp1 feedback1 gate_b n1 vring sg13_lv_pmos w=2u l=0.13u ng=1
+xtp1 feedback1 gate_b n1 vring sg13_lv_pmos w=2u l=0.13u ng=1   ; pairs xtn1 as a transmission gate
 xh1p n1 gate vring vring sg13_lv_pmos w=1u l=0.13u ng=1   ; holds n1 high, restores it within 5 ns after a burst
-xh1n n1 vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xh1n n1 vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; off, loads n1 as the holders load the other nodes
 
+* Stages 2 and 3 repeat stage 1 device for device, so the three nodes load alike; only the
+* holders' gate nets differ, and the off holders (gate at vdd or vss) match their load.
 xp2 n3 n2 vring vring sg13_lv_pmos w=58.5u l=0.13u ng=13
 xn2 n3 n2 source2 vss sg13_lv_nmos w=39u l=0.13u ng=13
 xfooter2 source2 gate vss vss sg13_lv_nmos w=78u l=0.13u ng=26
@@ -39,7 +41,7 @@ xh3n n3 vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Gate inverse
 xgbp gate_b gate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2   ; three switch gates and one holder
-xgbn gate_b gate vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xgbn gate_b gate vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; half the PMOS
 
 * Code decoder
 xdecoder ftrim0 ftrim1 ftrim2 on1 on2 on3 on4 on5 on6 on7 vring vss ring_decoder
@@ -55,8 +57,8 @@ xbank3 n3 on1 on2 on3 on4 on5 on6 on7 on1 on2 on3 on4 on5 on6 on7 vring vss ring
 
 * Node capacitors
 xcn1 n1 vss cap_cmim w=1.2u l=1.2u   ; smallest plate, left for balancing the drawn nodes
-xcn2 n2 vss cap_cmim w=1.2u l=1.2u
-xcn3 n3 vss cap_cmim w=1.2u l=1.2u
+xcn2 n2 vss cap_cmim w=1.2u l=1.2u   ; as xcn1
+xcn3 n3 vss cap_cmim w=1.2u l=1.2u   ; as xcn1
 
 .ends ring_osc
 

@@ -25,7 +25,7 @@ xcbias sense bias_p cap_cmim w=20u l=20u   ; holds the mirror gates to sense abo
 xmn3 kick bias_n vss vss sg13_lv_nmos w=8u l=16u ng=4   ; copy of xmn2, holds kick near vss once running
 xmpk kick vss sense sense sg13_lv_pmos w=0.5u l=40u ng=1   ; 0.15 uA, a tenth of the mirror current
 xmns1 bias_p kick kick_stack vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; short for a high threshold
-xmns2 kick_stack kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmns2 kick_stack kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; second of the stacked pair, 3 pA at typ once running
 
 * Reference voltage
 * vref is an NMOS diode voltage plus the PTAT drop on xr2. The diode is a weak-inversion
@@ -43,11 +43,11 @@ xrcode4 sense code4 vss rsil w=0.5u l=316.8u b=9   ; 43.4 kohm, four code steps
 xrcode2 code4 code2 vss rsil w=0.5u l=158.4u b=9   ; 21.7 kohm
 xrcode1 code2 code1 vss rsil w=0.5u l=79.2u b=9   ; 10.9 kohm, a 3% step, since vref also rises with vring
 xswitch4 sense rtrim2 code4 sense sg13_lv_pmos w=8u l=0.13u ng=2   ; about 0.5 kohm on, under 0.2% of the divider
-xswitch2 code4 rtrim1 code2 sense sg13_lv_pmos w=8u l=0.13u ng=2
-xswitch1 code2 rtrim0 code1 sense sg13_lv_pmos w=8u l=0.13u ng=2
+xswitch2 code4 rtrim1 code2 sense sg13_lv_pmos w=8u l=0.13u ng=2   ; as xswitch4
+xswitch1 code2 rtrim0 code1 sense sg13_lv_pmos w=8u l=0.13u ng=2   ; as xswitch4
 xrtop code1 window_high vss rsil w=0.5u l=1200u b=9   ; 164 kohm, code 0 sits 1.5% under the revision 2 level
 xrwindow_high window_high feedback vss rsil w=0.5u l=81u b=3   ; 4.4 kohm, 2% of the bottom leg
-xrwindow_low feedback window_low vss rsil w=0.5u l=81u b=3
+xrwindow_low feedback window_low vss rsil w=0.5u l=81u b=3   ; matched to xrwindow_high
 xrbot window_low vss vss rsil w=0.5u l=1587.6u b=9   ; 222 kohm with xrwindow_low, 2.3 uA; 1.2 times the first cut's length saves about 0.4 uA at fast_hot
 xctop sense feedback cap_cmim w=26u l=26u   ; 1.0 pF
 xcbot feedback vss cap_cmim w=20u l=20u   ; 0.6 pF, the input gate adds 0.4 pF
@@ -56,28 +56,28 @@ xcbot feedback vss cap_cmim w=20u l=20u   ; 0.6 pF, the input gate adds 0.4 pF
 * The input pair is cascoded from sense, because in weak inversion even 4 um NMOS show
 * strong DIBL. The short loads then set the gain, and with it the crossover under the
 * train's load, where the phase margin is thinnest.
-xmt tail bias_n vss vss sg13_lv_nmos w=8u l=4u ng=4
-xmi1 mirror_cascode feedback tail vss sg13_lv_nmos w=8u l=4u ng=2
-xmi2 gain_cascode vref tail vss sg13_lv_nmos w=8u l=4u ng=2
+xmt tail bias_n vss vss sg13_lv_nmos w=8u l=4u ng=4   ; 3.2 uA at typ, a quarter of xmn2's length for 2.7 times its current
+xmi1 mirror_cascode feedback tail vss sg13_lv_nmos w=8u l=4u ng=2   ; 1.6 uA each at typ, 32 um2 each for matching
+xmi2 gain_cascode vref tail vss sg13_lv_nmos w=8u l=4u ng=2   ; matched to xmi1
 xmc1 mirror sense mirror_cascode vss sg13_lv_nmos w=1u l=0.5u ng=1   ; narrow, little capacitance on gain
-xmc2 gain sense gain_cascode vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmc2 gain sense gain_cascode vss sg13_lv_nmos w=1u l=0.5u ng=1   ; matched to xmc1
 xml1 mirror mirror vdd vdd sg13_lv_pmos w=1u l=0.35u ng=1   ; short, sets the loop gain
-xml2 gain mirror vdd vdd sg13_lv_pmos w=1u l=0.35u ng=1
+xml2 gain mirror vdd vdd sg13_lv_pmos w=1u l=0.35u ng=1   ; matched to xml1
 
 * Gate driver
 * The pass gate hangs on a diode that carries a 36th of the pass current, so its pole
 * follows the load and the amplifier sees only xmbp. The chain's leakage at ff, 125 C
 * is multiplied by 36 in the pass device, hence the long NMOS and the 0.5 um xmbp.
-xmbp follow gain vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xmbn follow follow vss vss sg13_lv_nmos w=1u l=2u ng=1
-xmbm drive follow vss vss sg13_lv_nmos w=1u l=2u ng=1
+xmbp follow gain vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1   ; 0.23 uA at typ, the only load that the amplifier's output sees
+xmbn follow follow vss vss sg13_lv_nmos w=1u l=2u ng=1   ; long diode for follow, 0.23 uA at typ
+xmbm drive follow vss vss sg13_lv_nmos w=1u l=2u ng=1   ; copy of xmbn, 0.32 uA at typ into the pass diode
 xmbd drive drive vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; half a pass finger
 
 * Loop start
 * detect holds the pass device on until sense is up and the reference carries current,
 * because the amplifier has no valid vref before that.
 xmdp detect sense vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1   ; weak, under 0.1 uA once released
-xmdn detect sense detect_stack vss sg13_lv_nmos w=1u l=0.5u ng=1
+xmdn detect sense detect_stack vss sg13_lv_nmos w=1u l=0.5u ng=1   ; 0.2 nA at typ once sense is up
 xmdr detect_stack bias_n vss vss sg13_lv_nmos w=8u l=16u ng=4   ; copy of xmn2
 xmsd drive detect vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; overrides the amplifier at power-up
 
@@ -86,14 +86,14 @@ xmsd drive detect vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; overrides the ampli
 * flips where vring leaves the 2% band around the level that vref sets.
 xmch_tail ch_tail bias_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1   ; a sixteenth of xmn2, about 0.09 uA
 xmch1 ch_mirror window_high ch_tail vss sg13_lv_nmos w=4u l=4u ng=1   ; 16 um2 for an offset well under the 10 mV band
-xmch2 above_low vref ch_tail vss sg13_lv_nmos w=4u l=4u ng=1
-xmchl1 ch_mirror ch_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1
-xmchl2 above_low ch_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1
-xmcl_tail cl_tail bias_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1
-xmcl1 cl_mirror vref cl_tail vss sg13_lv_nmos w=4u l=4u ng=1
-xmcl2 below_high window_low cl_tail vss sg13_lv_nmos w=4u l=4u ng=1
-xmcll1 cl_mirror cl_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1
-xmcll2 below_high cl_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1
+xmch2 above_low vref ch_tail vss sg13_lv_nmos w=4u l=4u ng=1   ; matched to xmch1
+xmchl1 ch_mirror ch_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1   ; long load, 0.04 uA at typ
+xmchl2 above_low ch_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1   ; matched to xmchl1
+xmcl_tail cl_tail bias_n vss vss sg13_lv_nmos w=0.5u l=16u ng=1   ; as xmch_tail
+xmcl1 cl_mirror vref cl_tail vss sg13_lv_nmos w=4u l=4u ng=1   ; as xmch1
+xmcl2 below_high window_low cl_tail vss sg13_lv_nmos w=4u l=4u ng=1   ; as xmch1
+xmcll1 cl_mirror cl_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1   ; as xmchl1
+xmcll2 below_high cl_mirror vdd vdd sg13_lv_pmos w=2u l=8u ng=1   ; as xmchl1
 
 * Ready timer
 * Any of the four conditions pulls wait to vdd: vring under the band, vring over it, the
