@@ -105,23 +105,27 @@ table gives the codes chosen in the sign-off run.
 =======  =========  ===========  ==========  =========  ==============  ======================
 Process  Rail code  vring (V)    Width code  Gate (ns)  Frequency code  Ring times three (GHz)
 =======  =========  ===========  ==========  =========  ==============  ======================
-ss       1          1.003        0           0.865      1               7.82 (8.43 at code 0)
-tt       4          1.013        3           0.883      5               8.01
-ff       6          0.993        6           0.863      7               9.02
+ss       1          1.003        0           0.866      1               7.81 (8.42 at code 0)
+tt       4          1.013        3           0.884      5               8.01
+ff       6          0.993        6           0.863      7               9.01
 =======  =========  ===========  ==========  =========  ==============  ======================
 
-The codes come from the pulse bench's searches on the extracted core (slow_hot, typ and
-fast_cold of ``make check`` and single-corner runs on 2026-12-23).
+The codes come from the searches on the extracted core in the clean-clone ``.ci/run`` of
+commit 557fc70 on 2026-12-24 (the pulse bench at slow_cold, typ and fast_cold, whose records
+the other benches held).
 
 Electrical characteristics
 --------------------------
 
-The table has one line for each row that the runs of this revision measured. Minimum and
-maximum are taken over the corners that ran and, for the pulse figures, over both bursts.
-Typical is the typ corner. The slow_cold corner gave no figures for the pulse, model, startup
-and glitch rows (see Open items). The mismatch rows, the DC current through the filter and the
-jitter estimate are judged by ``.ci/run`` and were not in the runs that this table was made
-from. The idle current comes from ``make check`` before the buffer switches were resized.
+The table has one line for each row that the runs of this revision measured, read from the
+clean-clone ``.ci/run`` of commit 557fc70 on 2026-12-24; the single-corner runs of 2026-12-23
+on the same circuits gave the same figures. Minimum and maximum are taken over the corners that
+ran and, for the pulse figures, over both bursts. Typical is the typ corner. The slow_cold
+corner gave no figures for the pulse, model, startup, jitter and glitch rows (see Open items).
+Over the eight mismatch samples at typ vpp was 0.306 to 0.355 V, the peak 7.84 to 8.36 GHz,
+the ring start-up 185 to 198 ps and the rail 0.37 to 1.55% from 1.00 V, all within their rows.
+The filter carried 6.3 pA from vdd at most, and the jitter estimate, a stretch row, was 1.15 to
+1.62 ps against 3 ps.
 
 ==========================================  =================  ===========  ================  =============  ======
 Row and unit                                Minimum            Typical      Maximum           Limit          Status
@@ -132,7 +136,7 @@ Spectral peak (GHz)                         7.58 slow_hot      8.00/8.13    9.38
 Rejection in 4.9 to 5.9 GHz (dB)            16.0 slow_hot      22.5/24.8    24.8 typ          at least 10    met
 Envelope above 10% of peak (ns)             0.873 slow_hot     1.10/1.12    1.214 fast_cold   at most 1.2    open
 Supply energy per pulse (pJ)                                   21.77                          at most 20     open
-Idle supply current (uA)                    24.3 fast_hot                   42.7 slow_hot     at most 50     met
+Idle supply current (uA)                    24.4 fast_hot                   42.7 slow_hot     at most 50     met
 Ring start-up (ps)                                             194.2        211.2 slow_hot    at most 300    met
 vring line regulation (%)                   0.007 slow_cold    0.070        0.148 fast_hot    at most 0.25   met
 vring droop in one burst (%)                1.12 slow_cold     1.49         1.62 fast_hot     at most 1      open
@@ -148,7 +152,7 @@ The energy is the supply energy over the 50 ns period of the second burst, and i
 at typ only; the bench prints 11.5 pJ at slow_hot, 22.3 pJ at fast_hot and 25.2 pJ at
 fast_cold. Idle current and ring_supply's quiescent current are held at 125 C only. The idle
 bench holds rail code 7, which at slow_hot asks for more than the 1.08 V supply gives, and
-the idle current there is 42.7 uA against 24.3 uA at fast_hot; the run does not separate its
+the idle current there is 42.7 uA against 24.4 uA at fast_hot; the run does not separate its
 parts. The
 phase margin is the lower of the margins at idle and under the train's 80 uA. The train row
 and the model's agreement come from the model bench, and the train row is a figure of the
@@ -393,12 +397,13 @@ elements of growing size on each node, through NMOS switches sized with their pl
 plates on n1 and n3 are held at vring by weak keepers, and those on n2 at vss by their off
 switches, so an off plate idles at the rail that its node leaves first.
 
-In the pulse bench searches of ``make check`` on 2026-12-23 (extracted core, 1.2 V and 27 C)
-three times the ring runs at 9.16, 8.61, 8.01 and 7.43 GHz at codes 3 to 6 on tt, 8.43 GHz
-at code 0 on ss and 9.02 GHz at code 7 on ff. A step is therefore 7.6 to 7.8% on ss, 6.4 to
-7.8% on tt and 6.1 to 6.8% on ff, and neither ss at its fastest code nor ff at its slowest
-reaches 8.1 GHz. The startup bench gives 194.2 ps at typ and
-211.2 ps at slow_hot for the third node's first transition.
+In the searches of the clean-clone ``.ci/run`` of commit 557fc70 on 2026-12-24 (extracted
+core, 1.2 V and 27 C) three times the ring runs at 9.16, 8.61 and 8.01 GHz at codes 3 to 5 on
+tt (7.43 GHz at code 6 in ``make check`` of 2026-12-23), 8.42, 7.81, 7.26 and 6.74 GHz at
+codes 0 to 3 on ss and 9.01 GHz at code 7 on ff. A step is therefore 7.5 to 7.8% on ss, 6.4 to
+7.8% on tt and 6.1 to 6.8% on ff (ff's steps from ``make check`` of 2026-12-23), and neither
+ss at its fastest code nor ff at its slowest reaches 8.1 GHz. The startup bench gives 194.2 ps
+at typ and 211.2 ps at slow_hot for the third node's first transition.
 
 out_buffer
 ~~~~~~~~~~

@@ -26,16 +26,16 @@ trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffe
 
 ## Results
 
-The figures below come from single-corner runs of the sign-off benches (`signoff sim
-signoff/agrip.toml BENCH --corner CORNER`, and `signoff/pulse_core.toml` for the phases) on
-2026-12-23, on the circuits and benches of this revision, with pulse_core extracted from its
-layout and the other blocks as schematics with wire loads. `.ci/run` on a clean clone ran the
-same benches at every corner and sample (see CI below). The codes are searched at each
-corner's process, 1.2 V and 27 C, then held: one search for each process and mismatch
-sample, whose record every bench of that die reads (`held_codes` in `agrip/trim.py`). Each pulse figure counts both bursts of the
-bench. The rows that are not met, and the rows that could not be measured at slow_cold, are
-listed with their reasons in `signoff/pending`, and `doc/datasheet.rst` gives each block's
-figures.
+The figures below come from the clean-clone `.ci/run` of commit 557fc70 on 2026-12-24 (see
+CI below), which ran the sign-off benches at every corner and mismatch sample, with
+pulse_core extracted from its layout and the other blocks as schematics with wire loads; the
+single-corner runs of 2026-12-23 (`signoff sim signoff/agrip.toml BENCH --corner CORNER`) on
+the same circuits gave the same figures. The codes are searched at each corner's process,
+1.2 V and 27 C, then held: one search for each process and mismatch sample, whose record
+every bench of that die reads (`held_codes` in `agrip/trim.py`). Each pulse figure counts
+both bursts of the bench. The rows that are not met, and the rows that could not be measured
+at slow_cold, are listed with their reasons in `signoff/pending`, and `doc/datasheet.rst`
+gives each block's figures.
 
 | Row | Limit | typ | Other corners | Status |
 |---|---|---|---|---|
@@ -64,6 +64,12 @@ At slow_cold the whole circuit's operating point does not converge on the drawn 
 the design failures), so the pulse, model, startup and glitch benches give no figures there.
 The largest vpp over the smallest is 1.69 (0.353 V at fast_cold over 0.209 V at slow_hot)
 against the plan's 1.5. The core's area is 21558 um2, from signoff's lvs figure.
+Over the eight mismatch samples at typ vpp was 0.306 to 0.355 V, the peak 7.84 to 8.36 GHz,
+the start-up 185 to 198 ps and the rail 0.37 to 1.55% from 1.00 V, within their rows. Sample 4
+holds frequency code 4 and its burst lasts 1.29 to 1.33 ns, and the output stress ranges 1.63
+to 1.70 V over the samples; neither row is judged over samples, and both stand in
+`signoff/pending`. The stretch rows gate nothing: the jitter estimate is 1.15 to 1.62 ps
+against 3 ps, and vpp misses 0.3 V at slow_hot and fast_hot.
 
 ![Trimmed burst at typ](doc/pulse_typ.png)
 
