@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import hilbert
 
+from . import model
+
 STEP = 1e-12
 BIN_HZ = 10e6
 BURST_FRACTION = 0.1
@@ -252,6 +254,21 @@ def burst_figures(t, v, edge, count):
     figures["wlan_rejection_db"] = wlan_rejection_db(t, v, start, stop)
     figures["duration_ns"] = envelope_duration(t, v, start, stop) * 1e9
     return figures
+
+
+def line_level(t, v, edge, band=model.UWB_BAND):
+    """Highest line of a 20 MHz train of the burst after edge, in dBm per 1 MHz, and its frequency (Hz).
+
+    Each line carries 2 |V(f)|^2 PRF^2 / 50 ohm, V(f) being the burst window's transform. The
+    window's mean is taken out first, because a constant level makes no line in the band.
+    """
+    start, stop = burst_window(edge)
+    try:
+        grid, values = resample(t, v, start, stop)
+        frequency, voltage = model.spectrum(grid, values - values.mean(), bin_hz=BIN_HZ)
+        return model.mask_level(frequency, voltage, 0.0, band)
+    except model.ModelError as error:
+        raise WaveformError(f"no line level: {error}") from error
 
 
 def vpp(t, v, start, stop):

@@ -17,6 +17,7 @@ CROSSED = ("ss", "tt", "ff")
 SKEWED = ("sf", "fs")
 # Held-code budget of the plan: trim step, temperature, supply, mismatch and droop add to +-14.5%
 BUDGET = 0.145
+MASK_ROW = "fcc_uwb"
 LIMITS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "agrip.limits.toml"
 
 
@@ -26,13 +27,20 @@ def pulse_limits(path=LIMITS_FILE):
     Rows held at fewer corners, over mismatch samples or as a stretch do not apply to a crossing.
     """
     limits = {}
-    for row in tomllib.loads(Path(path).read_text())["spec"]:
+    rows = tomllib.loads(Path(path).read_text())["spec"]
+    for row in rows:
         bench, _, figure = row.get("figure", "").partition(".")
         if bench != "pulse" or "corners" in row or "samples" in row or row.get("stretch"):
             continue
         limits[figure] = (row.get("min"), row.get("max"))
     if not limits:
         sys.exit(f"crossings_table: no pulse rows in {path}")
+
+    # Hold each burst's 20 MHz line to the mask row, which the model's train answers at the corners
+    mask = [row for row in rows if row.get("name") == MASK_ROW]
+    if len(mask) != 1 or "max" not in mask[0]:
+        sys.exit(f"crossings_table: no {MASK_ROW} row with a maximum in {path}")
+    limits["uwb_line_dbm"] = (None, mask[0]["max"])
     return limits
 
 
@@ -109,8 +117,9 @@ def main():
         sys.exit(f"crossings_table: {len(crossed)} crossing points and skewed processes {skewed or 'none'}, "
                  f"expected 12 and {', '.join(SKEWED)}")
 
-    rows = ["| Process | vdd (V) | Temperature (C) | Codes (width, frequency) | Bursts | Vpp (V) | Peak (GHz) | Rejection (dB) | Duration (ns) | Misses |",
-            "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    rows = ["| Process | vdd (V) | Temperature (C) | Codes (width, frequency) | Bursts | Vpp (V) | Peak (GHz) | Rejection (dB) "
+            "| Duration (ns) | 20 MHz line (dBm/MHz) | Misses |",
+            "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     failing = []
     for point in points:
         found = misses(point, limits)
@@ -121,6 +130,7 @@ def main():
                  f"{point['pulses_per_edge']:g}" if "pulses_per_edge" in point else "none",
                  f"{point['vpp_v']:.3f}" if "vpp_v" in point else "none"]
         cells += [f"{point[name]:.3g}" if name in point else "none" for name in ("peak_ghz", "wlan_rejection_db", "duration_ns")]
+        cells.append(f"{point['uwb_line_dbm']:.2f}" if "uwb_line_dbm" in point else "none")
         rows.append("| " + " | ".join(cells + [", ".join(found) or "none"]) + " |")
 
     spread = ["| Process | Lowest peak (GHz) | Highest peak (GHz) | Spread, highest over lowest | Within the budget of 1.34 |",
@@ -151,8 +161,9 @@ def main():
             f"1.32 V and -40 and 125 C, and `signoff sim signoff/recorded/outside.toml pulse --corner CORNER --samples 0` "
             f"at the skewed processes sf and fs at 1.2 V and 27 C, and then `{command}`. The codes of each process are "
             "searched at 1.2 V and 27 C and held. The figures are those of the second burst, with pulse_core extracted from its layout and the other "
-            "blocks as schematics. The misses and the spreads count both bursts, against the specification's rows "
-            "read from signoff/agrip.limits.toml.", "",
+            "blocks as schematics. The 20 MHz line is the highest line in 3.1 to 10.6 GHz of a train of the burst, "
+            "2 |V(f)|^2 PRF^2 / 50 ohm in 1 MHz, held to the mask row. The misses and the spreads count both bursts, "
+            "against the specification's rows read from signoff/agrip.limits.toml.", "",
             *rows, "",
             "The plan's held-code budget is +-14.5% about the trim point, a spread of at most 1.34 within a process. "
             "The skewed processes are run at the trim point alone, so they have no spread.", "",

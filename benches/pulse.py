@@ -124,6 +124,11 @@ def main():
         print(f"vpp_gate_v = {within:.6g}")
         print(f"gate_fill = {within / measure.vpp(t, output, start, stop):.6g}")
         print(f"second_lobe_db = {measure.second_lobe_db(t, output, start, stop):.6g}")
+
+        # Hold the burst's lines in a 20 MHz train against the mask
+        level, where = measure.line_level(t, output, edge)
+        print(f"uwb_line_dbm = {level:.6g}")
+        print(f"uwb_line_ghz = {where / 1e9:.6g}")
     energy = measure.supply_energy(t, traces["v(vdd)"], traces["i(vdd)"], edges[1] - 0.5e-9, FINAL_STOP)
     print(f"energy_pj = {energy * 1e12:.6g}")
     if not options.no_train:

@@ -134,7 +134,7 @@ def test_both_pulse_bursts_count(tmp_path):
     print("reading a pulse log whose first burst misses vpp", flush=True)
     point = "fast_cold_slow_passives"
     bursts = "".join(f"burst {number}\npulses_per_edge = 1\nvpp_v = {vpp}\npeak_ghz = 7.0\nwlan_rejection_db = 15\n"
-                     f"duration_ns = 1.1\ngate_ns = 1.0\ngate_fill = 0.95\nsecond_lobe_db = 12\n" for number, vpp in ((1, 0.15), (2, 0.25)))
+                     f"duration_ns = 1.1\ngate_ns = 1.0\ngate_fill = 0.95\nuwb_line_dbm = -45\nsecond_lobe_db = 12\n" for number, vpp in ((1, 0.15), (2, 0.25)))
     text = (f"pulse bench at {point}, sample none, held at 1.32 V and -40 C\nwidth_code = 0\nfrequency_code = 0\n"
             "rail_error_pct = 1.2\nstress_v = 1.5\n" + bursts)
     output = f"pulse {{point}}: width_code=0, frequency_code=0, vpp_v=0.15..0.25\nrow vpp, missed on the schematic: 0.15 V\n" + \
@@ -142,7 +142,7 @@ def test_both_pulse_bursts_count(tmp_path):
     root = lay_out(tmp_path, point, "pulse", output, 1, text=text)
     run = table.read_run(root, CONFIG, point, "pulse")
     assert table.table_line(CONFIG, "pulse", point, run) == (
-        f"| {point} | ff, wcs | 1.32 | -40 | 0, 0 | 1 / 1 | **0.15** / 0.25 | 7 / 7 | 15 / 15 | 1.1 / 1.1 | 1.2 / 1.2 | 1.5 / 1.5 | 0.95 / 0.95 | 12 / 12 | vpp_v 0.15 in burst 1 |")
+        f"| {point} | ff, wcs | 1.32 | -40 | 0, 0 | 1 / 1 | **0.15** / 0.25 | 7 / 7 | 15 / 15 | 1.1 / 1.1 | 1.2 / 1.2 | 1.5 / 1.5 | 0.95 / 0.95 | -45 / -45 | 12 / 12 | vpp_v 0.15 in burst 1 |")
     garbled = tmp_path / "garbled"
     lay_out(garbled, point, "pulse", output, 1, text=text.replace("vpp_v = 0.25", "vpp_v = nan"))
     with pytest.raises(SystemExit, match="vpp_v has no number"):

@@ -13,9 +13,9 @@ SPEC.loader.exec_module(table)
 HEADER = "pulse bench at fast_hot, sample none, held at 1.32 V and -40 C\nwidth_code = 0\nfrequency_code = 1\n"
 
 
-def burst(number, vpp, peak=8.0, rejection=15.0, duration=1.0, count=1):
+def burst(number, vpp, peak=8.0, rejection=15.0, duration=1.0, count=1, line=-45.0):
     return (f"burst {number}\npulses_per_edge = {count}\nvpp_v = {vpp}\npeak_ghz = {peak}\n"
-            f"wlan_rejection_db = {rejection}\nduration_ns = {duration}\n")
+            f"wlan_rejection_db = {rejection}\nduration_ns = {duration}\nuwb_line_dbm = {line}\n")
 
 
 def write(tmp_path, text):
@@ -30,6 +30,22 @@ def test_limits_come_from_the_specification_rows():
     assert limits["peak_ghz"] == (6.5, 10.0)
     assert limits["duration_ns"] == (None, 1.2)
     assert limits["pulses_per_edge"] == (1, 1)
+    assert limits["uwb_line_dbm"] == (None, -41.3)
+
+
+def test_a_burst_over_the_mask_is_listed(tmp_path):
+    print("reading a log whose second burst puts its line over the mask", flush=True)
+    point = table.read(write(tmp_path, HEADER + burst(1, 0.3, line=-41.5) + burst(2, 0.3, line=-40.8)))
+    assert table.misses(point, table.pulse_limits()) == ["uwb_line_dbm -40.8 in burst 2"]
+    point = table.read(write(tmp_path, HEADER + burst(1, 0.3, line=-40.8) + burst(2, 0.3, line=-41.5)))
+    assert table.misses(point, table.pulse_limits()) == ["uwb_line_dbm -40.8 in burst 1"]
+
+
+def test_limits_without_the_mask_row_stop(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "vpp"\nfigure = "pulse.vpp_v"\nmin = 0.2\n')
+    with pytest.raises(SystemExit):
+        table.pulse_limits(limits)
 
 
 def test_a_miss_in_the_first_burst_is_listed(tmp_path):

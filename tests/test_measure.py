@@ -322,6 +322,59 @@ def test_wlan_rejection_is_zero_when_band_holds_peak():
     assert measure.wlan_rejection_db(t, out, 1e-9, 11e-9) == pytest.approx(0.0, abs=1e-9)
 
 
+# Line level of a 20 MHz train
+
+def rectangular_burst(t, begin, length, frequency, amplitude):
+    inside = (t >= begin) & (t < begin + length)
+    return np.where(inside, amplitude * np.sin(2 * np.pi * frequency * (t - begin)), 0.0)
+
+
+def test_line_level_of_a_rectangular_burst():
+    # |V(f0)| = A tau / 2, so 0.1 V at 8 GHz for 1 ns gives 2 (5e-11)^2 (20 MHz)^2 / 50 ohm, -43.98 dBm
+    print("measuring the 20 MHz line of a 0.1 V, 8 GHz burst of 1 ns", flush=True)
+    t = ngspice_times(5e-9)
+    out = 0.6 + rectangular_burst(t, 1.5e-9, 1e-9, 8e9, 0.1)
+    level, where = measure.line_level(t, out, 1e-9)
+    expected = 10 * math.log10(2 * (0.1 * 1e-9 / 2) ** 2 * 20e6 ** 2 / 50 / 1e-3)
+    assert level == pytest.approx(expected, abs=0.05)
+    assert where == pytest.approx(8e9, abs=20e6)
+
+
+def test_line_level_grows_with_amplitude_squared():
+    t = ngspice_times(5e-9)
+    small, _ = measure.line_level(t, rectangular_burst(t, 1.5e-9, 1e-9, 8e9, 0.1), 1e-9)
+    large, _ = measure.line_level(t, rectangular_burst(t, 1.5e-9, 1e-9, 8e9, 0.2), 1e-9)
+    assert large - small == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.1, 0.2), (0.2, 0.1)])
+def test_line_level_reads_the_burst_after_its_edge(amplitudes):
+    t = ngspice_times(12e-9)
+    out = rectangular_burst(t, 1.5e-9, 1e-9, 8e9, amplitudes[0]) + rectangular_burst(t, 6.5e-9, 1e-9, 7e9, amplitudes[1])
+    first, first_at = measure.line_level(t, out, 1e-9)
+    second, second_at = measure.line_level(t, out, 6e-9)
+    assert second - first == pytest.approx(20 * math.log10(amplitudes[1] / amplitudes[0]), abs=0.05)
+    assert (first_at, second_at) == (pytest.approx(8e9, abs=20e6), pytest.approx(7e9, abs=20e6))
+
+
+def test_line_level_holds_to_the_band():
+    # A 12 GHz burst lies above the band, so its highest line in the band is far under its peak
+    t = ngspice_times(5e-9)
+    inband, _ = measure.line_level(t, rectangular_burst(t, 1.5e-9, 1e-9, 8e9, 0.1), 1e-9)
+    above, where = measure.line_level(t, rectangular_burst(t, 1.5e-9, 1e-9, 12e9, 0.1), 1e-9)
+    assert where <= 10.6e9
+    assert above < inband - 10
+
+
+def test_line_level_refuses_a_garbled_record():
+    t = ngspice_times(5e-9)
+    out = rectangular_burst(t, 1.5e-9, 1e-9, 8e9, 0.1)
+    with pytest.raises(WaveformError):
+        measure.line_level(t[::-1], out, 1e-9)
+    with pytest.raises(WaveformError):
+        measure.line_level(t, out, 20e-9)
+
+
 # Envelope duration
 
 def test_envelope_duration_of_gated_sine():
