@@ -22,8 +22,9 @@ AC_STOP = 20e9
 CHARGE_START = 1e-9
 CHARGE_WIDTH = 1e-9
 RECOVERY_STOP = CHARGE_START + trim.PERIOD + 2e-9
+TRAIN_BURSTS = 20
+TRAIN_STOP = CHARGE_START + TRAIN_BURSTS * trim.PERIOD
 CAPACITANCE_HZ = 300e6
-RESISTANCE_HZ = 1e3
 NOISE_BAND = "dec 20 1meg 100g"
 RAIL_NOISE_BAND = "dec 20 1k 1g"
 RING = Path(__file__).resolve().parent.parent / "cells" / "ring_osc.spice"
@@ -53,6 +54,9 @@ vport drain filter_in dc 0
 xfilter filter_in rfout vdd vss shaping_filter
 rload rfout 0 50
 cpad rfout 0 100f
+
+* Drain probe for the load that the idle core's drain and the filter make together
+iprobe 0 drain dc 0 ac 1
 .option method=gear reltol=1e-4 trtol=1 klu
 """
 
@@ -70,13 +74,9 @@ iburst vring 0 dc 0 pulse(0 0 1n 50p 50p 1n 100n 1) ac 0
 """
 
 PASSIVES = """
-* Filter with its pad and load, the trim bank's elements and one feedback resistor
+* The trim bank's elements and one feedback resistor
 vdd vdd 0 dc {{vdd}}
 vss vss 0 dc 0
-iport 0 filter_in dc 0 ac 1
-xfilter filter_in rfout vdd vss shaping_filter
-rload rfout 0 50
-cpad rfout 0 100f
 {elements}vrsil rsil_top 0 dc 0.1
 xrsil rsil_top 0 0 rsil {rsil}
 """
@@ -158,9 +158,41 @@ class Chain:
         t, traces = measure.read_wrdata(data, vectors)
         return Burst(t, traces, vdd, rail)
 
+    def load(self, label, vdd, temp, rail, width_code, frequency_code):
+        """From a current into the idle core's drain: rfout per ampere, and the share that enters the filter."""
+        session = self.session
+        self.blocks.conditions(session, vdd, temp)
+        session.send("\n".join([f"alter vrail dc = {rail:.9g}"] + trim.code_lines(vdd, width_code, frequency_code)))
+        data = self.blocks.folder / f"{self.name}_load.txt"
+        supply = value(session.send("op\nprint v(vdd)"), "v(vdd)")
+        self.blocks.analysis(session, self.name, f"{label}_op", temp, supply)
+        session.send("\n".join([
+            f"ac lin {AC_POINTS} {AC_STOP / AC_POINTS:g} {AC_STOP:g}",
+            "set wr_vecnames",
+            f"wrdata {data} v(rfout) i(vport)",
+        ]))
+        self.blocks.analysis(session, self.name, f"{label}_ac", temp, supply)
+        frequency, (transfer, share) = read_ac(data, 2)
+        return Load(frequency, transfer, share)
+
     def close(self):
         self.session.close()
         self.blocks.check(self.name)
+
+
+class Load:
+    """The drain's load: rfout per ampere of device current, and the share of it that enters the filter."""
+
+    def __init__(self, frequency, transfer, share):
+        self.frequency = frequency
+        self.transfer = transfer
+        self.share = share
+
+    def at(self, frequency):
+        def resample(values, outside):
+            return (np.interp(frequency, self.frequency, values.real, left=outside, right=outside)
+                    + 1j * np.interp(frequency, self.frequency, values.imag, left=0, right=0))
+        return resample(self.transfer, 0), resample(self.share, 1)
 
 
 class Burst:
@@ -183,11 +215,33 @@ class Burst:
         inside = (t >= EDGE) & (t <= STOP)
         self.charge = float(np.trapezoid(-traces["i(vrail)"][inside], t[inside]))
 
-    def current(self):
-        """Drain current into the filter, and its spectrum."""
+    def window(self):
+        """Time, drain current into the filter and charge drawn from the rail since the window opened."""
         start, stop = measure.burst_window(EDGE)
         inside = (self.t >= start) & (self.t <= stop)
-        return model.spectrum(self.t[inside], self.traces["i(vport)"][inside], bin_hz=measure.BIN_HZ)
+        t, rail = self.t[inside], -self.traces["i(vrail)"][inside]
+        drawn = np.concatenate(([0.0], np.cumsum(np.diff(t) * (rail[1:] + rail[:-1]) / 2)))
+        return t, self.traces["i(vport)"][inside], drawn
+
+    def output(self, load, sensitivity=0.0, gain=0.0, capacitance=math.inf, deficit=0.0):
+        """Spectrum of rfout with the burst on a rail that droops, and its frequencies.
+
+        The buffer's own current is the filter's share of it divided out of the port current.
+        The rail starts deficit under the block's level and falls by the charge drawn over
+        capacitance, so the burst plays on the slower clock of model.warped (sensitivity) and
+        with a current lowered by the rail (gain). The defaults give the block's own burst.
+        """
+        t, port, drawn = self.window()
+        frequency, port_spectrum = model.spectrum(t, port, bin_hz=measure.BIN_HZ)
+        transfer, share = load.at(frequency)
+        grid, device = model.waveform(frequency, model.device_current(port_spectrum, share))
+        inside = (grid >= t[0]) & (grid <= t[-1])
+        grid, device = grid[inside], device[inside]
+        deficit = model.burst_deficit(np.interp(grid, t, drawn), capacitance, deficit)
+        played = model.warped(grid, device, model.rail_ratio(sensitivity, deficit, self.rail)) * \
+            model.rail_ratio(gain, deficit, self.rail)
+        frequency, current = model.spectrum(grid, played, bin_hz=measure.BIN_HZ)
+        return frequency, model.output_voltage(load.at(frequency)[0], current)
 
     def conduction(self):
         """Mean drain current and its third harmonic over the gate's last ring period."""
@@ -237,14 +291,11 @@ def supply_figures(blocks, vdd, temp, label, rail_code, charge=None):
         blocks.analysis(session, name, f"{label}_noise", temp, supply)
         rail_noise = value(reply, "onoise_total")
 
-        # Read the rail capacitance above the loop's bandwidth, and the output resistance far below it
-        impedance = {}
-        for point in (CAPACITANCE_HZ, RESISTANCE_HZ):
-            reply = session.send(f"alter @vdd[acmag] = 0\nalter @iburst[acmag] = 1\nac lin 1 {point:g} {point:g}\n"
-                                 "let impedance = mag(v(vring))\nprint impedance")
-            blocks.analysis(session, name, f"{label}_ac{point:g}", temp, supply)
-            impedance[point] = value(reply, "impedance")
-        capacitance = 1 / (2 * math.pi * CAPACITANCE_HZ * impedance[CAPACITANCE_HZ])
+        # Read the rail capacitance above the loop's bandwidth
+        reply = session.send(f"alter @vdd[acmag] = 0\nalter @iburst[acmag] = 1\nac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}\n"
+                             "let impedance = mag(v(vring))\nprint impedance")
+        blocks.analysis(session, name, f"{label}_ac", temp, supply)
+        capacitance = 1 / (2 * math.pi * CAPACITANCE_HZ * value(reply, "impedance"))
 
         # Draw one burst's charge and follow the recovery
         current = charge / CHARGE_WIDTH
@@ -258,13 +309,25 @@ def supply_figures(blocks, vdd, temp, label, rail_code, charge=None):
         ]))
         blocks.analysis(session, name, f"{label}_recovery", temp, value(reply, "supply"))
         idle, lowest, later = value(reply, "idle"), value(reply, "lowest"), value(reply, "later")
+
+        # Draw the charge at the train's rate until the burst starts repeat
+        last = CHARGE_START + (TRAIN_BURSTS - 1) * trim.PERIOD
+        reply = session.send("\n".join([
+            f"alter @iburst[pulse] = [ 0 {current:.6g} {CHARGE_START:g} 50p 50p {CHARGE_WIDTH - 50e-12:g} {trim.PERIOD:g} {TRAIN_BURSTS} ]",
+            f"tran 10p {TRAIN_STOP:g}",
+            f"meas tran supply avg v(vdd) from=0 to={TRAIN_STOP:g}",
+            f"meas tran before_last find v(vring) at={last:g}",
+            f"meas tran before_previous find v(vring) at={last - trim.PERIOD:g}",
+        ]))
+        blocks.analysis(session, name, f"{label}_train", temp, value(reply, "supply"))
+        start, previous = value(reply, "before_last"), value(reply, "before_previous")
     blocks.check(name)
-    return {"rail": rail, "capacitance": capacitance, "resistance": impedance[RESISTANCE_HZ], "dip": idle - lowest,
-            "left": idle - later, "rail_noise": rail_noise}
+    return {"rail": rail, "capacitance": capacitance, "dip": idle - lowest, "left": idle - later,
+            "train": idle - start, "train_settling": abs(start - previous), "rail_noise": rail_noise}
 
 
 def passive_figures(blocks, vdd, temp):
-    """Filter transfer impedance, the capacitance of each trim element in code order, and one feedback resistor."""
+    """The capacitance of each trim element in code order, and one feedback resistor."""
     numbers = range(1, BANK_ELEMENTS + 1)
     elements = "".join(f"velement{number} element{number} 0 dc 0 ac 1\n"
                        f"xelement{number} element{number} 0 cap_cmim {ring_parameters(f'xc{number}', 'cap_cmim')}\n"
@@ -272,37 +335,39 @@ def passive_figures(blocks, vdd, temp):
     body = PASSIVES.format(elements=elements, rsil=ring_parameters("xr1", "rsil"))
     with blocks.session("passives", body) as session:
         blocks.conditions(session, vdd, temp)
-        data = blocks.folder / "transfer.txt"
         reply = session.send("op\nprint v(vdd)\nlet resistance = 0.1 / abs(i(vrsil))\nprint resistance")
         supply = value(reply, "v(vdd)")
         blocks.analysis(session, "passives", "passives_op", temp, supply)
         resistance = value(reply, "resistance")
         reply = session.send("\n".join([
             f"ac lin {AC_POINTS} {AC_STOP / AC_POINTS:g} {AC_STOP:g}",
-            "set wr_vecnames",
-            f"wrdata {data} v(rfout)",
             *[f"let element{number} = mag(i(velement{number})) / (2 * pi * frequency)\n"
               f"meas ac element{number}_f find element{number} at={CAPACITANCE_HZ:g}" for number in numbers],
         ]))
         blocks.analysis(session, "passives", "passives_ac", temp, supply)
         capacitances = [value(reply, f"element{number}_f") for number in numbers]
     blocks.check("passives")
-    frequency, transfer = read_ac(data)
-    return frequency, transfer, capacitances, resistance
+    return capacitances, resistance
 
 
-def read_ac(path):
-    """Frequency and complex values of one vector written by wrdata after an AC analysis."""
+def read_ac(path, vectors=1):
+    """Frequency and complex values of the vectors written by wrdata after an AC analysis.
+
+    One vector gives (frequency, values); more give (frequency, [values, ...]).
+    """
     rows = []
     for line in path.read_text().splitlines()[1:]:
         words = line.split()
-        if len(words) != 3:
-            raise measure.WaveformError(f"{path}: line {line!r} is not frequency, real and imaginary")
+        if len(words) != 3 * vectors:
+            raise measure.WaveformError(f"{path}: line {line!r} is not {vectors} sets of frequency, real and imaginary")
         rows.append([float(word) for word in words])
     if len(rows) < 2:
         raise measure.WaveformError(f"{path}: no AC points")
     data = np.array(rows)
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    if vectors > 1 and np.any(data[:, 0::3] != data[:, [0]]):
+        raise measure.WaveformError(f"{path}: the vectors are on different frequencies")
+    values = [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(vectors)]
+    return data[:, 0], values[0] if vectors == 1 else values
 
 
 def stage_noise(blocks, vdd, temp, rail, node):

@@ -107,13 +107,12 @@ def spectrum(t, values, step=1e-12, bin_hz=10e6):
     return frequency, np.fft.rfft(uniform, points) * step * np.exp(-2j * np.pi * frequency * t[0])
 
 
-def time_scaled(frequency, values, ratio):
-    """x(r t) has the spectrum X(f / r) / r: a ring faster by r compresses the burst"""
-    if ratio <= 0:
-        raise ModelError(f"time scale {ratio} is not positive")
-    real = np.interp(frequency / ratio, frequency, values.real, right=0)
-    imaginary = np.interp(frequency / ratio, frequency, values.imag, right=0)
-    return (real + 1j * imaginary) / ratio
+def device_current(port, share):
+    """I_dev(f) = I_port(f) / H(f): H is the share of the buffer's current that the drain's own capacitance leaves the filter"""
+    share = np.asarray(share)
+    if np.any(np.abs(share) == 0):
+        raise ModelError("the filter takes no share of the drain current at some frequency")
+    return port / share
 
 
 def output_voltage(transfer, current):
@@ -163,23 +162,35 @@ def carried_deficit(dip, tau, period, bursts=1):
     return dip * sum(ratio ** k for k in range(1, bursts + 1))
 
 
-def train_deficit(charge, resistance, prf=PRF_HZ):
-    """dV_train = Q PRF R_out(0): the regulator carries the train's mean current through its own output resistance"""
-    if resistance < 0:
-        raise ModelError(f"output resistance {resistance} is negative")
-    return charge * prf * resistance
-
-
 def rail_sensitivity(ring_high, ring_low, rail_high, rail_low):
     """S = d ln f / d ln v_ring"""
     return math.log(ring_high / ring_low) / math.log(rail_high / rail_low)
 
 
 def rail_ratio(sensitivity, deficit, rail):
-    """f / f0 = (1 - dV / v_ring)^S: the ring slows with the mean rail deficit in a burst"""
-    if not 0 <= deficit < rail:
-        raise ModelError(f"a deficit of {deficit} V on a {rail} V rail")
-    return (1 - deficit / rail) ** sensitivity
+    """y / y0 = (1 - dV / v_ring)^k for d ln y / d ln v_ring = k, such as the ring's frequency or the buffer's current"""
+    deficit = np.asarray(deficit, dtype=float)
+    if np.any(deficit >= rail):
+        raise ModelError(f"a deficit of {deficit.min():.4g} to {deficit.max():.4g} V on a {rail} V rail")
+    ratio = (1 - deficit / rail) ** sensitivity
+    return float(ratio) if ratio.ndim == 0 else ratio
+
+
+def burst_deficit(drawn, capacitance, start=0.0):
+    """dV(t) = dV_0 + q(t) / C_rail: within a burst the decoupling alone carries the charge drawn"""
+    return start + droop(np.asarray(drawn, dtype=float), capacitance)
+
+
+def warped(t, values, ratio):
+    """x(tau(t)), tau(t) = t_0 + integral of f(t') / f_0 dt': a ring slowed by ratio(t) plays its burst on a slower clock"""
+    t = np.asarray(t, dtype=float)
+    ratio = np.broadcast_to(np.asarray(ratio, dtype=float), t.shape)
+    if len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise ModelError("the record is not a rising time series")
+    if np.any(ratio <= 0):
+        raise ModelError("the clock ratio is not positive")
+    tau = t[0] + np.concatenate(([0.0], np.cumsum(np.diff(t) * (ratio[1:] + ratio[:-1]) / 2)))
+    return np.interp(tau, t, values)
 
 
 # Jitter

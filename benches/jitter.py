@@ -41,7 +41,7 @@ def main():
 
     # Run the held burst, a neighbouring code and a lower rail
     blocks = Blocks(folder, [header, netlist])
-    _, _, elements, _ = passive_figures(blocks, vdd, temp)
+    elements, _ = passive_figures(blocks, vdd, temp)
     rail = supply_figures(blocks, vdd, temp, "rail", rail_code)["rail"]
     neighbour = frequency_code + 1 if frequency_code < max(trim.FREQUENCY_CODES) else frequency_code - 1
     chain = Chain(blocks, "chain", "pulse_core")

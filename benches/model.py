@@ -40,6 +40,7 @@ def reference(folder, header, netlist, corner_vdd, corner_temp):
     figures = measure.burst_figures(t, output, SECOND_EDGE, count)
     if "peak_ghz" not in figures:
         raise measure.WaveformError("the transistor run found no second burst, so it has no peak")
+    figures["uwb_line_dbm"], _ = measure.line_level(t, output, SECOND_EDGE)
     return rail_code, width_code, frequency_code, figures
 
 
@@ -88,7 +89,7 @@ def main():
     trim_point = (trim.TRIM_VDD, trim.TRIM_TEMP)
     middle = (corner_vdd, trim.TRIM_TEMP)
     here = (corner_vdd, corner_temp)
-    frequency, transfer, elements, resistance = passive_figures(blocks, *here)
+    elements, resistance = passive_figures(blocks, *here)
     for number, element in enumerate(elements, 1):
         print(f"trim_element{number}_ff = {element * 1e15:.6g}")
     print(f"rsil_kohm = {resistance / 1e3:.6g}", flush=True)
@@ -106,6 +107,7 @@ def main():
               f"{bursts[point, code].third / 1e9:.4f} GHz, gate {bursts[point, code].gate * 1e9:.4f} ns", flush=True)
     low_rail = rails[here] * (1 - RAIL_STEP)
     lowered = chain.run("chain_low_rail", *here, low_rail, width_code, frequency_code)
+    load = chain.load("chain_load", *here, rails[here], width_code, frequency_code)
     chain.close()
 
     # Run the schematic core for the extraction term
@@ -134,24 +136,24 @@ def main():
     dip = model.droop(burst.charge, rail["capacitance"])
     tau = model.recovery_time_constant(rail["dip"], rail["left"], trim.PERIOD)
     sensitivity = model.rail_sensitivity(burst.ring, lowered.ring, rails[here], low_rail)
+    gain = model.rail_sensitivity(abs(burst.conduction()[0]), abs(lowered.conduction()[0]), rails[here], low_rail)
     second = model.rail_ratio(sensitivity, dip / 2 + model.carried_deficit(dip, tau, trim.PERIOD), rails[here])
-    train = model.rail_ratio(sensitivity, model.train_deficit(burst.charge, rail["resistance"]), rails[here])
     print(f"vring_v = {rails[here]:.6g}")
     print(f"burst_charge_pc = {burst.charge * 1e12:.6g}")
     print(f"rail_capacitance_pf = {rail['capacitance'] * 1e12:.6g}")
     print(f"droop_mv = {dip * 1e3:.6g}")
     print(f"droop_simulated_mv = {rail['dip'] * 1e3:.6g}")
     print(f"recovery_tau_ns = {tau * 1e9:.6g}")
-    print(f"rail_resistance_ohm = {rail['resistance']:.6g}")
+    print(f"train_start_deficit_mv = {rail['train'] * 1e3:.6g}")
+    print(f"train_start_settling_mv = {rail['train_settling'] * 1e3:.6g}")
     print(f"rail_sensitivity = {sensitivity:.6g}")
+    print(f"rail_gain = {gain:.6g}")
 
-    # Build the output of the second burst and of a long train
-    current_frequency, current = burst.current()
-    transfer = np.interp(current_frequency, frequency, transfer.real, right=0) + \
-        1j * np.interp(current_frequency, frequency, transfer.imag, right=0)
+    # Build the output of the second burst and of a long train, each on the rail that droops through it
+    starts = {"second": model.carried_deficit(dip, tau, trim.PERIOD), "train": rail["train"]}
     outputs = {}
-    for name, ratio in (("second", second), ("train", train)):
-        outputs[name] = model.output_voltage(transfer, model.time_scaled(current_frequency, current, ratio))
+    for name, deficit in starts.items():
+        current_frequency, outputs[name] = burst.output(load, sensitivity, gain, rail["capacitance"], deficit)
     peak = model.peak_frequency(current_frequency, outputs["second"])
     step, third = burst.conduction()
     print(f"gate_ns = {burst.gate * 1e9:.6g}")
@@ -178,6 +180,14 @@ def main():
         print(f"{name} = {level:.6g}")
         print(f"{row}_at_ghz = {where / 1e9:.6g}")
         print(f"{row}_margin_db = {bounds[row] - level:.6g}")
+
+    # Set the model's lines beside the transistors' second burst
+    second_level, _ = model.mask_level(current_frequency, outputs["second"], 0.0, model.UWB_BAND)
+    train_level, _ = model.mask_level(current_frequency, outputs["train"], sigma, model.UWB_BAND)
+    print(f"fcc_uwb_dbm_transistors = {figures['uwb_line_dbm']:.6g}")
+    print(f"fcc_uwb_less_transistors_db = {train_level - figures['uwb_line_dbm']:.6g}")
+    print(f"uwb_line_dbm_model = {second_level:.6g}")
+    print(f"uwb_line_error_db = {second_level - figures['uwb_line_dbm']:.6g}")
 
     # Split the held code's deviation from the target
     ring = {key: item.third for key, item in bursts.items()}

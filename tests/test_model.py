@@ -96,16 +96,35 @@ def test_spectrum_refuses_a_garbled_record():
         model.spectrum(np.array([0.0, 2e-12, 1e-12]), np.zeros(3))
 
 
-def test_time_scale_of_a_slower_burst():
-    # The same burst with a ring 5% slower peaks 5% lower and carries 1 / 0.95 of the spectrum's height
+def test_warp_of_a_slower_burst():
+    # A ring 5% slower throughout plays the burst 5% lower and 1 / 0.95 as long
     t, values = gated_sine(0.1, 8e9, 1e-9)
-    frequency, spectrum = model.spectrum(t, values)
-    slower = model.time_scaled(frequency, spectrum, 0.95)
+    frequency, slower = model.spectrum(t, model.warped(t, values, 0.95))
     assert model.peak_frequency(frequency, slower) == pytest.approx(0.95 * 8e9, abs=20e6)
-    assert np.abs(slower).max() == pytest.approx(np.abs(spectrum).max() / 0.95, rel=0.01)
     t, stretched = gated_sine(0.1, 0.95 * 8e9, 1e-9 / 0.95)
     _, direct = model.spectrum(t, stretched)
     assert np.abs(slower).max() == pytest.approx(np.abs(direct).max(), rel=0.01)
+
+
+def test_warp_follows_a_falling_clock():
+    # A clock falling from 1 to 0.9 over the first nanosecond ends a 1 ns burst 0.05 / 0.9 ns late
+    t, values = gated_sine(0.1, 8e9, 1e-9, start=0.0, stop=2e-9)
+    ratio = np.where(t < 1e-9, 1 - 0.1 * t / 1e-9, 0.9)
+    tau = np.concatenate(([0.0], np.cumsum(np.diff(t) * (ratio[1:] + ratio[:-1]) / 2)))
+    # Phase 2 pi f tau(t): tau(1 ns) = 0.95 ns, so the burst ends at 1.0 + 0.05 / 0.9 ns
+    assert tau[np.searchsorted(t, 1e-9)] == pytest.approx(0.95e-9, rel=1e-3)
+    warped = model.warped(t, values, ratio)
+    assert np.allclose(warped, np.interp(tau, t, values))
+    assert np.abs(warped[(t > 1.0e-9) & (t < 1.05e-9)]).max() > 0.05
+    assert np.abs(warped[t > 1.06e-9]).max() == 0
+    assert np.array_equal(model.warped(t, values, 1.0), values)
+
+
+def test_warp_refuses_a_garbled_record():
+    with pytest.raises(model.ModelError):
+        model.warped(np.array([0.0, 2e-12, 1e-12]), np.zeros(3), 1.0)
+    with pytest.raises(model.ModelError):
+        model.warped(np.array([0.0, 1e-12, 2e-12]), np.zeros(3), np.array([1.0, 0.0, 1.0]))
 
 
 def test_waveform_returns_the_burst():
@@ -190,8 +209,6 @@ def test_droop_and_recovery():
     assert model.carried_deficit(8e-3, tau, 50e-9) == pytest.approx(2e-3)
     assert model.carried_deficit(8e-3, tau, 50e-9, bursts=2) == pytest.approx(2.5e-3)
     assert model.carried_deficit(8e-3, tau, 50e-9, bursts=40) == pytest.approx(8e-3 / 3, rel=1e-6)
-    # A 20 MHz train of 3 pC through 325 ohm of output resistance sits 19.5 mV low
-    assert model.train_deficit(3e-12, 325.0) == pytest.approx(19.5e-3)
     with pytest.raises(model.ModelError):
         model.recovery_time_constant(8e-3, 9e-3, 50e-9)
 
@@ -203,6 +220,17 @@ def test_rail_sensitivity_and_ratio():
     assert model.rail_ratio(2.5, 0.01, 1.0) == pytest.approx(0.99 ** 2.5)
     with pytest.raises(model.ModelError):
         model.rail_ratio(2.5, 1.2, 1.0)
+    # A trace of deficits gives a trace of ratios, a rail above its level a faster ring
+    assert np.allclose(model.rail_ratio(2.5, np.array([0.0, 0.01]), 1.0), [1.0, 0.99 ** 2.5])
+    assert model.rail_ratio(2.5, -0.01, 1.0) == pytest.approx(1.01 ** 2.5)
+    with pytest.raises(model.ModelError):
+        model.rail_ratio(2.5, np.array([0.0, 1.0]), 1.0)
+
+
+def test_burst_deficit_follows_the_charge():
+    # 4.54 pC drawn from 454 pF after a 2 mV start leaves the rail 12 mV low
+    deficit = model.burst_deficit(np.array([0.0, 2.27e-12, 4.54e-12]), 454e-12, 2e-3)
+    assert deficit == pytest.approx([2e-3, 7e-3, 12e-3])
 
 
 # Jitter
