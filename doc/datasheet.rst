@@ -141,10 +141,12 @@ Ring start-up (ps)                                             194.2        211.
 vring line regulation (%)                   0.007 slow_cold    0.070        0.148 fast_hot    at most 0.25   met
 vring droop in one burst (%)                1.12 slow_cold     1.49         1.62 fast_hot     at most 1      open
 ring_supply quiescent current (uA)          9.21 slow_hot                   20.23 fast_hot    at most 20     open
-ring_supply phase margin (degrees)          49.7 typ           49.7         79.4 fast_hot     at least 45    met
+ring_supply phase margin (degrees)          49.7 typ           49.7         79.4 fast_hot     at least 45    met (1)
 ring_supply start-up (us)                   3.63 fast_cold     4.79         7.49 slow_hot     at most 20     met
-Train spectrum, 3.1 to 10.6 GHz (dBm/MHz)   -48.8 slow_hot     -42.5        -41.6 fast_cold   at most -41.3  met
-Model peak against transistors (%)          0.0 fast_cold      0.25         1.72 slow_hot     at most 5      met
+Line of each burst, 20 MHz (dBm/MHz)        -48.33 slow_hot    -42.21       -40.47 fast_cold  at most -41.3  open
+Train spectrum, 3.1 to 10.6 GHz (dBm/MHz)   -48.59 slow_hot    -42.30       -40.90 fast_cold  at most -41.3  open
+Model line less transistors' (dB)           -0.52 slow_hot     -0.29        -0.01 fast_cold   within 0.5     open
+Model peak against transistors (%)          0.11 fast_hot      0.13         1.72 slow_hot     at most 5      met
 Phase intervals of the drawn ring (%)                          0.46                           at most 2      met
 ==========================================  =================  ===========  ================  =============  ======
 
@@ -154,7 +156,11 @@ fast_cold. Idle current and ring_supply's quiescent current are held at 125 C on
 bench holds rail code 7, which at slow_hot asks for more than the 1.08 V supply gives, and
 the idle current there is 42.7 uA against 24.4 uA at fast_hot; the run does not separate its
 parts. The
-phase margin is the lower of the margins at idle and under the train's 80 uA. The train row
+phase margin is the lower of the margins at idle and under the train's 80 uA. (1) The
+phase margin row is met at the five corners only. Under the train's 80 uA it is 26.5 degrees
+at ss, 1.32 V, -40 C with worst-case passives, 38.7 degrees at tt, 1.32 V, -40 C and 41.1
+degrees at ff with worst-case passives, 1.32 V, -40 C (single-point ring_supply runs of
+2026-12-24), while the idle margin holds there. The train row
 and the model's agreement come from the model bench, and the train row is a figure of the
 model, not of a transistor run.
 
@@ -198,7 +204,9 @@ its lowest is 1.148 on ss, 1.164 on tt and 1.236 on ff, inside the held-code bud
 In ``make crossings`` on the present design (2026-12-24) it was 1.088 on tt and on ff, and
 1.047 over the two ss points at 125 C. The skewed processes at 1.2 V and 27 C gave 8.06 to
 8.19 GHz and 0.272 V on sf (codes 2, 3, 5) and 7.84 to 7.98 GHz and 0.381 V on fs (codes 6,
-2, 5), with fs's rail 1.45% from 1.00 V.
+2, 5), with fs's rail 1.45% from 1.00 V. Each burst's 20 MHz line was -40.47 dBm/MHz at ff,
+1.32 V, -40 C and -40.60 dBm/MHz at tt, 1.32 V, -40 C, over the mask, and -41.93 dBm/MHz at
+fs, the highest of the points that meet it.
 All twelve points gave one burst per edge and met the peak, rejection and duration rows. Three
 ff points missed vpp (0.184 V at 1.08 V and 125 C, 0.184 V at 1.32 V and -40 C, 0.183 V at
 1.32 V and 125 C).
@@ -206,14 +214,14 @@ ff points missed vpp (0.184 V at 1.08 V and 125 C, 0.184 V at 1.32 V and -40 C, 
 .. figure:: train_mask.png
 
    Average spectrum of a 20 MHz pulse train in 1 MHz resolution into 50 ohm, from the model
-   at each corner, against the two rows of the mask (black). Drawn by
-   ``benches/plot_train.py`` (``make datasheet_plots``) from the model bench's lines in
-   ``make check`` on 2026-12-23.
+   at four corners, against the two rows of the mask (black). Drawn by
+   ``benches/plot_train.py`` from the model bench's lines of the single-corner runs of
+   2026-12-24 (slow_cold gives no model figures).
 
-The train's highest line in 3.1 to 10.6 GHz is -45.4 dBm/MHz at slow_cold (6.90 GHz), 4.1 dB
-under the mask, and -46.2 dBm/MHz at typ (7.72 GHz). The fast corners sit at -51.4 and
--53.1 dBm/MHz, because their bursts are smaller. In 0.96 to 1.61 GHz the highest line is
--99.1 dBm/MHz (slow_cold), 23.8 dB under the mask.
+The train's highest line in 3.1 to 10.6 GHz is -40.90 dBm/MHz at fast_cold (8.92 GHz), 0.4 dB
+over the mask, -42.30 dBm/MHz at typ, -44.46 dBm/MHz at fast_hot and -48.59 dBm/MHz at
+slow_hot. In 0.96 to 1.61 GHz the highest line is -93.7 dBm/MHz (fast_cold), 18.4 dB under
+the mask.
 
 .. figure:: trim_spectra.png
 
@@ -236,54 +244,57 @@ on ss and tt and 8.8 dB on ff, so the upper half of the bank is of no use on thi
 Model
 -----
 
-The model's method is unchanged in revision 3, except that the frequency bank is seven
-elements switched in code order, each with its own measured capacitance. Its figures in this
-section come from revision 2 (commit c7510cf). In revision 3 the model bench runs in ``make
-check`` at the five corners, and its mask and agreement rows are in Electrical
-characteristics.
-
 The model (``agrip/model.py``) predicts the output of a trimmed burst and the spectrum of a
 long train from block simulations at the corner, and the model bench (``benches/model.py``)
-compares its peak with one trimmed transistor run of the whole circuit at the same corner.
-Each relation of the model is one function with its equation beside it.
+compares its peak and its 20 MHz line with one trimmed transistor run of the whole circuit at
+the same corner. Each relation of the model is one function with its equation beside it.
 
-The bench runs these blocks, each on the extracted pulse_core where it holds it:
+The bench runs these blocks, each on the extracted pulse_core:
 
 * glitch_gen, pulse_core and shaping_filter with its load, on a fixed vring that ring_supply's
   own operating point sets, at the trim point with codes 0 and 7 and the searched code, at
   the corner's supply and 27 C, and at the corner. Each gives the gate width, three times
   the ring frequency while the gate is high, the drain current into the filter and the
-  charge drawn from vring. A run at a 2% lower rail gives the ring's rail sensitivity.
+  charge drawn from vring. A run at a 2% lower rail gives the ring's frequency and the
+  buffer's mean current against the rail. An AC run from a current into the idle core's
+  drain gives rfout per ampere and the share of the current that enters the filter.
 * The same chain with pulse_core's schematic, for the extraction term.
-* ring_supply alone: its level, its capacitance at 300 MHz and output resistance at 1 kHz,
-  its dip and its deficit 50 ns after one burst's charge, and the .noise of vring.
-* shaping_filter with its pad and load for its transfer impedance, one trim unit and one
-  feedback resistor, and one ring stage held at its trip point by its own rsil for .noise.
+* ring_supply alone: its level, its capacitance at 300 MHz, its dip and its deficit 50 ns
+  after one burst's charge, the level at which 20 bursts' charge at 20 MHz leave each burst
+  start, and the .noise of vring.
+* One trim unit and one feedback resistor, and one ring stage held at its trip point by its
+  own rsil for .noise.
 
-From these the model takes the stage delay, the drive resistance and node capacitance of a
-stage from the delay's step with the trim capacitance, the rail's droop as the burst's
-charge over the rail capacitance, the deficit that the burst before leaves and the one that
-a long train keeps (its mean current through the output resistance), and scales the drain
-current's burst in time by the ring's slower rail. The filter's transfer impedance times the
-drain current's spectrum gives the burst, whose peak is the model's frequency. A line of the
-train carries 2 |V(f)|^2 PRF^2 / 50 ohm, and Gaussian jitter moves part of each line into a
-continuum between the lines.
+The buffer's own current is the port current with the filter's share divided out, since the
+drain's own capacitance takes the rest. The model plays that current on the rail as it droops
+through the burst, the charge drawn so far over the rail capacitance below the burst's start
+level: the ring's clock slows with the rail's sensitivity (model.warped), and the current falls
+with its own. The second burst starts at the deficit that the first leaves, and a burst of a
+long train at the level that ring_supply settles to under the train. The drain's load times
+that current gives the burst, whose peak is the model's frequency. A line of the train carries
+2 |V(f)|^2 PRF^2 / 50 ohm, and Gaussian jitter moves part of each line into a continuum
+between the lines.
 
-=========  ===============  ===========  ============  ============  ============  ======
-Corner     Transistor peak  Model peak   Model vpp     Train, UWB    Train, GPS    Error
-           (GHz, code)      (GHz)        (V)           (dBm/MHz)     (dBm/MHz)     (%)
-=========  ===============  ===========  ============  ============  ============  ======
-typ        8.03, 0          7.98         0.253         -46.2         -103.9        0.62
-slow_hot   7.52, 0          7.54         0.223         -47.3         -101.3        0.27
-slow_cold  7.05, 0          7.04         0.279         -45.4         -99.1         0.14
-fast_cold  7.28, 1          7.24         0.174         -51.4         -105.6        0.55
-fast_hot   8.82, 1          8.81         0.177         -53.1         -101.5        0.11
-=========  ===============  ===========  ============  ============  ============  ======
+The table comes from single-corner model bench runs of 2026-12-24. At slow_cold the bench
+gives no figures, since the whole circuit's operating point fails there. The transistor line
+is that of the reference run's second burst.
 
-The model picks the same frequency code as the trim search at every corner. Its vpp lies 2.3%
-to 5.2% under the transistor run's second burst. The drain current's third harmonic is 1.3 mA
-(fast_hot) to 2.9 mA (slow_cold) over the gate's last ring period, on a mean of 5.1 to 6.5
-mA.
+=========  ===============  ==========  =========  ===============  ===============  ===========  ==========  =====
+Corner     Transistor peak  Model peak  Model vpp  Transistor line  Model line,      Model train  Train, GPS  Error
+           (GHz, code)      (GHz)       (V)        (dBm/MHz)        second burst     (dBm/MHz)    (dBm/MHz)   (%)
+=========  ===============  ==========  =========  ===============  ===============  ===========  ==========  =====
+typ        8.00, 5          8.01        0.339      -41.87           -42.16           -42.30       -94.2       0.13
+slow_hot   7.58, 1          7.45        0.207      -48.07           -48.59           -48.59       -104.2      1.72
+fast_cold  8.78, 7          8.81        0.338      -40.47           -40.48           -40.90       -93.7       0.34
+fast_hot   9.19, 7          9.18        0.245      -43.89           -43.92           -44.46       -95.1       0.11
+=========  ===============  ==========  =========  ===============  ===============  ===========  ==========  =====
+
+The model picks the same frequency code as the trim search at every corner, and the
+transistor runs' vpp was 0.338 V at typ, 0.210 V at slow_hot, 0.353 V at fast_cold and
+0.247 V at fast_hot. A burst of the train starts 0.95 mV and 3.2 mV above the idle level at typ and fast_cold and
+6.4 mV and 7.4 mV under it at fast_hot and slow_hot, where the pass device has the least
+headroom. The rail sensitivity of the ring is 1.86 (fast_hot) to 2.48 (fast_cold), and the
+buffer's current moves 2.6 to 3.5 times as fast as vring.
 
 The error budget splits the held code's deviation from 8.1 GHz into steps that add up, each
 in percent as 100 times the natural logarithm of its ratio: process (the schematic ring at
@@ -293,25 +304,17 @@ burst's droop and the burst before it) and filter (the output peak against three
 ring). Their sum is the model's deviation, and the transistor run's deviation differs from
 it by the model's error, which the specification bounds at 5%.
 
-=========  =======  ==========  ====  ======  ===========  =====  ======  =====  ========
-Corner     Process  Extraction  Trim  Supply  Temperature  Rail   Filter  Sum    Measured
-=========  =======  ==========  ====  ======  ===========  =====  ======  =====  ========
-typ        +8.4     -8.0        0.0   0.0     0.0          -3.1   +1.3    -1.5   -0.9
-slow_hot   +4.9     -8.8        0.0   -2.5    +5.6         -2.6   -3.6    -7.2   -7.4
-slow_cold  +4.9     -8.8        0.0   -2.5    -3.6         -3.5   -0.6    -14.0  -13.9
-fast_cold  +16.5    -6.5        -8.6  +0.4    -9.9         -3.1   0.0     -11.2  -10.7
-fast_hot   +16.5    -6.5        -8.6  +0.4    +13.7        -2.2   -5.0    +8.4   +8.5
-=========  =======  ==========  ====  ======  ===========  =====  ======  =====  ========
+=========  =======  ==========  =====  ======  ===========  ====  ======  =====  ========
+Corner     Process  Extraction  Trim   Supply  Temperature  Rail  Filter  Sum    Measured
+=========  =======  ==========  =====  ======  ===========  ====  ======  =====  ========
+typ        +51.1    -15.7       -33.0  0.0     0.0          -3.3  -0.2    -1.1   -1.2
+slow_hot   +25.3    -17.8       -7.5   -1.6    +3.6         -3.3  -7.0    -8.4   -6.6
+fast_cold  +69.7    -13.9       -41.7  +0.5    -1.2         -2.6  -2.5    +8.4   +8.1
+fast_hot   +69.7    -13.9       -41.7  +0.5    +4.6         -4.2  -2.5    +12.5  +12.6
+=========  =======  ==========  =====  ======  ===========  ====  ======  =====  ========
 
-Temperature is the largest term on ff (-9.9% to +13.7%), where vring sits near 0.84 V and the
-ring's rail sensitivity is 2.3 (hot) to 4.1 (cold). The extracted wiring slows the ring by
-6.5% to 8.8%, which the trim absorbs. The droop of one burst and the deficit left by the
-burst before it cost 2.2% to 3.5%.
-
-In a long 20 MHz train the rail sits lower than in the two-burst bench, by the train's mean
-current times ring_supply's output resistance (177 ohm at fast_cold to 696 ohm at fast_hot,
-325 ohm at typ), about 20 mV at typ. The model's train spectrum is built at that level, so
-the train's peak lies below the two-burst peak (7.72 GHz at typ).
+The process term is taken at code 0, so the trim term takes most of it back. The extracted wiring slows the ring by 14% to 18%, which the trim absorbs. The droop
+of one burst and the deficit left by the burst before it cost 2.6% to 4.2%.
 
 Blocks
 ------
@@ -328,22 +331,25 @@ code moves with vring's level and with temperature, and by only 2.4% to 3.3% fro
 1.32 V (``make crossings`` on 2026-12-23).
 
 The glitch bench runs the cell on an ideal 1.00 V vring at each corner's vdd, with pulse_core
-as its load. Rise and fall are the slowest 20% to 80% gate edges over the four codes.
+as its load, and measures the second gate pulse of each of the eight width codes. Rise and fall
+are the slowest 20% to 80% gate edges over the codes. The table comes from single-corner runs of
+the glitch bench on 2026-12-24 (``signoff sim signoff/agrip.toml glitch --corner CORNER``). At
+slow_cold the bench gives no widths, because its operating point fails there (see Open items).
 
-=========  ===========  ===========  ===========  ===========  =========  =========
-Corner     Code 0 (ns)  Code 1 (ns)  Code 2 (ns)  Code 3 (ns)  Rise (ps)  Fall (ps)
-=========  ===========  ===========  ===========  ===========  =========  =========
-typ        0.631        0.855        0.970        1.207        22.6       23.5
-slow_hot   0.815        1.136        1.280        1.621        33.5       35.9
-slow_cold  0.870        1.218        1.396        1.756        28.8       32.5
-fast_cold  0.481        0.641        0.708        0.879        15.6       16.5
-fast_hot   0.462        0.614        0.664        0.834        18.6       20.4
-=========  ===========  ===========  ===========  ===========  =========  =========
+=========  ======  ======  ======  ======  ======  ======  ======  ======  =========  =========
+Corner     Code 0  Code 1  Code 2  Code 3  Code 4  Code 5  Code 6  Code 7  Rise (ps)  Fall (ps)
+=========  ======  ======  ======  ======  ======  ======  ======  ======  =========  =========
+typ        0.627   0.710   0.803   0.889   0.961   1.044   1.161   1.247   32.7       32.1
+slow_hot   0.810   0.928   1.050   1.174   1.280   1.398   1.555   1.679   49.3       49.7
+fast_cold  0.479   0.540   0.597   0.660   0.721   0.781   0.854   0.917   22.5       22.8
+fast_hot   0.462   0.519   0.568   0.630   0.689   0.746   0.813   0.875   26.3       28.4
+=========  ======  ======  ======  ======  ======  ======  ======  ======  =========  =========
 
-On ring_supply's rail the held code 0 gives a gate of 0.860 ns at typ, 0.868 ns at slow_hot,
-0.937 ns at slow_cold, 0.836 ns at fast_cold and 0.677 ns at fast_hot (second burst, pulse
-bench). The cell draws at most 2.25 uA at idle (fast_hot) and 1.68 pJ in one period at code 3
-and typ. Its off trim plates stay between -0.021 V and 1.039 V at every corner.
+The widths are in ns. On ring_supply's rail the gate differs from these figures, since the
+rail sits near but not at 1.00 V and droops while the ring runs (see Trim for the held codes).
+
+In the same runs the cell drew at most 2.30 uA at idle (fast_hot) and 2.14 pJ in one period
+at code 7 and typ, and its off trim plates stayed between -0.022 V and 1.043 V.
 
 ring_supply
 ~~~~~~~~~~~
@@ -381,8 +387,9 @@ while vring was more than 2% off. The figures come from the ring_supply bench of
 on 2026-12-23 with the extracted core. The train, droop and fast_hot quiescent rows are not
 met (see Open items). At 1.2 V and 27 C the eight levels span 0.972 to 1.194 V on ss, 0.894 to
 1.103 V on tt, 0.826 to 1.021 V on ff, 0.947 to 1.165 V on sf and 0.843 to 1.043 V on fs
-(schematic runs of the same bench), so every process has a code within 1.6% of 1.00 V and a
-code to spare on each side.
+(schematic runs of the same bench). At ff with worst-case passives, 1.2 V and 27 C, no code
+lands within 1.6% of 1.00 V: code 7 gives 0.981 V, 1.9% low (the pulse bench's rail search at
+that point, 2026-12-24).
 
 ring_osc
 ~~~~~~~~
@@ -504,6 +511,12 @@ energy                         21.77 pJ at typ against 20 pJ, from the wider rin
 Output device stress           1.67 V (typ) to 1.81 V (fast_cold) from the cascode's drain to
                                the substrate against 1.65 V.
 Second lobe                    7.6 dB under the peak at fast_hot and 8.8 dB at fast_cold.
+20 MHz line and mask           each burst's line reaches -40.47 dBm/MHz at fast_cold and
+                               -40.60 dBm/MHz at tt, 1.32 V, -40 C, and the model's train
+                               -40.90 dBm/MHz at fast_cold, against -41.3 dBm/MHz; a shorter
+                               ff gate meets it but lowers the fast_hot second lobe to about
+                               5.4 dB. The model's line lies 0.52 dB under the transistors'
+                               at slow_hot against 0.5 dB.
 ring_supply                    train 0.23% to 1.86% against 0.4%, droop 1.12% to 1.62%
                                against 1%, quiescent 20.23 uA at fast_hot against 20 uA.
 Power-up                       the five bursts after ready at fast_cold miss the envelope
@@ -516,8 +529,12 @@ Dither mode                    the trigger input, the PN dither and its logic ar
                                burst's at slow_hot, and vring dips by up to 3.41% at fast_hot
                                (``make train`` on 2026-12-24, results/train.md).
 Crossings                      ff misses the envelope row at three of its four crossings,
-                               up to 1.31 ns at 1.08 V and -40 C, and ss at -40 C does not
-                               run (``make crossings`` on 2026-12-24).
+                               up to 1.31 ns at 1.08 V and -40 C, ff and tt miss the mask at
+                               1.32 V and -40 C, and ss at -40 C does not run (``make
+                               crossings`` on 2026-12-24). ring_supply's margin under 80 uA
+                               misses at three cold, high-supply crossings, ready falls again
+                               at ss, 1.32 V, -40 C, and ff with worst-case passives has no
+                               rail code within 1.6% (single-point runs of 2026-12-24).
 Runs not made                  ``make crossings_blocks``, ``make spectra``, ``make recorded``
                                and ``make ring_vring`` were not run on this revision, and
                                their files in results/ come from revision 2.

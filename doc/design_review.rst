@@ -6,7 +6,7 @@ by hand. A second review of the plan added one case (S1). The first cut missed t
 corners, and the plan was revised (revision 2: a ring near 2.8 GHz on its own regulated
 rail, three phases combined at three times its frequency). That revision was reviewed in
 the same way and added R13 to R20. Revision 2 was then measured at a review, which found
-R21 to R25, and the plan of revision 3 was read by one reviewer, who found R26 to R30. The table keeps each finding with its failing case, its
+R21 to R25, and the plan of revision 3 was read by one reviewer, who found R26 to R30. M1 was found later on the built revision 3. The table keeps each finding with its failing case, its
 severity, the fix taken and the test or run that covers it. Coverage says plainly where a
 run is still missing or a row is still unmet, and those rows stand in the list of open
 items with their figures.
@@ -281,6 +281,12 @@ items with their figures.
      - fatal for the 3.3 V trigger
      - Not built in this revision.
      - None yet, listed in the open items.
+   * - M1
+     - The model's train line read up to 3.3 dB under the transistor bursts, which miss the
+       mask at fast_cold.
+     - serious
+     - The model plays the device current on the drooping rail.
+     - Rows uwb_line and uwb_line_agreement; the mask miss is open.
 
 Choices from the ring characterisation
 --------------------------------------

@@ -1032,3 +1032,84 @@ solution near the low rail, which Sparse's path misses and KLU's found; only typ
 compared. KLU stays in the glitch deck, where the drawn core is the matrix's bulk, and in the
 trim and block decks that chose it before; the sign-off options are Sparse again.
 
+Model's train line under the transistors
+----------------------------------------
+
+The mask row was judged on the model's train alone, which read -41.6 dBm/MHz at fast_cold,
+-42.5 at typ and -47.2 at fast_hot in the model bench runs of 2026-12-23. The transistor
+bursts themselves give -40.47, -41.87 and -43.89 dBm/MHz (second burst, 2 |V(f)|^2 PRF^2 /
+50 ohm, single-corner pulse runs of 2026-12-24), so every corner's model read low and
+fast_cold passed. The model built its bursts on an ideal rail at the idle level, lowered by a
+train deficit of Q PRF R_out, with R_out read at 1 kHz at idle load (213 ohm at typ). In the
+circuit vring droops by 1.0% to 1.7% within each burst, which slows the ring and the glitch
+chain and lowers the buffer's current.
+
+A first fix warped the port current of the block burst by the rail's droop. It moved the
+model further off (-41.7 dBm/MHz at fast_cold, -47.7 at fast_hot), because the port current
+already carries the resonance of the drain's own capacitance with L1, which does not move
+with the ring's clock. The model now divides the filter's share out of the port current to
+get the buffer's own current, plays it on the clock and at the current that the drooping rail
+gives (sensitivities from the block run on a 2% lower rail), and drives the drain's whole load
+with it, read from a current into the idle core's drain. The train starts each burst at the
+level that ring_supply alone settles to under 20 bursts of the burst's charge at 20 MHz: 0.95
+and 3.2 mV above idle at typ and fast_cold, 7.4 mV under it at slow_hot, while Q PRF R_out had
+given 25 mV under it at typ. In the single-corner model runs of 2026-12-24 the model's second
+burst read -42.16, -48.59, -40.48 and -43.92 dBm/MHz at typ, slow_hot, fast_cold and fast_hot
+against the transistors' -41.87, -48.07, -40.47 and -43.89, and its train -42.30, -48.59,
+-40.90 and -44.46. The model now puts fast_cold over the mask, as the transistors do.
+
+Mask at fast_cold and cold high supply
+--------------------------------------
+
+With the row held on each transistor burst, the highest 20 MHz line in 3.1 to 10.6 GHz is
+-40.58 and -40.47 dBm/MHz at fast_cold (codes 6, 6, 7) and -40.84 and -40.60 dBm/MHz at tt,
+1.32 V, -40 C, against -41.3 (first and second burst, single-corner pulse runs of
+2026-12-24). The fast process's burst fills within about 0.25 ns of the switches closing and
+then runs flat for the rest of the gate, while at slow_hot it grows over the whole gate, so
+the fast bursts carry the most line power for their vpp. ss sits at width code 0, its
+shortest, so a shorter width target leaves slow_hot as it is. These attempts were scratch
+copies of the project, each on the pulse bench by ``signoff sim`` at the corner (figures of
+the first and second burst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - fast_cold line (dBm/MHz), vpp (V)
+     - fast_hot second lobe (dB)
+     - Other figures
+   * - 1
+     - Width target 0.75 ns (tt code 2, ff code 4)
+     - -41.36 / -41.22, 0.355 / 0.357
+     - 5.16 / 6.93
+     - tt at 1.32 V, -40 C -41.96 / -42.01; typ energy 18.6 pJ; fast_cold duration 1.12 ns,
+       stress 1.88 V
+   * - 2
+     - Width target 0.68 ns (tt code 1, ff code 3)
+     - -42.80 / -42.53, 0.342 / 0.359
+     - 5.40 / 6.23
+     - tt at 1.32 V, -40 C -42.25 / -41.89; typ vpp 0.326 V, energy 16.8 pJ; fast_cold
+       duration 1.00 ns, stress 1.82 V, second lobe 9.6 / 10.1 dB
+   * - 3
+     - Attempt 2 with the switch driver's pull-down rsil 50 um long instead of 70 um, so the
+       switches open sooner
+     - -42.81 / -42.55
+     - 5.41 / 6.25
+     - fast_cold second lobe 9.0 / 9.4 dB, stress 1.85 V
+   * - 4
+     - Attempt 1 with 200 pF more MOS decoupling on vring
+     - -41.54 / -41.29
+     - 5.38 / 6.70
+     - droop in one burst 1.09% at fast_cold (ring_supply bench), against 1.56%
+
+Every shorter ff gate puts the lower spectral lobe at fast_hot within 5.2 to 5.4 dB of the
+peak, against 7.56 dB on the design, which makes the listed second-lobe miss worse by about
+30%, so none was kept. The faster opening of attempt 3 left that lobe as it was, which points
+to the short burst's own lower sidelobe rather than the tail after the gate. At fast_hot the
+burst sits at 9.1 to 9.4 GHz, above the centre of the drain's whole load (7.6 to 7.7 GHz in
+the model bench's load runs at four corners), because the bank cannot slow ff below 9.0 GHz at code 7
+(frequency_bank_span), and the load lifts the lower sidelobe toward its centre. More
+decoupling moves the line by less than 0.1 dB. The design is unchanged and the row stays open
+with -40.47 dBm/MHz at fast_cold. A bank that brings ff near 8.1 GHz would let the ff gate be
+shortened without that lobe, and it changes the drawn ring.

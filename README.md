@@ -50,10 +50,12 @@ gives each block's figures.
 | vpp within the gate (project) | at least 0.8 of the burst | 0.99 | 0.98 at slow_hot | met where measured |
 | Second spectral lobe (project) | at least 10 dB under the peak | 18.8 dB | 7.6 dB at fast_hot, 8.8 dB at fast_cold | open |
 | Bursts out of the rows after power-up (project) | none | none | 5 at fast_cold (envelope 1.21 ns) | open |
-| 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | -42.5 dBm/MHz | -41.6 at fast_cold, -48.8 at slow_hot | met where measured |
+| 20 MHz line of each burst, 3.1 to 10.6 GHz (project, transistors) | at most -41.3 dBm/MHz | -42.21 and -41.87 dBm/MHz | -40.47 at fast_cold, -48.33 at slow_hot; -40.60 at tt, 1.32 V, -40 C outside CI | open |
+| 20 MHz train, 3.1 to 10.6 GHz (model) | at most -41.3 dBm/MHz | -42.30 dBm/MHz | -40.90 at fast_cold, -48.59 at slow_hot | open |
+| Model's line of the second burst against the transistors' (project) | within 0.5 dB | -0.29 dB | -0.52 dB at slow_hot, -0.01 dB at fast_cold | open |
 | ring_supply train level (project) | at most 0.4% | 0.74% | 0.23% at fast_cold to 1.86% at fast_hot | open |
 | ring_supply droop in one burst (project) | at most 1% | 1.49% | 1.12% at slow_cold to 1.62% at fast_hot | open |
-| ring_supply phase margin, idle and 80 uA | at least 45 degrees | 59.0 and 49.7 | 54.7 (slow_cold, idle) least | met |
+| ring_supply phase margin, idle and 80 uA | at least 45 degrees | 59.0 and 49.7 | 54.7 (slow_cold, idle) least | met at the five corners; 80 uA misses at three crossings |
 | ring_supply quiescent current | at most 20 uA | | 20.23 uA at fast_hot | open |
 | ring_supply start-up | at most 20 us | 4.79 us | 7.49 us at slow_hot | met |
 | ready before vring has settled (project) | never | never | never | met |
@@ -80,15 +82,17 @@ burst grows while the gate is high and ends within about 0.4 ns of the gate's fa
 switches open through their resistor. At fast_cold the spectrum has a second lobe near
 7.2 GHz, 8.8 dB under the 8.8 GHz peak.
 
-`results/crossings.md` comes from `make crossings` on 2026-12-24, on this design: tt, sf and
-fs meet the specification's burst rows (count, vpp, peak, rejection and duration) at each of
-their points, ss meets them at 125 C and did not run at -40 C (the operating point, as at
-slow_cold), and ff misses the duration row at three of its four crossings, up to 1.31 ns at
-1.08 V and -40 C. `results/train.md` comes from `make train` on 2026-12-24: over 20 bursts
+`results/crossings.md` comes from `make crossings` on 2026-12-24, on this design. It holds
+each burst's 20 MHz line to the mask row besides the specification's burst rows (count, vpp,
+peak, rejection and duration). sf and fs meet them all, tt misses the mask at 1.32 V and
+-40 C (-40.60 dBm/MHz), ss meets them at 125 C and did not run at -40 C (the operating point,
+as at slow_cold), and ff misses the duration row at three of its four crossings, up to
+1.31 ns at 1.08 V and -40 C, and the mask at 1.32 V and -40 C (-40.47 dBm/MHz). `results/train.md` comes from `make train` on 2026-12-24: over 20 bursts
 at 20 MHz the peak moves by -2.24 to +4.09% from the second burst's at slow_hot, the widest,
 more than the 1% that the plan gives a train, vring dips by up to 3.41% within a burst
-(fast_hot), and slow_cold did not run. The other files in `results/` and the plots
-`doc/frequency_temperature.png`, `doc/train_mask.png` and `doc/trim_spectra.png` come from
+(fast_hot), and slow_cold did not run. `doc/train_mask.png` is drawn from the single-corner
+model bench runs of 2026-12-24 at typ, slow_hot, fast_cold and fast_hot. The other files in
+`results/` and the plots `doc/frequency_temperature.png` and `doc/trim_spectra.png` come from
 the runs of revision 2 (commit c7510cf) and were not redrawn: the temperature plot needs
 every ss point, and `make crossings_blocks`, `make spectra`, `make recorded` and `make
 ring_vring` were not run on this revision.
@@ -98,17 +102,19 @@ ring_vring` were not run on this revision.
 `agrip/model.py` is a model of errors and noise, one function for each relation with its
 equation beside it, and `benches/model.py` is its bench. At each corner the bench simulates
 the blocks on the extracted core (glitch_gen, pulse_core and the filter on a fixed vring at
-the trim point, at the corner's supply and at the corner, ring_supply alone, the filter's
-transfer impedance, each of the seven bank elements, one rsil and one ring stage for
-.noise), builds the burst from the drain current, the filter and the rail's droop and
-recovery, and builds the average spectrum of a long 20 MHz train with the jitter estimate.
-It then runs the trim search and one two-burst run of the whole circuit at the corner for
-the reference. The bank is modelled as seven elements switched in code order, so the stage
-delay at code k is the delay at code 0 plus the drive resistance times the first k elements'
-capacitance. In the single-corner model bench runs of 2026-12-23 the model's peak was within
-0.25% (typ), 1.7% (slow_hot), 0.0% (fast_cold) and 0.22% (fast_hot) of the transistors, and
-its train line in 3.1 to 10.6 GHz was -42.5 dBm/MHz at typ, -48.8 at slow_hot, -41.6 at
-fast_cold (0.3 dB under the mask) and -47.2 at fast_hot.
+the trim point, at the corner's supply and at the corner, the drain's load from a current
+into the idle core, ring_supply alone with one burst's charge and with a train of them, each
+of the seven bank elements, one rsil and one ring stage for .noise). It plays the buffer's
+own current on the rail as it droops through each burst, slower and weaker as the rail falls,
+and builds the average spectrum of a long 20 MHz train with the jitter estimate. It then runs
+the trim search and one two-burst run of the whole circuit at the corner for the reference,
+and sets its line of the second burst beside the transistors'. The bank is modelled as seven
+elements switched in code order, so the stage delay at code k is the delay at code 0 plus
+the drive resistance times the first k elements' capacitance. In the single-corner model
+bench runs of 2026-12-24 the model's peak was within 0.13% (typ), 1.72% (slow_hot), 0.34%
+(fast_cold) and 0.11% (fast_hot) of the transistors, its second burst's line within 0.29,
+0.52, 0.01 and 0.03 dB of theirs, and its train line in 3.1 to 10.6 GHz was -42.30 dBm/MHz
+at typ, -48.59 at slow_hot, -40.90 at fast_cold (0.4 dB over the mask) and -44.46 at fast_hot.
 
 The planted fault `filter_zero_in_gps_band` adds a transmission-zero branch across the
 coupling capacitor whose series resonance lands at 1.5 GHz. It keeps the filter free of DC,
