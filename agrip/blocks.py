@@ -24,6 +24,8 @@ CHARGE_WIDTH = 1e-9
 RECOVERY_STOP = CHARGE_START + trim.PERIOD + 2e-9
 TRAIN_BURSTS = 20
 TRAIN_STOP = CHARGE_START + TRAIN_BURSTS * trim.PERIOD
+# A 100 ps step limit gave the train's start level of a 10 ps one within 3 uV at typ, in a tenth of the time
+TRAIN_MAX_STEP = 100e-12
 CAPACITANCE_HZ = 300e6
 NOISE_BAND = "dec 20 1meg 100g"
 RAIL_NOISE_BAND = "dec 20 1k 1g"
@@ -314,7 +316,7 @@ def supply_figures(blocks, vdd, temp, label, rail_code, charge=None):
         last = CHARGE_START + (TRAIN_BURSTS - 1) * trim.PERIOD
         reply = session.send("\n".join([
             f"alter @iburst[pulse] = [ 0 {current:.6g} {CHARGE_START:g} 50p 50p {CHARGE_WIDTH - 50e-12:g} {trim.PERIOD:g} {TRAIN_BURSTS} ]",
-            f"tran 10p {TRAIN_STOP:g}",
+            f"tran 10p {TRAIN_STOP:g} 0 {TRAIN_MAX_STEP:g}",
             f"meas tran supply avg v(vdd) from=0 to={TRAIN_STOP:g}",
             f"meas tran before_last find v(vring) at={last:g}",
             f"meas tran before_previous find v(vring) at={last - trim.PERIOD:g}",
