@@ -111,14 +111,14 @@ ff       6          0.993        6           0.863      7               9.01
 =======  =========  ===========  ==========  =========  ==============  ======================
 
 The codes come from the searches on the extracted core in the clean-clone ``.ci/run`` of
-commit 557fc70 on 2026-12-24 (the pulse bench at slow_cold, typ and fast_cold, whose records
+commit 2f8a9f7 on 2026-12-24 (the pulse bench at slow_hot, typ and fast_hot, whose records
 the other benches held).
 
 Electrical characteristics
 --------------------------
 
 The table has one line for each row that the runs of this revision measured, read from the
-clean-clone ``.ci/run`` of commit 557fc70 on 2026-12-24; the single-corner runs of 2026-12-23
+clean-clone ``.ci/run`` of commit 2f8a9f7 on 2026-12-24; the single-corner runs of 2026-12-24
 on the same circuits gave the same figures. Minimum and maximum are taken over the corners that
 ran and, for the pulse figures, over both bursts. Typical is the typ corner. The slow_cold
 corner gave no figures for the pulse, model, startup, jitter and glitch rows (see Open items).
@@ -404,7 +404,7 @@ elements of growing size on each node, through NMOS switches sized with their pl
 plates on n1 and n3 are held at vring by weak keepers, and those on n2 at vss by their off
 switches, so an off plate idles at the rail that its node leaves first.
 
-In the searches of the clean-clone ``.ci/run`` of commit 557fc70 on 2026-12-24 (extracted
+In the searches of the clean-clone ``.ci/run`` of commit 2f8a9f7 on 2026-12-24 (extracted
 core, 1.2 V and 27 C) three times the ring runs at 9.16, 8.61 and 8.01 GHz at codes 3 to 5 on
 tt (7.43 GHz at code 6 in ``make check`` of 2026-12-23), 8.42, 7.81, 7.26 and 6.74 GHz at
 codes 0 to 3 on ss and 9.01 GHz at code 7 on ff. A step is therefore 7.5 to 7.8% on ss, 6.4 to

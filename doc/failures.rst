@@ -1066,8 +1066,9 @@ With the row held on each transistor burst, the highest 20 MHz line in 3.1 to 10
 1.32 V, -40 C, against -41.3 (first and second burst, single-corner pulse runs of
 2026-12-24). The fast process's burst fills within about 0.25 ns of the switches closing and
 then runs flat for the rest of the gate, while at slow_hot it grows over the whole gate, so
-the fast bursts carry the most line power for their vpp. ss sits at width code 0, its
-shortest, so a shorter width target leaves slow_hot as it is. These attempts were scratch
+the fast bursts carry the most line power for their vpp. ss already sits at width code 0,
+its shortest, so a shorter width target cannot shorten its gate (slow_hot was not rerun).
+These attempts were scratch
 copies of the project, each on the pulse bench by ``signoff sim`` at the corner (figures of
 the first and second burst):
 
@@ -1108,8 +1109,8 @@ peak, against 7.56 dB on the design, which makes the listed second-lobe miss wor
 30%, so none was kept. The faster opening of attempt 3 left that lobe as it was, which points
 to the short burst's own lower sidelobe rather than the tail after the gate. At fast_hot the
 burst sits at 9.1 to 9.4 GHz, above the centre of the drain's whole load (7.6 to 7.7 GHz in
-the model bench's load runs at four corners), because the bank cannot slow ff below 9.0 GHz at code 7
-(frequency_bank_span), and the load lifts the lower sidelobe toward its centre. More
+the model bench's load runs at four corners), because the bank cannot slow ff below 9.0 GHz
+at code 7 (frequency_bank_span), and the load lifts the lower sidelobe toward its centre. More
 decoupling moves the line by less than 0.1 dB. The design is unchanged and the row stays open
 with -40.47 dBm/MHz at fast_cold. A bank that brings ff near 8.1 GHz would let the ff gate be
 shortened without that lobe, and it changes the drawn ring.

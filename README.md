@@ -26,10 +26,10 @@ trig --[glitch_gen]-- gate --+--> footers --[ring_osc]-- n1 n2 n3 --> [out_buffe
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 557fc70 on 2026-12-24 (see
+The figures below come from the clean-clone `.ci/run` of commit 2f8a9f7 on 2026-12-24 (see
 CI below), which ran the sign-off benches at every corner and mismatch sample, with
 pulse_core extracted from its layout and the other blocks as schematics with wire loads; the
-single-corner runs of 2026-12-23 (`signoff sim signoff/agrip.toml BENCH --corner CORNER`) on
+single-corner runs of 2026-12-24 (`signoff sim signoff/agrip.toml BENCH --corner CORNER`) on
 the same circuits gave the same figures. The codes are searched at each corner's process,
 1.2 V and 27 C, then held: one search for each process and mismatch sample, whose record
 every bench of that die reads (`held_codes` in `agrip/trim.py`). Each pulse figure counts
@@ -225,10 +225,12 @@ which `make check` prints first. While you design, run one bench at one corner, 
 `signoff sim signoff/agrip.toml pulse --corner typ --samples 0`.
 
 CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its own run
-time as its last line. On 2026-12-24 `.ci/run` on a clean clone of commit 557fc70 with an
-empty HOME took 4126 s (69 minutes) on 8 cores, against the plan's 30 minutes, and both configurations
-ended with SIGNOFF OPEN: 2681 s for the agrip rows, 1419 s for its planted faults
-and 586 s for the core's rows, which run beside the agrip rows. The benches of one die
+time as its last line. On 2026-12-24 `.ci/run` on a clean clone of commit 2f8a9f7 with an
+empty HOME took 7485 s on 8 cores, against the plan's 30 minutes, and both configurations
+ended with SIGNOFF OPEN: 4568 s for the agrip rows, 2866 s for its planted faults and
+1072 s for the core's rows, which run beside the agrip rows. The same suite on commit 557fc70 had taken 4126 s, and
+a glitch run alone afterwards took over three times what the design failures record, which
+points to a slower machine; `signoff/pending` (ci_time) gives the figures. The benches of one die
 hold the codes of one trim search (see Results). The filter fault's model bench runs at five
 corners on the quarter of the cores that the sign-off command gives each of the four faults.
 That fault and the glitch fault stand in `signoff/pending`, since their rows are not measured
